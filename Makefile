@@ -1,0 +1,45 @@
+# satprim: layouts, netlists and bench decks, then tests and sign-off
+SHELL := /bin/bash
+VENV := .venv
+PYTHON := $(VENV)/bin/python
+XSCHEM ?= xschem
+DESIGNS := devices mirror_gd
+JOBS ?= $(shell nproc)
+export PDK_ROOT ?= /opt/pdk
+export PDK ?= sky130A
+export PYTHONPATH := $(CURDIR)
+
+.PHONY: all gds netlist bench check pytest signoff clean $(addprefix signoff-,$(DESIGNS))
+
+all: gds netlist bench
+
+# Python packages from the registry, pinned
+$(PYTHON): requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt
+	touch $(PYTHON)
+
+clean:
+	rm -rf build
+
+# Layouts, one cell per file; stale cells must not survive into a merged GDS
+gds: $(PYTHON)
+	rm -rf build/gds/cells
+	mkdir -p build/gds/cells
+	$(PYTHON) -m satprim.build build/gds
+	$(PYTHON) tests/cases/devices/generate.py tests/cases/devices
+
+include xschem/xschem.mk
+
+# Tests and every sign-off run in parallel; -k lets each finish before make reports
+check: all
+	$(MAKE) -k -j$(JOBS) pytest signoff
+
+pytest: $(PYTHON)
+	$(PYTHON) -m pytest -q -p no:cacheprovider tests
+
+signoff: $(addprefix signoff-,$(DESIGNS))
+
+$(addprefix signoff-,$(DESIGNS)): signoff-%:
+	@mkdir -p build
+	signoff run signoff/$*.toml > build/signoff-$*.txt 2>&1; status=$$?; cat build/signoff-$*.txt; exit $$status

@@ -1,0 +1,364 @@
+"""Gate-line headroom of mirror_gd and of a comparator tail on its gate line, swept over the unit size."""
+
+import math
+from pathlib import Path
+
+from . import ngspice
+
+ROOT = Path(__file__).resolve().parents[2]
+DOCUMENT = ROOT / "doc/headroom.md"
+
+MODEL = "sky130_fd_pr__pfet_01v8_lvt"
+PROBE = "@m.{instance}.m" + MODEL + "[{name}]"
+WORKERS = 4
+
+VDD = 1.0
+IIN = 10e-6
+VOUT = 0.4
+VCM = 0.2
+UNITS = 4
+HEADROOM = 0.025
+
+CORNERS = [
+    ("tt", "tt", 27),
+    ("tt_cold", "tt", -40),
+    ("tt_hot", "tt", 125),
+    ("ss_cold", "ss", -40),
+    ("ss_hot", "ss", 125),
+    ("ff_cold", "ff", -40),
+    ("ff_hot", "ff", 125),
+]
+STRESS = "ss_cold"
+
+# Unit W and L of M1, M2 and the tail, in um
+SIZES = [(8, 4), (16, 4), (24, 4), (32, 4), (64, 4), (8, 2), (16, 2)]
+
+# Input pair variants: W, L and body of each of the two devices
+PAIRS = [(8, 1, "vdd"), (16, 1, "vdd"), (32, 1, "vdd"), (64, 1, "vdd"), (8, 1, "source")]
+BASELINE_PAIR = 0
+
+# Cell limits
+AREA_LIMIT = 4000.0
+BANDWIDTH_LIMIT = 2.0
+SIGMA_LIMIT = 1.5
+
+# Cell outline: six unit columns by four unit rows. The fixed parts are what the
+# drawn 1472.5 um2 cell (35.27 by 41.75 um at W = 8, L = 4) holds beyond the
+# unit pitches: ring and riser room across, bus and gate regions and rings up.
+COLUMNS, ROWS = 6, 4
+COLUMN_EXTRA = 0.58 + 0.42
+WIDTH_FIXED = 35.27 - COLUMNS * (4 + COLUMN_EXTRA)
+HEIGHT_FIXED = 41.75 - ROWS * 8
+
+# Mismatch reference: sigma of 100*Iout/Iin over 40 seeds at tt on the
+# schematic (build/signoff/mirror_gd.sim.dc+ac), unit W = 8, L = 4
+SIGMA_REFERENCE = 0.862
+REFERENCE_SIZE = (8, 4)
+
+
+def unit(instance, drain, gate, source, body, w, l):
+    return (f"{instance} {drain} {gate} {source} {body} {MODEL} L={l:g} W={w:g} nf=1 "
+            f"ad={w * 0.29:.4g} as={w * 0.29:.4g} pd={2 * (w + 0.29):.4g} ps={2 * (w + 0.29):.4g} "
+            f"nrd={0.29 / w:.4g} nrs={0.29 / w:.4g} sa=0 sb=0 sd=0 mult=1 m=1")
+
+
+def probe(instance, name):
+    return PROBE.format(instance=instance, name=name)
+
+
+def total(instances, name):
+    return " + ".join(probe(instance, name) for instance in instances)
+
+
+def names():
+    figures = ["vsg", "m1_vdsat", "m1_gm", "m1_id", "cgg_total"]
+    for index in range(len(PAIRS)):
+        figures += [f"tail{index}_vsd", f"tail{index}_vdsat", f"tail{index}_id", f"pair{index}_vsg"]
+    return figures
+
+
+def body(w, l):
+    letters = "abcd"[:UNITS]
+    m1 = [f"xm1{letter}" for letter in letters]
+    m2 = [f"xm2{letter}" for letter in letters]
+    lines = [f"Vdd vdd 0 {VDD:g}", f"Iin in 0 {IIN:g}", f"Vout out 0 {VOUT:g}", f"Vcm cm 0 {VCM:g}", "Vload load 0 0"]
+    lines += [unit(name, "in", "in", "vdd", "vdd", w, l) for name in m1]
+    lines += [unit(name, "out", "in", "vdd", "vdd", w, l) for name in m2]
+
+    # Tail and pair, one copy per pair variant, every tail on the gate line
+    tails = {}
+    for index, (pair_w, pair_l, pair_body) in enumerate(PAIRS):
+        common = f"cs{index}"
+        well = common if pair_body == "source" else "vdd"
+        tails[index] = [f"xt{index}{letter}" for letter in letters]
+        lines += [unit(name, common, "in", "vdd", "vdd", w, l) for name in tails[index]]
+        lines += [unit(f"xp{index}{side}", "load", "cm", common, well, pair_w, pair_l) for side in "pn"]
+
+    control = ["op",
+               f"let vsg = {VDD:g} - v(in)",
+               f"let m1_vdsat = {probe(m1[0], 'vdsat')}",
+               f"let m1_gm = {total(m1, 'gm')}",
+               f"let m1_id = {total(m1, 'id')}",
+               f"let cgg_total = {total(m1 + m2, 'cgg')}"]
+    for index, instances in tails.items():
+        control += [f"let tail{index}_vsd = {VDD:g} - v(cs{index})",
+                    f"let tail{index}_vdsat = {probe(instances[0], 'vdsat')}",
+                    f"let tail{index}_id = {total(instances, 'id')}",
+                    f"let pair{index}_vsg = v(cs{index}) - {VCM:g}"]
+    control += [f"print {name}" for name in names()]
+    return "\n".join(lines + [".control"] + control + [".endc"])
+
+
+def area(w, l):
+    return (COLUMNS * (l + COLUMN_EXTRA) + WIDTH_FIXED) * (ROWS * w + HEIGHT_FIXED)
+
+
+def simulate():
+    jobs, keys = [], []
+    for w, l in SIZES:
+        deck = body(w, l)
+        for corner, section, temp in CORNERS:
+            jobs.append((deck, names(), {"corner": section, "temp": temp}))
+            keys.append(((w, l), corner))
+    return dict(zip(keys, ngspice.simulate_many(jobs, WORKERS)))
+
+
+def derive(raw):
+    """Per size and corner: the figures in the units the tables use."""
+    reference = raw[(REFERENCE_SIZE, "tt")]
+    spread = math.sqrt(2 / UNITS)
+    sigma_vth_reference = SIGMA_REFERENCE / 100 / (reference["m1_gm"] / reference["m1_id"] * spread)
+
+    rows = {}
+    for (size, corner), point in raw.items():
+        w, l = size
+        gm_over_id = point["m1_gm"] / point["m1_id"]
+        sigma_vth = sigma_vth_reference * math.sqrt(REFERENCE_SIZE[0] * REFERENCE_SIZE[1] / (w * l))
+        row = {
+            "vsg_mv": 1e3 * point["vsg"],
+            "vdsat_mv": 1e3 * point["m1_vdsat"],
+            "gm_over_id": gm_over_id,
+            "bandwidth_mhz": point["m1_gm"] / (2 * math.pi * point["cgg_total"]) / 1e6,
+            "sigma_pct": 100 * gm_over_id * sigma_vth * spread,
+            "sigma_vth_mv": 1e3 * sigma_vth,
+        }
+        for index in range(len(PAIRS)):
+            vsd, vdsat = point[f"tail{index}_vsd"], point[f"tail{index}_vdsat"]
+            row[f"tail{index}_vsd_mv"] = 1e3 * vsd
+            row[f"tail{index}_vdsat_mv"] = 1e3 * vdsat
+            row[f"tail{index}_margin_mv"] = 1e3 * (vsd - vdsat - HEADROOM)
+            row[f"tail{index}_ua"] = 1e6 * point[f"tail{index}_id"]
+            row[f"pair{index}_vsg_mv"] = 1e3 * point[f"pair{index}_vsg"]
+        rows[(size, corner)] = row
+    return rows, 1e3 * sigma_vth_reference
+
+
+def label(size):
+    return f"{size[0]:g} / {size[1]:g}"
+
+
+def worst(rows, size, key, lowest):
+    values = {corner: rows[(size, corner)][key] for corner, _, _ in CORNERS}
+    pick = min if lowest else max
+    corner = pick(values, key=values.get)
+    return corner, values[corner]
+
+
+def corner_table(rows, key, lowest, digits):
+    header = "| Unit W / L (um) | " + " | ".join(corner for corner, _, _ in CORNERS) + " |"
+    lines = [header, "|---|" + "---:|" * len(CORNERS)]
+    for size in SIZES:
+        marked, _ = worst(rows, size, key, lowest)
+        cells = []
+        for corner, _, _ in CORNERS:
+            text = f"{rows[(size, corner)][key]:.{digits}f}"
+            cells.append(f"**{text}**" if corner == marked else text)
+        lines.append(f"| {label(size)} | " + " | ".join(cells) + " |")
+    return "\n".join(lines)
+
+
+def summary(rows):
+    base = BASELINE_PAIR
+    lines = ["| Unit W / L (um) | Area (um2) | Bandwidth, worst (MHz) | Sigma, worst (%) | "
+             f"M1 vdsat at {STRESS} (mV) | Tail Vsd at {STRESS} (mV) | Margin at {STRESS} (mV) | "
+             "Margin, worst (mV) | Meets all |",
+             "|---|---:|---:|---:|---:|---:|---:|---:|---|"]
+    verdicts = {}
+    for size in SIZES:
+        stress = rows[(size, STRESS)]
+        bandwidth_corner, bandwidth = worst(rows, size, "bandwidth_mhz", True)
+        sigma_corner, sigma = worst(rows, size, "sigma_pct", False)
+        margin_corner, margin = worst(rows, size, f"tail{base}_margin_mv", True)
+        cell_area = area(*size)
+        failed = []
+        if cell_area > AREA_LIMIT:
+            failed.append("area")
+        if bandwidth < BANDWIDTH_LIMIT:
+            failed.append("bandwidth")
+        if sigma > SIGMA_LIMIT:
+            failed.append("sigma")
+        if stress[f"tail{base}_margin_mv"] <= 0:
+            failed.append("margin")
+        verdicts[size] = failed
+        lines.append(f"| {label(size)} | {cell_area:.1f} | {bandwidth:.2f} ({bandwidth_corner}) | "
+                     f"{sigma:.2f} ({sigma_corner}) | {stress['vdsat_mv']:.1f} | {stress[f'tail{base}_vsd_mv']:.1f} | "
+                     f"{stress[f'tail{base}_margin_mv']:.1f} | {margin:.1f} ({margin_corner}) | "
+                     f"{'yes' if not failed else 'no (' + ', '.join(failed) + ')'} |")
+    return "\n".join(lines), verdicts
+
+
+def pair_table(rows, size):
+    lines = [f"| Pair W / L (um), body | Pair Vsg (mV) | Tail Vsd (mV) | Tail vdsat (mV) | Tail current (uA) | Margin (mV) |",
+             "|---|---:|---:|---:|---:|---:|"]
+    stress = rows[(size, STRESS)]
+    for index, (pair_w, pair_l, pair_body) in enumerate(PAIRS):
+        lines.append(f"| {pair_w:g} / {pair_l:g}, {pair_body} | {stress[f'pair{index}_vsg_mv']:.1f} | "
+                     f"{stress[f'tail{index}_vsd_mv']:.1f} | {stress[f'tail{index}_vdsat_mv']:.1f} | "
+                     f"{stress[f'tail{index}_ua']:.2f} | {stress[f'tail{index}_margin_mv']:.1f} |")
+    return "\n".join(lines)
+
+
+def conclusion(rows, verdicts):
+    base = BASELINE_PAIR
+    allowed = [size for size in SIZES
+               if not set(verdicts[size]) & {"area", "bandwidth", "sigma"}]
+    passing = [size for size in allowed if not verdicts[size]]
+    if not allowed:
+        return "No simulated size meets the area, bandwidth and mismatch limits together.", None
+
+    best = max(allowed, key=lambda size: rows[(size, STRESS)][f"tail{base}_margin_mv"])
+    stress = rows[(best, STRESS)]
+    margin = stress[f"tail{base}_margin_mv"]
+    if passing:
+        text = (f"Yes. At unit W / L = {label(best)} um the tail keeps {margin:.1f} mV above vdsat + 25 mV at "
+                f"{STRESS} while the cell stays within the area, bandwidth and mismatch limits.")
+        return text, best
+
+    needed = stress[f"tail{base}_vdsat_mv"] + 1e3 * HEADROOM
+    text = (f"No. Of the sizes that stay within {AREA_LIMIT:.0f} um2, {BANDWIDTH_LIMIT:g} MHz and {SIGMA_LIMIT:g} %, "
+            f"the best for headroom is unit W / L = {label(best)} um. At {STRESS} its tail has "
+            f"Vsd = {stress[f'tail{base}_vsd_mv']:.1f} mV against the {needed:.1f} mV it needs "
+            f"(vdsat {stress[f'tail{base}_vdsat_mv']:.1f} mV plus 25 mV), so the margin is short by {-margin:.1f} mV.")
+    return text, best
+
+
+def render(rows, sigma_vth_reference):
+    table, verdicts = summary(rows)
+    verdict, best = conclusion(rows, verdicts)
+    base = BASELINE_PAIR
+    pair_w, pair_l, _ = PAIRS[base]
+    reference = rows[(REFERENCE_SIZE, "tt")]
+    widest = max((size for size in SIZES if size[1] == 4), key=lambda size: size[0])
+    narrowest = (8, 4)
+    vdsat_drop = rows[(narrowest, STRESS)]["vdsat_mv"] - rows[(widest, STRESS)]["vdsat_mv"]
+    vsd_spread = [rows[(size, STRESS)][f"tail{base}_vsd_mv"] for size in SIZES]
+    tail_matches = max(abs(rows[key][f"tail{base}_vdsat_mv"] - rows[key]["vdsat_mv"]) for key in rows)
+
+    text = [
+        "# Gate-line headroom of mirror_gd",
+        "",
+        "Generated by `python -m satprim.analysis.headroom` on the schematic-level devices "
+        "(no layout, no mismatch).",
+        "",
+        "The comparator's tail will take its gate from the `in` line of `mirror_gd`, so its Vsg is exactly "
+        "M1's and its vdsat follows M1's current density, whatever width the tail is given. "
+        "The only way to lower that vdsat on this gate line is to widen M1 and M2 themselves. "
+        "We swept the mirror's unit size and put a tail of the same unit size on the gate line, "
+        f"feeding a pfet_01v8_lvt pair (W = {pair_w:g} um, L = {pair_l:g} um, nf = 1, body at vdd) "
+        f"with both inputs at Vcm = {VCM:g} V and both drains held at 0 V. "
+        f"The tail has {UNITS} units, so it copies the full {IIN * 1e6:g} uA. "
+        f"Widening the unit from W = 8 to W = {widest[0]:g} um at L = 4 um lowers M1's vdsat at {STRESS} "
+        f"by only {vdsat_drop:.1f} mV, while the tail's Vsd at {STRESS} stays between "
+        f"{min(vsd_spread):.1f} and {max(vsd_spread):.1f} mV over every size, because it is set by "
+        "Vdd - Vcm - Vsg of the pair and not by the mirror. "
+        f"The tail's vdsat is within {tail_matches:.1f} mV of M1's at every size and corner.",
+        "",
+        "## Summary",
+        "",
+        "Every figure is from the operating point at Iin = 10 uA, Vdd = 1.0 V and the mirror's output held at "
+        f"{VOUT:g} V. The margin is the tail's Vsd - vdsat - 25 mV with the W = {pair_w:g} um pair, "
+        "and it must be positive at ss_cold.",
+        "",
+        table,
+        "",
+        verdict,
+        "",
+        "## What would serve instead",
+        "",
+    ]
+
+    if best is not None:
+        stress = rows[(best, STRESS)]
+        text += [
+            f"The tail's shortfall comes from the pair, so we also ran the tail at unit W / L = {label(best)} um "
+            f"with wider pairs and with the pair's body tied to its common source, at {STRESS}:",
+            "",
+            pair_table(rows, best),
+            "",
+        ]
+        closing = [index for index in range(len(PAIRS)) if stress[f"tail{index}_margin_mv"] > 0]
+        if closing:
+            names = ", ".join(f"{PAIRS[index][0]:g} / {PAIRS[index][1]:g} um with the body at {PAIRS[index][2]}"
+                              for index in closing)
+            text.append(f"Of these, only the pair at {names} gives the tail a positive margin. ")
+        else:
+            text.append("None of these pair variants gives the tail a positive margin on its own.")
+        best_pair = max(range(len(PAIRS)), key=lambda index: stress[f"tail{index}_margin_mv"])
+        text[-1] += (
+            f" The best of them leaves {stress[f'tail{best_pair}_margin_mv']:.1f} mV at {STRESS}. "
+            "A tail from its own bias leg at a lower current density than M1 (the W = 64 um row above shows how "
+            "slowly vdsat falls with density on this device), a shorter-L tail, or a pair of lower threshold "
+            "than pfet_01v8_lvt are the remaining candidates. "
+            "None of those was simulated here, so none is claimed to close the margin. "
+            f"Vcm stays at {VCM:g} V as the specification fixes it."
+        )
+        text.append("")
+
+    text += [
+        "## Area, bandwidth and mismatch estimates",
+        "",
+        f"The area is the drawn cell scaled to the unit size. The cell holds {COLUMNS} by {ROWS} unit sites "
+        f"(8 active, 16 dummies) of pitch (L + {COLUMN_EXTRA:.2f}) um across and W um up, "
+        f"plus {WIDTH_FIXED:.2f} um across and {HEIGHT_FIXED:.2f} um up for the rings, risers, buses and gate "
+        "regions, as taken from the drawn 1472.5 um2 cell at W = 8, L = 4 um.",
+        "",
+        "The bandwidth is gm1/(2 pi Cgg) with the diode's gm and the cgg of all eight units. "
+        "It omits the tail's own gate capacitance, which hangs on the same line in the comparator.",
+        "",
+        "The mismatch sigma is an estimate, sigma(Iout/Iin) = (gm/Id) * sigma_vth * sqrt(2/N) with N = 4 units "
+        "per device. "
+        f"sigma_vth = {sigma_vth_reference:.3f} mV at W = 8, L = 4 um is backed out of the 40-sample schematic "
+        f"result of {SIGMA_REFERENCE:g} % at tt (gm/Id = {reference['gm_over_id']:.2f} /V there) and is scaled "
+        "as 1/sqrt(W L). It does not change with corner or temperature.",
+        "",
+        "## Results per corner",
+        "",
+        "The worst corner of each row is in bold (highest for Vsg, vdsat, gm/Id and sigma, lowest for Vsd, "
+        "margin and bandwidth).",
+        "",
+    ]
+
+    sections = [
+        ("M1 Vsg (mV)", "vsg_mv", False, 1),
+        ("M1 vdsat (mV)", "vdsat_mv", False, 1),
+        ("M1 gm/Id (1/V)", "gm_over_id", False, 2),
+        ("Mirror bandwidth estimate (MHz)", "bandwidth_mhz", True, 2),
+        ("Mismatch sigma estimate (%)", "sigma_pct", False, 2),
+        ("Tail Vsd (mV)", f"tail{base}_vsd_mv", True, 1),
+        ("Tail vdsat (mV)", f"tail{base}_vdsat_mv", False, 1),
+        ("Tail current (uA)", f"tail{base}_ua", True, 2),
+        ("Tail margin, Vsd - vdsat - 25 mV (mV)", f"tail{base}_margin_mv", True, 1),
+    ]
+    for title, key, lowest, digits in sections:
+        text += [f"### {title}", "", corner_table(rows, key, lowest, digits), ""]
+    return "\n".join(text)
+
+
+def main():
+    rows, sigma_vth_reference = derive(simulate())
+    DOCUMENT.write_text(render(rows, sigma_vth_reference))
+    print(f"wrote {DOCUMENT}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,62 @@
+"""Writes every block's cells, one cell per file, and merges each top cell with its children."""
+
+import json
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+from . import geometry as geo
+from .cells import mirror_gd
+
+BLOCKS = {"mirror_gd": mirror_gd.draw}
+
+
+def write_cells(layout, folder):
+    """One GDS per cell; instances of other cells stay references."""
+    for cell in layout.each_cell():
+        options = db.SaveLayoutOptions()
+        options.format = "GDS2"
+        options.select_cell(cell.cell_index())
+        options.keep_instances = True
+        layout.write(str(folder / f"{cell.name}.gds"), options)
+
+
+def merge(top, folder, output):
+    """Read the top cell's file and, by name, each child's own file; a missing child is an error."""
+    merged = db.Layout()
+    merged.dbu = 0.001
+    waiting, seen = [top], set()
+    while waiting:
+        name = waiting.pop()
+        if name in seen:
+            continue
+        seen.add(name)
+        path = folder / f"{name}.gds"
+        if not path.is_file():
+            raise FileNotFoundError(f"{path} is missing, so {top} cannot be merged")
+        part = db.Layout()
+        part.read(str(path))
+        cell = part.cell(name)
+        if cell is None:
+            raise ValueError(f"{path} does not hold the cell {name}")
+        waiting += [part.cell(index).name for index in cell.each_child_cell()]
+    for name in seen:
+        merged.read(str(folder / f"{name}.gds"))
+    merged.write(str(output))
+
+
+def build(root):
+    root = Path(root)
+    folder = root / "cells"
+    folder.mkdir(parents=True, exist_ok=True)
+    for name, draw in BLOCKS.items():
+        layout = geo.new_layout()
+        top, placement = draw(layout)
+        write_cells(layout, folder)
+        (folder / f"{name}.map.json").write_text(json.dumps(placement, indent=1) + "\n")
+        merge(name, folder, root / f"{name}.gds")
+
+
+if __name__ == "__main__":
+    build(sys.argv[1] if len(sys.argv) > 1 else "build/gds")

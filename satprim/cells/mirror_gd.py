@@ -1,0 +1,53 @@
+"""mirror_gd: the gate-driven pMOS 1:1 mirror, common-centroid inside an n-well ring and a substrate ring."""
+
+import klayout.db as db
+
+from .. import geometry as geo
+from ..matching import centroid, rings
+from ..tech import rule
+
+NAME = "mirror_gd"
+PORTS = ("vdd", "vss", "in", "out")
+
+# Unit device: each of M1 and M2 is four of these
+UNIT_W = 8.0
+UNIT_L = 4.0
+
+# n-well ring to substrate ring, tap edge to tap edge
+RING_GAP = 0.5
+
+
+def draw(layout):
+    """Draw the mirror; returns (top cell, placement map)."""
+    array = centroid.common_centroid(layout, f"{NAME}_array", UNIT_W, UNIT_L, centroid.PATTERN_1TO1)
+    top = layout.create_cell(NAME)
+    top.insert(db.DCellInstArray(array.cell.cell_index(), db.DTrans()))
+
+    extent = array.extent
+    inner = db.DBox(-centroid.EDGE_GAP, round(extent.bottom - (centroid.END_GAP - centroid.pfet.HEAD_GAP - 0.25), 3),
+                    round(extent.right + centroid.EDGE_GAP, 3),
+                    round(extent.top + (centroid.END_GAP - centroid.pfet.HEAD_GAP - 0.25), 3))
+    nwell_outer = rings.around(inner, 0.0)
+    enclose = rule("difftap.10")
+    well = db.DBox(round(nwell_outer.left - enclose, 3), round(nwell_outer.bottom - enclose, 3),
+                   round(nwell_outer.right + enclose, 3), round(nwell_outer.top + enclose, 3))
+    nwell_ring = rings.nwell_ring(top, nwell_outer, "vdd", well)
+    substrate = rings.substrate_ring(top, rings.around(nwell_outer, RING_GAP), "vss")
+    centroid.draw_tap_strips(top, array, nwell_ring)
+
+    # Supply buses onto both sides of the n-well ring
+    size = rule("via.1a")
+    for bus in array.supply:
+        for side in nwell_ring.metal[2:]:
+            x = side.center().x
+            reach = round(size / 2 + rule("m2.5"), 3)
+            geo.box(top, "met2", round(min(x - reach, bus.left), 3), bus.bottom, round(max(x + reach, bus.right), 3), bus.top)
+            centroid.via_stack(top, x, bus.bottom, bus.top)
+
+    # Ports
+    geo.label(top, "met1", "vdd", nwell_ring.metal[0])
+    geo.label(top, "met1", "vss", substrate.metal[0])
+    geo.label(top, "met1", "in", array.gate_straps[0])
+    geo.label(top, "met2", "out", array.output[0])
+
+    return top, centroid.placement_map(array, [nwell_ring, substrate], NAME)

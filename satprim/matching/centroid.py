@@ -1,0 +1,221 @@
+"""Common-centroid 1:1 pMOS mirror array: ABBA over BAAB, dummies at every row end and a dummy row above and below.
+
+Every unit is one pfet_01v8_lvt cell placed with its own orientation. A is the diode-connected device, so its
+drains run up onto the gate bar; B drains drop onto an output bus; sources, dummies and wells go to the supply.
+The two gate bars meet in one met1 strap on the centre line.
+"""
+
+import dataclasses
+
+import klayout.db as db
+
+from .. import geometry as geo
+from ..devices import pfet
+from ..tech import rule
+
+MAP_VERSION = 1
+
+# 1:1 pattern, bottom active row first
+PATTERN_1TO1 = ("ABBA", "BAAB")
+
+UNIT_GAP = 0.42           # diff to diff between neighbouring units
+BUS_REGION = 1.4          # diff to diff across a bus region (tap strip and two met2 buses)
+GATE_REGION = 1.66        # diff to diff across the two gate bars
+BUS = 0.3                 # met2 bus height
+REACH = 0.05              # strip overrun past a bus, for via.5a
+EDGE_GAP = 1.4            # array edge to the inner edge of the n-well ring, room for the output risers
+END_GAP = 1.2             # outer diff to the ring across a dummy row's gate heads
+RISER = 0.3               # width of a vertical met2 output riser
+
+
+@dataclasses.dataclass
+class Unit:
+    row: int
+    column: int
+    device: str            # A, B or D (dummy)
+    orientation: str       # R0, MY (mirrored in x), MX (mirrored in y) or R180
+    trans: db.DTrans
+    diff: db.DBox
+
+    def entry(self):
+        return {"row": self.row, "column": self.column, "device": self.device, "orientation": self.orientation,
+                "x": round(self.diff.left, 3), "y": round(self.diff.bottom, 3)}
+
+
+@dataclasses.dataclass
+class Array:
+    cell: db.Cell
+    units: list
+    extent: db.DBox          # every unit's drawing, before rings
+    gate_straps: list        # met1 straps joining the gate bars
+    gate_bars: list
+    output: list             # met2 output buses
+    supply: list             # met2 supply buses
+    tap_strips: list         # tap boxes of the n-tap strips
+    parameters: dict
+
+
+def orientation_of(flipped, mirrored):
+    return {(False, False): "R0", (False, True): "MY", (True, False): "MX", (True, True): "R180"}[(flipped, mirrored)]
+
+
+def place(unit_width, unit_height, x, y, flipped, mirrored):
+    """The transform that puts a unit's diff at (x, y), flipped about x and mirrored about y as asked."""
+    rotation = {(False, False): db.DTrans.R0, (False, True): db.DTrans.M90,
+                (True, False): db.DTrans.M0, (True, True): db.DTrans.R180}[(flipped, mirrored)]
+    return db.DTrans(rotation, db.DVector(round(x + unit_width * mirrored, 3), round(y + unit_height * flipped, 3)))
+
+
+def via_stack(cell, x, low, high):
+    """A via centred at x between the heights low and high (a bus)."""
+    size = rule("via.1a")
+    middle = round((low + high) / 2, 3)
+    bottom = round(middle - size / 2, 3)
+    bottom = round(round(bottom / 0.005) * 0.005, 3)
+    geo.box(cell, "via", round(x - size / 2, 3), bottom, round(x + size / 2, 3), round(bottom + size, 3))
+
+
+def extend(cell, strip, to):
+    """Extend a met1 strip vertically so that it reaches the height to."""
+    geo.box(cell, "met1", strip.left, min(strip.bottom, to), strip.right, max(strip.top, to))
+
+
+def validate_pattern(pattern):
+    if not pattern or any(len(row) != len(pattern[0]) for row in pattern):
+        raise ValueError("the pattern needs rows of equal length")
+    if set("".join(pattern)) - set("AB"):
+        raise ValueError("the pattern holds only the devices A and B")
+    for row in pattern:
+        if row != row[::-1]:
+            raise ValueError(f"the row {row} is not symmetric about its centre")
+
+
+def common_centroid(layout, name, w, l, pattern=PATTERN_1TO1, kit="sky130"):
+    """Draw the array into a new cell and return it with its routing handles."""
+    validate_pattern(pattern)
+    unit = pfet.pfet_01v8_lvt(layout, w, l, 1, 1, kit=kit, name=f"{name}_unit", straps=False, tap=False, nwell=False,
+                              implants=False)
+    unit_width = unit.diff[0].width()
+    unit_height = unit.diff[0].height()
+    pitch = round(unit_width + UNIT_GAP, 3)
+    cell = layout.create_cell(name)
+
+    rows = ["D" * (len(pattern[0]) + 2)] + ["D" + row + "D" for row in pattern] + ["D" * (len(pattern[0]) + 2)]
+    columns = len(rows[0])
+    if len(pattern) != 2:
+        raise ValueError("the array is drawn for two active rows")
+
+    # Row heights: dummy, bus region, active, gate region, active (flipped), bus region, dummy
+    bottoms = [0.0]
+    bottoms.append(round(bottoms[0] + unit_height + BUS_REGION, 3))
+    bottoms.append(round(bottoms[1] + unit_height + GATE_REGION, 3))
+    bottoms.append(round(bottoms[2] + unit_height + BUS_REGION, 3))
+    flips = [True, False, True, False]
+    width = round(columns * pitch - UNIT_GAP, 3)
+
+    units = []
+    for row, (letters, bottom, flipped) in enumerate(zip(rows, bottoms, flips)):
+        for column, letter in enumerate(letters):
+            mirrored = column >= columns / 2
+            trans = place(unit_width, unit_height, column * pitch, bottom, flipped, mirrored)
+            cell.insert(db.DCellInstArray(unit.cell.cell_index(), trans))
+            units.append(Unit(row, column, letter, orientation_of(flipped, mirrored), trans, trans * unit.diff[0]))
+
+    # Bus regions: supply bus on the dummy side, output bus on the active side
+    regions = [(round(bottoms[0] + unit_height, 3), bottoms[1]), (round(bottoms[2] + unit_height, 3), bottoms[3])]
+    left_edge, right_edge = round(-EDGE_GAP, 3), round(width + EDGE_GAP, 3)
+    supply_y = [(round(regions[0][0] + 0.05, 3), round(regions[0][0] + 0.05 + BUS, 3)),
+                (round(regions[1][1] - 0.05 - BUS, 3), round(regions[1][1] - 0.05, 3))]
+    output_y = [(round(regions[0][1] - 0.05 - BUS, 3), round(regions[0][1] - 0.05, 3)),
+                (round(regions[1][0] + 0.05, 3), round(regions[1][0] + 0.05 + BUS, 3))]
+    riser_left = [round(-EDGE_GAP / 2 - RISER / 2, 3), round(width + EDGE_GAP / 2 - RISER / 2, 3)]
+    output = [geo.box(cell, "met2", riser_left[0], low, round(riser_left[1] + RISER, 3), high) for low, high in output_y]
+    for left in riser_left:
+        geo.box(cell, "met2", left, output_y[0][0], round(left + RISER, 3), output_y[1][1])
+
+    # Tap strips across the middle of each bus region keep every p+ diff within LU.3 of an n-tap
+    tap_strips = []
+    for low, high in regions:
+        middle = (low + high) / 2
+        bottom = round(round((middle - 0.205) / 0.005) * 0.005, 3)
+        tap_strips.append(db.DBox(left_edge, bottom, right_edge, round(bottom + 0.41, 3)))
+
+    # Source and drain columns
+    row_bus = {0: 0, 1: 0, 2: 1, 3: 1}
+    gate_bars = []
+    for row in range(4):
+        row_units = [item for item in units if item.row == row]
+        region = row_bus[row]
+        supply_low, supply_high = supply_y[region]
+        output_low, output_high = output_y[region]
+        toward_bus_up = row in (0, 2)
+        supply_far = round(supply_high + REACH, 3) if toward_bus_up else round(supply_low - REACH, 3)
+        output_far = round(output_high + REACH, 3) if toward_bus_up else round(output_low - REACH, 3)
+        pads = []
+        for item in row_units:
+            strips = {column.role: item.trans * column.metal for column in unit.columns}
+            pad = item.trans * unit.gates[0]
+            pads.append(pad)
+            gate_far = pad.bottom if toward_bus_up else pad.top
+            extend(cell, strips["s"], supply_far)
+            via_stack(cell, strips["s"].center().x, supply_low, supply_high)
+            if item.device == "D":
+                extend(cell, strips["d"], supply_far)
+                via_stack(cell, strips["d"].center().x, supply_low, supply_high)
+                extend(cell, strips["s"], gate_far)
+                bridge = strips["s"] + pad
+                geo.box(cell, "met1", bridge.left, pad.bottom, bridge.right, pad.top)
+            elif item.device == "B":
+                extend(cell, strips["d"], output_far)
+                via_stack(cell, strips["d"].center().x, output_low, output_high)
+            else:
+                extend(cell, strips["d"], gate_far)
+        if row in (1, 2):
+            active = pads[1:-1]
+            bar = geo.bounding(active)
+            gate_bars.append(geo.box(cell, "met1", bar.left, bar.bottom, bar.right, bar.top))
+
+    # Strap joining the two gate groups on the centre line
+    centre = round(width / 2, 3)
+    low, high = sorted([gate_bars[0].top, gate_bars[1].bottom])
+    strap = geo.box(cell, "met1", round(centre - 0.2, 3), round(low - 0.1, 3), round(centre + 0.2, 3), round(high + 0.1, 3))
+
+    # Supply buses run to the ring, where the cell drops vias onto it
+    supply = [geo.box(cell, "met2", left_edge, low, right_edge, high) for low, high in supply_y]
+
+    # psdm and lvtn over each row of units
+    for row, bottom in enumerate(bottoms):
+        psd, lvt = rule("psd.5a"), rule("lvtn.4b")
+        geo.box(cell, "psdm", round(-psd, 3), round(bottom - psd, 3), round(width + psd, 3), round(bottom + unit_height + psd, 3))
+        geo.box(cell, "lvtn", round(-lvt, 3), round(bottom - lvt, 3), round(width + lvt, 3), round(bottom + unit_height + lvt, 3))
+
+    extent = db.DBox(0, round(-pfet.HEAD_GAP - 0.25, 3), width, round(bottoms[3] + unit_height + pfet.HEAD_GAP + 0.25, 3))
+    parameters = {"w": w, "l": l, "nf": 1, "pattern": list(pattern), "unit_pitch": pitch, "kit": kit}
+    return Array(cell, units, extent, [strap], gate_bars, output, supply, tap_strips, parameters)
+
+
+def draw_tap_strips(cell, array, ring):
+    """The n-tap strips, joined to the ring's tap and li1 at both ends."""
+    size = rule("licon.1")
+    for strip in array.tap_strips:
+        left, right = ring.outer.left, ring.outer.right
+        geo.box(cell, "tap", left, strip.bottom, right, strip.top)
+        enclose = rule("nsd.5b")
+        geo.box(cell, "nsdm", round(left, 3), round(strip.bottom - enclose, 3), round(right, 3), round(strip.top + enclose, 3))
+        contact = round(strip.bottom + (strip.height() - size) / 2, 3)
+        inner_left, inner_right = round(left + ring.width + 0.3, 3), round(right - ring.width - 0.3, 3)
+        geo.cut_row(cell, "licon", inner_left, inner_right, size, rule("licon.2"), 0.0, contact, axis="x")
+        offset = round((ring.width - size) / 2, 3)
+        geo.box(cell, "li1", round(left + offset, 3), contact, round(right - offset, 3), round(contact + size, 3))
+
+
+def placement_map(array, rings, cell_name):
+    return {
+        "version": MAP_VERSION,
+        "generator": "satprim.matching.centroid",
+        "cell": cell_name,
+        "ratio": "1:1",
+        "parameters": array.parameters,
+        "units": [unit.entry() for unit in array.units],
+        "rings": [ring.entry() for ring in rings],
+    }

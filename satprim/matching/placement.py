@@ -1,0 +1,90 @@
+"""Reads a placement map written by a matching generator, refusing anything it cannot parse."""
+
+import json
+from pathlib import Path
+
+from .centroid import MAP_VERSION
+
+DEVICES = {"A", "B", "D"}
+ORIENTATIONS = {"R0", "MY", "MX", "R180"}
+RING_KINDS = {"nwell", "substrate"}
+
+
+class PlacementMapError(ValueError):
+    pass
+
+
+def number(value, what):
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise PlacementMapError(f"{what} is {value!r}, not a number")
+    return float(value)
+
+
+def whole(value, what):
+    if isinstance(value, bool) or not isinstance(value, int) or value < 0:
+        raise PlacementMapError(f"{what} is {value!r}, not a whole number")
+    return value
+
+
+def read_map(path):
+    path = Path(path)
+    if not path.is_file():
+        raise PlacementMapError(f"no placement map at {path}")
+    try:
+        data = json.loads(path.read_text())
+    except (UnicodeDecodeError, json.JSONDecodeError) as error:
+        raise PlacementMapError(f"{path} is not JSON: {error}") from None
+    if not isinstance(data, dict):
+        raise PlacementMapError(f"{path} holds no map object")
+    if data.get("version") != MAP_VERSION:
+        raise PlacementMapError(f"{path} has version {data.get('version')!r}; this reader takes {MAP_VERSION}")
+    for key in ("generator", "cell", "ratio"):
+        if not isinstance(data.get(key), str) or not data[key]:
+            raise PlacementMapError(f"{path} has no {key}")
+    if not isinstance(data.get("parameters"), dict):
+        raise PlacementMapError(f"{path} has no parameters")
+
+    units = data.get("units")
+    if not isinstance(units, list) or not units:
+        raise PlacementMapError(f"{path} lists no units")
+    places = set()
+    for index, unit in enumerate(units):
+        what = f"{path} unit {index}"
+        if not isinstance(unit, dict):
+            raise PlacementMapError(f"{what} is not an object")
+        place = (whole(unit.get("row"), f"{what} row"), whole(unit.get("column"), f"{what} column"))
+        if place in places:
+            raise PlacementMapError(f"{what} repeats row {place[0]}, column {place[1]}")
+        places.add(place)
+        if unit.get("device") not in DEVICES:
+            raise PlacementMapError(f"{what} has device {unit.get('device')!r}")
+        if unit.get("orientation") not in ORIENTATIONS:
+            raise PlacementMapError(f"{what} has orientation {unit.get('orientation')!r}")
+        number(unit.get("x"), f"{what} x")
+        number(unit.get("y"), f"{what} y")
+
+    rings = data.get("rings")
+    if not isinstance(rings, list) or not rings:
+        raise PlacementMapError(f"{path} lists no rings")
+    for index, ring in enumerate(rings):
+        what = f"{path} ring {index}"
+        if not isinstance(ring, dict) or ring.get("kind") not in RING_KINDS:
+            raise PlacementMapError(f"{what} has no known kind")
+        if not isinstance(ring.get("net"), str) or not ring["net"]:
+            raise PlacementMapError(f"{what} has no net")
+        number(ring.get("width"), f"{what} width")
+        box = ring.get("box")
+        if not isinstance(box, list) or len(box) != 4:
+            raise PlacementMapError(f"{what} box is not four numbers")
+        left, bottom, right, top = (number(value, f"{what} box") for value in box)
+        if left >= right or bottom >= top:
+            raise PlacementMapError(f"{what} box is empty")
+    return data
+
+
+def pattern(data):
+    """The device letters as rows of text, bottom row first."""
+    rows = {}
+    for unit in data["units"]:
+        rows.setdefault(unit["row"], {})[unit["column"]] = unit["device"]
+    return ["".join(columns[index] for index in sorted(columns)) for _, columns in sorted(rows.items())]

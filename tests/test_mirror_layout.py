@@ -1,0 +1,122 @@
+import json
+
+import klayout.db as db
+import pytest
+
+from satprim import build, tech
+from satprim.cells import mirror_gd
+from satprim.matching import placement
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("gds")
+    build.build(folder)
+    return folder
+
+
+def layer_region(layout, cell, name):
+    number, datatype = tech.LAYERS[name]
+    return db.Region(cell.begin_shapes_rec(layout.layer(number, datatype))).merged()
+
+
+def test_map_holds_abba_over_baab_with_dummies(built):
+    data = placement.read_map(built / "cells" / "mirror_gd.map.json")
+    assert placement.pattern(data) == ["DDDDDD", "DABBAD", "DBAABD", "DDDDDD"]
+    assert {ring["kind"]: ring["net"] for ring in data["rings"]} == {"nwell": "vdd", "substrate": "vss"}
+
+
+def test_both_devices_share_one_centroid(built):
+    data = placement.read_map(built / "cells" / "mirror_gd.map.json")
+    centres = {}
+    for device in "AB":
+        units = [unit for unit in data["units"] if unit["device"] == device]
+        assert len(units) == 4
+        centres[device] = (sum(unit["x"] for unit in units) / 4, sum(unit["y"] for unit in units) / 4)
+    assert centres["A"] == pytest.approx(centres["B"], abs=1e-6)
+
+
+def test_rings_are_closed_tap_loops(built):
+    layout = db.Layout()
+    layout.read(str(built / "mirror_gd.gds"))
+    top = layout.cell("mirror_gd")
+    tap = layer_region(layout, top, "tap")
+    loops = [polygon for polygon in tap.each() if polygon.holes() > 0]
+    # The n-well ring carries two tap strips across it, so it has three openings
+    assert sorted(polygon.holes() for polygon in loops) == [1, 3]
+    licon = layer_region(layout, top, "licon")
+    for polygon in loops:
+        outer = polygon.bbox()
+        for edge in (db.Box(outer.left, outer.bottom, outer.right, outer.bottom + 410),
+                     db.Box(outer.left, outer.top - 410, outer.right, outer.top),
+                     db.Box(outer.left, outer.bottom, outer.left + 410, outer.top),
+                     db.Box(outer.right - 410, outer.bottom, outer.right, outer.top)):
+            assert not (licon & db.Region(edge)).is_empty()
+
+
+def test_ports_are_labelled_in_the_top_cell(built):
+    layout = db.Layout()
+    layout.read(str(built / "mirror_gd.gds"))
+    top = layout.cell("mirror_gd")
+    found = set()
+    for metal in ("met1", "met2"):
+        number, datatype = tech.LAYERS[f"{metal}_label"]
+        found |= {shape.text.string for shape in top.shapes(layout.layer(number, datatype)).each()}
+    assert found == set(mirror_gd.PORTS)
+
+
+def test_area_inside_the_budget(built):
+    layout = db.Layout()
+    layout.read(str(built / "mirror_gd.gds"))
+    box = layout.cell("mirror_gd").dbbox()
+    assert box.width() * box.height() < 4000
+
+
+def test_merge_fails_on_a_missing_child(built, tmp_path):
+    (tmp_path / "mirror_gd.gds").write_bytes((built / "cells" / "mirror_gd.gds").read_bytes())
+    with pytest.raises(FileNotFoundError, match="mirror_gd_array"):
+        build.merge("mirror_gd", tmp_path, tmp_path / "merged.gds")
+
+
+def good_map(built):
+    return json.loads((built / "cells" / "mirror_gd.map.json").read_text())
+
+
+@pytest.mark.parametrize("change, words", [
+    (lambda data: data.update(version=2), "version"),
+    (lambda data: data.pop("version"), "version"),
+    (lambda data: data.update(units=[]), "no units"),
+    (lambda data: data.pop("units"), "no units"),
+    (lambda data: data.update(rings=[]), "no rings"),
+    (lambda data: data.pop("rings"), "no rings"),
+    (lambda data: data["units"][0].update(device="C"), "device"),
+    (lambda data: data["units"][0].update(row="1"), "row"),
+    (lambda data: data["units"][0].update(x="wide"), "not a number"),
+    (lambda data: data["units"][1].update(row=0, column=0), "repeats"),
+    (lambda data: data["units"][0].update(orientation="R45"), "orientation"),
+    (lambda data: data["rings"][0].update(box=[0, 0, 1]), "four numbers"),
+    (lambda data: data["rings"][0].update(box=[5, 0, 1, 1]), "empty"),
+    (lambda data: data["rings"][0].update(kind="deep"), "kind"),
+    (lambda data: data["rings"][0].update(net=""), "no net"),
+    (lambda data: data.pop("parameters"), "parameters"),
+])
+def test_damaged_maps_are_refused(built, tmp_path, change, words):
+    data = good_map(built)
+    change(data)
+    path = tmp_path / "map.json"
+    path.write_text(json.dumps(data))
+    with pytest.raises(placement.PlacementMapError, match=words):
+        placement.read_map(path)
+
+
+def test_missing_and_garbled_maps_are_refused(tmp_path):
+    with pytest.raises(placement.PlacementMapError, match="no placement map"):
+        placement.read_map(tmp_path / "absent.json")
+    path = tmp_path / "garbled.json"
+    path.write_text('{"version": 1, "units": [')
+    with pytest.raises(placement.PlacementMapError, match="not JSON"):
+        placement.read_map(path)
+    path.write_text("[1, 2]")
+    with pytest.raises(placement.PlacementMapError, match="no map object"):
+        placement.read_map(path)
+

@@ -1,0 +1,71 @@
+v {xschem version=3.4.7 file_version=1.2
+}
+G {}
+K {}
+V {}
+S {}
+E {}
+N 400 -260 400 -320 {lab=vdd}
+N 400 -140 400 -100 {lab=0}
+N 320 -200 240 -200 {lab=in}
+N 240 -200 240 -180 {lab=in}
+N 480 -200 560 -200 {lab=out}
+N 560 -200 560 -180 {lab=out}
+C {mirror_gd.sym} 400 -200 0 0 {name=xdut}
+C {devices/lab_pin.sym} 400 -320 3 0 {name=l1 sig_type=std_logic lab=vdd}
+C {devices/gnd.sym} 400 -100 0 0 {name=l2 lab=0}
+C {devices/lab_pin.sym} 240 -200 0 0 {name=l3 sig_type=std_logic lab=in}
+C {devices/isource.sym} 240 -150 0 0 {name=Iin value="dc 10u ac 1 pulse(10u 10.1u 20n 10p 10p 1 2)"}
+C {devices/gnd.sym} 240 -120 0 0 {name=l4 lab=0}
+C {devices/lab_pin.sym} 560 -200 0 1 {name=l5 sig_type=std_logic lab=out}
+C {devices/vsource.sym} 560 -150 0 0 {name=Vout value="dc 0.4 ac 0" savecurrent=false}
+C {devices/gnd.sym} 560 -120 0 0 {name=l6 lab=0}
+C {devices/vsource.sym} 120 -290 0 0 {name=Vdd value="\{vdd\}" savecurrent=false}
+C {devices/lab_pin.sym} 120 -320 0 0 {name=l7 sig_type=std_logic lab=vdd}
+C {devices/gnd.sym} 120 -260 0 0 {name=l8 lab=0}
+C {devices/code_shown.sym} 80 -40 0 0 {name=control only_toplevel=false value=".param vdd=1.0
+.control
+set num_threads=1
+
+* Every measure below has a name of its own, so a failed one leaves no old
+* value behind, and the lines that use it fail with it.
+
+* bandwidth of Iout/Iin
+ac dec 100 10 1G
+let gain = abs(i(Vout))/abs(i(Vout)[0])
+meas ac f3db_hz when gain=0.7071067812 fall=1
+let bw_mhz = f3db_hz/1e6
+print bw_mhz
+set bw_ac = $&bw_mhz
+
+* output resistance at 10 Hz
+alter @Iin[acmag]=0
+alter @Vout[acmag]=1
+ac lin 1 10 10
+let rout_mohm = 1/abs(i(Vout))/1e6
+print rout_mohm
+set rout_ac = $&rout_mohm
+
+* output resistance from a two-point DC slope
+dc Vout 0.39 0.41 0.02
+let rout_dc_mohm = 0.02/(i(Vout)[0] - i(Vout)[1])/1e6
+print rout_dc_mohm
+let rout_agreement_pct = 100*abs($rout_ac/rout_dc_mohm - 1)
+print rout_agreement_pct
+
+* 1 % input step at 20 ns
+* The 50 ps step limit resolves the 10 to 90 % rise (about 30 ns) to better than 0.2 %.
+tran 50p 400n 0 50p
+meas tran iout_before find i(Vout) at=19n
+meas tran iout_after find i(Vout) at=395n
+let iout_10 = iout_before + 0.1*(iout_after - iout_before)
+let iout_90 = iout_before + 0.9*(iout_after - iout_before)
+meas tran t_10 when i(Vout)=$&iout_10 rise=1 td=20n
+meas tran t_90 when i(Vout)=$&iout_90 rise=1 td=20n
+let bw_step_mhz = 0.35/(t_90 - t_10)/1e6
+print bw_step_mhz
+let bw_agreement_pct = 100*abs(bw_step_mhz/$bw_ac - 1)
+print bw_agreement_pct
+.endc
+"}
+T {mirror_gd AC and step testbench. Iin is drawn out of in, and out is held by Vout.} 80 -440 0 0 0.3 0.3 {}

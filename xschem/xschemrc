@@ -1,0 +1,3 @@
+# satprim: the kit's settings, then our own schematics and symbols
+source $env(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+append XSCHEM_LIBRARY_PATH :[file dirname [file normalize [info script]]]

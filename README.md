@@ -1,0 +1,80 @@
+# satprim
+
+satprim draws matched SKY130 devices from Python and builds analog blocks from them that match in silicon.
+The layouts are plain klayout.db code on our own device primitives (no kit PCell or kit layout is read), the
+schematics and testbenches are xschem, and every block is signed off after Magic RC extraction at seven
+corners and under fixed-seed mismatch.
+
+The first block is `mirror_gd`, a gate-driven pMOS 1:1 current mirror at a 1.0 V supply and a 10 uA
+reference. Each of M1 and M2 is four units of pfet_01v8_lvt (W = 8 um, L = 4 um), placed ABBA over BAAB
+with a dummy at every row end and a dummy row above and below, inside an n-well ring and a substrate ring.
+
+## Set-up and use
+
+On a fresh machine with the tools below, these two commands do all the set-up themselves (a venv in `.venv`
+with the pinned packages of `requirements.txt`):
+
+```
+make          # every layout, netlist and bench deck, under build/
+make check    # the above, then pytest and `signoff run` on every configuration
+```
+
+CI runs `bash .ci/run`, which checks that the tools are there, prints the open items of `signoff/pending`
+and calls `make check`.
+
+## Tools
+
+| tool | version | use |
+|---|---|---|
+| signoff | 1.6c | the project's sign-off: DRC, LVS, extraction and the specification's rows over corners and mismatch |
+| KLayout Python module | 0.30.14 (PyPI) | every layout |
+| xschem | 3.4.7 | schematics, testbenches and their netlists |
+| ngspice | 45 | every simulation |
+| Magic | 8.3.629 | extraction and DRC, run by signoff |
+| Netgen | 1.5.321 | LVS, run by signoff |
+| Python | 3.11 | with numpy 2.4.6, scipy 1.17.1, pytest 9.2.0 and jinja2 3.1.6 (PyPI) |
+| PDK | sky130A under `$PDK_ROOT` | models, xschem symbols, DRC decks |
+
+The EDA tools and signoff come with the machine image, so `.ci/run` installs only GNU make and coreutils
+(for `stdbuf`) from Debian where they are missing, and the Python packages from PyPI. Every package that
+the plan names is served, so nothing was replaced.
+
+Only a last line of `SIGNOFF PASS` from `signoff run` means signed off. `SIGNOFF OPEN` means that every
+check that failed stands on the pending list (`signoff/pending`), which CI prints; nothing on that list is
+signed off.
+
+## Device primitives
+
+`satprim.devices.pfet_01v8_lvt(layout, w, l, nf, m)` draws the device from the rule values in
+`satprim/tech.py`. The width `w` is the total width of one copy, as the kit's model reads it, so each finger
+is `w / nf` wide, and `m` copies of the finger group are placed side by side and joined. Magic extracts
+every finger as its own nf = 1 device of width `w / nf`, which netgen merges back for LVS. Note that the
+kit's model does not simulate one nf = 4 instance exactly like four nf = 1 fingers (about 8 % apart in
+drain current near threshold at ss, -40 C), so our schematics draw matched devices as nf = 1 units.
+
+| parameter | limit |
+|---|---|
+| `l` | at least 0.35 um |
+| `w / nf` | at least 0.42 um (difftap.2) |
+| `w`, `l`, `w / nf` | on the 5 nm grid |
+| `nf`, `m` | whole numbers, at least 1 |
+| kit | `sky130` only |
+
+The device test cells in `tests/cases/devices/` are written by `generate.py` beside them, and
+`signoff/devices.toml` checks each for DRC and LVS and holds its drain current within 2 % of the kit's
+device at the same sizes after extraction.
+
+## Layout
+
+| folder | contents |
+|---|---|
+| `satprim/` | `tech.py` (layers and rule values), `devices/`, `matching/` (guard rings, the common-centroid generator, the placement map reader), `cells/`, `analysis/` |
+| `xschem/` | schematics, symbols and testbenches |
+| `signoff/` | one configuration per design, the locked limits and `pending` |
+| `tests/` | pytest; `tests/cases/` holds inputs that we generate |
+| `doc/` | design notes, the review table and CI times |
+
+`make` writes one GDS per cell into `build/gds/cells/` (cleared first) and merges each top cell with its
+children into `build/gds/CELL.gds`. Each matched array writes its placement map beside it
+(`build/gds/cells/CELL.map.json`), and `satprim.matching.placement.read_map` refuses a missing or garbled
+map.
