@@ -170,3 +170,10 @@ def test_missing_ngspice_raises(monkeypatch):
     monkeypatch.setattr(ngspice, "NGSPICE", "ngspice-not-installed")
     with pytest.raises(SimulationError, match="not on PATH"):
         ngspice.run("* absent\n.end\n")
+
+
+def test_unknown_model_section_raises():
+    with pytest.raises(SimulationError, match="no section nokit"):
+        ngspice.section(ngspice.library(), "nokit")
+    with pytest.raises(SimulationError, match="no model library"):
+        ngspice.section(Path("/nonexistent/sky130.lib.spice"), "tt")

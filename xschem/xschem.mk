@@ -10,7 +10,8 @@ XSCHEM_RUN = $(XSCHEM) -n -s -q -x --rcfile xschem/xschemrc
 # everything goes into one. Undo is kept in memory because runs that start in
 # the same second can fail otherwise. With a fresh HOME xschem can exit 1
 # without a netlist unless ~/.xschem exists, and after a missing symbol it
-# exits 0 with a placeholder line, so both are checked here.
+# exits 0 with a placeholder line, so both are checked here. A cell's netlist
+# must also have the cell as its top subcircuit.
 define xschem_netlist
 	mkdir -p $(@D) "$$HOME/.xschem"
 	rm -f $@
@@ -26,6 +27,7 @@ bench: $(XSCHEM_BENCHES:%=build/bench/%.spice)
 
 build/netlist/%.spice: xschem/%.sch $(XSCHEM_SOURCES)
 	$(call xschem_netlist,set top_is_subckt 1; )
+	@grep -q "^\.subckt $* " $@ || { echo "$@ does not start a .subckt $*" >&2; rm -f $@; exit 1; }
 
 build/bench/%.spice: xschem/%.sch $(XSCHEM_SOURCES)
 	$(call xschem_netlist,)

@@ -50,10 +50,12 @@ COLUMN_EXTRA = 0.58 + 0.42
 WIDTH_FIXED = 35.27 - COLUMNS * (4 + COLUMN_EXTRA)
 HEIGHT_FIXED = 41.75 - ROWS * 8
 
-# Mismatch reference: sigma of 100*Iout/Iin over 40 seeds at tt on the
-# schematic (build/signoff/mirror_gd.sim.dc+ac), unit W = 8, L = 4
+# Sign-off run on the schematic at tt (build/signoff/mirror_gd.sim.dc+ac), unit
+# W = 8, L = 4: sigma of 100*Iout/Iin over 40 seeds, and the .ac bandwidth
 SIGMA_REFERENCE = 0.862
+BANDWIDTH_REFERENCE = 12.72
 REFERENCE_SIZE = (8, 4)
+SIGNOFF_RUN = "build/signoff/mirror_gd.sim.dc+ac"
 
 
 def unit(instance, drain, gate, source, body, w, l):
@@ -85,7 +87,8 @@ def body(w, l):
     lines += [unit(name, "in", "in", "vdd", "vdd", w, l) for name in m1]
     lines += [unit(name, "out", "in", "vdd", "vdd", w, l) for name in m2]
 
-    # Tail and pair, one copy per pair variant, every tail on the gate line
+    # Tail and pair, one copy per pair variant. The copies draw no DC current
+    # from the gate line, so one operating point serves all of them.
     tails = {}
     for index, (pair_w, pair_l, pair_body) in enumerate(PAIRS):
         common = f"cs{index}"
@@ -140,7 +143,6 @@ def derive(raw):
             "gm_over_id": gm_over_id,
             "bandwidth_mhz": point["m1_gm"] / (2 * math.pi * point["cgg_total"]) / 1e6,
             "sigma_pct": 100 * gm_over_id * sigma_vth * spread,
-            "sigma_vth_mv": 1e3 * sigma_vth,
         }
         for index in range(len(PAIRS)):
             vsd, vdsat = point[f"tail{index}_vsd"], point[f"tail{index}_vdsat"]
@@ -180,15 +182,13 @@ def corner_table(rows, key, lowest, digits):
 def summary(rows):
     base = BASELINE_PAIR
     lines = ["| Unit W / L (um) | Area (um2) | Bandwidth, worst (MHz) | Sigma, worst (%) | "
-             f"M1 vdsat at {STRESS} (mV) | Tail Vsd at {STRESS} (mV) | Margin at {STRESS} (mV) | "
-             "Margin, worst (mV) | Meets all |",
-             "|---|---:|---:|---:|---:|---:|---:|---:|---|"]
+             f"M1 vdsat at {STRESS} (mV) | Tail Vsd at {STRESS} (mV) | Margin at {STRESS} (mV) | Meets all |",
+             "|---|---:|---:|---:|---:|---:|---:|---|"]
     verdicts = {}
     for size in SIZES:
         stress = rows[(size, STRESS)]
         bandwidth_corner, bandwidth = worst(rows, size, "bandwidth_mhz", True)
         sigma_corner, sigma = worst(rows, size, "sigma_pct", False)
-        margin_corner, margin = worst(rows, size, f"tail{base}_margin_mv", True)
         cell_area = area(*size)
         failed = []
         if cell_area > AREA_LIMIT:
@@ -202,26 +202,30 @@ def summary(rows):
         verdicts[size] = failed
         lines.append(f"| {label(size)} | {cell_area:.1f} | {bandwidth:.2f} ({bandwidth_corner}) | "
                      f"{sigma:.2f} ({sigma_corner}) | {stress['vdsat_mv']:.1f} | {stress[f'tail{base}_vsd_mv']:.1f} | "
-                     f"{stress[f'tail{base}_margin_mv']:.1f} | {margin:.1f} ({margin_corner}) | "
+                     f"{stress[f'tail{base}_margin_mv']:.1f} | "
                      f"{'yes' if not failed else 'no (' + ', '.join(failed) + ')'} |")
     return "\n".join(lines), verdicts
 
 
-def pair_table(rows, size):
-    lines = [f"| Pair W / L (um), body | Pair Vsg (mV) | Tail Vsd (mV) | Tail vdsat (mV) | Tail current (uA) | Margin (mV) |",
-             "|---|---:|---:|---:|---:|---:|"]
-    stress = rows[(size, STRESS)]
-    for index, (pair_w, pair_l, pair_body) in enumerate(PAIRS):
-        lines.append(f"| {pair_w:g} / {pair_l:g}, {pair_body} | {stress[f'pair{index}_vsg_mv']:.1f} | "
-                     f"{stress[f'tail{index}_vsd_mv']:.1f} | {stress[f'tail{index}_vdsat_mv']:.1f} | "
-                     f"{stress[f'tail{index}_ua']:.2f} | {stress[f'tail{index}_margin_mv']:.1f} |")
+def pair_name(index):
+    pair_w, pair_l, pair_body = PAIRS[index]
+    return f"{pair_w:g} / {pair_l:g}, body at {pair_body}"
+
+
+def pair_table(rows):
+    lines = ["| Tail unit W / L (um) | " + " | ".join(f"Pair {pair_name(index)}" for index in range(len(PAIRS))) + " |",
+             "|---|" + "---:|" * len(PAIRS)]
+    for size in SIZES:
+        stress = rows[(size, STRESS)]
+        cells = [f"{stress[f'tail{index}_margin_mv']:.1f} ({stress[f'tail{index}_vsd_mv']:.1f})"
+                 for index in range(len(PAIRS))]
+        lines.append(f"| {label(size)} | " + " | ".join(cells) + " |")
     return "\n".join(lines)
 
 
 def conclusion(rows, verdicts):
     base = BASELINE_PAIR
-    allowed = [size for size in SIZES
-               if not set(verdicts[size]) & {"area", "bandwidth", "sigma"}]
+    allowed = [size for size in SIZES if not set(verdicts[size]) & {"area", "bandwidth", "sigma"}]
     passing = [size for size in allowed if not verdicts[size]]
     if not allowed:
         return "No simulated size meets the area, bandwidth and mismatch limits together.", None
@@ -231,15 +235,49 @@ def conclusion(rows, verdicts):
     margin = stress[f"tail{base}_margin_mv"]
     if passing:
         text = (f"Yes. At unit W / L = {label(best)} um the tail keeps {margin:.1f} mV above vdsat + 25 mV at "
-                f"{STRESS} while the cell stays within the area, bandwidth and mismatch limits.")
+                f"{STRESS}, and the cell stays within the area, bandwidth and mismatch limits.")
         return text, best
 
-    needed = stress[f"tail{base}_vdsat_mv"] + 1e3 * HEADROOM
-    text = (f"No. Of the sizes that stay within {AREA_LIMIT:.0f} um2, {BANDWIDTH_LIMIT:g} MHz and {SIGMA_LIMIT:g} %, "
-            f"the best for headroom is unit W / L = {label(best)} um. At {STRESS} its tail has "
-            f"Vsd = {stress[f'tail{base}_vsd_mv']:.1f} mV against the {needed:.1f} mV it needs "
-            f"(vdsat {stress[f'tail{base}_vdsat_mv']:.1f} mV plus 25 mV), so the margin is short by {-margin:.1f} mV.")
+    vsd, vdsat = stress[f"tail{base}_vsd_mv"], stress[f"tail{base}_vdsat_mv"]
+    bandwidth_corner, bandwidth = worst(rows, best, "bandwidth_mhz", True)
+    sigma_corner, sigma = worst(rows, best, "sigma_pct", False)
+    text = (f"No size within {AREA_LIMIT:.0f} um2, {BANDWIDTH_LIMIT:g} MHz and {SIGMA_LIMIT:g} % gives the tail "
+            f"its headroom at {STRESS}. The best of them is unit W / L = {label(best)} um "
+            f"({area(*best):.1f} um2, {bandwidth:.2f} MHz at {bandwidth_corner}, {sigma:.2f} % at {sigma_corner}). "
+            f"Its tail has Vsd = {vsd:.1f} mV at {STRESS} against the {vdsat + 1e3 * HEADROOM:.1f} mV it needs "
+            f"(vdsat of {vdsat:.1f} mV plus 25 mV), so the margin is short by {-margin:.1f} mV. "
+            f"With that Vsd, the tail would need a vdsat below {vsd - 1e3 * HEADROOM:.1f} mV, and the lowest we "
+            f"saw on any size was {min(row['vdsat_mv'] for (size, corner), row in rows.items() if corner == STRESS):.1f} mV.")
     return text, best
+
+
+def alternatives(rows):
+    """The tail and pair pairings that close the margin at the stress corner, with their worst corner."""
+    found = []
+    for size in SIZES:
+        for index in range(len(PAIRS)):
+            if rows[(size, STRESS)][f"tail{index}_margin_mv"] > 0:
+                corner, margin = worst(rows, size, f"tail{index}_margin_mv", True)
+                found.append((size, index, corner, margin))
+    return found
+
+
+def shorter_l(rows):
+    """Each shorter-L size against the L = 4 um size of the same W/L, at the stress corner."""
+    base = BASELINE_PAIR
+    pairs = [(short, long) for short in SIZES for long in SIZES
+             if short[1] < long[1] and math.isclose(short[0] / short[1], long[0] / long[1])]
+    if not pairs:
+        return ""
+    changes = [rows[(short, STRESS)][f"tail{base}_margin_mv"] - rows[(long, STRESS)][f"tail{base}_margin_mv"]
+               for short, long in pairs]
+    compared = " and ".join(f"{label(short)} against {label(long)}" for short, long in pairs)
+    return (f"A shorter L at the same W/L ({compared}) changes the margin at {STRESS} by "
+            f"{min(changes):+.1f} to {max(changes):+.1f} mV, so it buys bandwidth and area, costs mismatch and gains no headroom.")
+
+
+def largest_width(l):
+    return (AREA_LIMIT / (COLUMNS * (l + COLUMN_EXTRA) + WIDTH_FIXED) - HEIGHT_FIXED) / ROWS
 
 
 def render(rows, sigma_vth_reference):
@@ -248,11 +286,11 @@ def render(rows, sigma_vth_reference):
     base = BASELINE_PAIR
     pair_w, pair_l, _ = PAIRS[base]
     reference = rows[(REFERENCE_SIZE, "tt")]
-    widest = max((size for size in SIZES if size[1] == 4), key=lambda size: size[0])
-    narrowest = (8, 4)
-    vdsat_drop = rows[(narrowest, STRESS)]["vdsat_mv"] - rows[(widest, STRESS)]["vdsat_mv"]
-    vsd_spread = [rows[(size, STRESS)][f"tail{base}_vsd_mv"] for size in SIZES]
-    tail_matches = max(abs(rows[key][f"tail{base}_vdsat_mv"] - rows[key]["vdsat_mv"]) for key in rows)
+    stress = {size: rows[(size, STRESS)] for size in SIZES}
+    vsd = [stress[size][f"tail{base}_vsd_mv"] for size in SIZES]
+    current = [stress[size][f"tail{base}_ua"] for size in SIZES]
+    tail_matches = max(abs(row[f"tail{base}_vdsat_mv"] - row["vdsat_mv"]) for row in rows.values())
+    worst_corners = {worst(rows, size, f"tail{base}_margin_mv", True)[0] for size in SIZES}
 
     text = [
         "# Gate-line headroom of mirror_gd",
@@ -260,24 +298,23 @@ def render(rows, sigma_vth_reference):
         "Generated by `python -m satprim.analysis.headroom` on the schematic-level devices "
         "(no layout, no mismatch).",
         "",
-        "The comparator's tail will take its gate from the `in` line of `mirror_gd`, so its Vsg is exactly "
-        "M1's and its vdsat follows M1's current density, whatever width the tail is given. "
-        "The only way to lower that vdsat on this gate line is to widen M1 and M2 themselves. "
-        "We swept the mirror's unit size and put a tail of the same unit size on the gate line, "
-        f"feeding a pfet_01v8_lvt pair (W = {pair_w:g} um, L = {pair_l:g} um, nf = 1, body at vdd) "
-        f"with both inputs at Vcm = {VCM:g} V and both drains held at 0 V. "
-        f"The tail has {UNITS} units, so it copies the full {IIN * 1e6:g} uA. "
-        f"Widening the unit from W = 8 to W = {widest[0]:g} um at L = 4 um lowers M1's vdsat at {STRESS} "
-        f"by only {vdsat_drop:.1f} mV, while the tail's Vsd at {STRESS} stays between "
-        f"{min(vsd_spread):.1f} and {max(vsd_spread):.1f} mV over every size, because it is set by "
-        "Vdd - Vcm - Vsg of the pair and not by the mirror. "
-        f"The tail's vdsat is within {tail_matches:.1f} mV of M1's at every size and corner.",
+        "The comparator's tail will take its gate from the `in` line of `mirror_gd`, so its Vsg is M1's. "
+        "We swept the mirror's unit size and hung a tail of the same unit size on the gate line, feeding a "
+        f"pfet_01v8_lvt pair (W = {pair_w:g} um, L = {pair_l:g} um, nf = 1, body at vdd) with both inputs at "
+        f"Vcm = {VCM:g} V and both drains held at 0 V. The tail has {UNITS} units, so it copies the full "
+        f"{IIN * 1e6:g} uA. The tail's vdsat is within {tail_matches:.1f} mV of M1's at every size and corner, "
+        "which confirms that the tail's own width cannot lower it. Widening M1 and M2 does lower vdsat "
+        f"(from {stress[(8, 4)]['vdsat_mv']:.1f} mV at W = 8 um to {stress[(24, 4)]['vdsat_mv']:.1f} mV at "
+        f"W = 24 um, L = 4 um, at {STRESS}), but the tail's Vsd at {STRESS} is only {min(vsd):.1f} to "
+        f"{max(vsd):.1f} mV over every size. That Vsd is what the pair's Vsg leaves of Vdd - Vcm, and the "
+        f"mirror cannot raise it. At {STRESS} the tail is in triode and carries {min(current):.2f} to "
+        f"{max(current):.2f} uA instead of {IIN * 1e6:g} uA.",
         "",
         "## Summary",
         "",
         "Every figure is from the operating point at Iin = 10 uA, Vdd = 1.0 V and the mirror's output held at "
-        f"{VOUT:g} V. The margin is the tail's Vsd - vdsat - 25 mV with the W = {pair_w:g} um pair, "
-        "and it must be positive at ss_cold.",
+        f"{VOUT:g} V. The margin is the tail's Vsd - vdsat - 25 mV with the W = {pair_w:g} um pair, and it must be "
+        f"positive at {STRESS}. The lowest margin falls at {', '.join(sorted(worst_corners))} for every size.",
         "",
         table,
         "",
@@ -285,34 +322,54 @@ def render(rows, sigma_vth_reference):
         "",
         "## What would serve instead",
         "",
+        "Every deck also carried copies of the tail with wider pairs and with the pair's body tied to its common "
+        f"source. The table gives the margin at {STRESS} in mV, with the tail's Vsd in parentheses. Each row can "
+        "also be read as a tail with its own diode leg of the same four units at 10 uA, which sets the tail's "
+        "current density apart from the mirror's. That is how the sizes outside the mirror's limits would be used.",
+        "",
+        pair_table(rows),
+        "",
     ]
 
-    if best is not None:
-        stress = rows[(best, STRESS)]
-        text += [
-            f"The tail's shortfall comes from the pair, so we also ran the tail at unit W / L = {label(best)} um "
-            f"with wider pairs and with the pair's body tied to its common source, at {STRESS}:",
-            "",
-            pair_table(rows, best),
-            "",
-        ]
-        closing = [index for index in range(len(PAIRS)) if stress[f"tail{index}_margin_mv"] > 0]
-        if closing:
-            names = ", ".join(f"{PAIRS[index][0]:g} / {PAIRS[index][1]:g} um with the body at {PAIRS[index][2]}"
-                              for index in closing)
-            text.append(f"Of these, only the pair at {names} gives the tail a positive margin. ")
-        else:
-            text.append("None of these pair variants gives the tail a positive margin on its own.")
-        best_pair = max(range(len(PAIRS)), key=lambda index: stress[f"tail{index}_margin_mv"])
-        text[-1] += (
-            f" The best of them leaves {stress[f'tail{best_pair}_margin_mv']:.1f} mV at {STRESS}. "
-            "A tail from its own bias leg at a lower current density than M1 (the W = 64 um row above shows how "
-            "slowly vdsat falls with density on this device), a shorter-L tail, or a pair of lower threshold "
-            "than pfet_01v8_lvt are the remaining candidates. "
-            "None of those was simulated here, so none is claimed to close the margin. "
-            f"Vcm stays at {VCM:g} V as the specification fixes it."
-        )
+    tied = next(index for index, (pair_w, pair_l, pair_body) in enumerate(PAIRS)
+                if pair_body == "source" and (pair_w, pair_l) == PAIRS[base][:2])
+    reference_size = best or REFERENCE_SIZE
+    body_gain = stress[reference_size][f"tail{tied}_margin_mv"] - stress[reference_size][f"tail{base}_margin_mv"]
+    text += [
+        "A wider pair lowers its own Vsg and so leaves the tail more Vsd, and a lower tail density lowers the "
+        f"vdsat the tail needs. Tying the pair's body to its source gains only {body_gain:.1f} mV at "
+        f"{label(reference_size)} um, because the common source sits close to vdd. The kit holds no pfet of lower "
+        f"threshold than pfet_01v8_lvt. {shorter_l(rows)} Vcm stays at {VCM:g} V as the specification fixes it.",
+        "",
+    ]
+
+    found = alternatives(rows)
+    if found:
+        text += [f"Only these pairings close the margin at {STRESS}:", ""]
+        for size, index, corner, margin in found:
+            w, l = size
+            where = "its worst corner" if corner == STRESS else f"{margin:.1f} mV at its worst corner, {corner}"
+            text.append(f"- a tail of unit W / L = {label(size)} um with its own diode leg ({2 * UNITS * w * l:.0f} um2 "
+                        f"of gate for both) and a pair of {pair_name(index)}, at "
+                        f"{rows[(size, STRESS)][f'tail{index}_margin_mv']:.1f} mV at {STRESS} ({where})")
+        allowed = [size for size in SIZES if not set(verdicts[size]) & {"area", "bandwidth", "sigma"}]
+        on_line = [item for item in found if item[0] in allowed]
+        closest = max(((size, index) for size in allowed for index in range(len(PAIRS))),
+                      key=lambda item: stress[item[0]][f"tail{item[1]}_margin_mv"])
         text.append("")
+        if not on_line:
+            size, index = closest
+            text.append(f"None of them is a size the mirror itself can take, so each needs a tail bias leg of its "
+                        f"own. On the mirror's gate line the best pairing ({label(size)} um with the pair of "
+                        f"{pair_name(index)}) still leaves the tail "
+                        f"{-stress[size][f'tail{index}_margin_mv']:.1f} mV short.")
+        thin = [item for item in found if rows[(item[0], STRESS)][f"tail{item[1]}_margin_mv"] < 5]
+        if thin:
+            text[-1] += (" A margin under 5 mV, as at " + ", ".join(f"{label(item[0])} um" for item in thin)
+                         + ", leaves almost nothing for layout or mismatch.")
+        text.append("")
+    else:
+        text += [f"None of these pairings closes the margin at {STRESS}.", ""]
 
     text += [
         "## Area, bandwidth and mismatch estimates",
@@ -320,21 +377,24 @@ def render(rows, sigma_vth_reference):
         f"The area is the drawn cell scaled to the unit size. The cell holds {COLUMNS} by {ROWS} unit sites "
         f"(8 active, 16 dummies) of pitch (L + {COLUMN_EXTRA:.2f}) um across and W um up, "
         f"plus {WIDTH_FIXED:.2f} um across and {HEIGHT_FIXED:.2f} um up for the rings, risers, buses and gate "
-        "regions, as taken from the drawn 1472.5 um2 cell at W = 8, L = 4 um.",
+        "regions, as taken from the drawn 1472.5 um2 cell at W = 8, L = 4 um. The widest unit that fits "
+        f"{AREA_LIMIT:.0f} um2 at L = 4 um is W = {largest_width(4):.1f} um.",
         "",
-        "The bandwidth is gm1/(2 pi Cgg) with the diode's gm and the cgg of all eight units. "
-        "It omits the tail's own gate capacitance, which hangs on the same line in the comparator.",
+        "The bandwidth is gm1/(2 pi Cgg) with the diode's gm and the cgg of all eight units. At W = 8, L = 4 um "
+        f"it reads {reference['bandwidth_mhz']:.2f} MHz at tt against the {BANDWIDTH_REFERENCE:g} MHz of the .ac "
+        f"sign-off run on the schematic (`{SIGNOFF_RUN}`), so it errs low. It leaves out the tail's gate "
+        "capacitance, which will hang on the same line in the comparator.",
         "",
         "The mismatch sigma is an estimate, sigma(Iout/Iin) = (gm/Id) * sigma_vth * sqrt(2/N) with N = 4 units "
-        "per device. "
-        f"sigma_vth = {sigma_vth_reference:.3f} mV at W = 8, L = 4 um is backed out of the 40-sample schematic "
-        f"result of {SIGMA_REFERENCE:g} % at tt (gm/Id = {reference['gm_over_id']:.2f} /V there) and is scaled "
-        "as 1/sqrt(W L). It does not change with corner or temperature.",
+        f"per device. We backed sigma_vth = {sigma_vth_reference:.3f} mV at W = 8, L = 4 um out of the 40-sample "
+        f"schematic result of {SIGMA_REFERENCE:g} % at tt from the same sign-off run "
+        f"(gm/Id = {reference['gm_over_id']:.2f} /V there), scaled it as 1/sqrt(W L) and held it over corners "
+        "and temperature.",
         "",
         "## Results per corner",
         "",
         "The worst corner of each row is in bold (highest for Vsg, vdsat, gm/Id and sigma, lowest for Vsd, "
-        "margin and bandwidth).",
+        "current, margin and bandwidth). The tail figures are for the W = 8 um pair.",
         "",
     ]
 

@@ -37,11 +37,35 @@ def library():
     return Path(os.environ.get("PDK_ROOT", "/opt/pdk"), LIBRARY)
 
 
+def section(path, name):
+    """The cards of a .lib section with its includes as whole paths, nested sections written out.
+
+    ngspice parses the whole combined library for every .lib line, about 8 s a run against 0.35 s for the
+    section's own includes.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"no model library at {path}")
+    found = re.search(rf"^\.lib {re.escape(name)}[ \t]*$(.*?)^\.endl", path.read_text(), re.S | re.M)
+    if not found:
+        raise SimulationError(f"{path} has no section {name}")
+    cards = []
+    for line in found[1].split("\n"):
+        words = [word.strip("\"'") for word in line.split()]
+        if line.startswith(".lib "):
+            cards += section(path.parent / words[1], words[2])
+        elif line.startswith(".include "):
+            cards.append(f'.include "{path.parent / words[1]}"')
+        elif line.startswith("."):
+            cards.append(line)
+    return cards
+
+
 def deck(body, corner="tt", temp=27, seed=None, include=(), options=OPTIONS):
     """A whole deck: the kit's section for the corner (its mismatch section when
     a seed is given), the temperature, the included netlists and then the body."""
-    section = f"{corner}_mm" if seed is not None else corner
-    lines = [f"* satprim check at {section}, {temp:g} C", f".lib {library()} {section}"]
+    section_name = f"{corner}_mm" if seed is not None else corner
+    lines = [f"* satprim check at {section_name}, {temp:g} C", *section(library(), section_name)]
     lines.append(f".option {options}" + (f" seed={seed}" if seed is not None else ""))
     lines.append(f".temp {temp:g}")
 
