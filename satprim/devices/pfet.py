@@ -73,19 +73,19 @@ def strip_span(low, high, minimum):
     return round(tech.snap(centre) - half, 3), round(tech.snap(centre) + half, 3)
 
 
-def column_contacts(cell, left, finger_w):
-    """licon, li1, mcon and a met1 strip over one source or drain column; returns the strip."""
+def contact_strip(cell, left, width, low, high):
+    """licon, li1, mcon and a met1 strip up the middle of a diff or tap column; returns the strip."""
     size = rule("licon.1")
-    contact_left = round(left + (COLUMN - size) / 2, 3)
-    licons = geo.cut_row(cell, "licon", 0.0, finger_w, size, rule("licon.2"), rule("licon.5c"), contact_left)
+    contact_left = round(left + (width - size) / 2, 3)
+    licons = geo.cut_row(cell, "licon", low, high, size, rule("licon.2"), rule("licon.5c"), contact_left)
     li_low, li_high = strip_span(round(licons[0].bottom - rule("li.5"), 3), round(licons[-1].top + rule("li.5"), 3),
                                  rule("li.6") / rule("li.1") + 0.02)
     geo.box(cell, "li1", contact_left, li_low, round(contact_left + size, 3), li_high)
     mcons = geo.cut_row(cell, "mcon", li_low, li_high, rule("ct.1"), rule("ct.2"), rule("ct.4"), contact_left)
-    middle = round(left + COLUMN / 2, 3)
-    low, high = strip_span(round(mcons[0].bottom - rule("m1.5"), 3), round(mcons[-1].top + rule("m1.5"), 3),
-                           rule("m1.6") / STRIP + 0.02)
-    return geo.box(cell, "met1", round(middle - STRIP / 2, 3), low, round(middle + STRIP / 2, 3), high)
+    middle = round(left + width / 2, 3)
+    metal_low, metal_high = strip_span(round(mcons[0].bottom - rule("m1.5"), 3), round(mcons[-1].top + rule("m1.5"), 3),
+                                       rule("m1.6") / STRIP + 0.02)
+    return geo.box(cell, "met1", round(middle - STRIP / 2, 3), metal_low, round(middle + STRIP / 2, 3), metal_high)
 
 
 def gate_contacts(cell, lefts, l, finger_w):
@@ -119,24 +119,16 @@ def finger_group(cell, origin, l, nf, finger_w, copy):
     columns = []
     for index in range(nf + 1):
         left = round(origin + index * (l + COLUMN), 3)
-        columns.append(Column("s" if index % 2 == 0 else "d", copy, column_contacts(cell, left, finger_w)))
+        columns.append(Column("s" if index % 2 == 0 else "d", copy, contact_strip(cell, left, COLUMN, 0.0, finger_w)))
     gate = gate_contacts(cell, lefts, l, finger_w)
     return diff, columns, gate
 
 
 def body_tap(cell, right, low, high):
-    """An n+ tap column whose right edge is at right; returns its met1 strip."""
+    """An n+ tap column whose right edge is at right; returns (tap, met1 strip)."""
     left = round(right - TAP_WIDTH, 3)
     tap = geo.box(cell, "tap", left, low, right, high)
-    size = rule("licon.1")
-    contact_left = round(left + (TAP_WIDTH - size) / 2, 3)
-    licons = geo.cut_row(cell, "licon", low, high, size, rule("licon.2"), rule("licon.5c"), contact_left)
-    li_low, li_high = strip_span(round(licons[0].bottom - rule("li.5"), 3), round(licons[-1].top + rule("li.5"), 3), 0.35)
-    geo.box(cell, "li1", contact_left, li_low, round(contact_left + size, 3), li_high)
-    mcons = geo.cut_row(cell, "mcon", li_low, li_high, rule("ct.1"), rule("ct.2"), rule("ct.4"), contact_left)
-    middle = round(left + TAP_WIDTH / 2, 3)
-    low_m, high_m = strip_span(round(mcons[0].bottom - rule("m1.5"), 3), round(mcons[-1].top + rule("m1.5"), 3), 0.35)
-    return tap, geo.box(cell, "met1", round(middle - STRIP / 2, 3), low_m, round(middle + STRIP / 2, 3), high_m)
+    return tap, contact_strip(cell, left, TAP_WIDTH, low, high)
 
 
 def pfet_01v8_lvt(layout, w, l, nf=1, m=1, kit="sky130", name=None, straps=True, tap=True, nwell=True, implants=True):
