@@ -72,7 +72,7 @@ device at the same sizes after extraction.
 | `xschem/` | schematics, symbols and testbenches |
 | `signoff/` | one configuration per design, the locked limits and `pending` |
 | `tests/` | pytest; `tests/cases/` holds inputs that we generate |
-| `doc/` | design notes, the review table and CI times |
+| `doc/` | design notes (`mirror_gd.md`, `headroom.md`), the review table and CI times |
 
 `make` writes one GDS per cell into `build/gds/cells/` (cleared first) and merges each top cell with its
 children into `build/gds/CELL.gds`. Each matched array writes its placement map beside it
