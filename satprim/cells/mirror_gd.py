@@ -23,10 +23,11 @@ def draw(layout):
     top = layout.create_cell(NAME)
     top.insert(db.DCellInstArray(array.cell.cell_index(), db.DTrans()))
 
+    # The extent already holds the dummy rows' gate heads
     extent = array.extent
-    inner = db.DBox(-centroid.EDGE_GAP, round(extent.bottom - (centroid.END_GAP - centroid.pfet.HEAD_GAP - 0.25), 3),
-                    round(extent.right + centroid.EDGE_GAP, 3),
-                    round(extent.top + (centroid.END_GAP - centroid.pfet.HEAD_GAP - 0.25), 3))
+    beyond_heads = round(centroid.END_GAP + extent.bottom, 3)
+    inner = db.DBox(-centroid.EDGE_GAP, round(extent.bottom - beyond_heads, 3), round(extent.right + centroid.EDGE_GAP, 3),
+                    round(extent.top + beyond_heads, 3))
     nwell_outer = rings.around(inner, 0.0)
     enclose = rule("difftap.10")
     well = db.DBox(round(nwell_outer.left - enclose, 3), round(nwell_outer.bottom - enclose, 3),

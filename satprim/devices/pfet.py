@@ -208,7 +208,7 @@ def strap(device):
     # Sources through vias onto one met2 bar at mid height
     size = rule("via.1a")
     middle = tech.snap(finger_w / 2)
-    via_bottom = round(middle - size / 2, 3) if tech.on_grid(round(middle - size / 2, 3)) else round(middle - 0.075, 3)
+    via_bottom = round(middle - size / 2, 3)
     for strip in sources:
         if strip.height() < size + 2 * rule("via.5a"):
             raise ValueError("the source strip is too short for a via")
@@ -219,8 +219,6 @@ def strap(device):
     reach = round(rule("m2.5") - rule("via.4a"), 3)
     terminals["s"] = ("met2", geo.box(cell, "met2", round(span.left - reach, 3), round(via_bottom - enclose, 3),
                                       round(span.right + reach, 3), round(via_bottom + size + enclose, 3)))
-    if len(drains) == 0:
-        raise ValueError("a device needs at least one drain column")
 
 
 def label_terminals(device):
