@@ -13,7 +13,7 @@ targets. Each `signoff run` below was also timed alone on the built tree.
 |---|---|---|
 | `signoff run signoff/devices.toml` | 7 (ids at seven corners), DRC, LVS and extraction of 4 cells | 8 s |
 | `signoff run signoff/mirror_gd.toml` | 54 (dc and ac at seven corners, dc at 40 mismatch samples), DRC, LVS and extraction of 1 cell | 24 s |
-| pytest (62 tests) | 52 ngspice runs | 8 s |
+| pytest (62 tests) | 49 ngspice runs | 8 s |
 | whole `.ci/run` | | 52 s |
 
 No fault runs exist yet. A 2-core machine was not measured.
