@@ -2,9 +2,6 @@ import pytest
 
 from satprim.analysis import headroom
 
-FIGURES = ["vsg", "m1_vdsat", "m1_gm", "m1_id", "cgg_total"]
-
-
 def raw_point(**changes):
     point = {"vsg": 0.7, "m1_vdsat": 0.1, "m1_gm": 1.6e-4, "m1_id": 2e-5, "cgg_total": 1.2e-12}
     for index in range(len(headroom.PAIRS)):

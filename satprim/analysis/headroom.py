@@ -223,9 +223,14 @@ def pair_table(rows):
     return "\n".join(lines)
 
 
+def within_limits(verdicts):
+    """The sizes that meet the area, bandwidth and mismatch limits, whatever their margin."""
+    return [size for size in SIZES if not set(verdicts[size]) & {"area", "bandwidth", "sigma"}]
+
+
 def conclusion(rows, verdicts):
     base = BASELINE_PAIR
-    allowed = [size for size in SIZES if not set(verdicts[size]) & {"area", "bandwidth", "sigma"}]
+    allowed = within_limits(verdicts)
     passing = [size for size in allowed if not verdicts[size]]
     if not allowed:
         return "No simulated size meets the area, bandwidth and mismatch limits together.", None
@@ -287,6 +292,9 @@ def render(rows, sigma_vth_reference):
     pair_w, pair_l, _ = PAIRS[base]
     reference = rows[(REFERENCE_SIZE, "tt")]
     stress = {size: rows[(size, STRESS)] for size in SIZES}
+    # The widest unit at the reference L that still meets the cell's limits
+    widest = max((size for size in within_limits(verdicts) if size[1] == REFERENCE_SIZE[1]), key=lambda size: size[0],
+                 default=REFERENCE_SIZE)
     vsd = [stress[size][f"tail{base}_vsd_mv"] for size in SIZES]
     current = [stress[size][f"tail{base}_ua"] for size in SIZES]
     tail_matches = max(abs(row[f"tail{base}_vdsat_mv"] - row["vdsat_mv"]) for row in rows.values())
@@ -304,8 +312,8 @@ def render(rows, sigma_vth_reference):
         f"Vcm = {VCM:g} V and both drains held at 0 V. The tail has {UNITS} units, so it copies the full "
         f"{IIN * 1e6:g} uA. The tail's vdsat is within {tail_matches:.1f} mV of M1's at every size and corner, "
         "which confirms that the tail's own width cannot lower it. Widening M1 and M2 does lower vdsat "
-        f"(from {stress[(8, 4)]['vdsat_mv']:.1f} mV at W = 8 um to {stress[(24, 4)]['vdsat_mv']:.1f} mV at "
-        f"W = 24 um, L = 4 um, at {STRESS}), but the tail's Vsd at {STRESS} is only {min(vsd):.1f} to "
+        f"(from {stress[REFERENCE_SIZE]['vdsat_mv']:.1f} mV at W = {REFERENCE_SIZE[0]:g} um to "
+        f"{stress[widest]['vdsat_mv']:.1f} mV at W = {widest[0]:g} um, L = {widest[1]:g} um, at {STRESS}), but the tail's Vsd at {STRESS} is only {min(vsd):.1f} to "
         f"{max(vsd):.1f} mV over every size. That Vsd is what the pair's Vsg leaves of Vdd - Vcm, and the "
         f"mirror cannot raise it. At {STRESS} the tail is in triode and carries {min(current):.2f} to "
         f"{max(current):.2f} uA instead of {IIN * 1e6:g} uA.",
@@ -352,7 +360,7 @@ def render(rows, sigma_vth_reference):
             text.append(f"- a tail of unit W / L = {label(size)} um with its own diode leg ({2 * UNITS * w * l:.0f} um2 "
                         f"of gate for both) and a pair of {pair_name(index)}, at "
                         f"{rows[(size, STRESS)][f'tail{index}_margin_mv']:.1f} mV at {STRESS} ({where})")
-        allowed = [size for size in SIZES if not set(verdicts[size]) & {"area", "bandwidth", "sigma"}]
+        allowed = within_limits(verdicts)
         on_line = [item for item in found if item[0] in allowed]
         closest = max(((size, index) for size in allowed for index in range(len(PAIRS))),
                       key=lambda item: stress[item[0]][f"tail{item[1]}_margin_mv"])
