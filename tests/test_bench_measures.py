@@ -10,6 +10,7 @@ from satprim.analysis import ngspice
 ROOT = Path(__file__).resolve().parents[1]
 DC_BENCH = ROOT / "build/bench/tb_mirror_gd_dc.spice"
 AC_BENCH = ROOT / "build/bench/tb_mirror_gd_ac.spice"
+SINK_BENCH = ROOT / "build/bench/tb_mirror_gd_sink.spice"
 
 # A linear mirror: 10 kOhm diode stand-in with a pole at in, a 1e-4 S copy and a 2.5 MOhm output
 LINEAR = """.subckt mirror_gd vdd vss in out
@@ -27,6 +28,28 @@ Bcopy vdd out I = 10u * (1 + {offset} - 0.1 * (V(out) - 0.4))
 .ends
 """
 
+# Output conductance 1 uS + 2 k (Vout - 0.4), the same at DC and at 10 Hz, with 0.2 uS more at 10 Hz
+# only, through a 5 MOhm resistor behind a 1 F capacitor. The square is written as a product because
+# ngspice linearises x ** 2 in a B source with the wrong sign for negative x.
+CURVED = """.subckt mirror_gd vdd vss in out
+Rdiode in vdd 10k
+Cgate in vdd 1.6p
+Bcopy vdd out I = 1e-4 * V(vdd, in) - 1u * (V(out) - 0.4) - {k} * (V(out) - 0.4) * (V(out) - 0.4)
+Rac out block 5Meg
+Cblock block vdd 1
+.ends
+"""
+
+# The sink's current, copied to out with a slope in Vout, and in held at 0.5 V
+SINK_COPY = """.subckt mirror_gd vdd vss in out
+Vdiode vdd in 0.5
+Bcopy vdd out I = i(Vdiode) * (1 + {offset} - 0.1 * (V(out) - 0.4))
+.ends
+"""
+
+ROUT_NAMES = ["rout_0p2_mohm", "rout_0p4_mohm", "rout_0p6_mohm", "rout_mohm",
+              "rout_agreement_0p2_pct", "rout_agreement_0p4_pct", "rout_agreement_0p6_pct", "rout_agreement_pct"]
+
 POLE_MHZ = 10.0
 
 
@@ -42,8 +65,8 @@ def linear(tmp_path_factory):
     capacitance = 1 / (2 * math.pi * 10e3 * POLE_MHZ * 1e6)
     cell = LINEAR.format(capacitance=f"{capacitance:.6e}")
     dc = run(DC_BENCH, cell, ["copy_error_pct", "ratio_pct", "idd_ua", "rin_kohm"], folder)
-    ac = run(AC_BENCH, cell, ["bw_mhz", "rout_mohm", "rout_dc_mohm", "rout_agreement_pct", "bw_step_mhz",
-                              "bw_agreement_pct"], folder)
+    ac = run(AC_BENCH, cell, ["bw_mhz", "rout_mohm", "rout_dc_0p2_mohm", "rout_dc_0p4_mohm", "rout_dc_0p6_mohm",
+                              "rout_agreement_pct", "bw_step_mhz", "bw_agreement_pct"], folder)
     return dc | ac
 
 
@@ -58,7 +81,8 @@ def test_dc_figures_by_hand(linear):
 def test_ac_figures_by_hand(linear):
     assert linear["bw_mhz"] == pytest.approx(POLE_MHZ, rel=0.01)
     assert linear["rout_mohm"] == pytest.approx(2.5, rel=1e-3)
-    assert linear["rout_dc_mohm"] == pytest.approx(2.5, rel=1e-3)
+    for level in ("0p2", "0p4", "0p6"):
+        assert linear[f"rout_dc_{level}_mohm"] == pytest.approx(2.5, rel=1e-3)
     assert linear["rout_agreement_pct"] < 0.1
     # One pole: the 10 to 90 % rise is ln(9) tau, so 0.35 / rise reads 0.35 * 2 pi / ln(9) of the pole
     assert linear["bw_step_mhz"] == pytest.approx(POLE_MHZ * 0.35 * 2 * math.pi / math.log(9), rel=0.01)
@@ -70,3 +94,40 @@ def test_copy_error_takes_the_larger_end(offset, tmp_path):
     # +0.5 %: +2.5 % at 0.2 V and -1.5 % at 0.6 V; -0.5 %: +1.5 % and -2.5 %
     figures = run(DC_BENCH, SLOPED.format(offset=offset), ["copy_error_pct"], tmp_path)
     assert figures["copy_error_pct"] == pytest.approx(2.5, rel=1e-3)
+
+
+@pytest.mark.parametrize("k, least, worst", [(1e-6, "0p6", "0p2"), (-1e-6, "0p2", "0p6")])
+def test_rout_takes_the_least_and_agreement_the_worst_level(k, least, worst, tmp_path):
+    figures = run(AC_BENCH, CURVED.format(k=k), ROUT_NAMES, tmp_path)
+
+    # DC conductance 1 uS + 2 k (Vout - 0.4): 0.6, 1.0 and 1.4 uS for k = 1e-6, the ends swapped for -1e-6
+    conductance = {"0p2": 1e-6 - 0.4 * k, "0p4": 1e-6, "0p6": 1e-6 + 0.4 * k}
+    for level, value in conductance.items():
+        assert figures[f"rout_{level}_mohm"] == pytest.approx(1 / (value + 0.2e-6) / 1e6, rel=1e-3)
+        assert figures[f"rout_agreement_{level}_pct"] == pytest.approx(100 * 0.2e-6 / (value + 0.2e-6), rel=1e-3)
+
+    # 1 / 1.6 uS at one end, and 0.2 / 0.8 at the other
+    assert figures["rout_mohm"] == pytest.approx(figures[f"rout_{least}_mohm"]) == pytest.approx(0.625, rel=1e-3)
+    assert figures["rout_agreement_pct"] == pytest.approx(figures[f"rout_agreement_{worst}_pct"])
+    assert figures["rout_agreement_pct"] == pytest.approx(25.0, rel=1e-3)
+
+
+def sink_alone(tmp_path):
+    """The bench's sink devices by themselves, with in held at 0.5 V: the current they draw."""
+    devices = [line for line in SINK_BENCH.read_text().splitlines() if line.startswith(("XMN", "+"))]
+    assert len([line for line in devices if line.startswith("XMN")]) == 16
+    body = "\n".join(["Iref 0 ref 10u", "Vin in 0 0.5", *devices, ".control", "op",
+                      "let isink_ua = -1e6*i(Vin)", "print isink_ua", ".endc"])
+    return ngspice.simulate(body, ["isink_ua"])["isink_ua"]
+
+
+@pytest.mark.parametrize("offset", [0.005, -0.005])
+def test_sink_bench_against_the_sink_alone(offset, tmp_path):
+    figures = run(SINK_BENCH, SINK_COPY.format(offset=offset), ["copy_error_pct", "vin_min_mv", "vin_mv"], tmp_path)
+    assert figures["vin_mv"] == pytest.approx(500, rel=1e-6)
+    assert figures["vin_min_mv"] == pytest.approx(500, rel=1e-6)
+
+    # Iout = Isink (1 + offset - 0.1 (Vout - 0.4)), worst at 0.2 V for +0.5 % and at 0.6 V for -0.5 %
+    ratio = sink_alone(tmp_path) / 10
+    worst = max(abs(ratio * (1 + offset - 0.1 * (level - 0.4)) - 1) for level in (0.2, 0.6))
+    assert figures["copy_error_pct"] == pytest.approx(100 * worst, rel=1e-3)

@@ -38,20 +38,55 @@ let bw_mhz = f3db_hz/1e6
 print bw_mhz
 set bw_ac = $&bw_mhz
 
-* output resistance at 10 Hz
+* output resistance at three output levels, from .ac at 10 Hz and from a
+* two-point DC slope at +-10 mV
 alter @Iin[acmag]=0
 alter @Vout[acmag]=1
-ac lin 1 10 10
-let rout_mohm = 1/abs(i(Vout))/1e6
-print rout_mohm
-set rout_ac = $&rout_mohm
 
-* output resistance from a two-point DC slope
+alter @Vout[dc]=0.2
+ac lin 1 10 10
+let rout_0p2_mohm = 1/abs(i(Vout))/1e6
+print rout_0p2_mohm
+set rout_ac_0p2 = $&rout_0p2_mohm
+dc Vout 0.19 0.21 0.02
+let rout_dc_0p2_mohm = 0.02/(i(Vout)[0] - i(Vout)[1])/1e6
+print rout_dc_0p2_mohm
+let rout_agreement_0p2_pct = 100*abs($rout_ac_0p2/rout_dc_0p2_mohm - 1)
+print rout_agreement_0p2_pct
+set agreement_0p2 = $&rout_agreement_0p2_pct
+
+alter @Vout[dc]=0.4
+ac lin 1 10 10
+let rout_0p4_mohm = 1/abs(i(Vout))/1e6
+print rout_0p4_mohm
+set rout_ac_0p4 = $&rout_0p4_mohm
 dc Vout 0.39 0.41 0.02
-let rout_dc_mohm = 0.02/(i(Vout)[0] - i(Vout)[1])/1e6
-print rout_dc_mohm
-let rout_agreement_pct = 100*abs($rout_ac/rout_dc_mohm - 1)
+let rout_dc_0p4_mohm = 0.02/(i(Vout)[0] - i(Vout)[1])/1e6
+print rout_dc_0p4_mohm
+let rout_agreement_0p4_pct = 100*abs($rout_ac_0p4/rout_dc_0p4_mohm - 1)
+print rout_agreement_0p4_pct
+set agreement_0p4 = $&rout_agreement_0p4_pct
+
+alter @Vout[dc]=0.6
+ac lin 1 10 10
+let rout_0p6_mohm = 1/abs(i(Vout))/1e6
+print rout_0p6_mohm
+set rout_ac_0p6 = $&rout_0p6_mohm
+dc Vout 0.59 0.61 0.02
+let rout_dc_0p6_mohm = 0.02/(i(Vout)[0] - i(Vout)[1])/1e6
+print rout_dc_0p6_mohm
+let rout_agreement_0p6_pct = 100*abs($rout_ac_0p6/rout_dc_0p6_mohm - 1)
+print rout_agreement_0p6_pct
+set agreement_0p6 = $&rout_agreement_0p6_pct
+
+* least Rout and worst agreement of the three levels
+compose routs values $rout_ac_0p2 $rout_ac_0p4 $rout_ac_0p6
+let rout_mohm = vecmin(routs)
+print rout_mohm
+compose agreements values $agreement_0p2 $agreement_0p4 $agreement_0p6
+let rout_agreement_pct = vecmax(agreements)
 print rout_agreement_pct
+alter @Vout[dc]=0.4
 
 * 1 % input step at 20 ns
 * The 50 ps step limit resolves the 10 to 90 % rise (about 30 ns) to better than 0.2 %.
@@ -68,4 +103,4 @@ let bw_agreement_pct = 100*abs(bw_step_mhz/$bw_ac - 1)
 print bw_agreement_pct
 .endc
 "}
-T {mirror_gd AC and step testbench. Iin is drawn out of in, and out is held by Vout.} 80 -440 0 0 0.3 0.3 {}
+T {mirror_gd AC and step testbench. Iin is drawn out of in, and out is held by Vout (0.2, 0.4 and 0.6 V for Rout).} 80 -440 0 0 0.3 0.3 {}
