@@ -10,6 +10,7 @@ from pathlib import Path
 import pytest
 
 from satprim.analysis import ngspice
+from satprim.cells import mirror_gd
 from satprim.analysis.ngspice import SimulationError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -21,7 +22,7 @@ KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/combined/c
 MODEL = "sky130_fd_pr__pfet_01v8_lvt"
 DEVICE = "@m.xdut.x{unit}.m" + MODEL + "[{name}]"
 UNITS = {"m1": ["m1a", "m1b", "m1c", "m1d"], "m2": ["m2a", "m2b", "m2c", "m2d"]}
-UNIT_W, UNIT_L = 8.0, 4.0
+UNIT_W, UNIT_L = mirror_gd.UNIT_W, mirror_gd.UNIT_L
 IIN = 10e-6
 SEEDS = range(1, 41)
 
@@ -77,7 +78,7 @@ def results():
     point = {device: [f"{device}_{probe}" for probe in PROBES] for device in UNITS}
     jobs = [
         (dc, ["idd_ua", "ratio_pct"], {"include": [NETLIST]}),
-        (ac, ["rout_mohm", "bw_mhz"], {"include": [NETLIST]}),
+        (ac, ["rout_0p4_mohm", "bw_mhz"], {"include": [NETLIST]}),
         (operating_point_body(), point["m1"] + point["m2"], {"include": [NETLIST]}),
     ]
     jobs += [(dc, ["ratio_pct"], {"include": [NETLIST], "seed": seed}) for seed in SEEDS]
@@ -93,9 +94,9 @@ def test_supply_current_is_input_plus_copy(results):
 
 
 def test_output_resistance_is_one_over_gds(results):
-    # Rout = 1/gds of the four output units in parallel
+    # Rout = 1/gds of the four output units in parallel, at the 0.4 V of the operating point
     hand = 1 / results["op"]["m2_gds"] / 1e6
-    assert results["ac"]["rout_mohm"] == pytest.approx(hand, rel=0.15)
+    assert results["ac"]["rout_0p4_mohm"] == pytest.approx(hand, rel=0.15)
 
 
 def test_bandwidth_is_the_input_pole(results):

@@ -5,6 +5,7 @@ import pytest
 
 from satprim import build, tech
 from satprim.cells import mirror_gd
+from satprim.devices import pfet
 from satprim.matching import placement
 
 
@@ -42,8 +43,8 @@ def test_rings_are_closed_tap_loops(built):
     top = layout.cell("mirror_gd")
     tap = layer_region(layout, top, "tap")
     loops = [polygon for polygon in tap.each() if polygon.holes() > 0]
-    # The n-well ring carries two tap strips across it, so it has three openings
-    assert sorted(polygon.holes() for polygon in loops) == [1, 3]
+    # The n-well ring carries three tap strips across it, so it has four openings
+    assert sorted(polygon.holes() for polygon in loops) == [1, 4]
     licon = layer_region(layout, top, "licon")
     for polygon in loops:
         outer = polygon.bbox()
@@ -63,6 +64,55 @@ def test_ports_are_labelled_in_the_top_cell(built):
         number, datatype = tech.LAYERS[f"{metal}_label"]
         found |= {shape.text.string for shape in top.shapes(layout.layer(number, datatype)).each()}
     assert found == set(mirror_gd.PORTS)
+
+
+def labelled(layout, cell, region, metal, text):
+    """The polygons of region under the label text on metal."""
+    number, datatype = tech.LAYERS[f"{metal}_label"]
+    points = [shape.text for shape in cell.shapes(layout.layer(number, datatype)).each() if shape.text.string == text]
+    assert len(points) == 1, f"{text} is labelled {len(points)} times"
+    probe = db.Region(db.Box(points[0].x - 1, points[0].y - 1, points[0].x + 1, points[0].y + 1))
+    return region.interacting(probe)
+
+
+def test_every_array_connection_lands_on_two_vias(built):
+    layout = db.Layout()
+    layout.read(str(built / "mirror_gd.gds"))
+    top = layout.cell("mirror_gd")
+    met1, met2, via, diff = (layer_region(layout, top, name) for name in ("met1", "met2", "via", "diff"))
+    output = labelled(layout, top, met2, "met2", "out")
+    supply = met2 - output
+    assert output.count() == 1 and supply.count() == 2
+
+    # Each unit's strips, found over its own diff column; R0 and MX units have their source on the left
+    units = placement.read_map(built / "cells" / "mirror_gd.map.json")["units"]
+    diffs = {(box.left, box.bottom): box for box in (polygon.bbox() for polygon in diff.each())}
+    half_column = round(pfet.COLUMN / 2 / tech.DBU)
+    counts = {}
+    for unit in units:
+        box = diffs[(round(unit["x"] / tech.DBU), round(unit["y"] / tech.DBU))]
+        source_left = unit["orientation"] in ("R0", "MX")
+        wanted = {"D": [("s", supply), ("d", supply)], "B": [("s", supply), ("d", output)], "A": [("s", supply)]}
+        for role, bus in wanted[unit["device"]]:
+            left = (role == "s") == source_left
+            x = box.left + half_column if left else box.right - half_column
+            y = box.center().y
+            strip = met1.interacting(db.Region(db.Box(x - 1, y - 1, x + 1, y + 1)))
+            assert strip.count() == 1, f"no met1 strip over {unit}"
+            counts[(unit["row"], unit["column"], unit["device"], role)] = via.overlapping(strip).overlapping(bus).count()
+    # 24 sources, 16 dummy drains and 4 B drains
+    assert len(counts) == 44
+    thin = {key: count for key, count in counts.items() if count < 2}
+    assert not thin, f"connections on fewer than two vias (row, column, device, terminal): {thin}"
+
+    # Both ends of each supply bus on the n-well ring
+    ring = labelled(layout, top, met1, "met1", "vdd")
+    centre = top.bbox().center().x
+    for bus in supply.each():
+        onto_ring = via.overlapping(db.Region(bus)).overlapping(ring)
+        right = sum(1 for polygon in onto_ring.each() if polygon.bbox().center().x > centre)
+        ends = (onto_ring.count() - right, right)
+        assert min(ends) >= 2, f"supply bus at y = {bus.bbox().bottom * tech.DBU:.3f} um lands on the ring through {ends} vias"
 
 
 def test_area_inside_the_budget(built):

@@ -42,8 +42,8 @@ C {devices/lab_pin.sym} 260 0 0 1 {name=l2 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 220 70 1 0 {name=l3 sig_type=std_logic lab=in}
 C {devices/lab_pin.sym} 150 0 0 0 {name=l4 sig_type=std_logic lab=in}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 0 0 0 {name=M1a
-L=4
-W=8
+L=5
+W=20
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -60,8 +60,8 @@ C {devices/lab_pin.sym} 400 0 0 1 {name=l6 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 360 70 1 0 {name=l7 sig_type=std_logic lab=in}
 C {devices/lab_pin.sym} 290 0 0 0 {name=l8 sig_type=std_logic lab=in}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 340 0 0 0 {name=M1b
-L=4
-W=8
+L=5
+W=20
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -78,8 +78,8 @@ C {devices/lab_pin.sym} 540 0 0 1 {name=l10 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 500 70 1 0 {name=l11 sig_type=std_logic lab=in}
 C {devices/lab_pin.sym} 430 0 0 0 {name=l12 sig_type=std_logic lab=in}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 0 0 0 {name=M1c
-L=4
-W=8
+L=5
+W=20
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -96,8 +96,8 @@ C {devices/lab_pin.sym} 680 0 0 1 {name=l14 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 640 70 1 0 {name=l15 sig_type=std_logic lab=in}
 C {devices/lab_pin.sym} 570 0 0 0 {name=l16 sig_type=std_logic lab=in}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 620 0 0 0 {name=M1d
-L=4
-W=8
+L=5
+W=20
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -114,8 +114,8 @@ C {devices/lab_pin.sym} 900 0 0 1 {name=l18 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 860 70 1 0 {name=l19 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 790 0 0 0 {name=l20 sig_type=std_logic lab=in}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 840 0 0 0 {name=M2a
-L=4
-W=8
+L=5
+W=20
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -132,8 +132,8 @@ C {devices/lab_pin.sym} 1040 0 0 1 {name=l22 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1000 70 1 0 {name=l23 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 930 0 0 0 {name=l24 sig_type=std_logic lab=in}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 980 0 0 0 {name=M2b
-L=4
-W=8
+L=5
+W=20
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -150,8 +150,8 @@ C {devices/lab_pin.sym} 1180 0 0 1 {name=l26 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1140 70 1 0 {name=l27 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 1070 0 0 0 {name=l28 sig_type=std_logic lab=in}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1120 0 0 0 {name=M2c
-L=4
-W=8
+L=5
+W=20
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -168,8 +168,8 @@ C {devices/lab_pin.sym} 1320 0 0 1 {name=l30 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1280 70 1 0 {name=l31 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 1210 0 0 0 {name=l32 sig_type=std_logic lab=in}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1260 0 0 0 {name=M2d
-L=4
-W=8
+L=5
+W=20
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

@@ -31,7 +31,7 @@ CORNERS = [
 STRESS = "ss_cold"
 
 # Unit W and L of M1, M2 and the tail, in um
-SIZES = [(8, 4), (16, 4), (24, 4), (32, 4), (64, 4), (8, 2), (16, 2)]
+SIZES = [(8, 4), (16, 4), (24, 4), (32, 4), (64, 4), (8, 2), (16, 2), (16, 5), (20, 5), (24, 5)]
 
 # Input pair variants: W, L and body of each of the two devices
 PAIRS = [(8, 1, "vdd"), (16, 1, "vdd"), (32, 1, "vdd"), (64, 1, "vdd"), (8, 1, "source")]
@@ -43,19 +43,21 @@ BANDWIDTH_LIMIT = 2.0
 SIGMA_LIMIT = 1.5
 
 # Cell outline: six unit columns by four unit rows. The fixed parts are what the
-# drawn 1472.5 um2 cell (35.27 by 41.75 um at W = 8, L = 4) holds beyond the
+# drawn 3710.2 um2 cell (41.27 by 89.9 um at W = 20, L = 5) holds beyond the
 # unit pitches: ring and riser room across, bus and gate regions and rings up.
 COLUMNS, ROWS = 6, 4
 COLUMN_EXTRA = 0.58 + 0.42
-WIDTH_FIXED = 35.27 - COLUMNS * (4 + COLUMN_EXTRA)
-HEIGHT_FIXED = 41.75 - ROWS * 8
+DRAWN = (41.27, 89.9)
+WIDTH_FIXED = DRAWN[0] - COLUMNS * (5 + COLUMN_EXTRA)
+HEIGHT_FIXED = DRAWN[1] - ROWS * 20
 
-# Sign-off run on the schematic at tt (build/signoff/mirror_gd.sim.dc+ac), unit
-# W = 8, L = 4: sigma of 100*Iout/Iin over 40 seeds, and the .ac bandwidth
-SIGMA_REFERENCE = 0.862
-BANDWIDTH_REFERENCE = 12.72
-REFERENCE_SIZE = (8, 4)
-SIGNOFF_RUN = "build/signoff/mirror_gd.sim.dc+ac"
+# Sign-off runs on the schematic at tt (signoff sim signoff/mirror_gd.toml dc --schematic --samples 40,
+# and ac --schematic), unit W = 20, L = 5: sigma of 100*Iout/Iin over 40 seeds, and the .ac bandwidth
+SIGMA_REFERENCE = 0.648
+BANDWIDTH_REFERENCE = 5.963
+REFERENCE_SIZE = (20, 5)
+SIGNOFF_RUN = "signoff sim signoff/mirror_gd.toml ac --schematic"
+SIGMA_RUN = "signoff sim signoff/mirror_gd.toml dc --schematic --samples 40"
 
 
 def unit(instance, drain, gate, source, body, w, l):
@@ -268,7 +270,7 @@ def alternatives(rows):
 
 
 def shorter_l(rows):
-    """Each shorter-L size against the L = 4 um size of the same W/L, at the stress corner."""
+    """Each shorter-L size against a longer one of the same W/L, at the stress corner."""
     base = BASELINE_PAIR
     pairs = [(short, long) for short in SIZES for long in SIZES
              if short[1] < long[1] and math.isclose(short[0] / short[1], long[0] / long[1])]
@@ -279,6 +281,28 @@ def shorter_l(rows):
     compared = " and ".join(f"{label(short)} against {label(long)}" for short, long in pairs)
     return (f"A shorter L at the same W/L ({compared}) changes the margin at {STRESS} by "
             f"{min(changes):+.1f} to {max(changes):+.1f} mV, so it buys bandwidth and area, costs mismatch and gains no headroom.")
+
+
+def chosen(rows):
+    """What the drawn size gives a tail on its gate line at the stress corner."""
+    base = BASELINE_PAIR
+    stress = rows[(REFERENCE_SIZE, STRESS)]
+    widest = max(range(len(PAIRS)), key=lambda index: stress[f"tail{index}_margin_mv"])
+    before = rows[(SIZES[0], STRESS)]
+    return [
+        "## The drawn size",
+        "",
+        f"`mirror_gd` is drawn at unit W / L = {label(REFERENCE_SIZE)} um ({area(*REFERENCE_SIZE):.1f} um2 in this "
+        f"model). At {STRESS} its Vsg is {stress['vsg_mv']:.1f} mV and its vdsat {stress['vdsat_mv']:.1f} mV, "
+        f"against {before['vsg_mv']:.1f} and {before['vdsat_mv']:.1f} mV at {label(SIZES[0])} um, so the sink "
+        f"that feeds `in` gains {before['vsg_mv'] - stress['vsg_mv']:.1f} mV. A tail on this gate line gains "
+        f"almost nothing from it. With the W = {PAIRS[base][0]:g} um pair it has Vsd = "
+        f"{stress[f'tail{base}_vsd_mv']:.1f} mV and a margin of {stress[f'tail{base}_margin_mv']:.1f} mV at "
+        f"{STRESS}, and carries {stress[f'tail{base}_ua']:.2f} uA. Even the pair of {pair_name(widest)} leaves "
+        f"it {stress[f'tail{widest}_margin_mv']:.1f} mV. The comparator's tail therefore takes its bias from a "
+        "leg of its own at a lower current density, fed from the mirror's output, and not from this gate line.",
+        "",
+    ]
 
 
 def largest_width(l):
@@ -292,9 +316,10 @@ def render(rows, sigma_vth_reference):
     pair_w, pair_l, _ = PAIRS[base]
     reference = rows[(REFERENCE_SIZE, "tt")]
     stress = {size: rows[(size, STRESS)] for size in SIZES}
-    # The widest unit at the reference L that still meets the cell's limits
-    widest = max((size for size in within_limits(verdicts) if size[1] == REFERENCE_SIZE[1]), key=lambda size: size[0],
-                 default=REFERENCE_SIZE)
+    # The widest unit at the first size's L that still meets the cell's limits
+    smallest = SIZES[0]
+    widest = max((size for size in within_limits(verdicts) if size[1] == smallest[1]), key=lambda size: size[0],
+                 default=smallest)
     vsd = [stress[size][f"tail{base}_vsd_mv"] for size in SIZES]
     current = [stress[size][f"tail{base}_ua"] for size in SIZES]
     tail_matches = max(abs(row[f"tail{base}_vdsat_mv"] - row["vdsat_mv"]) for row in rows.values())
@@ -312,7 +337,7 @@ def render(rows, sigma_vth_reference):
         f"Vcm = {VCM:g} V and both drains held at 0 V. The tail has {UNITS} units, so it copies the full "
         f"{IIN * 1e6:g} uA. The tail's vdsat is within {tail_matches:.1f} mV of M1's at every size and corner, "
         "which confirms that the tail's own width cannot lower it. Widening M1 and M2 does lower vdsat "
-        f"(from {stress[REFERENCE_SIZE]['vdsat_mv']:.1f} mV at W = {REFERENCE_SIZE[0]:g} um to "
+        f"(from {stress[smallest]['vdsat_mv']:.1f} mV at W = {smallest[0]:g} um to "
         f"{stress[widest]['vdsat_mv']:.1f} mV at W = {widest[0]:g} um, L = {widest[1]:g} um, at {STRESS}), but the tail's Vsd at {STRESS} is only {min(vsd):.1f} to "
         f"{max(vsd):.1f} mV over every size. That Vsd is what the pair's Vsg leaves of Vdd - Vcm, and the "
         f"mirror cannot raise it. At {STRESS} the tail is in triode and carries {min(current):.2f} to "
@@ -328,6 +353,7 @@ def render(rows, sigma_vth_reference):
         "",
         verdict,
         "",
+        *chosen(rows),
         "## What would serve instead",
         "",
         "Every deck also carried copies of the tail with wider pairs and with the pair's body tied to its common "
@@ -385,17 +411,18 @@ def render(rows, sigma_vth_reference):
         f"The area is the drawn cell scaled to the unit size. The cell holds {COLUMNS} by {ROWS} unit sites "
         f"(8 active, 16 dummies) of pitch (L + {COLUMN_EXTRA:.2f}) um across and W um up, "
         f"plus {WIDTH_FIXED:.2f} um across and {HEIGHT_FIXED:.2f} um up for the rings, risers, buses and gate "
-        "regions, as taken from the drawn 1472.5 um2 cell at W = 8, L = 4 um. The widest unit that fits "
-        f"{AREA_LIMIT:.0f} um2 at L = 4 um is W = {largest_width(4):.1f} um.",
+        f"regions, as taken from the drawn {DRAWN[0] * DRAWN[1]:.1f} um2 cell at W / L = {label(REFERENCE_SIZE)} um. "
+        f"The widest unit that fits {AREA_LIMIT:.0f} um2 is W = {largest_width(4):.1f} um at L = 4 um and "
+        f"W = {largest_width(5):.1f} um at L = 5 um.",
         "",
-        "The bandwidth is gm1/(2 pi Cgg) with the diode's gm and the cgg of all eight units. At W = 8, L = 4 um "
+        f"The bandwidth is gm1/(2 pi Cgg) with the diode's gm and the cgg of all eight units. At W / L = {label(REFERENCE_SIZE)} um "
         f"it reads {reference['bandwidth_mhz']:.2f} MHz at tt against the {BANDWIDTH_REFERENCE:g} MHz of the .ac "
         f"sign-off run on the schematic (`{SIGNOFF_RUN}`), so it errs low. It leaves out the tail's gate "
         "capacitance, which will hang on the same line in the comparator.",
         "",
         "The mismatch sigma is an estimate, sigma(Iout/Iin) = (gm/Id) * sigma_vth * sqrt(2/N) with N = 4 units "
-        f"per device. We backed sigma_vth = {sigma_vth_reference:.3f} mV at W = 8, L = 4 um out of the 40-sample "
-        f"schematic result of {SIGMA_REFERENCE:g} % at tt from the same sign-off run "
+        f"per device. We backed sigma_vth = {sigma_vth_reference:.3f} mV at W / L = {label(REFERENCE_SIZE)} um out of the 40-sample "
+        f"schematic result of {SIGMA_REFERENCE:g} % at tt (`{SIGMA_RUN}`) "
         f"(gm/Id = {reference['gm_over_id']:.2f} /V there), scaled it as 1/sqrt(W L) and held it over corners "
         "and temperature.",
         "",

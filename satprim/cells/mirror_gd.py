@@ -10,8 +10,8 @@ NAME = "mirror_gd"
 PORTS = ("vdd", "vss", "in", "out")
 
 # Unit device: each of M1 and M2 is four of these
-UNIT_W = 8.0
-UNIT_L = 4.0
+UNIT_W = 20.0
+UNIT_L = 5.0
 
 # n-well ring to substrate ring, tap edge to tap edge
 RING_GAP = 0.5
@@ -36,14 +36,14 @@ def draw(layout):
     substrate = rings.substrate_ring(top, rings.around(nwell_outer, RING_GAP), "vss")
     centroid.draw_tap_strips(top, array, nwell_ring)
 
-    # Supply buses onto both sides of the n-well ring
+    # Supply buses onto both sides of the n-well ring, each through two vias
     size = rule("via.1a")
     for bus in array.supply:
         for side in nwell_ring.metal[2:]:
             x = side.center().x
             reach = round(size / 2 + rule("m2.5"), 3)
             geo.box(top, "met2", round(min(x - reach, bus.left), 3), bus.bottom, round(max(x + reach, bus.right), 3), bus.top)
-            centroid.via_stack(top, x, bus.bottom, bus.top)
+            centroid.via_pair(top, x, bus.bottom, bus.top)
 
     # Ports
     geo.label(top, "met1", "vdd", nwell_ring.metal[0])

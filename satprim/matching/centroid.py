@@ -20,9 +20,16 @@ PATTERN_1TO1 = ("ABBA", "BAAB")
 
 UNIT_GAP = 0.42           # diff to diff between neighbouring units
 BUS_REGION = 1.4          # diff to diff across a bus region (tap strip and two met2 buses)
-GATE_REGION = 1.66        # diff to diff across the two gate bars
-BUS = 0.3                 # met2 bus height
-REACH = 0.05              # strip overrun past a bus, for via.5a
+HEAD = round(pfet.HEAD_GAP + rule("licon.1") + rule("licon.8a"), 3)  # diff edge to the top of a poly head
+HEAD_CLEAR = 0.15         # poly head to a tap strip, with nsd.5b of implant between
+TAP_STRIP = 0.41          # tap strip width
+# Every strip lands on its bus through two vias stacked across the bus, so that one open via loses no unit
+VIAS_ACROSS = round(2 * rule("via.1a") + rule("via.2"), 3)
+BUS = round(VIAS_ACROSS + 2 * rule("m2.4"), 3)         # met2 bus height
+# The 0.26 um strip encloses a via by only via.4a at its sides, so its end must clear the outer via by via.5a
+REACH = round(rule("via.5a") - rule("m2.4"), 3)        # strip overrun past a bus
+# Diff edge to the nearer bus, with m1.2 left between a dummy drain's end and a B drain's end on one column
+BUS_INSET = round((BUS_REGION - 2 * BUS - 2 * REACH - rule("m1.2")) / 2, 3)
 EDGE_GAP = 1.4            # array edge to the inner edge of the n-well ring, room for the output risers
 END_GAP = 1.2             # outer diff to the ring across a dummy row's gate heads
 RISER = 0.3               # width of a vertical met2 output riser
@@ -66,13 +73,19 @@ def place(unit_width, unit_height, x, y, flipped, mirrored):
     return db.DTrans(rotation, db.DVector(round(x + unit_width * mirrored, 3), round(y + unit_height * flipped, 3)))
 
 
-def via_stack(cell, x, low, high):
-    """A via centred at x between the heights low and high (a bus)."""
-    size = rule("via.1a")
+def via_pair(cell, x, low, high):
+    """Two vias centred at x, one above the other, between the heights low and high (a bus); returns them."""
+    size, space = rule("via.1a"), rule("via.2")
+    if high - low < VIAS_ACROSS + 2 * rule("m2.4") - 1e-9:
+        raise ValueError(f"a bus {high - low:.3f} um tall cannot hold two vias")
     middle = round((low + high) / 2, 3)
-    bottom = round(middle - size / 2, 3)
-    bottom = round(round(bottom / 0.005) * 0.005, 3)
-    geo.box(cell, "via", round(x - size / 2, 3), bottom, round(x + size / 2, 3), round(bottom + size, 3))
+    bottom = round(round((middle - VIAS_ACROSS / 2) / 0.005) * 0.005, 3)
+    vias = []
+    for index in range(2):
+        via_bottom = round(bottom + index * (size + space), 3)
+        vias.append(geo.box(cell, "via", round(x - size / 2, 3), via_bottom, round(x + size / 2, 3),
+                            round(via_bottom + size, 3)))
+    return vias
 
 
 def extend(cell, strip, to):
@@ -108,7 +121,8 @@ def common_centroid(layout, name, w, l, pattern=PATTERN_1TO1, kit="sky130"):
     # Row heights: dummy, bus region, active, gate region, active (flipped), bus region, dummy
     bottoms = [0.0]
     bottoms.append(round(bottoms[0] + unit_height + BUS_REGION, 3))
-    bottoms.append(round(bottoms[1] + unit_height + GATE_REGION, 3))
+    gate_region = round(2 * (HEAD + HEAD_CLEAR) + TAP_STRIP, 3)
+    bottoms.append(round(bottoms[1] + unit_height + gate_region, 3))
     bottoms.append(round(bottoms[2] + unit_height + BUS_REGION, 3))
     flips = [True, False, True, False]
     width = round(columns * pitch - UNIT_GAP, 3)
@@ -124,21 +138,23 @@ def common_centroid(layout, name, w, l, pattern=PATTERN_1TO1, kit="sky130"):
     # Bus regions: supply bus on the dummy side, output bus on the active side
     regions = [(round(bottoms[0] + unit_height, 3), bottoms[1]), (round(bottoms[2] + unit_height, 3), bottoms[3])]
     left_edge, right_edge = round(-EDGE_GAP, 3), round(width + EDGE_GAP, 3)
-    supply_y = [(round(regions[0][0] + 0.05, 3), round(regions[0][0] + 0.05 + BUS, 3)),
-                (round(regions[1][1] - 0.05 - BUS, 3), round(regions[1][1] - 0.05, 3))]
-    output_y = [(round(regions[0][1] - 0.05 - BUS, 3), round(regions[0][1] - 0.05, 3)),
-                (round(regions[1][0] + 0.05, 3), round(regions[1][0] + 0.05 + BUS, 3))]
+    supply_y = [(round(regions[0][0] + BUS_INSET, 3), round(regions[0][0] + BUS_INSET + BUS, 3)),
+                (round(regions[1][1] - BUS_INSET - BUS, 3), round(regions[1][1] - BUS_INSET, 3))]
+    output_y = [(round(regions[0][1] - BUS_INSET - BUS, 3), round(regions[0][1] - BUS_INSET, 3)),
+                (round(regions[1][0] + BUS_INSET, 3), round(regions[1][0] + BUS_INSET + BUS, 3))]
     riser_left = [round(-EDGE_GAP / 2 - RISER / 2, 3), round(width + EDGE_GAP / 2 - RISER / 2, 3)]
     output = [geo.box(cell, "met2", riser_left[0], low, round(riser_left[1] + RISER, 3), high) for low, high in output_y]
     for left in riser_left:
         geo.box(cell, "met2", left, output_y[0][0], round(left + RISER, 3), output_y[1][1])
 
-    # Tap strips across the middle of each bus region keep every p+ diff within LU.3 of an n-tap
+    # Tap strips across the middle of each bus region and of the gate region put an n-tap on both sides of
+    # every active row, so that tall units keep every p+ diff within LU.3 of a tap
     tap_strips = []
-    for low, high in regions:
+    gate_middle = (bottoms[1] + unit_height + bottoms[2]) / 2
+    for low, high in regions + [(gate_middle, gate_middle)]:
         middle = (low + high) / 2
-        bottom = round(round((middle - 0.205) / 0.005) * 0.005, 3)
-        tap_strips.append(db.DBox(left_edge, bottom, right_edge, round(bottom + 0.41, 3)))
+        bottom = round(round((middle - TAP_STRIP / 2) / 0.005) * 0.005, 3)
+        tap_strips.append(db.DBox(left_edge, bottom, right_edge, round(bottom + TAP_STRIP, 3)))
 
     # Source and drain columns
     row_bus = {0: 0, 1: 0, 2: 1, 3: 1}
@@ -158,16 +174,16 @@ def common_centroid(layout, name, w, l, pattern=PATTERN_1TO1, kit="sky130"):
             pads.append(pad)
             gate_far = pad.bottom if toward_bus_up else pad.top
             extend(cell, strips["s"], supply_far)
-            via_stack(cell, strips["s"].center().x, supply_low, supply_high)
+            via_pair(cell, strips["s"].center().x, supply_low, supply_high)
             if item.device == "D":
                 extend(cell, strips["d"], supply_far)
-                via_stack(cell, strips["d"].center().x, supply_low, supply_high)
+                via_pair(cell, strips["d"].center().x, supply_low, supply_high)
                 extend(cell, strips["s"], gate_far)
                 bridge = strips["s"] + pad
                 geo.box(cell, "met1", bridge.left, pad.bottom, bridge.right, pad.top)
             elif item.device == "B":
                 extend(cell, strips["d"], output_far)
-                via_stack(cell, strips["d"].center().x, output_low, output_high)
+                via_pair(cell, strips["d"].center().x, output_low, output_high)
             else:
                 extend(cell, strips["d"], gate_far)
         if row in (1, 2):

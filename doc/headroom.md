@@ -10,15 +10,22 @@ Every figure is from the operating point at Iin = 10 uA, Vdd = 1.0 V and the mir
 
 | Unit W / L (um) | Area (um2) | Bandwidth, worst (MHz) | Sigma, worst (%) | M1 vdsat at ss_cold (mV) | Tail Vsd at ss_cold (mV) | Margin at ss_cold (mV) | Meets all |
 |---|---:|---:|---:|---:|---:|---:|---|
-| 8 / 4 | 1472.5 | 8.32 (ff_hot) | 1.07 (ss_cold) | 160.0 | 51.5 | -133.6 | no (margin) |
-| 16 / 4 | 2601.2 | 6.07 (ff_hot) | 0.96 (ss_cold) | 119.4 | 46.4 | -98.0 | no (margin) |
-| 24 / 4 | 3729.8 | 5.02 (ff_hot) | 0.89 (ss_cold) | 101.0 | 43.9 | -82.1 | no (margin) |
-| 32 / 4 | 4858.4 | 4.35 (ff_hot) | 0.83 (ss_cold) | 89.9 | 42.3 | -72.6 | no (area, margin) |
-| 64 / 4 | 9373.0 | 2.96 (ff_hot) | 0.68 (ss_cold) | 68.7 | 39.0 | -54.7 | no (area, margin) |
-| 8 / 2 | 971.5 | 27.69 (ff_hot) | 1.99 (ss_cold) | 125.6 | 48.5 | -102.1 | no (sigma, margin) |
-| 16 / 2 | 1716.2 | 19.62 (ff_hot) | 1.70 (ss_cold) | 94.6 | 44.5 | -75.1 | no (sigma, margin) |
+| 8 / 4 | 1477.8 | 8.32 (ff_hot) | 1.12 (ss_cold) | 160.0 | 51.5 | -133.6 | no (margin) |
+| 16 / 4 | 2606.5 | 6.07 (ff_hot) | 1.01 (ss_cold) | 119.4 | 46.4 | -98.0 | no (margin) |
+| 24 / 4 | 3735.1 | 5.02 (ff_hot) | 0.93 (ss_cold) | 101.0 | 43.9 | -82.1 | no (margin) |
+| 32 / 4 | 4863.7 | 4.35 (ff_hot) | 0.87 (ss_cold) | 89.9 | 42.3 | -72.6 | no (area, margin) |
+| 64 / 4 | 9378.3 | 2.96 (ff_hot) | 0.71 (ss_cold) | 68.7 | 39.0 | -54.7 | no (area, margin) |
+| 8 / 2 | 975.0 | 27.69 (ff_hot) | 2.09 (ss_cold) | 125.6 | 48.5 | -102.1 | no (sigma, margin) |
+| 16 / 2 | 1719.7 | 19.62 (ff_hot) | 1.78 (ss_cold) | 94.6 | 44.5 | -75.1 | no (sigma, margin) |
+| 16 / 5 | 3049.9 | 4.27 (ff_hot) | 0.84 (ss_cold) | 129.7 | 47.1 | -107.7 | no (margin) |
+| 20 / 5 | 3710.2 | 3.86 (ff_hot) | 0.81 (ss_cold) | 118.2 | 45.5 | -97.7 | no (margin) |
+| 24 / 5 | 4370.5 | 3.55 (ff_hot) | 0.78 (ss_cold) | 109.6 | 44.3 | -90.3 | no (area, margin) |
 
-No size within 4000 um2, 2 MHz and 1.5 % gives the tail its headroom at ss_cold. The best of them is unit W / L = 24 / 4 um (3729.8 um2, 5.02 MHz at ff_hot, 0.89 % at ss_cold). Its tail has Vsd = 43.9 mV at ss_cold against the 126.0 mV it needs (vdsat of 101.0 mV plus 25 mV), so the margin is short by 82.1 mV. With that Vsd, the tail would need a vdsat below 18.9 mV, and the lowest we saw on any size was 68.7 mV.
+No size within 4000 um2, 2 MHz and 1.5 % gives the tail its headroom at ss_cold. The best of them is unit W / L = 24 / 4 um (3735.1 um2, 5.02 MHz at ff_hot, 0.93 % at ss_cold). Its tail has Vsd = 43.9 mV at ss_cold against the 126.0 mV it needs (vdsat of 101.0 mV plus 25 mV), so the margin is short by 82.1 mV. With that Vsd, the tail would need a vdsat below 18.9 mV, and the lowest we saw on any size was 68.7 mV.
+
+## The drawn size
+
+`mirror_gd` is drawn at unit W / L = 20 / 5 um (3710.2 um2 in this model). At ss_cold its Vsg is 804.8 mV and its vdsat 118.2 mV, against 863.4 and 160.0 mV at 8 / 4 um, so the sink that feeds `in` gains 58.5 mV. A tail on this gate line gains almost nothing from it. With the W = 8 um pair it has Vsd = 45.5 mV and a margin of -97.7 mV at ss_cold, and carries 5.17 uA. Even the pair of 64 / 1, body at vdd leaves it -26.7 mV. The comparator's tail therefore takes its bias from a leg of its own at a lower current density, fed from the mirror's output, and not from this gate line.
 
 ## What would serve instead
 
@@ -33,8 +40,11 @@ Every deck also carried copies of the tail with wider pairs and with the pair's 
 | 64 / 4 | -54.7 (39.0) | -31.8 (61.9) | -5.6 (88.1) | 21.4 (115.1) | -49.9 (43.9) |
 | 8 / 2 | -102.1 (48.5) | -80.4 (70.2) | -56.5 (94.1) | -31.5 (119.1) | -95.8 (54.8) |
 | 16 / 2 | -75.1 (44.5) | -52.8 (66.8) | -27.9 (91.7) | -1.9 (117.7) | -69.4 (50.2) |
+| 16 / 5 | -107.7 (47.1) | -86.3 (68.5) | -62.6 (92.2) | -37.6 (117.2) | -101.8 (53.0) |
+| 20 / 5 | -97.7 (45.5) | -76.1 (67.0) | -52.1 (91.0) | -26.7 (116.4) | -92.0 (51.2) |
+| 24 / 5 | -90.3 (44.3) | -68.6 (65.9) | -44.3 (90.2) | -18.6 (116.0) | -84.8 (49.8) |
 
-A wider pair lowers its own Vsg and so leaves the tail more Vsd, and a lower tail density lowers the vdsat the tail needs. Tying the pair's body to its source gains only 5.5 mV at 24 / 4 um, because the common source sits close to vdd. The kit holds no pfet of lower threshold than pfet_01v8_lvt. A shorter L at the same W/L (8 / 2 against 16 / 4 and 16 / 2 against 32 / 4) changes the margin at ss_cold by -4.2 to -2.5 mV, so it buys bandwidth and area, costs mismatch and gains no headroom. Vcm stays at 0.2 V as the specification fixes it.
+A wider pair lowers its own Vsg and so leaves the tail more Vsd, and a lower tail density lowers the vdsat the tail needs. Tying the pair's body to its source gains only 5.5 mV at 24 / 4 um, because the common source sits close to vdd. The kit holds no pfet of lower threshold than pfet_01v8_lvt. A shorter L at the same W/L (16 / 4 against 20 / 5 and 8 / 2 against 16 / 4 and 8 / 2 against 20 / 5 and 16 / 2 against 32 / 4) changes the margin at ss_cold by -4.4 to -0.3 mV, so it buys bandwidth and area, costs mismatch and gains no headroom. Vcm stays at 0.2 V as the specification fixes it.
 
 Only these pairings close the margin at ss_cold:
 
@@ -45,11 +55,11 @@ None of them is a size the mirror itself can take, so each needs a tail bias leg
 
 ## Area, bandwidth and mismatch estimates
 
-The area is the drawn cell scaled to the unit size. The cell holds 6 by 4 unit sites (8 active, 16 dummies) of pitch (L + 1.00) um across and W um up, plus 5.27 um across and 9.75 um up for the rings, risers, buses and gate regions, as taken from the drawn 1472.5 um2 cell at W = 8, L = 4 um. The widest unit that fits 4000 um2 at L = 4 um is W = 25.9 um.
+The area is the drawn cell scaled to the unit size. The cell holds 6 by 4 unit sites (8 active, 16 dummies) of pitch (L + 1.00) um across and W um up, plus 5.27 um across and 9.90 um up for the rings, risers, buses and gate regions, as taken from the drawn 3710.2 um2 cell at W / L = 20 / 5 um. The widest unit that fits 4000 um2 is W = 25.9 um at L = 4 um and W = 21.8 um at L = 5 um.
 
-The bandwidth is gm1/(2 pi Cgg) with the diode's gm and the cgg of all eight units. At W = 8, L = 4 um it reads 10.53 MHz at tt against the 12.72 MHz of the .ac sign-off run on the schematic (`build/signoff/mirror_gd.sim.dc+ac`), so it errs low. It leaves out the tail's gate capacitance, which will hang on the same line in the comparator.
+The bandwidth is gm1/(2 pi Cgg) with the diode's gm and the cgg of all eight units. At W / L = 20 / 5 um it reads 5.04 MHz at tt against the 5.963 MHz of the .ac sign-off run on the schematic (`signoff sim signoff/mirror_gd.toml ac --schematic`), so it errs low. It leaves out the tail's gate capacitance, which will hang on the same line in the comparator.
 
-The mismatch sigma is an estimate, sigma(Iout/Iin) = (gm/Id) * sigma_vth * sqrt(2/N) with N = 4 units per device. We backed sigma_vth = 1.512 mV at W = 8, L = 4 um out of the 40-sample schematic result of 0.862 % at tt from the same sign-off run (gm/Id = 8.06 /V there), scaled it as 1/sqrt(W L) and held it over corners and temperature.
+The mismatch sigma is an estimate, sigma(Iout/Iin) = (gm/Id) * sigma_vth * sqrt(2/N) with N = 4 units per device. We backed sigma_vth = 0.897 mV at W / L = 20 / 5 um out of the 40-sample schematic result of 0.648 % at tt (`signoff sim signoff/mirror_gd.toml dc --schematic --samples 40`) (gm/Id = 10.22 /V there), scaled it as 1/sqrt(W L) and held it over corners and temperature.
 
 ## Results per corner
 
@@ -66,6 +76,9 @@ The worst corner of each row is in bold (highest for Vsg, vdsat, gm/Id and sigma
 | 64 / 4 | 505.9 | 628.9 | 334.5 | **709.3** | 414.8 | 549.0 | 254.9 |
 | 8 / 2 | 618.2 | 727.8 | 460.4 | **808.2** | 540.9 | 648.4 | 380.9 |
 | 16 / 2 | 559.6 | 678.0 | 392.6 | **759.5** | 474.0 | 597.2 | 311.9 |
+| 16 / 5 | 645.4 | 747.0 | 496.5 | **823.2** | 572.4 | 672.2 | 421.8 |
+| 20 / 5 | 622.7 | 727.9 | 469.8 | **804.8** | 546.4 | 652.1 | 394.2 |
+| 24 / 5 | 605.3 | 713.3 | 449.4 | **790.8** | 526.7 | 636.8 | 373.1 |
 
 ### M1 vdsat (mV)
 
@@ -78,6 +91,9 @@ The worst corner of each row is in bold (highest for Vsg, vdsat, gm/Id and sigma
 | 64 / 4 | 89.1 | 73.2 | 110.8 | 68.7 | 106.1 | 78.1 | **116.1** |
 | 8 / 2 | 159.9 | 133.4 | 194.9 | 125.6 | 186.7 | 142.1 | **203.9** |
 | 16 / 2 | 121.2 | 100.5 | 149.0 | 94.6 | 142.8 | 107.0 | **155.9** |
+| 16 / 5 | 167.7 | 138.7 | 206.7 | 129.7 | 197.1 | 148.8 | **217.3** |
+| 20 / 5 | 153.0 | 126.4 | 188.8 | 118.2 | 180.0 | 135.5 | **198.4** |
+| 24 / 5 | 142.0 | 117.2 | 175.5 | 109.6 | 167.3 | 125.6 | **184.4** |
 
 ### M1 gm/Id (1/V)
 
@@ -90,6 +106,9 @@ The worst corner of each row is in bold (highest for Vsg, vdsat, gm/Id and sigma
 | 64 / 4 | 14.71 | 17.46 | 12.69 | **17.94** | 12.99 | 16.91 | 12.31 |
 | 8 / 2 | 10.76 | 12.69 | 9.24 | **13.18** | 9.51 | 12.15 | 8.91 |
 | 16 / 2 | 13.08 | 15.46 | 11.29 | **15.92** | 11.57 | 14.93 | 10.95 |
+| 16 / 5 | 9.50 | 11.29 | 8.05 | **11.84** | 8.35 | 10.69 | 7.72 |
+| 20 / 5 | 10.22 | 12.16 | 8.68 | **12.74** | 9.00 | 11.54 | 8.33 |
+| 24 / 5 | 10.83 | 12.90 | 9.21 | **13.49** | 9.54 | 12.25 | 8.85 |
 
 ### Mirror bandwidth estimate (MHz)
 
@@ -102,18 +121,24 @@ The worst corner of each row is in bold (highest for Vsg, vdsat, gm/Id and sigma
 | 64 / 4 | 3.97 | 5.10 | 3.13 | 5.43 | 3.27 | 4.75 | **2.96** |
 | 8 / 2 | 35.75 | 44.28 | 29.39 | 47.97 | 30.93 | 40.56 | **27.69** |
 | 16 / 2 | 25.83 | 32.76 | 20.72 | 35.02 | 21.70 | 30.40 | **19.62** |
+| 16 / 5 | 5.54 | 6.83 | 4.57 | 7.52 | 4.86 | 6.16 | **4.27** |
+| 20 / 5 | 5.04 | 6.29 | 4.13 | 6.92 | 4.39 | 5.67 | **3.86** |
+| 24 / 5 | 4.67 | 5.87 | 3.79 | 6.45 | 4.03 | 5.30 | **3.55** |
 
 ### Mismatch sigma estimate (%)
 
 | Unit W / L (um) | tt | tt_cold | tt_hot | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---:|---:|---:|---:|---:|---:|---:|
-| 8 / 4 | 0.86 | 1.02 | 0.73 | **1.07** | 0.76 | 0.96 | 0.70 |
-| 16 / 4 | 0.77 | 0.92 | 0.66 | **0.96** | 0.68 | 0.87 | 0.63 |
-| 24 / 4 | 0.71 | 0.85 | 0.61 | **0.89** | 0.63 | 0.81 | 0.59 |
-| 32 / 4 | 0.67 | 0.80 | 0.57 | **0.83** | 0.59 | 0.76 | 0.55 |
-| 64 / 4 | 0.56 | 0.66 | 0.48 | **0.68** | 0.49 | 0.64 | 0.47 |
-| 8 / 2 | 1.63 | 1.92 | 1.40 | **1.99** | 1.44 | 1.84 | 1.35 |
-| 16 / 2 | 1.40 | 1.65 | 1.21 | **1.70** | 1.24 | 1.60 | 1.17 |
+| 8 / 4 | 0.90 | 1.07 | 0.77 | **1.12** | 0.79 | 1.01 | 0.73 |
+| 16 / 4 | 0.81 | 0.96 | 0.69 | **1.01** | 0.72 | 0.91 | 0.66 |
+| 24 / 4 | 0.75 | 0.89 | 0.64 | **0.93** | 0.66 | 0.85 | 0.62 |
+| 32 / 4 | 0.70 | 0.84 | 0.60 | **0.87** | 0.62 | 0.80 | 0.58 |
+| 64 / 4 | 0.58 | 0.69 | 0.50 | **0.71** | 0.51 | 0.67 | 0.49 |
+| 8 / 2 | 1.71 | 2.01 | 1.46 | **2.09** | 1.51 | 1.93 | 1.41 |
+| 16 / 2 | 1.47 | 1.73 | 1.27 | **1.78** | 1.30 | 1.67 | 1.23 |
+| 16 / 5 | 0.67 | 0.80 | 0.57 | **0.84** | 0.59 | 0.76 | 0.55 |
+| 20 / 5 | 0.65 | 0.77 | 0.55 | **0.81** | 0.57 | 0.73 | 0.53 |
+| 24 / 5 | 0.63 | 0.75 | 0.53 | **0.78** | 0.55 | 0.71 | 0.51 |
 
 ### Tail Vsd (mV)
 
@@ -126,6 +151,9 @@ The worst corner of each row is in bold (highest for Vsg, vdsat, gm/Id and sigma
 | 64 / 4 | 166.4 | 87.4 | 286.5 | **39.0** | 219.5 | 149.4 | 353.5 |
 | 8 / 2 | 170.9 | 95.4 | 288.5 | **48.5** | 223.0 | 153.5 | 355.0 |
 | 16 / 2 | 169.0 | 92.0 | 287.5 | **44.5** | 221.4 | 152.0 | 354.0 |
+| 16 / 5 | 169.1 | 93.5 | 287.9 | **47.1** | 221.7 | 151.6 | 355.2 |
+| 20 / 5 | 168.2 | 92.0 | 287.5 | **45.5** | 221.0 | 150.8 | 354.9 |
+| 24 / 5 | 167.6 | 90.9 | 287.3 | **44.3** | 220.5 | 150.3 | 354.8 |
 
 ### Tail vdsat (mV)
 
@@ -138,6 +166,9 @@ The worst corner of each row is in bold (highest for Vsg, vdsat, gm/Id and sigma
 | 64 / 4 | 89.1 | 73.2 | 110.8 | 68.7 | 106.1 | 78.1 | **116.1** |
 | 8 / 2 | 159.9 | 133.4 | 194.9 | 125.6 | 186.7 | 142.1 | **203.9** |
 | 16 / 2 | 121.2 | 100.5 | 149.0 | 94.6 | 142.8 | 107.0 | **155.9** |
+| 16 / 5 | 167.7 | 138.7 | 206.7 | 129.8 | 197.1 | 148.8 | **217.3** |
+| 20 / 5 | 153.0 | 126.4 | 188.8 | 118.2 | 180.0 | 135.5 | **198.4** |
+| 24 / 5 | 142.0 | 117.2 | 175.5 | 109.6 | 167.3 | 125.6 | **184.4** |
 
 ### Tail current (uA)
 
@@ -150,6 +181,9 @@ The worst corner of each row is in bold (highest for Vsg, vdsat, gm/Id and sigma
 | 64 / 4 | 9.50 | 8.49 | 9.94 | **5.87** | 9.75 | 9.39 | 10.13 |
 | 8 / 2 | 8.91 | 7.37 | 9.71 | **4.87** | 9.33 | 8.78 | 9.96 |
 | 16 / 2 | 9.16 | 7.82 | 9.83 | **5.27** | 9.52 | 9.01 | 10.07 |
+| 16 / 5 | 9.14 | 7.63 | 9.79 | **5.01** | 9.48 | 9.06 | 9.94 |
+| 20 / 5 | 9.26 | 7.83 | 9.83 | **5.17** | 9.57 | 9.18 | 9.97 |
+| 24 / 5 | 9.34 | 7.99 | 9.85 | **5.30** | 9.62 | 9.26 | 9.98 |
 
 ### Tail margin, Vsd - vdsat - 25 mV (mV)
 
@@ -162,3 +196,6 @@ The worst corner of each row is in bold (highest for Vsg, vdsat, gm/Id and sigma
 | 64 / 4 | 52.3 | -10.8 | 150.7 | **-54.7** | 88.4 | 46.3 | 212.4 |
 | 8 / 2 | -14.0 | -63.0 | 68.7 | **-102.1** | 11.3 | -13.6 | 126.1 |
 | 16 / 2 | 22.8 | -33.4 | 113.5 | **-75.1** | 53.5 | 20.0 | 173.1 |
+| 16 / 5 | -23.6 | -70.2 | 56.1 | **-107.7** | -0.4 | -22.1 | 112.9 |
+| 20 / 5 | -9.8 | -59.4 | 73.7 | **-97.7** | 16.0 | -9.7 | 131.5 |
+| 24 / 5 | 0.6 | -51.3 | 86.9 | **-90.3** | 28.2 | -0.3 | 145.4 |
