@@ -61,6 +61,29 @@ def section(path, name):
     return cards
 
 
+def crossed_section(path, fet, res, cap):
+    """The cards of the kit's section fet with the resistor and capacitor corners res and cap ("low" or
+    "high") in place of its nominal ones, the same swap that signoff makes for a corner's res and cap."""
+    for value in (res, cap):
+        if value not in ("low", "high"):
+            raise SimulationError(f"res and cap must be low or high, not {value}")
+    swaps = [("parameters_res_nom.spice", f"parameters_res_{res}.spice"),
+             ("parameters_cap_nom.spice", f"parameters_cap_{cap}.spice"),
+             ("rescap/res_typical__cap_typical", f"rescap/res_{res}__cap_{cap}")]
+
+    cards = section(path, fet)
+    for old, new in swaps:
+        if not any(old in card for card in cards):
+            raise SimulationError(f"section {fet} of {path} holds no {old} to swap")
+        cards = [card.replace(old, new) for card in cards]
+
+    for card in cards:
+        included = re.match(r'\.include "(.*)"$', card)
+        if included and not Path(included[1]).is_file():
+            raise SimulationError(f"section {fet} with res {res}, cap {cap} includes {included[1]}, which is missing")
+    return cards
+
+
 def deck(body, corner="tt", temp=27, seed=None, include=(), options=OPTIONS):
     """A whole deck: the kit's section for the corner (its mismatch section when
     a seed is given), the temperature, the included netlists and then the body."""
