@@ -3,13 +3,13 @@ SHELL := /bin/bash
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 XSCHEM ?= xschem
-DESIGNS := devices mirror_gd
+DESIGNS := devices mirror_gd matching
 JOBS ?= $(shell nproc)
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= sky130A
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all gds netlist bench check pytest signoff clean $(addprefix signoff-,$(DESIGNS))
+.PHONY: all gds netlist bench check pytest signoff crossings clean $(addprefix signoff-,$(DESIGNS))
 
 all: gds netlist bench
 
@@ -28,6 +28,7 @@ gds: $(PYTHON)
 	mkdir -p build/gds/cells
 	$(PYTHON) -m satprim.build build/gds
 	$(PYTHON) tests/cases/devices/generate.py tests/cases/devices
+	$(PYTHON) tests/cases/matching/generate.py tests/cases/matching
 
 include xschem/xschem.mk
 
@@ -43,3 +44,8 @@ signoff: $(addprefix signoff-,$(DESIGNS))
 $(addprefix signoff-,$(DESIGNS)): signoff-%:
 	@mkdir -p build
 	signoff run signoff/$*.toml > build/signoff-$*.txt 2>&1; status=$$?; cat build/signoff-$*.txt; exit $$status
+
+# Corner crossings of mirror_gd, run by hand and never by CI
+crossings: all
+	signoff extract signoff/mirror_gd.toml mirror_gd
+	$(PYTHON) -m satprim.analysis.crossings

@@ -17,10 +17,10 @@ UNIT_L = 5.0
 RING_GAP = 0.5
 
 
-def draw(layout):
-    """Draw the mirror; returns (top cell, placement map)."""
-    array = centroid.common_centroid(layout, f"{NAME}_array", UNIT_W, UNIT_L, centroid.PATTERN_1TO1)
-    top = layout.create_cell(NAME)
+def draw(layout, w=UNIT_W, l=UNIT_L, name=NAME):
+    """Draw the mirror at unit size w by l; returns (top cell, placement map)."""
+    array = centroid.common_centroid(layout, f"{name}_array", w, l, centroid.PATTERN_1TO1)
+    top = layout.create_cell(name)
     top.insert(db.DCellInstArray(array.cell.cell_index(), db.DTrans()))
 
     # The extent already holds the dummy rows' gate heads
@@ -51,4 +51,4 @@ def draw(layout):
     geo.label(top, "met1", "in", array.gate_straps[0])
     geo.label(top, "met2", "out", array.output[0])
 
-    return top, centroid.placement_map(array, [nwell_ring, substrate], NAME)
+    return top, centroid.placement_map(array, [nwell_ring, substrate], name)

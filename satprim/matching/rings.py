@@ -58,7 +58,9 @@ def contacted_ring(cell, outer, implant):
         horizontal = index < 2
         if horizontal:
             start, end, fixed = left, right, round(bottom + offset, 3)
-            geo.cut_row(cell, "licon", start, end, size, rule("licon.2"), rule("licon.5c"), fixed, axis="x")
+            # The li1 bar stops at the tap's ends, so its enclosure there (li.5) sets the end clearance
+            geo.cut_row(cell, "licon", start, end, size, rule("licon.2"), max(rule("licon.5c"), rule("li.5")), fixed,
+                        axis="x")
             geo.box(cell, "li1", left, fixed, right, round(fixed + size, 3))
             geo.cut_row(cell, "mcon", start, end, rule("ct.1"), rule("ct.2"), 0.1, fixed, axis="x")
             edge = round(bottom + (width - METAL_WIDTH) / 2, 3)

@@ -6,8 +6,9 @@ schematics and testbenches are xschem, and every block is signed off after Magic
 corners and under fixed-seed mismatch.
 
 The first block is `mirror_gd`, a gate-driven pMOS 1:1 current mirror at a 1.0 V supply and a 10 uA
-reference. Each of M1 and M2 is four units of pfet_01v8_lvt (W = 8 um, L = 4 um), placed ABBA over BAAB
+reference. Each of M1 and M2 is four units of pfet_01v8_lvt (W = 20 um, L = 5 um), placed ABBA over BAAB
 with a dummy at every row end and a dummy row above and below, inside an n-well ring and a substrate ring.
+Its design note is `doc/mirror_gd.md`.
 
 ## Set-up and use
 
@@ -21,6 +22,10 @@ make check    # the above, then pytest and `signoff run` on every configuration
 
 CI runs `bash .ci/run`, which checks that the tools are there, prints the open items of `signoff/pending`
 and calls `make check`.
+
+`make crossings` is run by hand and never by CI. It extracts `mirror_gd` with `signoff extract`, runs its
+`dc` and `sink` benches once at each corner crossing (slow and cold against low wiring R and C, fast and hot
+against high, with the supply 10 % low) and writes `doc/crossings.md`.
 
 ## Tools
 
@@ -64,6 +69,27 @@ The device test cells in `tests/cases/devices/` are written by `generate.py` bes
 `signoff/devices.toml` checks each for DRC and LVS and holds its drain current within 2 % of the kit's
 device at the same sizes after extraction.
 
+## Common-centroid generator
+
+`satprim.matching.centroid.common_centroid(layout, name, w, l)` draws the 1:1 array of `mirror_gd` (four
+rows of six nf = 1 units, the active rows ABBA over BAAB) with its buses, gate straps and n-tap strips, and
+`satprim.cells.mirror_gd.draw(layout, w, l, name)` puts it inside its rings. Every source, every B drain and
+every dummy drain lands on its met2 bus through two vias, and each supply bus lands on both sides of the
+n-well ring through two vias, so one open via disconnects nothing.
+
+| parameter | limit |
+|---|---|
+| unit `w` | 0.42 um to 26 um |
+| unit `l` | 0.35 um to 20 um |
+| `w`, `l` | on the 5 nm grid |
+| kit | `sky130` only |
+
+The limits come from probe runs past them. At a unit width of 28 um, diffusion in the dummy rows lies more
+than 15 um from an n-tap (LU.3), and at an L of 40 um the cell fails li.5. The test cells in `tests/cases/matching/` are written by
+`generate.py` beside them at the four corners of this range and at one size off the 10 nm grid.
+`signoff/matching.toml` checks each for DRC and LVS and holds its copy error within 0.5 % after extraction
+with both drains at the same voltage.
+
 ## Layout
 
 | folder | contents |
@@ -71,8 +97,8 @@ device at the same sizes after extraction.
 | `satprim/` | `tech.py` (layers and rule values), `devices/`, `matching/` (guard rings, the common-centroid generator, the placement map reader), `cells/`, `analysis/` |
 | `xschem/` | schematics, symbols and testbenches |
 | `signoff/` | one configuration per design, the locked limits and `pending` |
-| `tests/` | pytest; `tests/cases/` holds inputs that we generate |
-| `doc/` | design notes (`mirror_gd.md`, `headroom.md`), the review table and CI times |
+| `tests/` | pytest; `tests/cases/` holds inputs that we generate, `tests/fixtures/` excerpts of kit files |
+| `doc/` | design notes (`mirror_gd.md`, `headroom.md`, `crossings.md`), the review table and CI times |
 
 `make` writes one GDS per cell into `build/gds/cells/` (cleared first) and merges each top cell with its
 children into `build/gds/CELL.gds`. Each matched array writes its placement map beside it
