@@ -121,7 +121,8 @@ First review
      - The mirror's area from real rule values is about 1400 um2, not 1000.
      - minor
      - None needed; it still closes against 4000 um2.
-     - The ``area`` row of ``mirror_gd`` (1472.5 um2 as drawn).
+     - The ``area`` row of ``mirror_gd`` (3710.2 um2 as drawn at W = 20 um, L = 5 um, 1472.5 um2 at the
+       first size of W = 8 um, L = 4 um).
 
 Second review
 -------------
@@ -170,3 +171,48 @@ Second review
        per corner on the nominal netlist at Iin = 10 uA and apply it as a fixed source in the .ac, step,
        sweep and mismatch runs.
      - The ``brief:cell:mirror_bd`` and ``brief:cell:mirror_bdqfg`` rows of ``signoff/pending``.
+
+Design check of mirror_gd over its output range
+-----------------------------------------------
+
+These came from the project's own ac deck run on the extracted netlist of the first size (W = 8 um,
+L = 4 um) with Vout moved, after that size had passed sign-off at one bias point.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 34 30
+
+   * - Case
+     - Failing case
+     - Outcome
+     - Covered by
+   * - 6
+     - Rout was measured at Vout = 0.4 V only. At 0.6 V M2 kept about 137 mV above its vdsat, and Rout fell
+       to 0.705 MOhm at ff_hot and under 1 MOhm at all three hot corners.
+     - Fixed. The ``ac`` bench prints Rout and its agreement at 0.2, 0.4 and 0.6 V and reports the least
+       Rout and the worst agreement. The units went to W = 20 um, L = 5 um, and the least Rout after
+       extraction is now 1.42 MOhm at 0.6 V, ff_hot.
+     - The ``rout`` and ``rout_agreement`` rows of ``signoff/mirror_gd.toml``, and
+       ``test_rout_takes_the_least_and_agreement_the_worst_level``, which puts the least Rout at either
+       end.
+   * - 7
+     - The mismatch row ran at tt only, and the 40-seed sigma after extraction was 1.24 % at ss_cold
+       against 0.98 % at tt.
+     - Fixed in the locked limits. The mismatch row runs at all seven corners, and the larger units bring
+       the worst to 0.72 % at ss_cold.
+     - The ``mismatch`` row of ``signoff/mirror_gd.toml``.
+   * - 8
+     - The input was fed by an ideal current source. With a 1:1 nfet_01v8 sink of 8 um by 4 um units,
+       V(in) was 142 mV at ss_cold and Iout 6.5 % low.
+     - Fixed. The ``sink`` bench feeds ``in`` from a low-voltage cascode nfet_01v8 mirror of kit devices,
+       and its copy error is a row of our own. The lower Vsg of the larger units leaves the sink 196 mV at
+       ss_cold, and its worst copy error is 2.39 %. At 0.9 V the sink has 101 mV left and misses by 9.94 %
+       (a listed miss, see ``doc/crossings.md``).
+     - The ``sink_copy_error`` row of ``signoff/mirror_gd.toml`` and
+       ``test_sink_bench_against_the_sink_alone``.
+   * - 9
+     - Each source strip, B drain, dummy drain and supply bus hung on one via, so one open via lost a unit
+       (a 25 % error in one device).
+     - Fixed. Every one of them now lands on two vias.
+     - ``test_every_array_connection_lands_on_two_vias``, which counts the vias of each connection in the
+       GDS, and the DRC and LVS of ``signoff/matching.toml`` at the corners of the generator's range.
