@@ -98,7 +98,8 @@ with both drains at the same voltage.
 | `xschem/` | schematics, symbols and testbenches |
 | `signoff/` | one configuration per design, the locked limits and `pending` |
 | `tests/` | pytest; `tests/cases/` holds inputs that we generate, `tests/fixtures/` excerpts of kit files |
-| `doc/` | design notes (`mirror_gd.md`, `headroom.md`, `crossings.md`), the review table and CI times |
+| `doc/` | design notes (`mirror_gd.md`, `headroom.md`, `crossings.md`, `mismatch_gap.md`), the review table and CI times |
+| `study/` | scripts of studies run by hand (`study/mismatch/`, see `doc/mismatch_gap.md`) |
 
 `make` writes one GDS per cell into `build/gds/cells/` (cleared first) and merges each top cell with its
 children into `build/gds/CELL.gds`. Each matched array writes its placement map beside it
