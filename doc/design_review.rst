@@ -205,7 +205,7 @@ L = 4 um) with Vout moved, after that size had passed sign-off at one bias point
      - The input was fed by an ideal current source. With a 1:1 nfet_01v8 sink of 8 um by 4 um units,
        V(in) was 142 mV at ss_cold and Iout 6.5 % low.
      - Fixed. The ``sink`` bench feeds ``in`` from a low-voltage cascode nfet_01v8 mirror of kit devices,
-       and its copy error is a row of our own. The lower Vsg of the larger units leaves the sink 196 mV at
+       and its copy error is a row of our own. The lower Vsg of the larger units leaves the sink 195 mV at
        ss_cold, and its worst copy error is 2.39 %. At 0.9 V the sink has 101 mV left and misses by 9.94 %
        (a listed miss, see ``doc/crossings.md``).
      - The ``sink_copy_error`` row of ``signoff/mirror_gd.toml`` and

@@ -25,7 +25,9 @@ and calls `make check`.
 
 `make crossings` is run by hand and never by CI. It extracts `mirror_gd` with `signoff extract`, runs its
 `dc` and `sink` benches once at each corner crossing (slow and cold against low wiring R and C, fast and hot
-against high, with the supply 10 % low) and writes `doc/crossings.md`.
+against high, with the supply 10 % low, and slow and cold again at 1.0 V) and writes `doc/crossings.md`. It
+exits non-zero while any figure misses its row, as the sink's copy error does at 0.9 V (listed in
+`signoff/pending`).
 
 ## Tools
 
