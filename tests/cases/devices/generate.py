@@ -47,6 +47,7 @@ def bench(cells):
 
 
 def write(folder):
+    """Every device's test cells and benches; each device other than the pfet has a module of its own here."""
     folder = Path(folder)
     for name, w, l, nf, m in PFETS:
         layout = geo.new_layout()
