@@ -13,11 +13,11 @@ BLOCKS = {"mirror_gd": mirror_gd.draw}
 
 
 def write_cells(layout, folder):
-    """One GDS per cell; instances of other cells stay references."""
+    """One GDS per cell, holding that cell's own shapes; its children stay references to cells it does not define."""
     for cell in layout.each_cell():
         options = db.SaveLayoutOptions()
         options.format = "GDS2"
-        options.select_cell(cell.cell_index())
+        options.select_this_cell(cell.cell_index())
         options.keep_instances = True
         layout.write(str(folder / f"{cell.name}.gds"), options)
 

@@ -3,7 +3,7 @@ import json
 import klayout.db as db
 import pytest
 
-from satprim import build, tech
+from satprim import build, geometry as geo, tech
 from satprim.cells import mirror_gd
 from satprim.devices import pfet
 from satprim.matching import placement
@@ -120,6 +120,40 @@ def test_area_inside_the_budget(built):
     layout.read(str(built / "mirror_gd.gds"))
     box = layout.cell("mirror_gd").dbbox()
     assert box.width() * box.height() < 4000
+
+
+def shapes_by_cell(layout):
+    """Every cell's own shapes (not its children's), per layer, as a count and an unmerged region."""
+    found = {}
+    for cell in layout.each_cell():
+        for index in layout.layer_indexes():
+            info = layout.get_info(index)
+            shapes = cell.shapes(index)
+            if not shapes.is_empty():
+                found[(cell.name, info.layer, info.datatype)] = (shapes.size(), db.Region(shapes))
+    return found
+
+
+def test_merged_layout_holds_each_drawn_shape_once(built):
+    # GDS has no holes, so a framed implant comes back as one cut polygon: compare areas, not text
+    drawn = geo.new_layout()
+    mirror_gd.draw(drawn)
+    merged = db.Layout()
+    merged.read(str(built / "mirror_gd.gds"))
+    expected, found = shapes_by_cell(drawn), shapes_by_cell(merged)
+    assert found.keys() == expected.keys()
+    for key, (count, region) in expected.items():
+        assert found[key][0] == count, f"{key}: {found[key][0]} shapes where {count} were drawn"
+        assert (found[key][1] ^ region).is_empty(), f"{key}: the merged shapes differ from the drawn ones"
+
+
+def test_cell_files_hold_one_cell_each(built):
+    for path in (built / "cells").glob("*.gds"):
+        layout = db.Layout()
+        layout.read(str(path))
+        with_shapes = {cell.name for cell in layout.each_cell()
+                       if any(not cell.shapes(index).is_empty() for index in layout.layer_indexes())}
+        assert with_shapes <= {path.stem}, f"{path.name} holds shapes of {sorted(with_shapes - {path.stem})}"
 
 
 def test_merge_fails_on_a_missing_child(built, tmp_path):

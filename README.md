@@ -103,7 +103,7 @@ with both drains at the same voltage.
 | `doc/` | design notes (`mirror_gd.md`, `headroom.md`, `crossings.md`, `mismatch_gap.md`), the review table and CI times |
 | `study/` | scripts of studies run by hand (`study/mismatch/`, see `doc/mismatch_gap.md`) |
 
-`make` writes one GDS per cell into `build/gds/cells/` (cleared first) and merges each top cell with its
-children into `build/gds/CELL.gds`. Each matched array writes its placement map beside it
+`make` writes one GDS per cell into `build/gds/cells/` (cleared first), each holding that cell's own shapes
+with its children as references only, and merges each top cell with its children into `build/gds/CELL.gds`. Each matched array writes its placement map beside it
 (`build/gds/cells/CELL.map.json`), and `satprim.matching.placement.read_map` refuses a missing or garbled
 map.
