@@ -50,16 +50,20 @@ def bench(cells):
     return "\n".join(lines) + "\n"
 
 
+def write_cell(folder, cells, name, w, l):
+    layout = geo.new_layout()
+    mirror_gd.draw(layout, w, l, name)
+    build.write_cells(layout, cells)
+    build.merge(name, cells, folder / f"{name}.gds")
+    (folder / f"{name}.spice").write_text(spice(name, w, l))
+
+
 def write(folder):
     folder = Path(folder)
     cells = folder / "cells"
     cells.mkdir(exist_ok=True)
     for name, w, l in CELLS:
-        layout = geo.new_layout()
-        mirror_gd.draw(layout, w, l, name)
-        build.write_cells(layout, cells)
-        build.merge(name, cells, folder / f"{name}.gds")
-        (folder / f"{name}.spice").write_text(spice(name, w, l))
+        write_cell(folder, cells, name, w, l)
     (folder / "tb_copy.spice").write_text(bench(CELLS))
 
 
