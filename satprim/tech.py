@@ -34,6 +34,12 @@ LAYERS = {
     "met3_label": (70, 5),
     "met3_pin": (70, 16),
     "prbndry": (235, 4),
+    # MiM capacitor and the metals above it
+    "capm": (89, 44),
+    "via3": (70, 44),
+    "met4": (71, 20),
+    "met4_label": (71, 5),
+    "met4_pin": (71, 16),
 }
 
 # Rule values in um, keyed by the rule's name in the periphery rules
@@ -104,10 +110,31 @@ RULES = {
     "lvtn.1a": 0.38,        # lvtn width
     "lvtn.2": 0.38,         # lvtn spacing
     "lvtn.4b": 0.18,        # lvtn enclosure of gate
+    # MiM capacitor, from the KLayout deck (sky130A_mr.drc) and Magic's sky130A.tech
+    "capm.1": 1.0,          # capm width
+    "capm.2a": 0.84,        # capm spacing
+    "capm.2b": 1.2,         # spacing of separate met3 bottom plates
+    "capm.3": 0.14,         # met3 enclosure of capm
+    "capm.4": 0.14,         # capm enclosure of via3
+    "capm.5": 0.14,         # capm spacing to via3 outside it
+    "capm.8": 0.14,         # capm spacing to via2
+    "capm.11": 0.5,         # capm spacing to unrelated met3 (Magic holds 1.34)
+    "via3.1": 0.2,          # via3 size, exact
+    "via3.2": 0.2,          # via3 spacing
+    "via3.4": 0.06,         # met3 enclosure of via3
+    "via3.5": 0.09,         # met3 enclosure of via3, one of two adjacent sides
+    "m4.1": 0.3,            # met4 width
+    "m4.2": 0.3,            # met4 spacing
+    "m4.3": 0.065,          # met4 enclosure of via3
+    "m4.4a": 0.24,          # met4 area, um2
 }
 
 # Smallest gate length that the kit's pfet_01v8_lvt model bins cover
 PFET_LVT_L_MIN = 0.35
+
+# Longest side of one cap_mim_m3_1 copy. The decks set no maximum; 30 um is the largest side that the
+# kit's own device generator offers (wmax, lmax in libs.tech/magic/sky130A.tcl).
+CAP_MIM_SIDE_MAX = 30.0
 
 
 def rule(name):

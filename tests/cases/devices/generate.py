@@ -6,6 +6,9 @@ from pathlib import Path
 from satprim import geometry as geo
 from satprim.devices import pfet
 
+sys.path.insert(0, str(Path(__file__).parent))
+import cap_mim_cases  # noqa: E402
+
 # name, w (total per copy), l, nf, m
 PFETS = [
     ("pfet_w1_l0p35_nf1_m1", 1.0, 0.35, 1, 1),
@@ -56,6 +59,7 @@ def write(folder):
         layout.write(str(folder / f"{name}.gds"))
         (folder / f"{name}.spice").write_text(spice(name, w, l, nf, m))
     (folder / "tb_ids.spice").write_text(bench(PFETS))
+    cap_mim_cases.write(folder)
 
 
 if __name__ == "__main__":

@@ -71,6 +71,40 @@ The device test cells in `tests/cases/devices/` are written by `generate.py` bes
 `signoff/devices.toml` checks each for DRC and LVS and holds its drain current within 2 % of the kit's
 device at the same sizes after extraction.
 
+### MiM capacitor
+
+`satprim.devices.cap_mim.cap_mim_m3_1(layout, w, l, m)` draws `m` copies of a `w` by `l` capm plate (w along
+x) side by side, 0.84 um apart (capm.2a), on one met3 bottom plate. A via3 array at the least pitch joins
+every top plate to one met4 plate. The pins follow the kit's `sky130_fd_pr__cap_mim_m3_1 c0 c1` and what
+Magic extracts, top plate first.
+
+| pin | layer | plate |
+|---|---|---|
+| `c0` | met4 over the via3 array | top (capm) |
+| `c1` | met3 tab below the plate's left end | bottom |
+
+| parameter | limit |
+|---|---|
+| `w`, `l` | 1 um (capm.1) to 30 um |
+| `w`, `l` | on the 5 nm grid |
+| `m` | whole number, at least 1 |
+| kit | `sky130` only |
+
+Neither DRC deck sets a largest capm, so we stop at 30 um, the largest side that the kit's own device
+generator offers. The test cells sit at the four corners of that range, at 1 by 1 um with four copies, at
+two copies off the 10 nm grid and at two ordinary sizes. Magic extracts them with C only (DR-13).
+`signoff/devices.toml` holds the plate-to-plate capacitance of each within 10 % of the kit's device at the
+same w, l and m. The margin is Magic's own wiring between the plates (met4 over met3, which it counts under
+the capm as well, about 4.2 % of the kit's area density, and the met4 edges), which is largest at 1 by 1 um
+copies against the low-capacitance corner. There the first copy adds 0.106 fF and each further one 0.184 fF
+(Magic's extraction at m = 1 and m = 4), against 1.98 fF for the kit's copy at ff, so the share tends to
+9.3 % as m grows.
+
+The kit's model is C = m sw_cap_mim_ca (w + sw_cap_mim_dw)(l + sw_cap_mim_dw), 2 fF/um2 and 0.15 um at the
+nominal corner, which makes a perimeter density of 0.15 fF/um. `tests/test_cap_mim.py` reads both values
+from the kit's combined models and holds the bench's measurement of the kit device at 5 by 8 um, m = 3,
+within 1 % of the 251.8 fF that they give.
+
 ## Common-centroid generator
 
 `satprim.matching.centroid.common_centroid(layout, name, w, l)` draws the 1:1 array of `mirror_gd` (four
