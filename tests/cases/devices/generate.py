@@ -7,6 +7,7 @@ from satprim import geometry as geo
 from satprim.devices import pfet
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import cap_mim_cases  # noqa: E402
 import centroid_cases  # noqa: E402
 
 # name, w (total per copy), l, nf, m
@@ -59,6 +60,7 @@ def write(folder):
         layout.write(str(folder / f"{name}.gds"))
         (folder / f"{name}.spice").write_text(spice(name, w, l, nf, m))
     (folder / "tb_ids.spice").write_text(bench(PFETS))
+    cap_mim_cases.write(folder)
     centroid_cases.write(folder)
 
 
