@@ -34,6 +34,9 @@ LAYERS = {
     "met3_label": (70, 5),
     "met3_pin": (70, 16),
     "prbndry": (235, 4),
+    # res_xhigh_po
+    "poly_res": (66, 13),
+    "urpm": (79, 20),
 }
 
 # Rule values in um, keyed by the rule's name in the periphery rules
@@ -104,7 +107,21 @@ RULES = {
     "lvtn.1a": 0.38,        # lvtn width
     "lvtn.2": 0.38,         # lvtn spacing
     "lvtn.4b": 0.18,        # lvtn enclosure of gate
+    # res_xhigh_po; the periphery rules state rpm.3 to rpm.5 for rpm, and Magic holds urpm to the same values
+    "urpm.1a": 1.27,        # urpm width
+    "rpm.3": 0.2,           # urpm enclosure of the precision resistor
+    "rpm.4": 0.11,          # psdm enclosure of the precision resistor
+    "rpm.5": 0.095,         # npc enclosure of the precision resistor
+    "licon.1b": 0.19,       # licon width in a precision resistor head, exact
+    "licon.1c": 2.0,        # licon length in a precision resistor head, exact
+    "licon.2c": 0.51,       # spacing of slotted licons along their long sides
+    "npc.2": 0.27,          # npc spacing
+    "poly.9": 0.48,         # poly resistor spacing to poly, diff or tap
 }
+
+# Widths that the kit makes of the xhigh poly resistor (rpm.1b to rpm.1f) and the licons in each head
+# (rpm.1g to rpm.1k)
+XHIGH_HEAD_LICONS = {0.35: 1, 0.69: 1, 1.41: 2, 2.85: 4, 5.73: 8}
 
 # Smallest gate length that the kit's pfet_01v8_lvt model bins cover
 PFET_LVT_L_MIN = 0.35

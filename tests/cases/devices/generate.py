@@ -6,6 +6,8 @@ from pathlib import Path
 from satprim import geometry as geo
 from satprim.devices import pfet
 
+import res_xhigh_cases
+
 # name, w (total per copy), l, nf, m
 PFETS = [
     ("pfet_w1_l0p35_nf1_m1", 1.0, 0.35, 1, 1),
@@ -56,6 +58,7 @@ def write(folder):
         layout.write(str(folder / f"{name}.gds"))
         (folder / f"{name}.spice").write_text(spice(name, w, l, nf, m))
     (folder / "tb_ids.spice").write_text(bench(PFETS))
+    res_xhigh_cases.write(folder)
 
 
 if __name__ == "__main__":

@@ -71,6 +71,32 @@ The device test cells in `tests/cases/devices/` are written by `generate.py` bes
 `signoff/devices.toml` checks each for DRC and LVS and holds its drain current within 2 % of the kit's
 device at the same sizes after extraction.
 
+### res_xhigh_po
+
+`satprim.devices.res_xhigh.res_xhigh_po(layout, w, l, m)` draws the kit's 2 kOhm/sq poly resistor as `m`
+straight copies side by side. Each copy is poly under psdm, npc, urpm and the poly_res marker, with a
+slotted licon head at each end, and the copies are joined on met1 at both heads. A p+ tap runs beside the
+first copy. The pins are `r0` and `r1` (the two heads) and `b` (the tap), in the order of the kit's
+subcircuit. The marker runs `l` between the inner edges of the head licons, which is the length that Magic
+extracts and the model reads, and Magic names the device by its width (`sky130_fd_pr__res_xhigh_po_0p35`
+and so on).
+
+| parameter | limit |
+|---|---|
+| `w` | 0.35, 0.69, 1.41, 2.85 or 5.73 um, the kit's widths (rpm.1b to rpm.1f) |
+| `l` | 0.51 um to 100 um, on the 5 nm grid |
+| `m` | whole number, 1 to 16 |
+| kit | `sky130` only |
+
+The shortest `l` comes from Magic, which reads the body as the marker less 80 nm at each end and holds it
+to 0.35 um, so a 0.50 um or 0.505 um marker fails its DRC. The upper limits on `l` and `m` are where our
+test cells stop. Note that ngspice ignores `m` on the kit's res_xhigh_po subcircuits, so our schematics and
+the bench repeat the instance once per copy. The six test cells (`tests/cases/devices/res_xhigh_cases.py`)
+are signed off with capacitance-only extraction, and `signoff/devices.toml` holds the resistance of each
+within 0.5 % of the kit's device at the same w, l and copies. That limit is above the 0.2 % that our
+head wiring (li1 and mcons) could add and below the 0.8 % that one 5 nm step of `l` makes on the
+shortest cells.
+
 ## Common-centroid generator
 
 `satprim.matching.centroid.common_centroid(layout, name, w, l)` draws the 1:1 array of `mirror_gd` (four
