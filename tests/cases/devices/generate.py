@@ -9,6 +9,7 @@ from satprim.devices import pfet
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import cap_mim_cases  # noqa: E402
 import centroid_cases  # noqa: E402
+import res_xhigh_cases  # noqa: E402
 
 # name, w (total per copy), l, nf, m
 PFETS = [
@@ -62,6 +63,7 @@ def write(folder):
     (folder / "tb_ids.spice").write_text(bench(PFETS))
     cap_mim_cases.write(folder)
     centroid_cases.write(folder)
+    res_xhigh_cases.write(folder)
 
 
 if __name__ == "__main__":
