@@ -152,6 +152,8 @@ PFET_LVT_L_MIN = 0.35
 # Longest side of one cap_mim_m3_1 copy. The decks set no maximum; 30 um is the largest side that the
 # kit's own device generator offers (wmax, lmax in libs.tech/magic/sky130A.tcl).
 CAP_MIM_SIDE_MAX = 30.0
+# Most copies of one cap_mim_m3_1, the count the test cells reach
+CAP_MIM_COPIES_MAX = 16
 
 
 def rule(name):

@@ -89,6 +89,7 @@ def test_labels_can_be_left_off():
     (1.0, 1.0, -1, "m must be a whole number of at least 1"),
     (1.0, 1.0, 1.5, "m must be a whole number of at least 1"),
     (1.0, 1.0, 2.0, "m must be a whole number of at least 1"),
+    (1.0, 1.0, 17, "above 16"),
     (1.002, 1.0, 1, "w or l 1.002 um is off the 5 nm grid"),
     (1.0, 2.003, 1, "w or l 2.003 um is off the 5 nm grid"),
 ])

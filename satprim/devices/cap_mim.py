@@ -30,6 +30,8 @@ def validate(w, l, m, kit):
     tech.check_kit(kit)
     if not isinstance(m, int) or isinstance(m, bool) or m < 1:
         raise ValueError(f"m must be a whole number of at least 1, not {m!r}")
+    if m > tech.CAP_MIM_COPIES_MAX:
+        raise ValueError(f"m = {m} is above {tech.CAP_MIM_COPIES_MAX}, the most copies of one cap_mim_m3_1 we draw")
     low, high = rule("capm.1"), tech.CAP_MIM_SIDE_MAX
     for name, value in (("w", w), ("l", l)):
         if value < low - 1e-9:

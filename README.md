@@ -87,18 +87,18 @@ Magic extracts, top plate first.
 |---|---|
 | `w`, `l` | 1 um (capm.1) to 30 um |
 | `w`, `l` | on the 5 nm grid |
-| `m` | whole number, at least 1 |
+| `m` | whole number, 1 to 16 |
 | kit | `sky130` only |
 
 Neither DRC deck sets a largest capm, so we stop at 30 um, the largest side that the kit's own device
-generator offers. The test cells sit at the four corners of that range, at 1 by 1 um with four copies, at
-two copies off the 10 nm grid and at two ordinary sizes. Magic extracts them with C only (DR-13).
+generator offers. The test cells sit at the four corners of that range, at 1 by 1 um with four and with 16 copies,
+at 30 by 30 um with 16 copies, at two copies off the 10 nm grid and at two ordinary sizes. Magic extracts them with C only (DR-13).
 `signoff/devices.toml` holds the plate-to-plate capacitance of each within 10 % of the kit's device at the
 same w, l and m. The margin is Magic's own wiring between the plates (met4 over met3, which it counts under
 the capm as well, about 4.2 % of the kit's area density, and the met4 edges), which is largest at 1 by 1 um
 copies against the low-capacitance corner. There the first copy adds 0.106 fF and each further one 0.184 fF
 (Magic's extraction at m = 1 and m = 4), against 1.98 fF for the kit's copy at ff, so the share tends to
-9.3 % as m grows.
+9.3 % as m grows. The sign-off run of `signoff/devices.toml` gives 9.06 % at 1 by 1 um with 16 copies at ff.
 
 The kit's model is C = m sw_cap_mim_ca (w + sw_cap_mim_dw)(l + sw_cap_mim_dw), 2 fF/um2 and 0.15 um at the
 nominal corner, which makes a perimeter density of 0.15 fF/um. `tests/test_cap_mim.py` reads both values
