@@ -104,10 +104,13 @@ RULES = {
     "lvtn.1a": 0.38,        # lvtn width
     "lvtn.2": 0.38,         # lvtn spacing
     "lvtn.4b": 0.18,        # lvtn enclosure of gate
+    "LU.2": 15.0,           # n+ diff distance to a p-tap, at most
+    "LU.3": 15.0,           # p+ diff distance to an n-tap, at most
 }
 
-# Smallest gate length that the kit's pfet_01v8_lvt model bins cover
+# Smallest gate length that the kit's model bins cover
 PFET_LVT_L_MIN = 0.35
+NFET_L_MIN = 0.15
 
 
 def rule(name):

@@ -1,0 +1,177 @@
+import random
+
+import klayout.db as db
+import pytest
+
+from satprim import geometry as geo
+from satprim import tech
+from satprim.devices import mos, nfet, pfet
+
+DRAW = {"pfet": pfet.pfet_01v8_lvt, "nfet": nfet.nfet_01v8}
+L_MIN = {"pfet": tech.PFET_LVT_L_MIN, "nfet": tech.NFET_L_MIN}
+
+
+def region(device, name):
+    layout = device.cell.layout()
+    return db.Region(device.cell.begin_shapes_rec(geo.layer(layout, name))).merged()
+
+
+def um(value):
+    return round(value / tech.DBU)
+
+
+def random_sizes(kind, count, seed):
+    """Sizes drawn evenly over the stated limits, on the grid."""
+    draw = random.Random(seed)
+    sizes = []
+    while len(sizes) < count:
+        nf, m = draw.randint(1, mos.NF_MAX), draw.randint(1, mos.M_MAX)
+        finger = round(draw.uniform(0.42, min(mos.FINGER_W_MAX, mos.W_MAX / nf)) / tech.GRID) * tech.GRID
+        l = round(draw.uniform(L_MIN[kind], mos.L_MAX) / tech.GRID) * tech.GRID
+        sizes.append((round(finger * nf, 3), round(l, 3), nf, m))
+    return sizes
+
+
+EDGES = [
+    (0.42, "lmin", 1, 1),
+    (60.0, 20.0, 8, 4),
+    (60.0, "lmin", 8, 4),
+    (60.0, "lmin", 2, 1),
+    (30.0, 20.0, 1, 4),
+    (60.0, 8.0, 6, 4),
+    (59.76, 0.35, 6, 1),
+    (38.73, 2.83, 6, 2),
+    (7.47, 6.575, 3, 4),
+]
+
+
+def cases():
+    for kind in DRAW:
+        for w, l, nf, m in EDGES + random_sizes(kind, 30, 11):
+            yield kind, w, L_MIN[kind] if l == "lmin" else l, nf, m
+
+
+@pytest.mark.parametrize("kind, w, l, nf, m", list(cases()))
+def test_every_gate_has_the_size_asked(kind, w, l, nf, m):
+    device = DRAW[kind](geo.new_layout(), w, l, nf, m)
+    gates = region(device, "poly") & region(device, "diff")
+    assert gates.count() == nf * m
+    for gate in gates.each():
+        box = gate.bbox()
+        assert (box.width(), box.height()) == (um(l), um(w / nf))
+
+
+@pytest.mark.parametrize("kind, w, l, nf, m", list(cases()))
+def test_every_diffusion_lies_within_latchup_reach_of_a_tap(kind, w, l, nf, m):
+    device = DRAW[kind](geo.new_layout(), w, l, nf, m)
+    taps, diff = region(device, "tap"), region(device, "diff")
+    reach = mos.LATCHUP_SPAN + mos.TAP_GAP
+    assert reach < tech.rule("LU.3")
+    assert (diff - taps.sized(um(reach))).is_empty()
+
+
+@pytest.mark.parametrize("kind", DRAW)
+def test_latchup_check_sees_a_missing_tap(kind):
+    device = DRAW[kind](geo.new_layout(), 60.0, 8.0, 6, 4)
+    taps, diff = region(device, "tap"), region(device, "diff")
+    middle = list(taps.each())[1:-1]
+    assert middle
+    assert not (diff - (taps - db.Region(middle)).sized(um(tech.rule("LU.3")))).is_empty()
+
+
+def test_taps_split_a_wide_copy():
+    device = pfet.pfet_01v8_lvt(geo.new_layout(), 60.0, 8.0, 6, 1)
+    assert len(device.diff) == 3
+    assert len(device.taps) == 4
+    for left, diff, right in zip(device.taps, device.diff, device.taps[1:]):
+        assert left.right < diff.left and diff.right < right.left
+
+
+def test_one_tap_serves_a_small_device():
+    device = nfet.nfet_01v8(geo.new_layout(), 1.0, 0.15)
+    assert len(device.taps) == 1
+
+
+@pytest.mark.parametrize("kind", DRAW)
+def test_terminals_are_labelled(kind):
+    device = DRAW[kind](geo.new_layout(), 4.0, 1.0, 4, 2)
+    mos.label_terminals(device)
+    layout = device.cell.layout()
+    texts = set()
+    for metal in ("met1", "met2"):
+        for shape in device.cell.shapes(geo.layer(layout, f"{metal}_label")).each():
+            texts.add(shape.text.string)
+    assert texts == {"d", "g", "s", "b"}
+
+
+def test_nfet_layers():
+    device = nfet.nfet_01v8(geo.new_layout(), 4.0, 0.15, 4, 2)
+    gates = region(device, "poly") & region(device, "diff")
+    assert (region(device, "diff") - region(device, "nsdm")).is_empty()
+    assert (region(device, "tap") - region(device, "psdm")).is_empty()
+    assert (region(device, "nsdm") & region(device, "psdm")).is_empty()
+    for name in ("nwell", "lvtn"):
+        assert region(device, name).is_empty()
+    assert gates.count() == 8
+
+
+def test_pfet_layers():
+    device = pfet.pfet_01v8_lvt(geo.new_layout(), 60.0, 0.35, 8, 4)
+    gates = region(device, "poly") & region(device, "diff")
+    assert (region(device, "diff") - region(device, "psdm")).is_empty()
+    assert (region(device, "tap") - region(device, "nsdm")).is_empty()
+    assert (region(device, "nsdm") & region(device, "psdm")).is_empty()
+    assert (gates - region(device, "lvtn")).is_empty()
+    assert (region(device, "tap") - region(device, "nwell")).is_empty()
+
+
+def test_short_fingers_share_a_poly_bar():
+    device = nfet.nfet_01v8(geo.new_layout(), 1.5, 0.15, 3, 1)
+    assert region(device, "poly").count() == 1
+
+
+def test_unstrapped_unit_keeps_the_narrow_column():
+    device = pfet.pfet_01v8_lvt(geo.new_layout(), 1.0, 0.35, straps=False, tap=False, nwell=False, implants=False)
+    assert device.diff[0].width() == pytest.approx(0.35 + 2 * pfet.COLUMN)
+
+
+@pytest.mark.parametrize("kind", DRAW)
+@pytest.mark.parametrize("w, l, nf, m", [(60.0, 20.0, 8, 4), (30.0, 20.0, 1, 1), (0.42, "lmin", 1, 1)])
+def test_sizes_on_the_limits_are_drawn(kind, w, l, nf, m):
+    l = L_MIN[kind] if l == "lmin" else l
+    device = DRAW[kind](geo.new_layout(), w, l, nf, m)
+    assert device.finger_w == pytest.approx(w / nf)
+
+
+@pytest.mark.parametrize("kind", DRAW)
+@pytest.mark.parametrize("w, l, nf, m, words", [
+    (60.005, 1.0, 8, 1, "w = 60.005 um is above 60 um"),
+    (1.0, 20.005, 1, 1, "l = 20.005 um is above 20 um"),
+    (30.005, 1.0, 1, 1, "w / nf = 30.005 um is above 30 um"),
+    (0.415, 1.0, 1, 1, "difftap.2"),
+    (0.8, 1.0, 2, 1, "difftap.2"),
+    (4.0, 1.0, 9, 1, "nf = 9 is above 8"),
+    (4.0, 1.0, 1, 5, "m = 5 is above 4"),
+    (4.0, 1.0, 0, 1, "nf must be"),
+    (4.0, 1.0, 1, 0, "m must be"),
+    (4.0, 1.0, 2.0, 1, "nf must be"),
+    (1.002, 1.0, 1, 1, "w = 1.002 um is off the 5 nm grid"),
+    (1.0, 1.002, 1, 1, "l = 1.002 um is off the 5 nm grid"),
+    (1.005, 1.0, 2, 1, "w / nf = 0.5025 um is off the 5 nm grid"),
+    ("1", 1.0, 1, 1, "w must be a number"),
+])
+def test_sizes_past_the_limits_are_refused(kind, w, l, nf, m, words):
+    with pytest.raises(ValueError, match=words):
+        DRAW[kind](geo.new_layout(), w, l, nf, m)
+
+
+@pytest.mark.parametrize("kind, l", [("pfet", 0.345), ("nfet", 0.145)])
+def test_gates_below_the_shortest_are_refused(kind, l):
+    with pytest.raises(ValueError, match=f"l = {l:g} um is below {L_MIN[kind]:g} um"):
+        DRAW[kind](geo.new_layout(), 1.0, l)
+
+
+@pytest.mark.parametrize("kind", DRAW)
+def test_other_kit_is_refused(kind):
+    with pytest.raises(ValueError, match="nokit"):
+        DRAW[kind](geo.new_layout(), 1.0, 0.35, kit="nokit")

@@ -52,24 +52,43 @@ signed off.
 
 ## Device primitives
 
-`satprim.devices.pfet_01v8_lvt(layout, w, l, nf, m)` draws the device from the rule values in
+`satprim.devices.pfet_01v8_lvt(layout, w, l, nf, m)` and `satprim.devices.nfet_01v8(layout, w, l, nf, m)` are
+thin wrappers over one MOS drawing (`satprim/devices/mos.py`) that takes every value from the rules in
 `satprim/tech.py`. The width `w` is the total width of one copy, as the kit's model reads it, so each finger
-is `w / nf` wide, and `m` copies of the finger group are placed side by side and joined. Magic extracts
-every finger as its own nf = 1 device of width `w / nf`, which netgen merges back for LVS. Note that the
-kit's model does not simulate one nf = 4 instance exactly like four nf = 1 fingers (about 8 % apart in
-drain current near threshold at ss, -40 C), so our schematics draw matched devices as nf = 1 units.
+is `w / nf` wide, and `m` copies of the finger group are placed in one row and joined. Sources rise on met2
+to a bus above the gate bar and drains drop to a bus below the row, each bus on met1, met2 and met3, and
+every source and drain column carries two licons across to halve the contact resistance. The pfet sits in
+an n-well with n+ taps, and the nfet in the substrate with p+ taps, labelled `b` at the left end.
 
-| parameter | limit |
-|---|---|
-| `l` | at least 0.35 um |
-| `w / nf` | at least 0.42 um (difftap.2) |
-| `w`, `l`, `w / nf` | on the 5 nm grid |
-| `nf`, `m` | whole numbers, at least 1 |
-| kit | `sky130` only |
+Body taps are placed so that no diffusion lies more than 12 um from a tap (LU.2 and LU.3 allow 15 um). One
+tap at the left serves a row whose diffusion ends within 12 um of it. A longer row gets a tap at each end and
+one wherever two taps would otherwise stand more than 24 um apart, between copies or inside a copy, whose
+finger group is then split into two diffusions. For example, w = 60, l = 8, nf = 6, m = 1 is drawn as three diffusions of two
+fingers between four taps.
 
-The device test cells in `tests/cases/devices/` are written by `generate.py` beside them, and
-`signoff/devices.toml` checks each for DRC and LVS and holds its drain current within 2 % of the kit's
-device at the same sizes after extraction.
+Magic extracts every finger as its own nf = 1 device of width `w / nf`, which netgen merges back for LVS. Note
+that the kit's model does not simulate one nf = 4 instance exactly like four nf = 1 fingers (about 8 % apart
+in drain current near threshold at ss, -40 C), so our schematics draw matched devices as nf = 1 units.
+
+| parameter | pfet_01v8_lvt | nfet_01v8 |
+|---|---|---|
+| `l` | 0.35 um to 20 um | 0.15 um to 20 um |
+| `w` | up to 60 um | up to 60 um |
+| `w / nf` | 0.42 um (difftap.2) to 30 um | 0.42 um (difftap.2) to 30 um |
+| `nf` | 1 to 8 | 1 to 8 |
+| `m` | 1 to 4 | 1 to 4 |
+| `w`, `l`, `w / nf` | on the 5 nm grid | on the 5 nm grid |
+| kit | `sky130` only | `sky130` only |
+
+A size past any of these is refused with a ValueError that names the parameter and its limit. Without
+straps and taps (as `satprim/matching/centroid.py` draws its units) the pfet keeps a narrow column of one
+licon across, and the caller routes the columns and places the taps.
+
+The device test cells in `tests/cases/devices/` are written by `generate.py` beside them (the nfet cells
+through `nfet_cases.py`), at the smallest size, the largest on every parameter, the largest at the shortest
+gate, the tallest finger and a few sizes between. `signoff/devices.toml` checks each for DRC and LVS and
+holds its drain current within 2 % of the kit's device drawn as the same nf * m fingers after extraction
+(rows `ids_match` for the pfet and `nfet_ids_match` for the nfet, both at 0.35 V of gate drive).
 
 ## Common-centroid generator
 
