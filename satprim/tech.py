@@ -140,14 +140,17 @@ RULES = {
     "licon.2c": 0.51,       # spacing of slotted licons along their long sides
     "npc.2": 0.27,          # npc spacing
     "poly.9": 0.48,         # poly resistor spacing to poly, diff or tap
+    "LU.2": 15.0,           # n+ diff distance to a p-tap, at most
+    "LU.3": 15.0,           # p+ diff distance to an n-tap, at most
 }
 
 # Widths that the kit makes of the xhigh poly resistor (rpm.1b to rpm.1f) and the licons in each head
 # (rpm.1g to rpm.1k)
 XHIGH_HEAD_LICONS = {0.35: 1, 0.69: 1, 1.41: 2, 2.85: 4, 5.73: 8}
 
-# Smallest gate length that the kit's pfet_01v8_lvt model bins cover
+# Smallest gate length that the kit's model bins cover
 PFET_LVT_L_MIN = 0.35
+NFET_L_MIN = 0.15
 
 # Longest side of one cap_mim_m3_1 copy. The decks set no maximum; 30 um is the largest side that the
 # kit's own device generator offers (wmax, lmax in libs.tech/magic/sky130A.tcl).

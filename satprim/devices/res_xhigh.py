@@ -7,7 +7,7 @@ import klayout.db as db
 from .. import geometry as geo
 from .. import tech
 from ..tech import rule
-from .pfet import contact_strip
+from .mos import contact_strip
 
 MODEL = "sky130_fd_pr__res_xhigh_po"
 
