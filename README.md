@@ -63,8 +63,8 @@ an n-well with n+ taps, and the nfet in the substrate with p+ taps, labelled `b`
 Body taps are placed so that no diffusion lies more than 12 um from a tap (LU.2 and LU.3 allow 15 um). One
 tap at the left serves a row whose diffusion ends within 12 um of it. A longer row gets a tap at each end and
 one wherever two taps would otherwise stand more than 24 um apart, between copies or inside a copy, whose
-finger group is then split into two diffusions. For example, w = 60, l = 8, nf = 6, m = 1 is drawn as three diffusions of two
-fingers between four taps.
+finger group is then split into two diffusions. For example, w = 60, l = 8, nf = 6, m = 1 is drawn as three
+diffusions of two fingers between four taps.
 
 Magic extracts every finger as its own nf = 1 device of width `w / nf`, which netgen merges back for LVS. Note
 that the kit's model does not simulate one nf = 4 instance exactly like four nf = 1 fingers (about 8 % apart
@@ -88,7 +88,10 @@ The device test cells in `tests/cases/devices/` are written by `generate.py` bes
 through `nfet_cases.py`), at the smallest size, the largest on every parameter, the largest at the shortest
 gate, the tallest finger and a few sizes between. `signoff/devices.toml` checks each for DRC and LVS and
 holds its drain current within 2 % of the kit's device drawn as the same nf * m fingers after extraction
-(rows `ids_match` for the pfet and `nfet_ids_match` for the nfet, both at 0.35 V of gate drive).
+(rows `ids_match` for the pfet at Vsg = 0.35 V and `nfet_ids_match` for the nfet at Vgs = 0.5 V, where a
+1 by 1 um nfet carries what the pfet carries on its bench). At the pfet's 0.35 V the smallest nfet carries
+66 fA at ss_cold, and its drain junction, which the kit's reference device lacks, puts it 11.45 % off. That
+case is kept as the stretch row `nfet_ids_match_first` and a listed miss in `signoff/pending`.
 
 ### MiM capacitor
 
@@ -110,8 +113,9 @@ Magic extracts, top plate first.
 | kit | `sky130` only |
 
 Neither DRC deck sets a largest capm, so we stop at 30 um, the largest side that the kit's own device
-generator offers. The test cells sit at the four corners of that range, at 1 by 1 um with four and with 16 copies,
-at 30 by 30 um with 16 copies, at two copies off the 10 nm grid and at two ordinary sizes. Magic extracts them with C only (DR-13).
+generator offers. The test cells sit at the four corners of that range, at 1 by 1 um with four and with
+16 copies, at 30 by 30 um with 16 copies, at two copies off the 10 nm grid and at two ordinary sizes. Magic
+extracts them with C only (DR-13).
 `signoff/devices.toml` holds the plate-to-plate capacitance of each within 10 % of the kit's device at the
 same w, l and m. The margin is Magic's own wiring between the plates (met4 over met3, which it counts under
 the capm as well, about 4.2 % of the kit's area density, and the met4 edges), which is largest at 1 by 1 um
@@ -123,6 +127,7 @@ The kit's model is C = m sw_cap_mim_ca (w + sw_cap_mim_dw)(l + sw_cap_mim_dw), 2
 nominal corner, which makes a perimeter density of 0.15 fF/um. `tests/test_cap_mim.py` reads both values
 from the kit's combined models and holds the bench's measurement of the kit device at 5 by 8 um, m = 3,
 within 1 % of the 251.8 fF that they give.
+
 ### res_xhigh_po
 
 `satprim.devices.res_xhigh.res_xhigh_po(layout, w, l, m)` draws the kit's 2 kOhm/sq poly resistor as `m`
