@@ -1,5 +1,6 @@
 """Writes every block's cells, one cell per file, and merges each top cell with its children."""
 
+import functools
 import json
 import sys
 from pathlib import Path
@@ -9,7 +10,10 @@ import klayout.db as db
 from . import geometry as geo
 from .cells import mirror_gd
 
-BLOCKS = {"mirror_gd": mirror_gd.draw}
+BLOCKS = {
+    "mirror_gd": mirror_gd.draw,
+    "mirror_1to4": functools.partial(mirror_gd.draw, name="mirror_1to4", ratio="1:4"),
+}
 
 
 def write_cells(layout, folder):

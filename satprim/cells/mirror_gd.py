@@ -1,4 +1,5 @@
-"""mirror_gd: the gate-driven pMOS 1:1 mirror, common-centroid inside an n-well ring and a substrate ring."""
+"""mirror_gd: the gate-driven pMOS 1:1 mirror, common-centroid inside an n-well ring and a substrate ring. The same
+drawing at 1:4 gives the test mirror mirror_1to4."""
 
 import klayout.db as db
 
@@ -17,9 +18,9 @@ UNIT_L = 5.0
 RING_GAP = 0.5
 
 
-def draw(layout, w=UNIT_W, l=UNIT_L, name=NAME):
-    """Draw the mirror at unit size w by l; returns (top cell, placement map)."""
-    array = centroid.common_centroid(layout, f"{name}_array", w, l, centroid.PATTERN_1TO1)
+def draw(layout, w=UNIT_W, l=UNIT_L, name=NAME, ratio="1:1"):
+    """Draw the mirror at unit size w by l and the ratio A:B; returns (top cell, placement map)."""
+    array = centroid.common_centroid(layout, f"{name}_array", w, l, ratio=ratio)
     top = layout.create_cell(name)
     top.insert(db.DCellInstArray(array.cell.cell_index(), db.DTrans()))
 

@@ -1,4 +1,5 @@
-"""Common-centroid 1:1 pMOS mirror array: ABBA over BAAB, dummies at every row end and a dummy row above and below.
+"""Common-centroid pMOS mirror array at 1:1 (ABBA over BAAB) or 1:4 (BBABB over BBABB), with dummies at every row
+end and a dummy row above and below.
 
 Every unit is one pfet_01v8_lvt cell placed with its own orientation. A is the diode-connected device, so its
 drains run up onto the gate bar; B drains drop onto an output bus; sources, dummies and wells go to the supply.
@@ -6,6 +7,7 @@ The two gate bars meet in one met1 strap on the centre line.
 """
 
 import dataclasses
+import math
 
 import klayout.db as db
 
@@ -15,8 +17,14 @@ from ..tech import rule
 
 MAP_VERSION = 1
 
-# 1:1 pattern, bottom active row first
-PATTERN_1TO1 = ("ABBA", "BAAB")
+# Active rows by ratio A:B, bottom row first. Note that ABBBBA rows copy 1:2, not 1:4: they hold two A units
+# for four B units.
+PATTERNS = {"1:1": ("ABBA", "BAAB"), "1:4": ("BBABB", "BBABB")}
+PATTERN_1TO1 = PATTERNS["1:1"]
+PATTERN_1TO4 = PATTERNS["1:4"]
+
+# Wider units put diffusion in the dummy rows more than 15 um from an n-tap (LU.3)
+UNIT_W_MAX = 26.0
 
 UNIT_GAP = 0.42           # diff to diff between neighbouring units
 BUS_REGION = 1.4          # diff to diff across a bus region (tap strip and two met2 buses)
@@ -94,18 +102,66 @@ def extend(cell, strip, to):
 
 
 def validate_pattern(pattern):
-    if not pattern or any(len(row) != len(pattern[0]) for row in pattern):
+    if isinstance(pattern, str) or not pattern or any(not isinstance(row, str) for row in pattern):
+        raise ValueError("the pattern is a sequence of rows of text, such as ('ABBA', 'BAAB')")
+    if len(pattern) != 2:
+        raise ValueError("the array is drawn for two active rows")
+    if any(len(row) != len(pattern[0]) for row in pattern):
         raise ValueError("the pattern needs rows of equal length")
     if set("".join(pattern)) - set("AB"):
         raise ValueError("the pattern holds only the devices A and B")
     for row in pattern:
         if row != row[::-1]:
             raise ValueError(f"the row {row} is not symmetric about its centre")
+    # Equal counts in both rows put the centroids of A and B on one height as well
+    for device in "AB":
+        counts = [row.count(device) for row in pattern]
+        if counts[0] != counts[1]:
+            raise ValueError(f"the rows hold {counts[0]} and {counts[1]} units of {device}; both rows need the same")
 
 
-def common_centroid(layout, name, w, l, pattern=PATTERN_1TO1, kit="sky130"):
-    """Draw the array into a new cell and return it with its routing handles."""
+def ratio_of(pattern):
+    """The ratio A:B that the pattern copies, in lowest terms, such as '1:4'."""
+    count_a, count_b = ("".join(pattern).count(device) for device in "AB")
+    if not count_a or not count_b:
+        raise ValueError("the pattern needs units of both A and B")
+    divisor = math.gcd(count_a, count_b)
+    return f"{count_a // divisor}:{count_b // divisor}"
+
+
+def pattern_for(ratio):
+    if ratio not in PATTERNS:
+        raise ValueError(f"no pattern for the ratio {ratio!r}; the generator draws {', '.join(PATTERNS)}")
+    return PATTERNS[ratio]
+
+
+def resolve(pattern, ratio):
+    """The pattern and its ratio, from either or both; anything outside the table is refused."""
+    if pattern is None:
+        pattern = pattern_for("1:1" if ratio is None else ratio)
+    if not isinstance(pattern, str):
+        try:
+            pattern = tuple(pattern)
+        except TypeError:
+            raise ValueError(f"the pattern is {pattern!r}, not a sequence of rows of text") from None
     validate_pattern(pattern)
+    drawn = ratio_of(pattern)
+    if ratio is not None and ratio != drawn:
+        raise ValueError(f"the pattern {'/'.join(pattern)} copies {drawn}, not the ratio {ratio!r} asked for")
+    if drawn not in PATTERNS:
+        raise ValueError(f"the pattern {'/'.join(pattern)} copies {drawn}; the generator draws {', '.join(PATTERNS)}")
+    # Only the table's own patterns have test cells at the edges of the size limits
+    if pattern != PATTERNS[drawn]:
+        raise ValueError(f"the generator draws {drawn} only as {'/'.join(PATTERNS[drawn])}, not {'/'.join(pattern)}")
+    return pattern, drawn
+
+
+def common_centroid(layout, name, w, l, pattern=None, kit="sky130", ratio=None):
+    """Draw the array into a new cell and return it with its routing handles. The pattern is the table's for
+    ratio ('1:1' when neither is given), or the one given, whose unit counts must give a ratio of the table."""
+    pattern, ratio = resolve(pattern, ratio)
+    if isinstance(w, (int, float)) and not isinstance(w, bool) and w > UNIT_W_MAX:
+        raise ValueError(f"w = {w:g} um is above {UNIT_W_MAX:g} um, the widest unit of the common-centroid array")
     unit = pfet.pfet_01v8_lvt(layout, w, l, 1, 1, kit=kit, name=f"{name}_unit", straps=False, tap=False, nwell=False,
                               implants=False)
     unit_width = unit.diff[0].width()
@@ -115,8 +171,6 @@ def common_centroid(layout, name, w, l, pattern=PATTERN_1TO1, kit="sky130"):
 
     rows = ["D" * (len(pattern[0]) + 2)] + ["D" + row + "D" for row in pattern] + ["D" * (len(pattern[0]) + 2)]
     columns = len(rows[0])
-    if len(pattern) != 2:
-        raise ValueError("the array is drawn for two active rows")
 
     # Row heights: dummy, bus region, active, gate region, active (flipped), bus region, dummy
     bottoms = [0.0]
@@ -130,7 +184,9 @@ def common_centroid(layout, name, w, l, pattern=PATTERN_1TO1, kit="sky130"):
     units = []
     for row, (letters, bottom, flipped) in enumerate(zip(rows, bottoms, flips)):
         for column, letter in enumerate(letters):
-            mirrored = column >= columns / 2
+            # With an odd count the centre unit is mirrored in flipped rows, so the array is symmetric about its
+            # centre point as well
+            mirrored = column >= columns / 2 or (column * 2 + 1 == columns and flipped)
             trans = place(unit_width, unit_height, column * pitch, bottom, flipped, mirrored)
             cell.insert(db.DCellInstArray(unit.cell.cell_index(), trans))
             units.append(Unit(row, column, letter, orientation_of(flipped, mirrored), trans, trans * unit.diff[0]))
@@ -192,7 +248,8 @@ def common_centroid(layout, name, w, l, pattern=PATTERN_1TO1, kit="sky130"):
             gate_bars.append(geo.box(cell, "met1", bar.left, bar.bottom, bar.right, bar.top))
 
     # Strap joining the two gate groups on the centre line
-    centre = round(width / 2, 3)
+    # An odd column count can put the centre 2.5 nm off the grid
+    centre = round(round(width / 2 / 0.005) * 0.005, 3)
     low, high = sorted([gate_bars[0].top, gate_bars[1].bottom])
     strap = geo.box(cell, "met1", round(centre - 0.2, 3), round(low - 0.1, 3), round(centre + 0.2, 3), round(high + 0.1, 3))
 
@@ -206,7 +263,7 @@ def common_centroid(layout, name, w, l, pattern=PATTERN_1TO1, kit="sky130"):
         geo.box(cell, "lvtn", round(-lvt, 3), round(bottom - lvt, 3), round(width + lvt, 3), round(bottom + unit_height + lvt, 3))
 
     extent = db.DBox(0, round(-pfet.HEAD_GAP - 0.25, 3), width, round(bottoms[3] + unit_height + pfet.HEAD_GAP + 0.25, 3))
-    parameters = {"w": w, "l": l, "nf": 1, "pattern": list(pattern), "unit_pitch": pitch, "kit": kit}
+    parameters = {"w": w, "l": l, "nf": 1, "pattern": list(pattern), "ratio": ratio, "unit_pitch": pitch, "kit": kit}
     return Array(cell, units, extent, [strap], gate_bars, output, supply, tap_strips, parameters)
 
 
@@ -230,7 +287,7 @@ def placement_map(array, rings, cell_name):
         "version": MAP_VERSION,
         "generator": "satprim.matching.centroid",
         "cell": cell_name,
-        "ratio": "1:1",
+        "ratio": array.parameters["ratio"],
         "parameters": array.parameters,
         "units": [unit.entry() for unit in array.units],
         "rings": [ring.entry() for ring in rings],

@@ -8,6 +8,9 @@ from satprim import build, geometry as geo
 from satprim.cells import mirror_gd
 from satprim.devices import pfet
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import ratio4_cases  # noqa: E402
+
 # name, unit w, unit l: the corners of the generator's allowed range
 CELLS = [
     ("centroid_w0p42_l0p35", 0.42, 0.35),
@@ -65,6 +68,7 @@ def write(folder):
     for name, w, l in CELLS:
         write_cell(folder, cells, name, w, l)
     (folder / "tb_copy.spice").write_text(bench(CELLS))
+    ratio4_cases.write(folder, cells)
 
 
 if __name__ == "__main__":

@@ -156,24 +156,65 @@ shortest cells.
 
 ## Common-centroid generator
 
-`satprim.matching.centroid.common_centroid(layout, name, w, l)` draws the 1:1 array of `mirror_gd` (four
-rows of six nf = 1 units, the active rows ABBA over BAAB) with its buses, gate straps and n-tap strips, and
-`satprim.cells.mirror_gd.draw(layout, w, l, name)` puts it inside its rings. Every source, every B drain and
-every dummy drain lands on its met2 bus through two vias, and each supply bus lands on both sides of the
-n-well ring through two vias, so one open via disconnects nothing.
+`satprim.matching.centroid.common_centroid(layout, name, w, l, pattern=None, ratio=None)` draws a pMOS
+mirror array of nf = 1 units in two active rows, with a dummy at every row end and a dummy row above and
+below, together with its buses, gate straps and n-tap strips. A is the diode-connected device and B the
+output. `satprim.cells.mirror_gd.draw(layout, w, l, name, ratio)` puts the array inside an n-well ring and
+a substrate ring. Every source, every B drain and every dummy drain lands on its met2 bus through two vias,
+and each supply bus lands on both sides of the n-well ring through two vias, so one open via disconnects
+nothing.
+
+The ratio A:B picks the active rows from a table. A pattern can be given instead, and its ratio is then
+derived from its unit counts, but it must be the table's pattern for that ratio, because only those have
+test cells at the edges of the size limits.
+
+| ratio | active rows, bottom first | A units | B units | array |
+|---|---|---|---|---|
+| `"1:1"` (default) | ABBA over BAAB | 4 | 4 | four rows of six units |
+| `"1:4"` | BBABB over BBABB | 2 | 8 | four rows of seven units |
+
+Note that ABBBBA rows hold two A units for four B units, so they copy 1:2 and are refused. Any other ratio,
+a pattern whose counts give none of the table's ratios, a pattern that disagrees with the ratio given or
+with the table, a row that is not symmetric, and rows that hold different counts of A or B are refused
+with a ValueError.
+At 1:4 the centre unit of each row is turned by 180 degrees against its partner in the other row, so the
+whole array, with its source strips, is symmetric about its centre point, and the gate strap runs on the
+centre line. The ratio is written into the placement map, both as its top-level `"ratio"` and among its
+`"parameters"`.
 
 | parameter | limit |
 |---|---|
 | unit `w` | 0.42 um to 26 um |
 | unit `l` | 0.35 um to 20 um |
 | `w`, `l` | on the 5 nm grid |
+| ratio | `"1:1"` or `"1:4"` |
 | kit | `sky130` only |
 
-The limits come from probe runs past them. At a unit width of 28 um, diffusion in the dummy rows lies more
-than 15 um from an n-tap (LU.3), and at an L of 40 um the cell fails li.5. The test cells in `tests/cases/matching/` are written by
-`generate.py` beside them at the four corners of this range and at one size off the 10 nm grid.
-`signoff/matching.toml` checks each for DRC and LVS and holds its copy error within 0.5 % after extraction
-with both drains at the same voltage.
+The limits come from probe runs past them at 1:1. At a unit width of 28 um, diffusion in the dummy rows
+lies more than 15 um from an n-tap (LU.3), so a unit wider than 26 um is refused, and at an L of 40 um the
+cell fails li.5. The 1:4 array adds a column and leaves the rows as they are. The test cells in `tests/cases/matching/` are written by `generate.py` beside
+them (the 1:4 cells through `ratio4_cases.py`) at the four corners of this range and at one size off the
+10 nm grid, once at each ratio. `signoff/matching.toml` checks each for DRC and LVS and holds its copy error
+within 0.5 % after extraction with both drains at the same voltage. Each unit carries the same current at
+both ratios (Iin is 2.5 uA per square of unit W / L at 1:1 and 1.25 uA at 1:4).
+
+### 1:4 test mirror
+
+`mirror_1to4` is `mirror_gd`'s drawing at 1:4 with the units of `mirror_gd` (W = 20 um, L = 5 um), so M1 is
+two units and M2 eight. It is built with the blocks into `build/gds/`, its schematic is
+`xschem/mirror_1to4.sch` (one instance per unit) and its testbench `xschem/tb_mirror_1to4_dc.sch` holds
+Vout at 0.4 V with Iin = 10 uA at a 1.0 V supply. Each A unit thus carries 5 uA, twice its current in
+`mirror_gd`. `signoff/matching.toml` gives it these rows at all seven corners after extraction.
+
+| row | figure | limit |
+|---|---|---|
+| `ratio_error_1to4` | 100 \|Iout / (4 Iin) - 1\| | at most 3 % |
+| `mismatch_1to4` | sigma of 100 Iout / (4 Iin) over 40 fixed seeds | none (stretch row, printed only) |
+
+`tests/test_mirror_1to4_hand.py` holds the tt ratio on the schematic within 0.05 % of a hand figure,
+4 (1 + gds (Vsd_B - Vsd_A) / Id_A), with gds the mean of one A and one B unit at the operating point. The 4
+comes from the unit counts of the 1:4 pattern, not from the netlist, so an array that copies 1:2 misses the
+hand figure by half.
 
 ## Layout
 
