@@ -185,6 +185,6 @@ C {devices/iopin.sym} 40 -260 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} 40 -220 0 0 {name=p2 lab=vss}
 C {devices/iopin.sym} 40 -180 0 0 {name=p3 lab=in}
 C {devices/iopin.sym} 40 -140 0 0 {name=p4 lab=out}
-T {M1 (diode connected) and M2 are four W=8 L=4 units each.
+T {M1 (diode connected) and M2 are four W=20 L=5 units each.
 Every unit is its own instance because the kit scales mismatch with mult, not m.
 vss carries no device here. It is the net of the substrate ring in layout.} 200 -320 0 0 0.3 0.3 {}
