@@ -9,7 +9,7 @@ export PDK_ROOT ?= /opt/pdk
 export PDK ?= sky130A
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all gds netlist bench check pytest signoff crossings clean $(addprefix signoff-,$(DESIGNS))
+.PHONY: all gds netlist bench check pytest signoff check-layout crossings clean $(addprefix signoff-,$(DESIGNS))
 
 all: gds netlist bench
 
@@ -29,12 +29,13 @@ gds: $(PYTHON)
 	$(PYTHON) -m satprim.build build/gds
 	$(PYTHON) tests/cases/devices/generate.py tests/cases/devices
 	$(PYTHON) tests/cases/matching/generate.py tests/cases/matching
+	$(PYTHON) tests/cases/check/generate.py tests/cases/check
 
 include xschem/xschem.mk
 
 # Tests and every sign-off run in parallel; -k lets each finish before make reports
 check: all
-	$(MAKE) -k -j$(JOBS) pytest signoff
+	$(MAKE) -k -j$(JOBS) pytest signoff check-layout
 
 pytest: $(PYTHON)
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
@@ -44,6 +45,18 @@ signoff: $(addprefix signoff-,$(DESIGNS))
 $(addprefix signoff-,$(DESIGNS)): signoff-%:
 	@mkdir -p build
 	signoff run signoff/$*.toml > build/signoff-$*.txt 2>&1; status=$$?; cat build/signoff-$*.txt; exit $$status
+
+# Layout check of every matched array: each block's map, and each test cell's GDS with its map in cells/.
+# A pattern that matches nothing stays literal, so the check fails on the missing file.
+check-layout: $(PYTHON)
+	@status=0; \
+	for map in build/gds/cells/*.map.json; do \
+	  $(PYTHON) -m satprim.check $$map build/gds/$$(basename $$map .map.json).gds || status=1; \
+	done; \
+	for gds in tests/cases/matching/*.gds tests/cases/devices/centroid_*.gds; do \
+	  $(PYTHON) -m satprim.check $$(dirname $$gds)/cells/$$(basename $$gds .gds).map.json $$gds || status=1; \
+	done; \
+	exit $$status
 
 # Corner crossings of mirror_gd, run by hand and never by CI
 crossings: all

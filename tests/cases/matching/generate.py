@@ -1,6 +1,7 @@
 """Writes the common-centroid test cells: mirror_gd's drawing at the unit sizes below, one GDS and one
 SPICE subcircuit per cell, beside this file."""
 
+import json
 import sys
 from pathlib import Path
 
@@ -52,8 +53,9 @@ def bench(cells):
 
 def write_cell(folder, cells, name, w, l):
     layout = geo.new_layout()
-    mirror_gd.draw(layout, w, l, name)
+    _, placement = mirror_gd.draw(layout, w, l, name)
     build.write_cells(layout, cells)
+    (cells / f"{name}.map.json").write_text(json.dumps(placement, indent=1) + "\n")
     build.merge(name, cells, folder / f"{name}.gds")
     (folder / f"{name}.spice").write_text(spice(name, w, l))
 

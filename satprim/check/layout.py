@@ -1,0 +1,465 @@
+"""Layout check of a common-centroid array against the check's own table, from the GDS itself."""
+
+import dataclasses
+import statistics
+from pathlib import Path
+
+import klayout.db as db
+
+from .. import tech
+from ..matching import placement
+
+# Active rows of each ratio, bottom row first
+PATTERNS = {"1:1": ("ABBA", "BAAB"), "1:4": ("BBABB", "BBABB")}
+
+# Rings that each cell kind needs, with the net that ties each
+RINGS = {"pmos mirror": (("nwell", "vdd"), ("substrate", "vss"))}
+
+SUPPLY = "vdd"
+GATE_LINE = "in"
+OUTPUT = "out"
+
+# Largest centroid difference between two devices, as a share of the unit pitch (DR-3)
+CENTROID_SHARE = 0.01
+
+# Longest stretch of a ring side without a licon, in um
+CONTACT_GAP = 1.0
+
+# Largest difference between a map position and the GDS, in um
+MAP_TOLERANCE = 0.0015
+
+CONDUCTORS = ("diff", "tap", "poly", "licon", "li1", "mcon", "met1", "via", "met2")
+CONNECTIONS = (("licon", "tap"), ("licon", "poly"), ("licon", "li1"), ("li1", "mcon"), ("mcon", "met1"),
+               ("met1", "via"), ("via", "met2"))
+LABELS = ("li1", "met1", "met2")
+
+
+class Undecided(Exception):
+    """Raised when an input cannot be read or a question cannot be decided."""
+
+    def __init__(self, topic, message):
+        super().__init__(f"{topic}: {message}")
+        self.topic = topic
+        self.message = message
+
+
+@dataclasses.dataclass
+class Unit:
+    box: db.Box            # diffusion, in dbu
+    gates: list            # net names of the gate poly over the diffusion
+    terminals: list        # net names of the diffusion beside the gates
+    row: int = -1
+    column: int = -1
+
+    @property
+    def device(self):
+        gates, terminals = set(self.gates), sorted(self.terminals)
+        if not self.gates:
+            return None
+        if len(terminals) != 2:
+            return "?"
+        if gates == {GATE_LINE} and terminals == sorted([GATE_LINE, SUPPLY]):
+            return "A"
+        if gates == {GATE_LINE} and terminals == sorted([OUTPUT, SUPPLY]):
+            return "B"
+        if gates == {SUPPLY} and terminals == [SUPPLY, SUPPLY]:
+            return "D"
+        return "?"
+
+    def describe(self):
+        gates = ", ".join(sorted(name or "(unnamed)" for name in set(self.gates)))
+        terminals = " and ".join(name or "(unnamed)" for name in self.terminals) or "nothing"
+        return f"gate on {gates}, diffusion on {terminals}"
+
+
+class Result:
+    def __init__(self, cell):
+        self.cell = cell
+        self.failures = []
+        self.summary = ""
+
+    def fail(self, topic, message):
+        self.failures.append(f"{topic}: {message}")
+
+    def lines(self):
+        if self.failures:
+            return [f"FAIL {self.cell} {failure}" for failure in self.failures]
+        return [f"PASS {self.cell}: {self.summary}"]
+
+
+def required_grid(ratio):
+    rows = PATTERNS[ratio]
+    dummies = "D" * (len(rows[0]) + 2)
+    return [dummies] + [f"D{row}D" for row in rows] + [dummies]
+
+
+def ratio_parts(ratio):
+    first, second = ratio.split(":")
+    return int(first), int(second)
+
+
+def read_inputs(map_path, gds_path):
+    try:
+        data = placement.read_map(map_path)
+    except placement.PlacementMapError as error:
+        raise Undecided("map", str(error)) from None
+    if data["ratio"] not in PATTERNS:
+        raise Undecided("map", f"ratio {data['ratio']!r} is not in the check's table ({', '.join(PATTERNS)})")
+
+    gds_path = Path(gds_path)
+    if not gds_path.is_file():
+        raise Undecided("gds", f"no GDS at {gds_path}")
+    source = db.Layout()
+    try:
+        source.read(str(gds_path))
+    except RuntimeError as error:
+        raise Undecided("gds", f"cannot read {gds_path}: {str(error).splitlines()[0]}") from None
+    top = source.cell(data["cell"])
+    if top is None:
+        raise Undecided("gds", f"{gds_path} holds no cell {data['cell']}")
+
+    # A flat copy, so that every net and label sits in one circuit
+    layout = db.Layout()
+    layout.dbu = source.dbu
+    cell = layout.create_cell(top.name)
+    cell.copy_tree(top)
+    cell.flatten(-1, True)
+    return data, layout, cell
+
+
+def region(layout, cell, name):
+    return db.Region(cell.begin_shapes_rec(layout.layer(*tech.LAYERS[name]))).merged()
+
+
+def inner_point(polygon):
+    """A point inside the polygon."""
+    centre = polygon.bbox().center()
+    if polygon.inside(centre):
+        return centre
+    for part in polygon.decompose_trapezoids():
+        box = part.bbox()
+        return db.Point(box.center().x, box.center().y)
+
+
+class Nets:
+    """Connectivity of the flat cell, with nets named by the labels of the top cell."""
+
+    def __init__(self, layout, cell):
+        self.l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
+        self.l2n.threads = 1
+        layers = {name: self.l2n.make_layer(layout.layer(*tech.LAYERS[name]), name) for name in CONDUCTORS}
+        # Source and drain are the diffusion less its gates, so that a gate does not join them
+        self.sd = layers["diff"] - layers["poly"]
+        self.l2n.register(self.sd, "sd")
+        self.layers = layers
+        for name in ("tap", "poly", "licon", "li1", "mcon", "met1", "via", "met2"):
+            self.l2n.connect(layers[name])
+        self.l2n.connect(self.sd)
+        self.l2n.connect(self.sd, layers["licon"])
+        for first, second in CONNECTIONS:
+            self.l2n.connect(layers[first], layers[second])
+        for metal in LABELS:
+            texts = self.l2n.make_text_layer(layout.layer(*tech.LAYERS[f"{metal}_label"]), f"{metal}_label")
+            self.l2n.connect(layers[metal], texts)
+        self.l2n.extract_netlist()
+        circuit = self.l2n.netlist().circuit_by_name(cell.name)
+        self.names = {net.name for net in circuit.each_net() if net.name} if circuit else set()
+
+    def name(self, layer, point):
+        net = self.l2n.probe_net(self.layers[layer] if layer != "sd" else self.sd, point)
+        return net.name if net is not None and net.name else ""
+
+
+def recover_units(diff, poly, nets):
+    units = []
+    gate = diff & poly
+    sd = diff - poly
+    for polygon in diff.each():
+        box = polygon.bbox()
+        area = db.Region(polygon)
+        gates = [nets.name("poly", inner_point(piece)) for piece in (gate & area).each()]
+        terminals = [nets.name("sd", inner_point(piece)) for piece in (sd & area).each()] if gates else []
+        units.append(Unit(box, gates, terminals))
+    return units
+
+
+def clusters(values, tolerance):
+    """Sorted positions grouped where neighbours lie within tolerance; returns each group's median."""
+    groups = []
+    for value in sorted(values):
+        if groups and value - groups[-1][-1] <= tolerance:
+            groups[-1].append(value)
+        else:
+            groups.append([value])
+    return [statistics.median(group) for group in groups]
+
+
+def nearest(centres, value):
+    return min(range(len(centres)), key=lambda index: abs(centres[index] - value))
+
+
+def place_units(units, result):
+    """Put each unit on the grid of rows and columns that the diffusions form; returns {(row, column): unit}."""
+    height = min(unit.box.height() for unit in units)
+    width = min(unit.box.width() for unit in units)
+    rows = clusters([unit.box.center().y for unit in units], height / 2)
+    columns = clusters([unit.box.center().x for unit in units], width / 2)
+    grid = {}
+    for unit in units:
+        unit.row, unit.column = nearest(rows, unit.box.center().y), nearest(columns, unit.box.center().x)
+        if (unit.row, unit.column) in grid:
+            result.fail("pattern", f"two diffusions at row {unit.row} column {unit.column}")
+        grid[(unit.row, unit.column)] = unit
+    return grid, len(rows), len(columns)
+
+
+def unit_pitch(grid):
+    """The most common distance between neighbouring units in a row, in dbu."""
+    steps = [grid[(row, column + 1)].box.center().x - grid[(row, column)].box.center().x
+             for row, column in grid if (row, column + 1) in grid]
+    if not steps:
+        raise Undecided("centroid", "no two neighbouring units in a row, so the unit pitch cannot be measured")
+    return statistics.median(steps)
+
+
+def check_kind(layout, cell, diff):
+    """The cell kind from its units: p+ diffusion in n-well is a pMOS mirror."""
+    psdm, nwell = region(layout, cell, "psdm"), region(layout, cell, "nwell")
+    if (diff - psdm).is_empty() and (diff - nwell).is_empty():
+        return "pmos mirror"
+    raise Undecided("kind", "the units are not all p+ diffusion in n-well, and the table holds rings for a pMOS "
+                            "mirror only")
+
+
+def check_pattern(grid, shape, ratio, result, known=True):
+    required = required_grid(ratio)
+    rows, columns = shape
+    name = f"{ratio} ({' over '.join(PATTERNS[ratio])})"
+    if (rows, columns) != (len(required), len(required[0])):
+        result.fail("pattern", f"the units stand in {rows} rows of {columns}, and {name} needs {len(required)} rows "
+                               f"of {len(required[0])} with its dummies")
+        # Without the required shape, the dummies are looked for round the grid found
+        required = [["D" if row in (0, rows - 1) or column in (0, columns - 1) else None for column in range(columns)]
+                    for row in range(rows)]
+    for row, letters in enumerate(required):
+        for column, letter in enumerate(letters):
+            if letter is None:
+                continue
+            unit = grid.get((row, column))
+            where = f"row {row} column {column}"
+            if letter == "D":
+                if unit is None:
+                    result.fail("dummy", f"{where} has no dummy unit (no diffusion)")
+                elif not unit.gates:
+                    result.fail("dummy", f"{where} has a diffusion but no gate poly")
+                elif known and unit.device != "D":
+                    result.fail("dummy", f"{where} is not a dummy ({unit.describe()})")
+            elif unit is None:
+                result.fail("pattern", f"{where} has no unit, and {name} needs {letter} there")
+            elif not unit.gates:
+                result.fail("pattern", f"{where} has a diffusion but no gate poly, and {name} needs {letter} there")
+            elif not known:
+                continue
+            elif unit.device == "?":
+                result.fail("pattern", f"{where} is neither A, B nor a dummy ({unit.describe()}), and {name} needs "
+                                       f"{letter} there")
+            elif unit.device != letter:
+                result.fail("pattern", f"{where} is {unit.device}, and {name} needs {letter} there")
+
+
+def check_count(units, ratio, result):
+    counts = {device: sum(1 for unit in units if unit.device == device) for device in "AB"}
+    first, second = ratio_parts(ratio)
+    if counts["A"] == 0 or counts["A"] * second != counts["B"] * first:
+        result.fail("count", f"A has {counts['A']} units and B {counts['B']}, which is not {ratio}")
+    return counts
+
+
+def check_centroids(units, pitch, dbu, result):
+    limit = CENTROID_SHARE * pitch
+    devices = {device: [unit for unit in units if unit.device == device] for device in "AB"}
+    if not devices["A"] or not devices["B"]:
+        result.fail("centroid", "the centroids cannot be compared without both an A and a B unit")
+        return
+
+    def mean(members, axis):
+        return sum(getattr(unit.box.center(), axis) for unit in members) / len(members)
+
+    def compare(where, axis, first, second):
+        a, b = mean(first, axis), mean(second, axis)
+        if abs(a - b) > limit:
+            result.fail("centroid", f"{where}, A has its {axis} centroid at {a * dbu:.4f} um and B at {b * dbu:.4f} um, "
+                                    f"{abs(a - b) / pitch * 100:.3f} % of the {pitch * dbu:.3f} um unit pitch apart "
+                                    f"(at most {CENTROID_SHARE * 100:g} %)")
+
+    for row in sorted({unit.row for unit in units}):
+        first = [unit for unit in devices["A"] if unit.row == row]
+        second = [unit for unit in devices["B"] if unit.row == row]
+        if first and second:
+            compare(f"in row {row}", "x", first, second)
+        elif first or second:
+            result.fail("centroid", f"row {row} holds only {'A' if first else 'B'}, so its centroids cannot match")
+    compare("over the array", "x", devices["A"], devices["B"])
+    compare("over the array", "y", devices["A"], devices["B"])
+
+
+def side_gaps(licons, low, high, horizontal):
+    """The longest stretch between low and high (dbu) along a side that no licon covers."""
+    spans = sorted((box.left, box.right) if horizontal else (box.bottom, box.top)
+                   for box in (polygon.bbox() for polygon in licons.each()))
+    longest, cursor = 0, low
+    for start, end in spans:
+        longest = max(longest, start - cursor)
+        cursor = max(cursor, end)
+    return max(longest, high - cursor)
+
+
+def check_ring(kind, net, layout, cell, nets, units_region, result):
+    tap = region(layout, cell, "tap")
+    nwell = region(layout, cell, "nwell")
+    implant = region(layout, cell, "nsdm" if kind == "nwell" else "psdm")
+    licon = region(layout, cell, "licon")
+    taps = (tap & implant).merged()
+    what = "n-tap" if kind == "nwell" else "p-tap"
+
+    loops = []
+    for polygon in taps.each():
+        hull = db.Region(db.Polygon(list(polygon.each_point_hull())))
+        if (units_region - hull).is_empty() and (units_region & db.Region(polygon)).is_empty():
+            loops.append(polygon)
+    if not loops:
+        around = units_region.bbox()
+        if any(polygon.bbox().contains(around.p1) and polygon.bbox().contains(around.p2) for polygon in taps.each()):
+            result.fail("ring", f"the {kind} ring is open: no closed {what} loop encloses every unit")
+        else:
+            result.fail("ring", f"the {kind} ring is missing: no {what} loop encloses the units")
+        return False
+
+    problems = {}
+    for loop in loops:
+        found = []
+        loop_region = db.Region(loop)
+        if kind == "nwell" and not (loop_region - nwell).is_empty():
+            found.append(f"the {kind} ring's {what} is not all in n-well")
+        if kind == "substrate" and not (loop_region & nwell).is_empty():
+            found.append(f"the {kind} ring's {what} lies partly in n-well")
+
+        outer = loop.bbox()
+        holes = (db.Region(db.Polygon(list(loop.each_point_hull()))) - loop_region).bbox()
+        contacts = licon.inside(loop_region)
+        bands = {"bottom": (db.Box(outer.left, outer.bottom, outer.right, holes.bottom), True),
+                 "top": (db.Box(outer.left, holes.top, outer.right, outer.top), True),
+                 "left": (db.Box(outer.left, outer.bottom, holes.left, outer.top), False),
+                 "right": (db.Box(holes.right, outer.bottom, outer.right, outer.top), False)}
+        for side, (band, horizontal) in bands.items():
+            on_side = contacts.inside(db.Region(band))
+            low, high = (holes.left, holes.right) if horizontal else (holes.bottom, holes.top)
+            if on_side.is_empty():
+                found.append(f"the {kind} ring's {side} side has no licon")
+                continue
+            gap = side_gaps(on_side, low, high, horizontal)
+            if gap > CONTACT_GAP / layout.dbu:
+                found.append(f"the {kind} ring's {side} side runs {gap * layout.dbu:.3f} um without a licon "
+                             f"(at most {CONTACT_GAP:g} um)")
+
+        point = inner_point(next(contacts.each())) if not contacts.is_empty() else inner_point(loop)
+        tied = nets.name("tap", point)
+        if tied != net:
+            found.append(f"the {kind} ring is tied to {tied or '(unnamed)'}, not {net}")
+        if not found:
+            return True
+        problems[len(found)] = found
+    for problem in problems[min(problems)]:
+        result.fail("ring", problem)
+    return False
+
+
+def check_map(data, grid, shape, ratio, pitch, dbu, needed_rings, result, known=True):
+    required = required_grid(ratio)
+    listed = {(unit["row"], unit["column"]): unit for unit in data["units"]}
+    if shape == (len(required), len(required[0])):
+        for row, letters in enumerate(required):
+            for column in range(len(letters)):
+                if (row, column) not in listed:
+                    result.fail("map", f"lists no unit at row {row} column {column}")
+        for (row, column), entry in sorted(listed.items()):
+            where = f"row {row} column {column}"
+            if row >= len(required) or column >= len(required[0]):
+                result.fail("map", f"lists a unit at {where}, outside the {len(required)} by {len(required[0])} array")
+                continue
+            unit = grid.get((row, column))
+            if unit is None:
+                continue
+            x, y = unit.box.left * dbu, unit.box.bottom * dbu
+            if abs(entry["x"] - x) > MAP_TOLERANCE or abs(entry["y"] - y) > MAP_TOLERANCE:
+                result.fail("map", f"places {where} at ({entry['x']:g}, {entry['y']:g}) um, and the GDS has its "
+                                   f"diffusion at ({x:g}, {y:g}) um")
+            if known and unit.device in ("A", "B", "D") and entry["device"] != unit.device:
+                result.fail("map", f"lists {where} as {entry['device']}, and the GDS has {unit.device} there")
+
+    listed_pitch = data["parameters"].get("unit_pitch")
+    if listed_pitch is not None:
+        try:
+            placement.number(listed_pitch, "unit_pitch")
+        except placement.PlacementMapError as error:
+            result.fail("map", str(error))
+        else:
+            if abs(listed_pitch - pitch * dbu) > MAP_TOLERANCE:
+                result.fail("map", f"gives a unit pitch of {listed_pitch:g} um, and the GDS units stand "
+                                   f"{pitch * dbu:g} um apart")
+
+    rings = {ring["kind"]: ring["net"] for ring in data["rings"]}
+    for kind, net in needed_rings:
+        if kind not in rings:
+            result.fail("map", f"lists no {kind} ring")
+        elif rings[kind] != net:
+            result.fail("map", f"lists the {kind} ring on {rings[kind]}, and it must be tied to {net}")
+
+
+def check(map_path, gds_path):
+    """Check one array; returns a Result whose lines() are the report."""
+    result = Result(Path(map_path).name.removesuffix(".map.json"))
+    try:
+        data, layout, cell = read_inputs(map_path, gds_path)
+        result.cell = data["cell"]
+        ratio = data["ratio"]
+        dbu = layout.dbu
+
+        diff = region(layout, cell, "diff")
+        if diff.is_empty():
+            raise Undecided("pattern", "the GDS holds no diffusion, so no unit")
+        kind = check_kind(layout, cell, diff)
+        nets = Nets(layout, cell)
+        unlabelled = [name for name in dict.fromkeys((SUPPLY, GATE_LINE, OUTPUT) + tuple(net for _, net in RINGS[kind]))
+                      if name not in nets.names]
+        for name in unlabelled:
+            result.fail("ports", f"no net is labelled {name} in the top cell")
+
+        units = recover_units(diff, region(layout, cell, "poly"), nets)
+        grid, rows, columns = place_units(units, result)
+        pitch = unit_pitch(grid)
+
+        # Without the unit nets' labels no unit can be told from another, so only the drawing is checked
+        known = not set(unlabelled) & {SUPPLY, GATE_LINE, OUTPUT}
+        check_pattern(grid, (rows, columns), ratio, result, known)
+        counts = {}
+        if known:
+            counts = check_count(units, ratio, result)
+            check_centroids(units, pitch, dbu, result)
+        else:
+            result.fail("pattern", "the devices cannot be told apart without the labels "
+                                   f"{', '.join(sorted({SUPPLY, GATE_LINE, OUTPUT}))}")
+
+        units_region = db.Region([unit.box for unit in units])
+        for ring_kind, net in RINGS[kind]:
+            check_ring(ring_kind, net, layout, cell, nets, units_region, result)
+        check_map(data, grid, (rows, columns), ratio, pitch, dbu, RINGS[kind], result, known)
+
+        dummies = sum(1 for unit in units if unit.device == "D")
+        result.summary = (f"{ratio} {' over '.join(PATTERNS[ratio])}, A {counts.get('A')} and B {counts.get('B')} units, "
+                          f"{dummies} dummies, centroids within {CENTROID_SHARE * 100:g} % of the "
+                          f"{pitch * dbu:.3f} um pitch, rings {' and '.join(kind for kind, _ in RINGS[kind])} "
+                          f"closed and contacted")
+    except Undecided as error:
+        result.fail(error.topic, error.message)
+    return result

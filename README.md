@@ -175,11 +175,55 @@ than 15 um from an n-tap (LU.3), and at an L of 40 um the cell fails li.5. The t
 `signoff/matching.toml` checks each for DRC and LVS and holds its copy error within 0.5 % after extraction
 with both drains at the same voltage.
 
+## Layout check
+
+Extraction models no gradient and no substrate coupling, so an array that has lost its common centroid, a
+dummy or a guard ring still passes DRC, LVS and every simulated row. `python -m satprim.check MAP GDS` catches
+these. It prints one PASS line and exits 0, or prints one `FAIL CELL TOPIC: ...` line per failure (topics
+`pattern`, `count`, `centroid`, `dummy`, `ring`, `ports`, `map`, `gds`, `kind`) and exits 1. `make check-layout`
+runs it on every block's map in `build/gds/cells/` and on every common-centroid test cell in
+`tests/cases/matching/` and `tests/cases/devices/`, and it is part of `make check`.
+
+The check holds its own table of what is required, and takes only the cell name and the ratio from the map.
+
+| ratio | active rows, bottom first | units of A and B |
+|---|---|---|
+| 1:1 | ABBA over BAAB | 4 and 4 |
+| 1:4 | BBABB over BBABB | 2 and 8 |
+
+Each active row has a dummy at both ends, and a dummy row lies above and below. A pMOS mirror (p+ units in
+n-well) needs an n-well ring tied to `vdd` and a substrate ring tied to `vss` around every unit.
+
+Everything else is read from the GDS. Each diffusion is a unit, placed on the grid of rows and columns that
+the diffusions form. Its device follows from the nets of its gate and of both sides of its diffusion, traced
+through tap, poly, licon, li1, mcon, met1, via and met2 to the port labels of the top cell:
+
+| device | gate | diffusion |
+|---|---|---|
+| A (diode) | `in` | `in` and `vdd` |
+| B (output) | `in` | `out` and `vdd` |
+| D (dummy) | `vdd` | `vdd` and `vdd` |
+
+The pattern is compared unit by unit with the table, and the counts of A and B with the ratio, so ABBBBA rows
+named 1:4 fail as 1:2. The x centroids of A and B must agree within 1 % of the unit pitch in each row and
+over the array, and so must their y centroids over the array. Note that the y centroids are not compared
+column by column, because every column of ABBA over BAAB holds one A over one B. A dummy position fails
+without a diffusion or without gate poly over it. A ring must be one closed tap loop of its implant (n-tap
+inside n-well, p-tap outside it) with every unit's diffusion in its openings, licons along each side with no
+stretch over 1 um uncontacted, and the right net. The map's units and rings are then compared with what was
+found, to 1.5 nm in position. A missing or garbled map or GDS, an empty unit or ring list, or a field that
+`read_map` refuses is a failure.
+
+The cases in `tests/cases/check/` are written by `generate.py` there (from `make gds`) at a unit of
+w = 1 um, l = 0.5 um (1.5 um pitch), and on `mirror_gd` itself with one shape deleted. The centroid cases move
+one unit by one nm more or less than 1 % of the pitch times the units that share its centroid (1.033 % and
+0.967 % in a row, 1.017 % and 0.983 % in y).
+
 ## Layout
 
 | folder | contents |
 |---|---|
-| `satprim/` | `tech.py` (layers and rule values), `devices/`, `matching/` (guard rings, the common-centroid generator, the placement map reader), `cells/`, `analysis/` |
+| `satprim/` | `tech.py` (layers and rule values), `devices/`, `matching/` (guard rings, the common-centroid generator, the placement map reader), `cells/`, `check/` (the layout check), `analysis/` |
 | `xschem/` | schematics, symbols and testbenches |
 | `signoff/` | one configuration per design, the locked limits and `pending` |
 | `tests/` | pytest; `tests/cases/` holds inputs that we generate, `tests/fixtures/` excerpts of kit files |
