@@ -29,9 +29,9 @@ def draw(pattern, w=UNIT_W, l=UNIT_L):
         return original(layout, name, w, l, pattern)
 
     layout = geo.new_layout()
-    # The generator refuses rows that are not symmetric, which some cases need
+    # The generator draws only its table's patterns, and the cases need others
     with mock.patch.object(centroid, "common_centroid", with_pattern), \
-            mock.patch.object(centroid, "validate_pattern", lambda pattern: None):
+            mock.patch.object(centroid, "resolve", lambda pattern, ratio: (tuple(pattern), centroid.ratio_of(pattern))):
         _, data = mirror_gd.draw(layout, w, l)
     return layout, data
 

@@ -1,5 +1,7 @@
 """The 1:4 common-centroid test cells and their copy bench, written through generate.py beside it."""
 
+import json
+
 from satprim import build, geometry as geo
 from satprim.cells import mirror_gd
 from satprim.devices import pfet
@@ -48,8 +50,9 @@ def bench(cells):
 def write(folder, cells):
     for name, w, l in CELLS:
         layout = geo.new_layout()
-        mirror_gd.draw(layout, w, l, name, ratio="1:4")
+        _, placement = mirror_gd.draw(layout, w, l, name, ratio="1:4")
         build.write_cells(layout, cells)
+        (cells / f"{name}.map.json").write_text(json.dumps(placement, indent=1) + "\n")
         build.merge(name, cells, folder / f"{name}.gds")
         (folder / f"{name}.spice").write_text(spice(name, w, l))
     (folder / "tb_copy_1to4.spice").write_text(bench(CELLS))
