@@ -38,11 +38,13 @@ First review
    * - DR-3
      - A layout check that compares whole-array centroids cannot tell AABB over BBAA from ABBA over BAAB.
      - serious
-     - The check holds its own required pattern per ratio, compares unit by unit, and compares centroids
-       per row and per column.
-     - Not built yet. The layout check will carry test cases for AABB over BBAA and AABB over BAAB, and the
-       ``abba_to_aabb`` fault. The generator's pattern is already tested unit by unit in
-       ``tests/test_mirror_layout.py``.
+     - The check holds its own required pattern per ratio, compares unit by unit, and compares the x
+       centroids per row and over the array and the y centroids over the array. The y centroids are not
+       compared per column, because every column of ABBA over BAAB holds one A over one B.
+     - ``tests/test_layout_check.py`` (cases ``aabb_over_bbaa``, ``aabb_over_baab`` and the centroid cases
+       one nm either side of 1 % of the pitch) and the ``abba_to_aabb`` fault of
+       ``signoff/mirror_gd.toml``, which passes DRC and LVS and which the check catches on its pattern and
+       its row centroids.
    * - DR-4
      - A ring check that trusts the map passes when the ring call is deleted, and empty lists pass the
        same way. A stale ring GDS could survive in a merged file.
@@ -50,10 +52,12 @@ First review
      - Required rings per cell kind held in the check and found in the GDS as closed, contacted tap loops.
        ``make`` clears ``build/gds/cells/`` first, and the merge reads each child cell by name from its own
        file and fails when one is missing.
-     - The merge and the clean-up are built and tested (``test_merge_fails_on_a_missing_child``). The map
-       reader refuses empty or missing unit and ring lists (``test_damaged_maps_are_refused``). The GDS ring
-       test (``test_rings_are_closed_tap_loops``) finds both loops in the GDS. The layout check itself and
-       the ``guard_ring_deleted`` fault are not built yet.
+     - The merge and the clean-up are built and tested (``test_merge_fails_on_a_missing_child``). The layout
+       check finds both rings in the GDS and fails on a removed ring, an open side and too few licons
+       (``tests/test_layout_check.py``, among them the substrate ring removed from the GDS but kept in the
+       map, and the review's deleted tap bars of mirror_gd), and on empty or missing unit and ring lists.
+       The ``guard_ring_deleted`` fault of ``signoff/mirror_gd.toml`` keeps the ring in the map, passes DRC
+       and LVS, and is caught by the check.
    * - DR-5
      - The comparator does not decide at ff_hot: the pair is in triode, the tail is starved at ss_cold, and
        the inverter trips 50 to 350 mV away from the first stage's idle level.
@@ -138,11 +142,12 @@ Second review
    * - 1
      - The planned 1:4 pattern ABBBBA holds two A units for four B units in every row, so it copies 1:2,
        and a check built from the same table passes it.
-     - Holds for the plan. The 1:4 generator and the layout check are not built yet. The rule for them:
-       rows BBABB (or BBABBBBABB), the same pattern in the check's table, and a count of each device's
-       units against the named ratio.
-     - The ``brief:matching:centroid_1to4`` and ``brief:matching:layout_check`` rows of
-       ``signoff/pending``.
+     - Fixed. The generator draws 1:4 as BBABB over BBABB and refuses ABBBBA as a 1:2 pattern, and the
+       layout check holds the same pattern in its own table and counts each device's units against the
+       named ratio.
+     - ``tests/test_centroid_ratio.py``, the ``abbbba_at_1to4`` case of ``tests/test_layout_check.py``,
+       ``tests/test_mirror_1to4_hand.py`` (the tt ratio against a hand figure that a 1:2 array misses by
+       half) and the ``ratio_error_1to4`` row of ``signoff/matching.toml``.
    * - 2
      - The inverter's pfet has its gate on the first stage's output, so its Vsg swings 0.26 V across the
        corners and no single width balances the scaled nfet at both ends.

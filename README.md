@@ -17,7 +17,7 @@ with the pinned packages of `requirements.txt`):
 
 ```
 make          # every layout, netlist and bench deck, under build/
-make check    # the above, then pytest and `signoff run` on every configuration
+make check    # the above, then pytest, the layout check and `signoff run` on every configuration
 ```
 
 CI runs `bash .ci/run`, which checks that the tools are there, prints the open items of `signoff/pending`
@@ -258,7 +258,9 @@ found, to 1.5 nm in position. A missing or garbled map or GDS, an empty unit or 
 The cases in `tests/cases/check/` are written by `generate.py` there (from `make gds`) at a unit of
 w = 1 um, l = 0.5 um (1.5 um pitch), and on `mirror_gd` itself with one shape deleted. The centroid cases move
 one unit by one nm more or less than 1 % of the pitch times the units that share its centroid (1.033 % and
-0.967 % in a row, 1.017 % and 0.983 % in y).
+0.967 % in a row, 1.017 % and 0.983 % in y). Two planted faults on `mirror_gd` (`abba_to_aabb` and
+`guard_ring_deleted` in `signoff/mirror_gd.toml`, patches in `tests/faults/`) pass DRC and LVS and are caught
+by the check; `doc/matching.md` describes both patterns, the check and the faults.
 
 ## Layout
 
@@ -268,7 +270,7 @@ one unit by one nm more or less than 1 % of the pitch times the units that share
 | `xschem/` | schematics, symbols and testbenches |
 | `signoff/` | one configuration per design, the locked limits and `pending` |
 | `tests/` | pytest; `tests/cases/` holds inputs that we generate, `tests/fixtures/` excerpts of kit files |
-| `doc/` | design notes (`mirror_gd.md`, `headroom.md`, `crossings.md`, `mismatch_gap.md`), the review table and CI times |
+| `doc/` | design notes (`mirror_gd.md`, `matching.md`, `headroom.md`, `crossings.md`, `mismatch_gap.md`), the review table and CI times |
 | `study/` | scripts of studies run by hand (`study/mismatch/`, see `doc/mismatch_gap.md`) |
 
 `make` writes one GDS per cell into `build/gds/cells/` (cleared first), each holding that cell's own shapes
