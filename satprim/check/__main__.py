@@ -1,8 +1,22 @@
 """python -m satprim.check MAP GDS: the layout check of one matched array."""
 
+import json
 import sys
+from pathlib import Path
 
-from .layout import check
+from . import layout, ring_cell
+
+# The check of each generator that is not the common-centroid mirror's, whose check reads every other map
+CHECKS = {ring_cell.GENERATOR: ring_cell.check}
+
+
+def check(map_path, gds_path):
+    """The check that the map's generator names."""
+    try:
+        generator = json.loads(Path(map_path).read_text()).get("generator")
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError, AttributeError):
+        generator = None
+    return CHECKS.get(generator, layout.check)(map_path, gds_path)
 
 
 def main(arguments):

@@ -216,6 +216,16 @@ Vout at 0.4 V with Iin = 10 uA at a 1.0 V supply. Each A unit thus carries 5 uA,
 comes from the unit counts of the 1:4 pattern, not from the netlist, so an array that copies 1:2 misses the
 hand figure by half.
 
+### Guard-ring cells
+
+`satprim.matching.ring_cells.ring_cell(layout, kind, name, w, l)` draws a guard ring as a cell of its own,
+around one small device whose body it ties: an n-well ring on `vdd` around a pfet_01v8_lvt, or a substrate
+ring on `vss` around an nfet_01v8, 1 um or more from the device. The device gives LVS something to match,
+and the body connection shows that the ring reaches its net. The four test cells in `tests/cases/matching/`
+(`ring_cases.py`) hold a 1 by 0.5 um device and a 12.005 by 8 um one of each kind, and
+`signoff/matching.toml` checks them for DRC and LVS. The layout check finds each ring in the GDS as a closed,
+contacted tap loop around the device (`tests/test_layout_check_rings.py`).
+
 ## Layout check
 
 Extraction models no gradient and no substrate coupling, so an array that has lost its common centroid, a
