@@ -53,11 +53,12 @@ def cut_positions(start, end, size, space, enclosure):
     raise ValueError(f"no cut fits in {end - start:.3f} um")
 
 
-def cap_mim_m3_1(layout, w, l, m=1, kit="sky130", name=None, labels=True):
+def cap_mim_m3_1(layout, w, l, m=1, kit="sky130", name=None, labels=True, tab=True):
     """Draw m copies of a w x l capm plate (w along x) side by side on one met3 bottom plate.
 
     Every copy's top plate is joined through a via3 array to one met4 plate, labelled c0, and a met3 tab
     below the bottom plate's left end is labelled c1, the kit device's terminal order (top plate first).
+    Without the tab, c1 is the bottom plate itself (array units are joined by their caller).
     """
     validate(w, l, m, kit)
     name = name or f"cap_mim_m3_1_w{w:g}_l{l:g}_m{m}".replace(".", "p")
@@ -88,8 +89,11 @@ def cap_mim_m3_1(layout, w, l, m=1, kit="sky130", name=None, labels=True):
     around = rule("capm.3")
     span = geo.bounding(plates)
     left, bottom = round(span.left - around, 3), round(-around, 3)
-    geo.box(cell, "met3", left, bottom, round(span.right + around, 3), round(l + around, 3))
-    tab = geo.box(cell, "met3", left, round(bottom - TAB_HEIGHT, 3), round(left + TAB_WIDTH, 3), bottom)
+    plate = geo.box(cell, "met3", left, bottom, round(span.right + around, 3), round(l + around, 3))
+    if tab:
+        tab = geo.box(cell, "met3", left, round(bottom - TAB_HEIGHT, 3), round(left + TAB_WIDTH, 3), bottom)
+    else:
+        tab = plate
 
     device = Device(cell, w, l, m, plates, {"c0": ("met4", top), "c1": ("met3", tab)}, layout)
     if labels:

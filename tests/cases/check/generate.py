@@ -11,6 +11,9 @@ from satprim import geometry as geo, tech
 from satprim.cells import mirror_gd
 from satprim.matching import centroid
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import mim_array_cases  # noqa: E402
+
 GENERATOR = "tests/cases/check/generate.py"
 
 # Small units keep the cases fast; the unit pitch is then 1.5 um
@@ -237,7 +240,8 @@ MAPS = {
 
 
 def write_case(folder, name, layout, data):
-    data = dict(data, generator=GENERATOR)
+    # The drawing's generator stays, because python -m satprim.check picks its check by it
+    data = dict(data, written_by=GENERATOR)
     layout.write(str(folder / f"{name}.gds"))
     (folder / f"{name}.map.json").write_text(json.dumps(data, indent=1) + "\n")
 
@@ -254,6 +258,7 @@ def write(folder):
         (folder / f"map_{name}.map.json").write_text(json.dumps(data, indent=1) + "\n")
     (folder / "map_garbled.map.json").write_text('{"version": 1, "units": [\n')
     (folder / "gds_garbled.gds").write_text("not a GDS file\n")
+    mim_array_cases.write(folder)
 
 
 if __name__ == "__main__":

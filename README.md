@@ -216,6 +216,73 @@ Vout at 0.4 V with Iin = 10 uA at a 1.0 V supply. Each A unit thus carries 5 uA,
 comes from the unit counts of the 1:4 pattern, not from the netlist, so an array that copies 1:2 misses the
 hand figure by half.
 
+## MIM unit array
+
+`satprim.matching.mim_array.mim_array(layout, name, w, l, ratio="1:1")` draws equal cap_mim_m3_1 units of
+`w` by `l` (our primitive, without its pin tab) in two active rows inside a ring of dummy units, and returns
+the cell and its placement map (`"generator": "satprim.matching.mim_array"`, written beside the GDS as
+`CELL.map.json`). Every unit stands on its own met3 plate. The plates are strapped on met3 into one bottom
+plate, and the top plates of A and B are joined on met4. Each dummy's top plate is tied down through a via3
+beside it onto its own bottom plate, so the dummies are shorted and netgen drops them.
+
+| ratio | active rows, bottom first | A units | B units | array with dummies |
+|---|---|---|---|---|
+| `"1:1"` (default) | ABBA over BAAB | 4 | 4 | four rows of six |
+| `"1:4"` | BBABB over BBABB | 2 | 8 | four rows of seven |
+
+At 1:4 a 2 by 5 core is used, because nine units of a 3 by 3 core cannot be split 1:4 (A in the centre
+copies 1:8), and BBABB rows put A and B on one centroid in each row, which the layout check demands. The
+patterns are those of the common-centroid mirror, so the check holds both arrays to the same rules.
+
+| port | layer | plate |
+|---|---|---|
+| `a` | met4, left side | top plates of A |
+| `b` | met4, right side | top plates of B |
+| `bot` | met3 tab beside the bottom-left dummy | every bottom plate |
+
+The ports follow the floating-gate mirrors (`mirror_fg`, `mirror_qfg`, `mirror_bdqfg`), whose coupling
+capacitors share one floating node. That node is `bot`, one met3 piece under every unit, and the inputs,
+driven from low impedance, take the separate top plates.
+
+Wiring capacitance between a top plate and `bot` is what parts the ratio from the unit count, so met4 never
+runs over met3 except where each stub leaves its own plate and, at 1:1, where one bus of each device crosses
+one bottom-plate join. Every bus runs 1 um from the rim of the row that it serves. At 1:1 the wiring of B is
+that of A turned by 180 degrees. At 1:4 A takes one bus in the middle channel and B one in each outer channel,
+which gives B about four times A's wiring.
+
+| parameter | limit |
+|---|---|
+| unit `w`, `l` | 1 um (capm.1) to 30 um, the limits of cap_mim_m3_1 |
+| `w`, `l` | on the 5 nm grid |
+| ratio | `"1:1"` or `"1:4"` |
+| kit | `sky130` only |
+
+The test cells in `tests/cases/matching/` are written by `mim_array_cases.py` through `generate.py`, at 5 by
+5 um (no floating-gate mirror plans a unit size yet), at the four corners of the unit range (1 by 1 and 30 by 30
+um at both ratios, 1 by 30 um at 1:1 and 30 by 1 um at 1:4) and at 2.005 by 1.505 um at 1:4. Each schematic
+holds one kit device per active unit. `signoff/matching.toml` extracts them with C only (DR-13), checks DRC and
+LVS, and holds C_B / C_A, each top plate to `bot` by .ac at 1 MHz, against the drawn ratio.
+
+| row | figure | limit |
+|---|---|---|
+| `mim_ratio_error_1to1` | 100 \|C_B / C_A - 1\| | at most 0.1 % |
+| `mim_ratio_error_1to4` | 100 \|C_B / (4 C_A) - 1\| | at most 1.5 % |
+
+At 1:1 only the `bot` pin tab breaks the symmetry of the wiring. At 1:4 Magic gives B a little more than four
+times A's wiring (0.50 and 2.17 fF at the 1 um unit, against 2 to 2.6 fF for one kit unit), which is the worst
+case along with the 30 by 1 um unit. `tests/test_mim_array.py` holds C_A and C_B of the 5 by 5 um 1:1 cell
+within 1 % of 4 sw_cap_mim_ca (w + sw_cap_mim_dw)(l + sw_cap_mim_dw) from the plates drawn, 212.2 fF.
+
+The layout check reads the map's generator and sends a MIM array to `satprim/check/mim_array.py`. It takes
+the cell name, the ratio and the unit size from the map, and its own table gives the pattern above with a
+dummy all round. Each capm is a unit, and its device follows from the nets of its top plate (capm through
+via3 to met4) and of the met3 under it, traced to the port labels: A is `a` over `bot`, B is `b` over `bot`,
+and a dummy is `bot` over `bot`. The pattern, the counts, the centroids (within 1 % of the unit pitch, by
+row and over the array, as for the mirrors), equal unit sizes and the map are then compared. Note that the
+bottom dummy row carries part of the bottom plate, so a missing dummy there also cuts most units off `bot`.
+The cases are written by `tests/cases/check/mim_array_cases.py` at a 1 um unit (2.5 um pitch), with centroid
+moves of 45 and 55 nm in a row of ABBA, 95 and 105 nm in y, and 20 and 30 nm in a row of BBABB.
+
 ## Layout check
 
 Extraction models no gradient and no substrate coupling, so an array that has lost its common centroid, a
