@@ -24,7 +24,9 @@ def drawn(folder, kind, edit=None):
 
 
 def lines(map_path, gds):
-    return command.check(map_path, gds).lines()
+    check, problem = command.generator_of(map_path)
+    assert check is not None, problem
+    return check(map_path, gds).lines()
 
 
 def delete_side(side):
@@ -76,6 +78,6 @@ def test_missing_and_garbled_inputs_fail(tmp_path):
     assert command.main([str(map_path), str(gds)]) == 1
     map_path.write_text(json.dumps({"generator": "satprim.matching.ring_cells", "cell": "probe_nwell", "rings": []}))
     assert any("lists no rings" in line for line in lines(map_path, gds))
-    # A map of another generator goes to the mirror array check, which refuses it
+    # A map of a generator that no check knows fails
     map_path.write_text(json.dumps({"generator": "satprim.matching.nothing", "cell": "probe_nwell"}))
     assert command.main([str(map_path), str(gds)]) == 1
