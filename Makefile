@@ -30,6 +30,7 @@ gds: $(PYTHON)
 	$(PYTHON) tests/cases/devices/generate.py tests/cases/devices
 	$(PYTHON) tests/cases/matching/generate.py tests/cases/matching
 	$(PYTHON) tests/cases/check/generate.py tests/cases/check
+	$(PYTHON) tests/cases/check/pair_check_cases.py tests/cases/check
 
 include xschem/xschem.mk
 

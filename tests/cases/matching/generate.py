@@ -11,6 +11,7 @@ from satprim.devices import pfet
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import ratio4_cases  # noqa: E402
+import pair_cases  # noqa: E402
 
 # name, unit w, unit l: the corners of the generator's allowed range
 CELLS = [
@@ -71,6 +72,7 @@ def write(folder):
         write_cell(folder, cells, name, w, l)
     (folder / "tb_copy.spice").write_text(bench(CELLS))
     ratio4_cases.write(folder, cells)
+    pair_cases.write(folder, cells)
 
 
 if __name__ == "__main__":

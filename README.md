@@ -216,6 +216,79 @@ Vout at 0.4 V with Iin = 10 uA at a 1.0 V supply. Each A unit thus carries 5 uA,
 comes from the unit counts of the 1:4 pattern, not from the netlist, so an array that copies 1:2 misses the
 hand figure by half.
 
+## Interdigitated pair
+
+`satprim.matching.pair.draw(layout, kind, w, l, fingers, name=None, kit="sky130")` draws a differential pair
+of `kind` pfet_01v8_lvt or nfet_01v8 as one row of nf = 1 units, `fingers` a side, each `w` by `l`, with a
+dummy at both ends. It returns the top cell and the placement map. The active units repeat ABBA, so for
+two fingers a side the row is D ABBA D, and for four D ABBAABBA D. Every ABBA group is symmetric about its
+own centre, so the A and B centroids coincide in each group and over the row, and a linear gradient moves
+both sides alike. The right half of the row is mirrored, so each side has as many units of either hand.
+
+We draw separate nf = 1 units rather than fingers on one diffusion. On one diffusion two neighbouring
+fingers must share their drain, so the fingers go in same-device pairs (AABBBBAA), and only a multiple of
+four fingers a side gives coinciding centroids. Separate units allow any even count, give every finger the
+same diffusion on both sides (so A and B see the same stress and the same junctions), and are simulated
+exactly as the schematic's one instance per finger.
+
+Drains and the source drop on met1 to three met2 buses below the row (`da`, `db`, then `s`), and the gates
+rise on met1 to two buses above it (`ga`, then `gb`). Every A and B strip runs to the same far end, past
+both buses of its kind, and lands on its own bus through two vias, so the two sides see the same metal,
+the same length and the same vias. Each dummy has its gate, source and drain joined and run out on met1
+to the body ring. The pfet pair sits in an n-well with an n-tap ring, and the nfet pair in a p-tap ring.
+Both rings are `b`.
+
+| port | layer | net |
+|---|---|---|
+| `da`, `db` | met2 bus | drains of A and B |
+| `ga`, `gb` | met2 bus | gates of A and B |
+| `s` | met2 bus | common source |
+| `b` | met1, ring | body ring and dummies |
+
+| parameter | limit |
+|---|---|
+| `kind` | `"pfet_01v8_lvt"` or `"nfet_01v8"` |
+| `w` | 0.42 um (difftap.2) to 20 um |
+| `l` | 0.35 um (pfet) or 0.15 um (nfet) to 20 um |
+| `w`, `l` | on the 5 nm grid |
+| `fingers` | 2, 4, 6 or 8 a side |
+| kit | `sky130` only |
+
+The widest finger keeps the middle of its diffusion within about 13 um of the ring (LU.2, LU.3 allow
+15 um). The test cells (`tests/cases/matching/pair_cases.py`, through `generate.py`) are, for each kind,
+the comparator's planned size (w = 8 um, l = 1 um, four fingers a side), the smallest pair, the corners
+(0.42 um, 20 um, 8), (20 um, shortest l, 8), (20 um, 20 um, 2) and (20 um, 20 um, 8), and one size off the
+10 nm grid (0.835 um by 1.005 um). Each passes DRC and LVS in `signoff/matching.toml`. `tests/test_pair.py`
+holds a size just past each limit to its ValueError.
+
+The bench `tests/cases/matching/tb_pair_offset.spice` runs the planned and the smallest pair of each kind
+on a 10 uA tail, the reference current, because the plan gives no tail current. Both drains are held at the
+input common mode (0.2 V for the pfet, 0.7 V for the nfet), so every finger stays saturated, and a DC sweep
+of the input difference finds the point where the drain currents are equal. That difference is the offset.
+The kit has no mobility mismatch for these devices, so the hand sigma is sqrt(2 / n) Avt / sqrt(W L) with
+n fingers a side (Avt is 10.89 mV um for pfet_01v8_lvt and 3.356 mV um for nfet_01v8, which the model
+scales further with size). Each row allows 20 % over that figure for the spread of a sigma taken over
+40 samples. Mismatch runs at tt only, because the kit's mismatch terms do not change with process or
+temperature.
+
+| row | cell | hand (mV) | limit (mV) |
+|---|---|---|---|
+| `pair_offset_pfet_plan` | `pairp_w8_l1_f4` | 2.72 | 3.3 |
+| `pair_offset_pfet_least` | `pairp_w0p42_l0p35_f2` | 28.4 | 35 |
+| `pair_offset_nfet_plan` | `pairn_w8_l1_f4` | 0.887 | 1.1 |
+| `pair_offset_nfet_least` | `pairn_w0p42_l0p15_f2` | 55.4 | 67 |
+
+`tests/test_pair.py` reads Avt and the size factor from the kit's model files and holds the sigma of the
+planned pairs on the schematic, over seeds 1 to 40, within 30 % of the hand figure (0.88 and 0.93 of it).
+
+The layout check learns the pair from the map's `"generator"` (`satprim.matching.pair`), and
+`satprim/check/pair.py` holds its own table. The row must be `D`, ABBA repeated for the map's finger count
+(2 to 8), then `D`. Each unit's device comes from its nets in the GDS (A: gate `ga`, diffusion `da` and `s`;
+B: gate `gb`, diffusion `db` and `s`; D: everything on `b`), the x and y centroids of A and B must agree
+within 1 % of the finger pitch, and a closed, contacted ring on `b` of the kind's tap must enclose every
+unit. A map whose generator has no check fails. The cases are written by `tests/cases/check/pair_check_cases.py`
+and tested in `tests/test_layout_check_pair.py`.
+
 ## Layout check
 
 Extraction models no gradient and no substrate coupling, so an array that has lost its common centroid, a
