@@ -4,12 +4,13 @@ import json
 import sys
 from pathlib import Path
 
-from . import layout, mim_array, ring_cell
+from . import layout, mim_array, pair, ring_cell
 
 # The map's generator picks the check; a map without a known generator fails
 CHECKS = {
     "satprim.matching.centroid": layout.check,
     "satprim.matching.mim_array": mim_array.check,
+    "satprim.matching.pair": pair.check,
     ring_cell.GENERATOR: ring_cell.check,
 }
 

@@ -13,6 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import mim_array_cases  # noqa: E402
 import ratio4_cases  # noqa: E402
 import ring_cases  # noqa: E402
+import pair_cases  # noqa: E402
 
 # name, unit w, unit l: the corners of the generator's allowed range
 CELLS = [
@@ -75,6 +76,7 @@ def write(folder):
     ratio4_cases.write(folder, cells)
     ring_cases.write(folder, cells)
     mim_array_cases.write(folder, cells)
+    pair_cases.write(folder, cells)
 
 
 if __name__ == "__main__":
