@@ -30,7 +30,7 @@ DAMAGED_MAPS = {
     "units_empty": "lists no units", "unit_x_garbled": "x is 'wide', not a number",
     "device_stale": "map: lists column 1 as B, and the GDS has A there",
     "generator_unknown": "generator 'satprim.matching.nogenerator' has no check",
-    "generator_missing": "generator None has no check", "garbled": "is not JSON",
+    "generator_missing": "generator None has no check", "garbled": "cannot read",
 }
 
 
