@@ -76,3 +76,60 @@ ss_cold. `tests/test_mirror_1to4_hand.py` holds the tt ratio on the schematic wi
 The test cells of both ratios at the corners of the generator's size range hold their copy error, with
 both drains at one voltage, within 0.5 % after extraction. The worst is 0.11 % at 1:1 and 0.21 % at 1:4
 (the 26 um by 0.35 um unit), both at ff_hot.
+
+## The interdigitated pair
+
+The comparator's input pair is drawn by `satprim.matching.pair` as one row of nf = 1 units, ABBA repeated
+(for example D ABBAABBA D for four fingers a side), with a dummy at each end, a common source and the body in
+a ring of its own kind. Separate units rather than fingers on one diffusion let any even finger count put A
+and B on one centroid, because fingers on one diffusion must share drains in same-device pairs. Every A and
+B strip runs to the same far end and lands on its own met2 bus through two vias, so both sides see the same
+metal, length and vias. The layout check holds the pair's pattern in its own table (`satprim/check/pair.py`).
+
+The offset bench runs each pair with a 10 uA tail (the reference current, since the plan gives no tail
+current yet), the drains held at the input common mode, and finds the input difference at which both drain
+currents are equal. Its rows take the sigma over 40 fixed seeds at tt, with the limit set to the kit's figure,
+sqrt(2 / n) Avt / sqrt(W L) for n fingers a side, plus 20 % for the spread of a 40-sample sigma. These figures
+are from `signoff run signoff/matching.toml` on 2026-12-25, after extraction.
+
+| pair | fingers a side | hand (mV) | limit (mV) | sigma (mV) |
+|---|---|---|---|---|
+| pfet 8 by 1 um (planned size) | 4 | 2.72 | 3.3 | 2.889 |
+| pfet 0.42 by 0.35 um (smallest) | 2 | 28.4 | 35 | 20.35 |
+| nfet 8 by 1 um (planned size) | 4 | 0.887 | 1.1 | 0.730 |
+| nfet 0.42 by 0.15 um (smallest) | 2 | 55.4 | 67 | 74.17, missed |
+
+The smallest nfet pair missed on its first run, while the same seeds on the schematic give 57.2 mV. Its row
+stays as written, printed on every run as a stretch row, and is a listed miss in `signoff/pending`. The 20 %
+margin is thin for a sigma taken from 40 samples, whose standard error is about 11 %, and the extracted netlist
+draws its random numbers in another order than the schematic (see `doc/mismatch_gap.md` for the mirror). We
+have not run more seeds on this pair to confirm that this is the cause.
+
+## The MIM unit-capacitor array
+
+`satprim.matching.mim_array` draws equal cap_mim_m3_1 units in the mirrors' two patterns (ABBA over BAAB at
+1:1, BBABB over BBABB at 1:4) inside a ring of dummy units. A and B have top plates of their own on met4,
+and every unit shares one met3 bottom plate (`bot`), which is the floating node of the planned floating-gate
+mirrors. At 1:1 B's routing is A's turned by 180 degrees, and at 1:4 A uses one bus in the middle channel and
+B one in each outer channel, so B carries about four times A's wiring. Each dummy's top plate is tied to its
+own bottom plate, so netgen drops it.
+
+The ratio bench measures C_B / C_A from .ac against the drawn ratio. Magic's wiring capacitance is what
+moves it, and it is largest against the kit's unit at the low-capacitance corner. From the same sign-off run:
+
+| row | limit | worst | where |
+|---|---|---|---|
+| `mim_ratio_error_1to1` | 0.1 % | 0.012 % | ff_cold and ff_hot (1 by 1 um units) |
+| `mim_ratio_error_1to4` | 1.5 % | 0.96 % | ff_cold and ff_hot (1 by 1 um units) |
+
+At 1:1 only the bottom plate's pin breaks the symmetry. At 1:4 Magic gives 0.50 fF of wiring on A and
+2.17 fF on B at 1 by 1 um units, 0.17 fF more than four times A's. A unit on the wrong plate moves the ratio
+by 25 % or more, so either row catches it.
+
+## Guard-ring cells
+
+Each ring is also drawn as a cell of its own by `satprim.matching.ring_cells`, around one small device whose
+body it ties (a pfet in the n-well ring on `vdd`, an nfet in the substrate ring on `vss`). A ring alone holds
+no device for LVS to match, and the body connection shows that the ring reaches its net. The layout check
+finds each ring as a closed, contacted tap loop around the device.
+
