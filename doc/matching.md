@@ -102,8 +102,11 @@ are from `signoff run signoff/matching.toml` on 2026-12-25, after extraction.
 The smallest nfet pair missed on its first run, while the same seeds on the schematic give 57.2 mV. Its row
 stays as written, printed on every run as a stretch row, and is a listed miss in `signoff/pending`. The 20 %
 margin is thin for a sigma taken from 40 samples, whose standard error is about 11 %, and the extracted netlist
-draws its random numbers in another order than the schematic (see `doc/mismatch_gap.md` for the mirror). We
-have not run more seeds on this pair to confirm that this is the cause.
+draws its random numbers in another order than the schematic (see `doc/mismatch_gap.md` for the mirror).
+With 300 seeds (`signoff sim signoff/matching.toml pair_offset --corner tt --samples 300`, and the same with
+`--schematic`) the smallest nfet pair gives 64.2 mV extracted and 58.3 mV on the schematic, both inside the
+67 mV limit, so the 40-seed figure was a high draw. The other pairs give 2.50, 20.3 and 0.82 mV extracted
+(2.43, 22.1 and 0.81 mV on the schematic).
 
 ## The MIM unit-capacitor array
 
