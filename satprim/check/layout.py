@@ -106,6 +106,12 @@ def read_inputs(map_path, gds_path):
     if data["ratio"] not in PATTERNS:
         raise Undecided("map", f"ratio {data['ratio']!r} is not in the check's table ({', '.join(PATTERNS)})")
 
+    layout, cell = read_gds(gds_path, data["cell"])
+    return data, layout, cell
+
+
+def read_gds(gds_path, name):
+    """A flat copy of the cell name from the GDS, so that every net and label sits in one circuit."""
     gds_path = Path(gds_path)
     if not gds_path.is_file():
         raise Undecided("gds", f"no GDS at {gds_path}")
@@ -114,17 +120,16 @@ def read_inputs(map_path, gds_path):
         source.read(str(gds_path))
     except RuntimeError as error:
         raise Undecided("gds", f"cannot read {gds_path}: {str(error).splitlines()[0]}") from None
-    top = source.cell(data["cell"])
+    top = source.cell(name)
     if top is None:
-        raise Undecided("gds", f"{gds_path} holds no cell {data['cell']}")
+        raise Undecided("gds", f"{gds_path} holds no cell {name}")
 
-    # A flat copy, so that every net and label sits in one circuit
     layout = db.Layout()
     layout.dbu = source.dbu
     cell = layout.create_cell(top.name)
     cell.copy_tree(top)
     cell.flatten(-1, True)
-    return data, layout, cell
+    return layout, cell
 
 
 def region(layout, cell, name):

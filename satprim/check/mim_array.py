@@ -8,7 +8,7 @@ import klayout.db as db
 
 from .. import tech
 from ..matching import placement
-from .layout import Result, Undecided, check_centroids, check_count, place_units, unit_pitch, CENTROID_SHARE
+from .layout import Result, Undecided, check_centroids, check_count, place_units, read_gds, unit_pitch, CENTROID_SHARE
 
 GENERATOR = "satprim.matching.mim_array"
 
@@ -94,26 +94,6 @@ def read_map(path):
     if data["ratio"] not in PATTERNS:
         raise Undecided("map", f"ratio {data['ratio']!r} is not in the check's table ({', '.join(PATTERNS)})")
     return data
-
-
-def read_gds(gds_path, name):
-    gds_path = Path(gds_path)
-    if not gds_path.is_file():
-        raise Undecided("gds", f"no GDS at {gds_path}")
-    source = db.Layout()
-    try:
-        source.read(str(gds_path))
-    except RuntimeError as error:
-        raise Undecided("gds", f"cannot read {gds_path}: {str(error).splitlines()[0]}") from None
-    top = source.cell(name)
-    if top is None:
-        raise Undecided("gds", f"{gds_path} holds no cell {name}")
-    layout = db.Layout()
-    layout.dbu = source.dbu
-    cell = layout.create_cell(top.name)
-    cell.copy_tree(top)
-    cell.flatten(-1, True)
-    return layout, cell
 
 
 def layer(layout, name):

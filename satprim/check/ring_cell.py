@@ -3,9 +3,7 @@
 import json
 from pathlib import Path
 
-import klayout.db as db
-
-from .layout import Nets, Result, Undecided, check_ring, region
+from .layout import Nets, Result, Undecided, check_ring, read_gds, region
 
 GENERATOR = "satprim.matching.ring_cells"
 
@@ -30,26 +28,6 @@ def read_map(path):
     if not isinstance(rings, list) or not rings:
         raise Undecided("map", f"{path} lists no rings")
     return data
-
-
-def read_gds(path, name):
-    path = Path(path)
-    if not path.is_file():
-        raise Undecided("gds", f"no GDS at {path}")
-    source = db.Layout()
-    try:
-        source.read(str(path))
-    except RuntimeError as error:
-        raise Undecided("gds", f"cannot read {path}: {str(error).splitlines()[0]}") from None
-    top = source.cell(name)
-    if top is None:
-        raise Undecided("gds", f"{path} holds no cell {name}")
-    layout = db.Layout()
-    layout.dbu = source.dbu
-    cell = layout.create_cell(top.name)
-    cell.copy_tree(top)
-    cell.flatten(-1, True)
-    return layout, cell
 
 
 def device_kind(layout, cell, diff):
