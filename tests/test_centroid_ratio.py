@@ -5,8 +5,8 @@ import pytest
 
 from satprim import build, geometry as geo, tech
 from satprim.cells import mirror_gd
-from satprim.devices import pfet
 from satprim.matching import centroid, placement
+from test_mirror_layout import connection_vias
 
 
 @pytest.fixture(scope="module")
@@ -18,11 +18,6 @@ def built(tmp_path_factory):
 
 def read(built, name):
     return placement.read_map(built / "cells" / f"{name}.map.json")
-
-
-def layer_region(layout, cell, name):
-    number, datatype = tech.LAYERS[name]
-    return db.Region(cell.begin_shapes_rec(layout.layer(number, datatype))).merged()
 
 
 # Map
@@ -195,14 +190,6 @@ def test_reader_refuses_a_truncated_map(built, tmp_path):
 
 # Layout
 
-def labelled(layout, cell, region, metal, text):
-    number, datatype = tech.LAYERS[f"{metal}_label"]
-    points = [shape.text for shape in cell.shapes(layout.layer(number, datatype)).each() if shape.text.string == text]
-    assert len(points) == 1, f"{text} is labelled {len(points)} times"
-    probe = db.Region(db.Box(points[0].x - 1, points[0].y - 1, points[0].x + 1, points[0].y + 1))
-    return region.interacting(probe)
-
-
 def test_ports_are_labelled_in_the_top_cell(built):
     layout = db.Layout()
     layout.read(str(built / "mirror_1to4.gds"))
@@ -215,29 +202,7 @@ def test_ports_are_labelled_in_the_top_cell(built):
 
 
 def test_every_array_connection_lands_on_two_vias(built):
-    layout = db.Layout()
-    layout.read(str(built / "mirror_1to4.gds"))
-    top = layout.cell("mirror_1to4")
-    met1, met2, via, diff = (layer_region(layout, top, name) for name in ("met1", "met2", "via", "diff"))
-    output = labelled(layout, top, met2, "met2", "out")
-    supply = met2 - output
-    assert output.count() == 1 and supply.count() == 2
-
-    units = read(built, "mirror_1to4")["units"]
-    diffs = {(box.left, box.bottom): box for box in (polygon.bbox() for polygon in diff.each())}
-    half_column = round(pfet.COLUMN / 2 / tech.DBU)
-    counts = {}
-    for unit in units:
-        box = diffs[(round(unit["x"] / tech.DBU), round(unit["y"] / tech.DBU))]
-        source_left = unit["orientation"] in ("R0", "MX")
-        wanted = {"D": [("s", supply), ("d", supply)], "B": [("s", supply), ("d", output)], "A": [("s", supply)]}
-        for role, bus in wanted[unit["device"]]:
-            left = (role == "s") == source_left
-            x = box.left + half_column if left else box.right - half_column
-            y = box.center().y
-            strip = met1.interacting(db.Region(db.Box(x - 1, y - 1, x + 1, y + 1)))
-            assert strip.count() == 1, f"no met1 strip over {unit}"
-            counts[(unit["row"], unit["column"], unit["device"], role)] = via.overlapping(strip).overlapping(bus).count()
+    counts, _ = connection_vias(built / "mirror_1to4.gds", "mirror_1to4", built / "cells" / "mirror_1to4.map.json")
     # 28 sources, 18 dummy drains and 8 B drains
     assert len(counts) == 54
     thin = {key: count for key, count in counts.items() if count < 2}

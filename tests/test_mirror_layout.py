@@ -75,17 +75,19 @@ def labelled(layout, cell, region, metal, text):
     return region.interacting(probe)
 
 
-def test_every_array_connection_lands_on_two_vias(built):
+def connection_vias(gds, cell_name, map_path):
+    """Vias of each unit's connection onto its met2 bus, by (row, column, device, terminal), with the layout,
+    its top cell and the met1, output and supply regions."""
     layout = db.Layout()
-    layout.read(str(built / "mirror_gd.gds"))
-    top = layout.cell("mirror_gd")
+    layout.read(str(gds))
+    top = layout.cell(cell_name)
     met1, met2, via, diff = (layer_region(layout, top, name) for name in ("met1", "met2", "via", "diff"))
     output = labelled(layout, top, met2, "met2", "out")
     supply = met2 - output
     assert output.count() == 1 and supply.count() == 2
 
     # Each unit's strips, found over its own diff column; R0 and MX units have their source on the left
-    units = placement.read_map(built / "cells" / "mirror_gd.map.json")["units"]
+    units = placement.read_map(map_path)["units"]
     diffs = {(box.left, box.bottom): box for box in (polygon.bbox() for polygon in diff.each())}
     half_column = round(pfet.COLUMN / 2 / tech.DBU)
     counts = {}
@@ -100,6 +102,12 @@ def test_every_array_connection_lands_on_two_vias(built):
             strip = met1.interacting(db.Region(db.Box(x - 1, y - 1, x + 1, y + 1)))
             assert strip.count() == 1, f"no met1 strip over {unit}"
             counts[(unit["row"], unit["column"], unit["device"], role)] = via.overlapping(strip).overlapping(bus).count()
+    return counts, (layout, top, met1, via, supply)
+
+
+def test_every_array_connection_lands_on_two_vias(built):
+    counts, (layout, top, met1, via, supply) = connection_vias(built / "mirror_gd.gds", "mirror_gd",
+                                                               built / "cells" / "mirror_gd.map.json")
     # 24 sources, 16 dummy drains and 4 B drains
     assert len(counts) == 44
     thin = {key: count for key, count in counts.items() if count < 2}
