@@ -1,10 +1,11 @@
 Design review findings
 ======================
 
-The plan was reviewed once before any design work, and a second set of cases came from a later reading of
-the plan and the specification. This table keeps one row per finding with the failing case, its severity,
-what we changed, and the test or sign-off run that covers it. Where the part is not built yet, the row names
-the part that will carry the cover, and the case stands on ``signoff/pending`` under that part's row.
+The plan was reviewed once before any design work. A second set of cases came from a later reading of the
+plan and the specification, and three more reviews followed the changes to the comparator and the study
+mirrors. This table keeps one row per finding with the failing case, its severity, what we changed, and the
+test or sign-off run that covers it. Where the part is not built yet, the row names the part that will carry
+the cover, and the case stands on ``signoff/pending`` under that part's row.
 
 First review
 ------------
@@ -31,10 +32,13 @@ First review
      - No fixed ``vb`` makes the bulk-driven mirror copy, because M1's source to well junction is forward
        biased by its own Vsd (0.85 V at ss_cold, ratio 0.21 to 2.4).
      - serious
-     - The bench sets ``vb`` so that Vdd - V(in) is 0.25 V; the replica bias that stands for it is outside
-       the cell and its current is not in ``idd_ua``.
-     - Not built yet. ``mirror_bd`` and ``mirror_bdqfg`` will print ``forward_bias_mv`` and ``ibs_na`` at
-       every corner (see also second review, case 5).
+     - ``vb`` comes from a replica leg that the bench builds from kit devices on the same ``vdd`` source: one
+       bulk-driven unit of 20/5 um at M1's unit current of 2.5 uA, gate on ``vb``, body and drain together.
+       A bench servo holds the replica's Vsd at 0.30 V (0.25 V broke the copy error, see ST-2) and never
+       acts on the mirror's own ``in``, so ``vb`` is fixed in the .ac, step and sweep runs. The replica's
+       current is part of ``idd_ua`` and is printed apart as ``idd_bias_ua``.
+     - Not built yet. ``mirror_bd`` and ``mirror_bdqfg`` will print ``forward_bias_mv``, ``idd_bias_ua`` and
+       (from schematic runs) ``ibs_na`` at every corner (see also second review, case 5, and SI-4).
    * - DR-3
      - A layout check that compares whole-array centroids cannot tell AABB over BBAA from ABBA over BAAB.
      - serious
@@ -63,17 +67,22 @@ First review
        the inverter trips 50 to 350 mV away from the first stage's idle level.
      - serious
      - A scaled copy of the load as the inverter's nfet, a tail leg in weak inversion, and a level-shifted
-       load if the ff_hot gain is still short. See second review, cases 2 and 3, which find that two of
-       these remedies do not work as written.
+       load if the ff_hot gain is still short. Second review cases 2 and 3 and the review of the comparator
+       change (CR-1 to CR-5) replaced these: the tail has its own low-density bias leg, the load runs at
+       about 30 nA per square, the inverter pfet takes the bias gate line, and the level-shifted load is
+       dropped.
      - Not built yet. The comparator's binding ``decides`` row and its ``dc`` figures at every corner.
    * - DR-6
      - The QFG coupling capacitor does not fit: k of 0.9 needs 11 pF, and the MIM array fits only 0.82 pF
        in what remains of 4000 um2.
      - serious
-     - One capm plate over the transistor array, with the transistors wired on li1 to met2 (about 7 pF,
-       k of about 0.86).
-     - Not built yet. The stretch ``area`` rows of ``mirror_qfg`` and ``mirror_bdqfg`` and k in the study
-       table.
+     - cap_mim_m3_1 plates over the transistor array, no side above 30 um and about 2600 um2 in all, with the
+       array wired on li1 to met2 below them. At the kit's 2.0 fF/um2 (1.78 to 2.23 over the corners) that
+       is about 5.2 pF, which gives a simulated k of 0.60 to 0.64 against the 3.2 pF of gate capacitance of
+       the drawn units (4 x 20/5 um a device) without growing the cell. The first estimate of 7 pF and
+       k = 0.86 was made at the first unit size and without the kit's density.
+     - Not built yet. The stretch ``area`` rows of ``mirror_qfg`` and ``mirror_bdqfg``, k printed by their
+       ``ac`` benches as \|v(qfg) / v(in)\| (SI-3), and k in the study table.
    * - DR-7
      - Run one after another, the sign-off simulations, fault runs, extraction and pytest take 49 to 57
        minutes against the 60-minute budget.
@@ -159,9 +168,11 @@ Second review
      - The tail's gate is on the gate line of ``mirror_gd``, so its current density and Vdsat are those of
        M1 whatever its width, and it cannot reach weak inversion.
      - Holds for the plan. See ``doc/headroom.md`` for the sizes that were simulated. Widening M1 and M2
-       within the 4000 um2 area does not bring them into weak inversion, so the comparator's tail needs
-       another remedy. Still open.
-     - The ``brief:cell:comparator`` row of ``signoff/pending``.
+       within the 4000 um2 area does not bring them into weak inversion, so the plan now feeds the tail from
+       a separate bias leg of drawn devices at a lower current density, mirrored from ``mirror_gd``, and
+       makes the pair wide.
+     - Not built yet. The comparator's ``tail_ua`` and ``pair_headroom_mv`` at every corner; the
+       ``brief:cell:comparator`` row of ``signoff/pending``.
    * - 4
      - A comparator with a systematic offset of +9 mV and a sigma of 3 mV passes ``decides`` (run without
        mismatch) and the ``offset`` sigma row, yet fails at +10 mV in a third of parts.
@@ -221,3 +232,185 @@ L = 4 um) with Vout moved, after that size had passed sign-off at one bias point
      - Fixed. Every one of them now lands on two vias.
      - ``test_every_array_connection_lands_on_two_vias``, which counts the vias of each connection in the
        GDS, and the DRC and LVS of ``signoff/matching.toml`` at the corners of the generator's range.
+
+Review of the comparator change
+-------------------------------
+
+After the tail moved to its own bias leg, the comparator was worked through schematic runs at Vcm = 0.2 V
+with a 20 fF load and the first mirror size (4 units of 8/4 um). None of it is built yet, so each row names
+the part that will carry the cover.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - CR-1
+     - The headroom study held the pair's drains at 0 V, but they sit at the load's Vgs (0.42 to 0.58 V at
+       ff_hot). With a load of 1.25 uA per square the pair is 129 mV into triode, the first-stage gain is
+       0.25 and ``out`` reaches only 0.64 V at +10 mV.
+     - serious
+     - The load runs at about 30 nA per square or less (4 x 40/0.5 um a side gave +41 mV of margin and a
+       gain of 17.8), and the budget holds V(load) against Vcm + Vsg(pair) - Vdsat(pair) at ff_hot with the
+       real load in place.
+     - The comparator's ``dc`` bench: ``pair_headroom_mv`` and ``stage_gain`` at every corner.
+   * - CR-2
+     - The level-shifted load fallback puts the pair's drains at 0.02 to 0.15 V, so the inverter nfet whose
+       gate sits on that node stays off and ``out`` stays at 0.998 V for -10 mV at all seven corners.
+     - serious
+     - The fallback is dropped.
+     - The comparator's binding ``decides`` row.
+   * - CR-3
+     - The inverter nfet's gate grows with the low-density load, and K = 2 gave 229 to 330 ns of delay.
+     - serious
+     - K of 1 or less (96 to 186 ns at every corner with ``decides`` held), and a delay budget from the
+       charge on that gate over the pair's current difference at 10 mV.
+     - The comparator's stretch ``delay`` row and ``tran`` bench.
+   * - CR-4
+     - The 40-seed decides check had no threshold, and at ff_hot, the lowest-gain corner, the worst seed
+       (+6.44 mV) reached only 0.86 V at +10 mV.
+     - serious
+     - ``decides`` means ``out`` above 0.9 V for +10 mV and below 0.1 V for -10 mV, and the seeds run at
+       ff_hot as well as at the corner of largest systematic offset.
+     - The comparator's ``tran`` bench over the 40 fixed seeds and its own gating check (second review,
+       case 4).
+   * - CR-5
+     - The tail leg's nfet diode put ``mirror_gd``'s output at 0.61 to 0.70 V at five corners, outside its
+       0.2 to 0.6 V range, and the tail carried 8.0 uA against 10 uA at ss_cold.
+     - minor
+     - A lower-density nfet diode in the leg (W/L = 320/1 at 10 uA held the output at 0.567 V at ss_cold and
+       0.386 V at ff_hot on the schematic), and ``tail_ua`` printed beside its target.
+     - The comparator's ``dc`` bench: ``tail_ua`` and the mirror's output voltage at every corner.
+
+Review of the study plan
+------------------------
+
+When the four study mirrors took ``mirror_gd``'s drawn units (4 x 20/5 um a device), the study part of the
+plan was worked through schematic runs on the kit's models at the seven corners, with junction areas on every
+device and gmin = 1e-15. ``mirror_gd`` itself held every row there. None of the study mirrors is built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - ST-1
+     - Every bench starts from an operating point with V(qfg) = V(in). From a 1 us supply ramp with a real
+       nfet sink, the QFG mirror at ss_cold gave Iout of 3.16 uA at 100 us, 7.99 uA at 1 s and 9.18 uA at
+       30 s.
+     - serious
+     - A reset switch from ``qfg`` to its DC target on a reset port ``rst``, asserted for the first 10 us of
+       the ramp, and a ``startup`` bench with no operating-point start.
+     - ``mirror_qfg`` and ``mirror_bdqfg``: the ``startup`` bench and its own row, ``startup_us`` at 100 us
+       or less at every corner (read as in SI-1).
+   * - ST-2
+     - With the bulk-driven servo target at 0.25 V, M1 sits at the edge of saturation (vdsat 0.18 to 0.20 V
+       at 125 C), and the worst copy error over Vout 0.2 to 0.6 V was 2.92 to 3.83 %, over 3 % at five
+       corners.
+     - serious
+     - The target is 0.30 V (0.93 to 2.19 % at all seven corners; 0.35 V gave 3.57 % at ff_hot).
+     - ``mirror_bd`` and ``mirror_bdqfg``: the replica servo at 0.30 V, ``forward_bias_mv`` in the ``dc``
+       bench and their ``copy_error`` rows.
+   * - ST-3
+     - With an ideal input sink, the FG charge network without trapped charge put V(in) at -0.301 V at
+       ss_cold with Iout at 9.76 uA, a pass.
+     - serious
+     - The trapped-charge current is solved once per corner to put V(in) at ``mirror_gd``'s level and then
+       held fixed. Every variant runs the real-sink ``sink`` bench and prints ``vin_mv``.
+     - ``mirror_fg`` (and every other variant): the ``sink_copy_error`` row and ``vin_mv`` in the ``dc``
+       bench.
+   * - ST-4
+     - The bulk-driven mirror's low-frequency gain is 0.83 to 0.97, so its -3 dB point depends on the
+       reference: 1.59 MHz at ff_hot against an absolute 0.707, 2.68 MHz against its own low-frequency gain,
+       and 2.57 MHz from a 1 % step.
+     - serious
+     - Bandwidth is taken relative to the gain at the reference frequency, which the ``ac`` bench prints as
+       ``lf_gain`` (see SI-2 for the reference frequency).
+     - The shared ``ac`` bench of all five mirrors (``bw_mhz`` against ``lf_gain``), and the
+       ``bw_agreement`` row of ``mirror_bd`` and ``mirror_bdqfg``.
+   * - ST-5
+     - The cut-off pfet conducts 2.04 uS (0.42/0.35 um) or 18 nS (0.42/5 um) at ff_hot against 3.8e-16 S at
+       ss_cold, so the quasi-floating corner is 38 kHz or 340 Hz, and Rin at 1 kHz is the gate-driven
+       value (11.9 kOhm against about 20 kOhm).
+     - serious
+     - The cut-off device is made long or stacked until g / (2 pi C(qfg)) stays below 100 Hz at ff_hot, the
+       QFG small-signal figures are taken at the reference frequency, at least a decade above the corner,
+       and the corner is printed.
+     - ``mirror_qfg`` and ``mirror_bdqfg``: ``qfg_corner_hz`` from the ``ac`` bench at every corner.
+
+Review of the study work items
+------------------------------
+
+Before the study mirrors were handed out, their work items were worked through schematic runs at the
+process corners, on a QFG model of 4 x 20/5 um a device with three 30 x 29 um MIM plates, a 0.42/17 um
+cut-off pfet, an nfet reset switch and the project's cascode sink. None of the study mirrors is built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - SI-1
+     - Read as the time to settle within 1 % of the window's last value, a QFG mirror without reset at
+       ss_cold, stuck at Iout = 3.72 uA with V(in) at 25 mV, read 0.04 us and passed the 100 us row.
+     - serious
+     - ``startup_us`` is read against the deck's own DC operating point (Iout within 1 % and V(in) within
+       5 mV), and a window that ends unsettled prints no figure, so the row fails.
+     - ``mirror_qfg`` and ``mirror_bdqfg``: the ``startup`` bench, with a test that runs it without the
+       reset and must fail.
+   * - SI-2
+     - The two-point DC Rin of a quasi-floating mirror is that of its DC tie: 9.82 kOhm for QFG against
+       15.70 kOhm from .ac at 1 kHz at tt, and 36.4 kOhm for BD-QFG against 11.14 kOhm. At ff_hot the BD-QFG
+       gain is 0.855 at 10 Hz against 0.970 at 1 kHz.
+     - serious
+     - ``rin_kohm``, ``lf_gain`` and ``k`` come from .ac at 1 kHz, or ten times the quasi-floating corner
+       where that is higher, for every mirror. The bandwidth is taken against that gain, and the DC value
+       is printed as ``rin_dc_kohm`` only.
+     - The shared ``ac`` and ``dc`` benches of all five mirrors, and the study table, which reads Rin from
+       ``rin_kohm``.
+   * - SI-3
+     - An ``@m`` probe of M1's cgg in the signed-off ``dc`` deck stops ngspice with "no such device or model
+       name", because extraction renumbers every device, and a run with an ngspice error is void.
+     - serious
+     - Extracted decks read nets only. ``qfg`` is labelled in the top cell, ``k`` is \|v(qfg) / v(in)\| from
+       .ac, and the source to well current ``ibs_na`` comes from schematic runs.
+     - ``mirror_qfg`` and ``mirror_bdqfg`` (the ``qfg`` label and ``k``), ``mirror_bd`` and
+       ``mirror_bdqfg`` (``ibs_na`` from ``--schematic`` runs), and the hand analysis, which reads device
+       values from its own schematic decks.
+   * - SI-4
+     - Comparing the replica's ``vb`` with a servo on ``in`` cannot catch a servo on ``in``: both give
+       vb = 0.45308 V at tt, 3 uV apart.
+     - serious
+     - The ``ac`` deck prints \|v(vb) / v(in)\| at 10 Hz, held below 1e-3, and a test holds ``lf_gain`` at tt
+       within 5 % of gmb2 / (gmb1 + gds1) from a schematic operating point.
+     - ``mirror_bd`` and ``mirror_bdqfg``: that figure as an own row, and the ``lf_gain`` test.
+   * - SI-5
+     - A reset nfet in the substrate leaks 13 pA from ``qfg`` at 125 C against a cut-off conductance of
+       0.11 nS at ss_hot. V(qfg) fell to 28 mV with V(in) at 0.976 V and Iout at 108 uA at ss_hot, and
+       BD-QFG failed the same way. A pfet switch cannot close at ss_cold (237 mV left at release).
+     - serious
+     - Every junction on ``qfg`` sits at the DC target: the reset nfet is drawn in an isolated p-well (deep
+       n-well) with its body on the target.
+     - ``mirror_qfg`` and ``mirror_bdqfg``: ``qfg_offset_mv`` in the ``dc`` bench at every corner, and LVS
+       of the switch in its isolated well.
+   * - SI-6
+     - The tie conducts 1e-15 S or less at the cold corners, below what ngspice resolves, so the same QFG
+       netlist at ss_cold gave V(qfg) - V(in) of -26, +64 and +877 mV for gmin of 1e-15, 1e-17 and 1e-19,
+       and BD-QFG at ss_cold solved to a false state with Iout at 0.56 uA.
+     - serious
+     - Every QFG bench adds 100 GOhm from ``qfg`` to its target, standing for the charge that the reset
+       leaves, and sets abstol = 1e-16.
+     - ``mirror_qfg`` and ``mirror_bdqfg``: a test that each QFG figure moves by under 1 mV between gmin of
+       1e-12 and 1e-15, and ``qfg_offset_mv`` at every corner.
