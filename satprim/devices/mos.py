@@ -341,13 +341,17 @@ def strap(device):
     cell, finger_w = device.cell, device.finger_w
     gate = geo.bounding(device.gates)
     terminals = device.terminals
-    terminals["g"] = ("met1", geo.box(cell, "met1", gate.left, gate.bottom, gate.right, gate.top))
+    terminals["g"] = ("met1", gate)
+    if len(device.gates) > 1:
+        geo.box(cell, "met1", gate.left, gate.bottom, gate.right, gate.top)
 
     # Every column strip doubled on met2
     size = rule("via.1a")
     for column in device.columns:
         low, high = strip_span(column.metal.bottom, column.metal.top, round(size + 2 * rule("via.5a"), 3))
-        strip = column.metal = geo.box(cell, "met1", column.metal.left, low, column.metal.right, high)
+        if (low, high) != (column.metal.bottom, column.metal.top):
+            column.metal = geo.box(cell, "met1", column.metal.left, low, column.metal.right, high)
+        strip = column.metal
         count = geo.count_across(strip.width(), size, rule("via.2"), rule("via.4a"))
         for left in lefts_across(round(strip.center().x, 3), count, size, rule("via.2")):
             geo.cut_row(cell, "via", strip.bottom, strip.top, size, rule("via.2"), rule("via.5a"), left)

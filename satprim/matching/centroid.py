@@ -213,7 +213,17 @@ def common_centroid(layout, name, w, l, pattern=None, kit="sky130", ratio=None):
         tap_strips.append(db.DBox(left_edge, bottom, right_edge, round(bottom + TAP_STRIP, 3)))
 
     # Source and drain columns
+    # A dummy row and its active row share a supply bus, and their strips in one column meet there at the same
+    # x, so each landing is drawn once
     row_bus = {0: 0, 1: 0, 2: 1, 3: 1}
+    landed = set()
+
+    def land(x, low, high):
+        place = (round(x, 3), low, high)
+        if place not in landed:
+            landed.add(place)
+            via_pair(cell, x, low, high)
+
     gate_bars = []
     for row in range(4):
         row_units = [item for item in units if item.row == row]
@@ -230,16 +240,16 @@ def common_centroid(layout, name, w, l, pattern=None, kit="sky130", ratio=None):
             pads.append(pad)
             gate_far = pad.bottom if toward_bus_up else pad.top
             extend(cell, strips["s"], supply_far)
-            via_pair(cell, strips["s"].center().x, supply_low, supply_high)
+            land(strips["s"].center().x, supply_low, supply_high)
             if item.device == "D":
                 extend(cell, strips["d"], supply_far)
-                via_pair(cell, strips["d"].center().x, supply_low, supply_high)
+                land(strips["d"].center().x, supply_low, supply_high)
                 extend(cell, strips["s"], gate_far)
                 bridge = strips["s"] + pad
                 geo.box(cell, "met1", bridge.left, pad.bottom, bridge.right, pad.top)
             elif item.device == "B":
                 extend(cell, strips["d"], output_far)
-                via_pair(cell, strips["d"].center().x, output_low, output_high)
+                land(strips["d"].center().x, output_low, output_high)
             else:
                 extend(cell, strips["d"], gate_far)
         if row in (1, 2):
