@@ -162,7 +162,8 @@ below, together with its buses, gate straps and n-tap strips. A is the diode-con
 output. `satprim.cells.mirror_gd.draw(layout, w, l, name, ratio)` puts the array inside an n-well ring and
 a substrate ring. Every source, every B drain and every dummy drain lands on its met2 bus through two vias,
 and each supply bus lands on both sides of the n-well ring through two vias, so one open via disconnects
-nothing.
+nothing. A dummy row and the active row next to it share a supply bus, and their strips in one column meet
+on it at the same x, so those two strips share one pair of vias.
 
 The ratio A:B picks the active rows from a table. A pattern can be given instead, and its ratio is then
 derived from its unit counts, but it must be the table's pattern for that ratio, because only those have
@@ -411,6 +412,31 @@ one unit by one nm more or less than 1 % of the pitch times the units that share
 0.967 % in a row, 1.017 % and 0.983 % in y). Two planted faults on `mirror_gd` (`abba_to_aabb` and
 `guard_ring_deleted` in `signoff/mirror_gd.toml`, patches in `tests/faults/`) pass DRC and LVS and are caught
 by the check; `doc/matching.md` describes both patterns, the check and the faults.
+
+### Repeated shapes
+
+No GDS file that `make gds` writes may draw anything twice at the same place in one cell. Such a repeat
+passes DRC and LVS, which merge the shapes, but it hides a drawing error and inflates every count
+taken from the shapes. `satprim.check.repeats.repeated_shapes(GDS)` lists every repeat, cell by cell:
+
+| repeat | when |
+|---|---|
+| shape | same layer and datatype, exactly the same outline, whether drawn as a box, a polygon or a path |
+| label | same layer and datatype, same text, same position and orientation |
+| instance | same child cell and transformation, and for an array the same counts and steps |
+
+Each cell is compared on its own, so a shape that a child cell also draws at the same place is not a
+repeat, and neither are shapes that only overlap. A missing, empty, truncated or garbled file, or one that
+holds no cell, raises `UnreadableGds`. We count identical instances because each one draws the whole child
+again.
+
+`tests/test_repeats.py` runs the generators of the Makefile's `gds` target into a scratch folder to learn
+which files they write, then checks every one of those files, and any other GDS file, in `build/gds/` and
+`tests/cases/`. It fails if a file is missing or the list is empty. The layout check's own garbled case
+(`tests/cases/check/gds_garbled.gds`) must be refused as unreadable. The planted cases are drawn on a small
+pfet in the test: a via drawn twice and three times, a met1 box drawn again as a polygon, a label and an
+instance drawn twice (all found), and the same via moved by one database unit in each direction, the same
+box on another layer or in another cell, and a label or an instance moved by one unit (none found).
 
 ## Layout
 

@@ -29,7 +29,8 @@ gate region, where each row's gate bar joins its A drains, and one met1 strap on
 two bars. Sources and dummy drains drop onto met2 supply buses, and the B drains onto met2 output buses, in
 the two bus regions between the active rows and the dummy rows. Every one of these connections lands on two
 vias, and each supply bus meets the n-well ring on both sides through two vias, so one open via loses no
-unit. Two met2 risers at the array ends join the output buses.
+unit. Where a dummy strip and an active strip in one column meet on their shared supply bus, they share
+the same two vias. Two met2 risers at the array ends join the output buses.
 
 An n-well ring surrounds the array, and a substrate ring surrounds that. Three n-tap strips cross the ring,
 one through each bus region and one through the middle of the gate region, so that every active row has a
