@@ -16,12 +16,6 @@ def layer(layout, name):
     return layout.layer(number, datatype)
 
 
-def check_grid(*values, what="size"):
-    for value in values:
-        if not tech.on_grid(value):
-            raise ValueError(f"{what} {value:g} um is off the {tech.GRID * 1000:g} nm grid")
-
-
 def box(cell, name, left, bottom, right, top):
     """Draw a rectangle and return it as a DBox."""
     shape = db.DBox(left, bottom, right, top)

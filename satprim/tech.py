@@ -174,8 +174,3 @@ def snap(value):
     steps = value / GRID
     whole = round(steps)
     return (whole if abs(steps - whole) < 1e-6 else int(steps) + (steps > 0)) * GRID
-
-
-def check_kit(kit):
-    if kit != KIT:
-        raise ValueError(f"satprim draws for the kit {KIT!r} only, not {kit!r}")

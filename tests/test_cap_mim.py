@@ -10,6 +10,7 @@ from satprim import geometry as geo
 from satprim import tech
 from satprim.analysis import ngspice
 from satprim.devices import cap_mim
+from refusals import WRONG_TYPES, refused
 
 CASES = Path(__file__).resolve().parent / "cases" / "devices"
 sys.path.insert(0, str(CASES))
@@ -80,33 +81,36 @@ def test_labels_can_be_left_off():
 
 # Limits
 
-@pytest.mark.parametrize("w, l, m, words", [
-    (0.995, 1.0, 1, r"w = 0.995 um is below 1 um, .*capm\.1"),
-    (1.0, 0.995, 1, r"l = 0.995 um is below 1 um, .*capm\.1"),
-    (30.005, 1.0, 1, r"w = 30.005 um is above 30 um"),
-    (1.0, 30.005, 1, r"l = 30.005 um is above 30 um"),
-    (1.0, 1.0, 0, "m must be a whole number of at least 1"),
-    (1.0, 1.0, -1, "m must be a whole number of at least 1"),
-    (1.0, 1.0, 1.5, "m must be a whole number of at least 1"),
-    (1.0, 1.0, 2.0, "m must be a whole number of at least 1"),
-    (1.0, 1.0, 17, "above 16"),
-    (1.002, 1.0, 1, "w or l 1.002 um is off the 5 nm grid"),
-    (1.0, 2.003, 1, "w or l 2.003 um is off the 5 nm grid"),
-])
-def test_sizes_past_the_limits_are_refused(w, l, m, words):
-    with pytest.raises(ValueError, match=words):
-        cap_mim.cap_mim_m3_1(geo.new_layout(), w, l, m)
+@pytest.mark.parametrize("sizes, parameter, limit", [
+    ({"w": 0.995}, "w", "below 1 um, the narrowest capm (capm.1)"),
+    ({"l": 0.995}, "l", "below 1 um, the narrowest capm (capm.1)"),
+    ({"w": 30.005}, "w", "above 30 um"),
+    ({"l": 30.005}, "l", "above 30 um"),
+    ({"w": 1.002}, "w", "off the 5 nm grid"),
+    ({"l": 2.003}, "l", "off the 5 nm grid"),
+    ({"m": 0}, "m", "below 1"),
+    ({"m": -1}, "m", "below 1"),
+    ({"m": 17}, "m", "above 16"),
+    ({"m": 1.5}, "m", "not a whole number"),
+    ({"m": 2.0}, "m", "not a whole number"),
+    ({"m": True}, "m", "not a whole number"),
+    ({"m": None}, "m", "not a whole number"),
+] + [({name: value}, name, "not a length") for name in ("w", "l") for value in WRONG_TYPES])
+def test_sizes_past_the_limits_are_refused(sizes, parameter, limit):
+    given = {"w": 1.0, "l": 1.0, "m": 1, **sizes}
+    refused(lambda **args: cap_mim.cap_mim_m3_1(geo.new_layout(), **args), given, [parameter], limit)
 
 
 @pytest.mark.parametrize("w, l", [(1.0, 1.0), (30.0, 30.0), (1.0, 30.0), (1.005, 29.995)])
-def test_sizes_at_the_limits_are_drawn(w, l):
-    device = cap_mim.cap_mim_m3_1(geo.new_layout(), w, l)
-    assert region(device, "capm").count() == 1
+@pytest.mark.parametrize("m", [1, tech.CAP_MIM_COPIES_MAX])
+def test_sizes_at_the_limits_are_drawn(w, l, m):
+    device = cap_mim.cap_mim_m3_1(geo.new_layout(), w, l, m)
+    assert region(device, "capm").count() == m
 
 
 def test_other_kit_is_refused():
-    with pytest.raises(ValueError, match="nokit"):
-        cap_mim.cap_mim_m3_1(geo.new_layout(), 2.0, 2.0, kit="nokit")
+    refused(lambda **args: cap_mim.cap_mim_m3_1(geo.new_layout(), **args), {"w": 2.0, "l": 2.0, "kit": "nokit"},
+            ["kit"])
 
 
 # Test cells and bench

@@ -6,6 +6,7 @@ import pytest
 from satprim import build, geometry as geo, tech
 from satprim.cells import mirror_gd
 from satprim.matching import centroid, placement
+from refusals import WRONG_TYPES, refused
 from test_mirror_layout import connection_vias
 
 
@@ -103,71 +104,90 @@ def test_one_to_one_is_the_default():
     assert centroid.common_centroid(layout, "probe", 1.0, 1.0).parameters["ratio"] == "1:1"
 
 
-@pytest.mark.parametrize("ratio", ["1:3", "1:8", "4:1", "1-4", "", "nokit"])
+def common_centroid(**given):
+    return centroid.common_centroid(geo.new_layout(), "probe", **given)
+
+
+def mirror(**given):
+    return mirror_gd.draw(geo.new_layout(), name="probe", **given)
+
+
+@pytest.mark.parametrize("ratio", ["1:3", "1:8", "4:1", "1-4", "", "nokit", 4, ["1:1"]])
 def test_unknown_ratio_is_refused(ratio):
-    with pytest.raises(ValueError, match="no pattern for the ratio"):
-        centroid.common_centroid(geo.new_layout(), "probe", 1.0, 1.0, ratio=ratio)
+    refused(common_centroid, {"w": 1.0, "l": 1.0, "ratio": ratio}, ["ratio"], "'1:1' or '1:4'")
 
 
 def test_unknown_ratio_is_refused_by_the_cell():
-    with pytest.raises(ValueError, match="no pattern for the ratio '1:2'"):
-        mirror_gd.draw(geo.new_layout(), name="probe", ratio="1:2")
+    refused(mirror, {"ratio": "1:2"}, ["ratio"], "'1:1' or '1:4'")
 
 
 def test_abbbba_rows_copy_one_to_two_and_are_refused():
     assert centroid.ratio_of(("ABBBBA", "ABBBBA")) == "1:2"
-    with pytest.raises(ValueError, match="copies 1:2"):
-        centroid.common_centroid(geo.new_layout(), "probe", 1.0, 1.0, ("ABBBBA", "ABBBBA"))
-    with pytest.raises(ValueError, match="copies 1:2, not the ratio '1:4'"):
-        centroid.common_centroid(geo.new_layout(), "probe", 1.0, 1.0, ("ABBBBA", "ABBBBA"), ratio="1:4")
+    refused(common_centroid, {"w": 1.0, "l": 1.0, "pattern": ("ABBBBA", "ABBBBA")}, ["pattern"], "copies 1:2")
+    refused(common_centroid, {"w": 1.0, "l": 1.0, "pattern": ("ABBBBA", "ABBBBA"), "ratio": "1:4"},
+            ["pattern", "ratio"], "copies 1:2")
 
 
-@pytest.mark.parametrize("pattern", [("BAAB", "ABBA"), ("ABBA", "ABBA"), ("BBABBBBABB", "BBABBBBABB")])
+@pytest.mark.parametrize("pattern", [("BAAB", "ABBA"), ("ABBA", "ABBA"), ("BBABBBBABB", "BBABBBBABB"),
+                                     ["BAAB", "ABBA"]])
 def test_patterns_outside_the_table_are_refused(pattern):
-    with pytest.raises(ValueError, match="only as"):
-        centroid.common_centroid(geo.new_layout(), "probe", 1.0, 1.0, pattern)
+    refused(common_centroid, {"w": 1.0, "l": 1.0, "pattern": pattern}, ["pattern"], "only as")
 
 
 def test_pattern_and_ratio_must_agree():
-    with pytest.raises(ValueError, match="copies 1:1, not the ratio '1:4'"):
-        centroid.common_centroid(geo.new_layout(), "probe", 1.0, 1.0, ("ABBA", "BAAB"), ratio="1:4")
+    refused(common_centroid, {"w": 1.0, "l": 1.0, "pattern": ("ABBA", "BAAB"), "ratio": "1:4"}, ["pattern", "ratio"],
+            "copies 1:1")
 
 
 @pytest.mark.parametrize("pattern, message", [
     (("BBABB", "ABBBA"), "both rows need the same"),
     (("BBABB",), "two active rows"),
     (("BBABB", "BBABB", "BBABB"), "two active rows"),
-    (("BBABB", "BABB"), "equal length"),
-    (("BBABB", "BBCBB"), "only the devices A and B"),
+    (("BBABB", "BABB"), "unequal length"),
+    (("BBABB", "BBCBB"), "other than A and B"),
     (("BBAB", "BABB"), "not symmetric"),
     (("BBBB", "BBBB"), "both A and B"),
+    (("BBABB", None), "sequence of rows"),
     ("BBABB", "sequence of rows"),
     ((), "sequence of rows"),
     (4, "not a sequence of rows"),
 ])
 def test_garbled_pattern_is_refused(pattern, message):
-    with pytest.raises(ValueError, match=message):
-        centroid.common_centroid(geo.new_layout(), "probe", 1.0, 1.0, pattern)
+    refused(common_centroid, {"w": 1.0, "l": 1.0, "pattern": pattern}, ["pattern"], message)
 
 
-# Size limits, at 1:4
+# Size limits, at both ratios
 
 @pytest.mark.parametrize("w, l", [(0.42, 0.35), (0.42, 20.0), (26.0, 0.35), (26.0, 20.0), (0.835, 19.995)])
-def test_edges_are_drawn(w, l):
-    _, data = mirror_gd.draw(geo.new_layout(), w, l, "probe", ratio="1:4")
+@pytest.mark.parametrize("ratio", ["1:1", "1:4"])
+def test_edges_are_drawn(w, l, ratio):
+    _, data = mirror_gd.draw(geo.new_layout(), w, l, "probe", ratio=ratio)
     assert data["parameters"]["w"] == w and data["parameters"]["l"] == l
 
 
-@pytest.mark.parametrize("w, l, message", [
-    (26.005, 5.0, "w = 26.005 um is above 26 um"),
-    (0.415, 5.0, "below the 0.42 um"),
-    (5.0, 0.345, "l = 0.345 um is below 0.35 um"),
-    (5.0, 20.005, "l = 20.005 um is above 20 um"),
-    (5.0, 5.0025, "off the 5 nm grid"),
-])
-def test_just_past_each_limit_is_refused(w, l, message):
-    with pytest.raises(ValueError, match=message):
-        mirror_gd.draw(geo.new_layout(), w, l, "probe", ratio="1:4")
+SIZES_PAST = [
+    ({"w": 26.005}, "w", "above 26 um"),
+    ({"w": 0.415}, "w", "below 0.42 um"),
+    ({"w": 5.0025}, "w", "off the 5 nm grid"),
+    ({"l": 0.345}, "l", "below 0.35 um"),
+    ({"l": 20.005}, "l", "above 20 um"),
+    ({"l": 5.0025}, "l", "off the 5 nm grid"),
+] + [({name: value}, name, "not a length") for name in ("w", "l") for value in WRONG_TYPES]
+
+
+@pytest.mark.parametrize("sizes, parameter, limit", SIZES_PAST)
+@pytest.mark.parametrize("ratio", ["1:1", "1:4"])
+def test_just_past_each_limit_is_refused(sizes, parameter, limit, ratio):
+    refused(mirror, {"w": 5.0, "l": 5.0, "ratio": ratio, **sizes}, [parameter], limit)
+
+
+@pytest.mark.parametrize("sizes, parameter, limit", SIZES_PAST)
+def test_just_past_each_limit_is_refused_by_the_array(sizes, parameter, limit):
+    refused(common_centroid, {"w": 5.0, "l": 5.0, **sizes}, [parameter], limit)
+
+
+def test_other_kit_is_refused_by_the_array():
+    refused(common_centroid, {"w": 5.0, "l": 5.0, "kit": "nokit"}, ["kit"])
 
 
 # Placement map reader on the 1:4 map

@@ -10,6 +10,7 @@ from satprim.analysis import ngspice
 from satprim.check import mim_array as check
 from satprim.devices import cap_mim
 from satprim.matching import mim_array
+from refusals import WRONG_TYPES, refused
 
 from test_cap_mim import hand_capacitance
 
@@ -105,23 +106,25 @@ def test_one_to_one_routing_of_b_is_that_of_a_turned_half_round():
 
 # Limits
 
-@pytest.mark.parametrize("w, l, ratio, words", [
-    (0.995, 1.0, "1:1", r"w = 0.995 um is below 1 um, .*capm\.1"),
-    (1.0, 0.995, "1:4", r"l = 0.995 um is below 1 um, .*capm\.1"),
-    (30.005, 1.0, "1:1", r"w = 30.005 um is above 30 um"),
-    (1.0, 30.005, "1:4", r"l = 30.005 um is above 30 um"),
-    (1.002, 1.0, "1:1", "off the 5 nm grid"),
-    (1.0, 1.0, "1:2", "no pattern for the ratio '1:2'"),
-    (1.0, 1.0, "4:1", "no pattern for the ratio '4:1'"),
-])
-def test_sizes_and_ratios_past_the_limits_are_refused(w, l, ratio, words):
-    with pytest.raises(ValueError, match=words):
-        draw(w, l, ratio)
+def array(**given):
+    return mim_array.mim_array(geo.new_layout(), "mim", **given)
 
 
-def test_other_kit_is_refused():
-    with pytest.raises(ValueError, match="nokit"):
-        mim_array.mim_array(geo.new_layout(), "mim", 5.0, 5.0, "1:1", kit="nokit")
+@pytest.mark.parametrize("sizes, parameter, limit", [
+    ({"w": 0.995}, "w", "below 1 um, the narrowest capm (capm.1)"),
+    ({"l": 0.995, "ratio": "1:4"}, "l", "below 1 um, the narrowest capm (capm.1)"),
+    ({"w": 30.005}, "w", "above 30 um"),
+    ({"l": 30.005, "ratio": "1:4"}, "l", "above 30 um"),
+    ({"w": 1.002}, "w", "off the 5 nm grid"),
+    ({"l": 1.002}, "l", "off the 5 nm grid"),
+    ({"ratio": "1:2"}, "ratio", "'1:1' or '1:4'"),
+    ({"ratio": "4:1"}, "ratio", "'1:1' or '1:4'"),
+    ({"ratio": None}, "ratio", "'1:1' or '1:4'"),
+    ({"ratio": ["1:1"]}, "ratio", "'1:1' or '1:4'"),
+    ({"kit": "nokit"}, "kit", "'sky130'"),
+] + [({name: value}, name, "not a length") for name in ("w", "l") for value in WRONG_TYPES])
+def test_sizes_and_ratios_past_the_limits_are_refused(sizes, parameter, limit):
+    refused(array, {"w": 1.0, "l": 1.0, "ratio": "1:1", **sizes}, [parameter], limit)
 
 
 @pytest.mark.parametrize("w, l", [(1.0, 1.0), (30.0, 30.0), (1.0, 30.0), (30.0, 1.0), (1.005, 29.995)])

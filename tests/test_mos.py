@@ -6,6 +6,7 @@ import pytest
 from satprim import geometry as geo
 from satprim import tech
 from satprim.devices import mos, nfet, pfet
+from refusals import WRONG_TYPES, refused
 
 DRAW = {"pfet": pfet.pfet_01v8_lvt, "nfet": nfet.nfet_01v8}
 L_MIN = {"pfet": tech.PFET_LVT_L_MIN, "nfet": tech.NFET_L_MIN}
@@ -144,34 +145,37 @@ def test_sizes_on_the_limits_are_drawn(kind, w, l, nf, m):
 
 
 @pytest.mark.parametrize("kind", DRAW)
-@pytest.mark.parametrize("w, l, nf, m, words", [
-    (60.005, 1.0, 8, 1, "w = 60.005 um is above 60 um"),
-    (1.0, 20.005, 1, 1, "l = 20.005 um is above 20 um"),
-    (30.005, 1.0, 1, 1, "w / nf = 30.005 um is above 30 um"),
-    (0.415, 1.0, 1, 1, "difftap.2"),
-    (0.8, 1.0, 2, 1, "difftap.2"),
-    (4.0, 1.0, 9, 1, "nf = 9 is above 8"),
-    (4.0, 1.0, 1, 5, "m = 5 is above 4"),
-    (4.0, 1.0, 0, 1, "nf must be"),
-    (4.0, 1.0, 1, 0, "m must be"),
-    (4.0, 1.0, 2.0, 1, "nf must be"),
-    (1.002, 1.0, 1, 1, "w = 1.002 um is off the 5 nm grid"),
-    (1.0, 1.002, 1, 1, "l = 1.002 um is off the 5 nm grid"),
-    (1.005, 1.0, 2, 1, "w / nf = 0.5025 um is off the 5 nm grid"),
-    ("1", 1.0, 1, 1, "w must be a number"),
-])
-def test_sizes_past_the_limits_are_refused(kind, w, l, nf, m, words):
-    with pytest.raises(ValueError, match=words):
-        DRAW[kind](geo.new_layout(), w, l, nf, m)
-
-
-@pytest.mark.parametrize("kind, l", [("pfet", 0.345), ("nfet", 0.145)])
-def test_gates_below_the_shortest_are_refused(kind, l):
-    with pytest.raises(ValueError, match=f"l = {l:g} um is below {L_MIN[kind]:g} um"):
-        DRAW[kind](geo.new_layout(), 1.0, l)
+@pytest.mark.parametrize("sizes, parameters, limit", [
+    ({"w": 0.415}, ["w"], "below 0.42 um"),
+    ({"w": 60.005, "nf": 8}, ["w"], "above 60 um"),
+    ({"w": 1.002}, ["w"], "off the 5 nm grid"),
+    ({"l": 20.005}, ["l"], "above 20 um"),
+    ({"l": 1.002}, ["l"], "off the 5 nm grid"),
+    ({"w": 30.005}, ["w"], "above 30 um, the widest finger"),
+    ({"w": 0.8, "nf": 2}, ["w", "nf"], "below 0.42 um"),
+    ({"w": 1.005, "nf": 2}, ["w", "nf"], "off the 5 nm grid"),
+    ({"nf": 0}, ["nf"], "below 1"),
+    ({"nf": 9}, ["nf"], "above 8"),
+    ({"nf": 2.0}, ["nf"], "not a whole number"),
+    ({"nf": True}, ["nf"], "not a whole number"),
+    ({"nf": None}, ["nf"], "not a whole number"),
+    ({"m": 0}, ["m"], "below 1"),
+    ({"m": 5}, ["m"], "above 4"),
+    ({"m": 1.5}, ["m"], "not a whole number"),
+] + [({name: value}, [name], "not a length") for name in ("w", "l") for value in WRONG_TYPES])
+def test_sizes_past_the_limits_are_refused(kind, sizes, parameters, limit):
+    given = {"w": 4.0, "l": 1.0, "nf": 1, "m": 1, **sizes}
+    refused(lambda **args: DRAW[kind](geo.new_layout(), **args), given, parameters, limit)
 
 
 @pytest.mark.parametrize("kind", DRAW)
-def test_other_kit_is_refused(kind):
-    with pytest.raises(ValueError, match="nokit"):
-        DRAW[kind](geo.new_layout(), 1.0, 0.35, kit="nokit")
+def test_gates_below_the_shortest_are_refused(kind):
+    l = round(L_MIN[kind] - tech.GRID, 3)
+    refused(lambda **args: DRAW[kind](geo.new_layout(), **args), {"w": 1.0, "l": l}, ["l"],
+            f"below {L_MIN[kind]:g} um")
+
+
+@pytest.mark.parametrize("kind", DRAW)
+@pytest.mark.parametrize("kit", ["nokit", None])
+def test_other_kit_is_refused(kind, kit):
+    refused(lambda **args: DRAW[kind](geo.new_layout(), **args), {"w": 1.0, "l": 0.35, "kit": kit}, ["kit"], "'sky130'")

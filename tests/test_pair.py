@@ -12,6 +12,7 @@ import pytest
 from satprim import geometry as geo
 from satprim.analysis import ngspice
 from satprim.matching import pair
+from refusals import WRONG_TYPES, refused
 
 ROOT = Path(__file__).resolve().parents[1]
 CELLS = ROOT / "tests/cases/matching"
@@ -36,29 +37,34 @@ def test_edges_draw(kind, w, l, fingers):
     assert len(data["units"]) == 2 * fingers + 2
 
 
-@pytest.mark.parametrize("kind, w, l, fingers, words", [
-    ("pfet_01v8_lvt", 20.005, 1.0, 2, "w = 20.005 um is above 20 um"),
-    ("pfet_01v8_lvt", 0.415, 1.0, 2, "below the 0.42 um transistor width"),
-    ("pfet_01v8_lvt", 1.0, 20.005, 2, "l = 20.005 um is above 20 um"),
-    ("pfet_01v8_lvt", 1.0, 0.345, 2, "l = 0.345 um is below 0.35 um"),
-    ("nfet_01v8", 1.0, 0.145, 2, "l = 0.145 um is below 0.15 um"),
-    ("nfet_01v8", 1.001, 1.0, 2, "off the 5 nm grid"),
-    ("nfet_01v8", 1.0, 1.0, 0, "even count from 2 to 8"),
-    ("nfet_01v8", 1.0, 1.0, 3, "even count from 2 to 8"),
-    ("nfet_01v8", 1.0, 1.0, 10, "even count from 2 to 8"),
-    ("nfet_01v8", 1.0, 1.0, 2.0, "whole number"),
-    ("nfet_01v8", 1.0, 1.0, True, "whole number"),
-    ("nfet_01v8", "1", 1.0, 2, "must be a number"),
-    ("nfet_01v8_lvt", 1.0, 1.0, 2, "kind must be one of"),
-])
-def test_past_each_limit_is_refused(kind, w, l, fingers, words):
-    with pytest.raises(ValueError, match=re.escape(words)):
-        draw(kind, w, l, fingers)
+def pair_of(**given):
+    return pair.draw(geo.new_layout(), name="pair", **given)
 
 
-def test_unknown_kit_is_refused():
-    with pytest.raises(ValueError, match="'nokit'"):
-        draw(kit="nokit")
+@pytest.mark.parametrize("sizes, parameter, limit", [
+    ({"w": 20.005}, "w", "above 20 um"),
+    ({"w": 0.415}, "w", "below 0.42 um, the transistor width (difftap.2)"),
+    ({"w": 1.001}, "w", "off the 5 nm grid"),
+    ({"l": 20.005}, "l", "above 20 um"),
+    ({"l": 1.002}, "l", "off the 5 nm grid"),
+    ({"fingers": 0}, "fingers", "even count from 2 to 8"),
+    ({"fingers": 3}, "fingers", "even count from 2 to 8"),
+    ({"fingers": 10}, "fingers", "even count from 2 to 8"),
+    ({"fingers": 2.0}, "fingers", "whole number"),
+    ({"fingers": True}, "fingers", "whole number"),
+    ({"fingers": None}, "fingers", "whole number"),
+    ({"kind": "nfet_01v8_lvt"}, "kind", "'pfet_01v8_lvt' or 'nfet_01v8'"),
+    ({"kind": None}, "kind", "'pfet_01v8_lvt' or 'nfet_01v8'"),
+    ({"kit": "nokit"}, "kit", "'sky130'"),
+] + [({name: value}, name, "not a length") for name in ("w", "l") for value in WRONG_TYPES])
+@pytest.mark.parametrize("kind", ["pfet_01v8_lvt", "nfet_01v8"])
+def test_past_each_limit_is_refused(kind, sizes, parameter, limit):
+    refused(pair_of, {"kind": kind, "w": 1.0, "l": 1.0, "fingers": 2, **sizes}, [parameter], limit)
+
+
+@pytest.mark.parametrize("kind, l", [("pfet_01v8_lvt", 0.345), ("nfet_01v8", 0.145)])
+def test_below_the_shortest_gate_is_refused(kind, l):
+    refused(pair_of, {"kind": kind, "w": 1.0, "l": l, "fingers": 2}, ["l"], f"below {l + 0.005:g} um")
 
 
 # Placement

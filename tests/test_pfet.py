@@ -4,6 +4,7 @@ import pytest
 from satprim import geometry as geo
 from satprim import tech
 from satprim.devices import pfet
+from refusals import refused
 
 
 def region(device, name):
@@ -49,21 +50,21 @@ def test_wide_device_gets_a_second_tap():
     assert region(wide, "tap").count() == 2
 
 
-@pytest.mark.parametrize("w, l, nf, m, words", [
-    (1.0, 0.345, 1, 1, "below 0.35"),
-    (1.0, 0.3, 1, 1, "below 0.35"),
-    (0.415, 0.35, 1, 1, "difftap.2"),
-    (0.8, 0.35, 2, 1, "difftap.2"),
-    (1.0, 0.35, 0, 1, "nf must be"),
-    (1.0, 0.35, 1, 0, "m must be"),
-    (1.0, 0.35, 1.5, 1, "nf must be"),
-    (1.002, 0.35, 1, 1, "grid"),
-    (1.0, 0.352, 1, 1, "grid"),
-    (1.005, 0.35, 2, 1, "grid"),
+@pytest.mark.parametrize("w, l, nf, m, parameters, limit", [
+    (1.0, 0.345, 1, 1, ["l"], "below 0.35"),
+    (1.0, 0.3, 1, 1, ["l"], "below 0.35"),
+    (0.415, 0.35, 1, 1, ["w"], "difftap.2"),
+    (0.8, 0.35, 2, 1, ["w", "nf"], "difftap.2"),
+    (1.0, 0.35, 0, 1, ["nf"], "below 1"),
+    (1.0, 0.35, 1, 0, ["m"], "below 1"),
+    (1.0, 0.35, 1.5, 1, ["nf"], "not a whole number"),
+    (1.002, 0.35, 1, 1, ["w"], "grid"),
+    (1.0, 0.352, 1, 1, ["l"], "grid"),
+    (1.005, 0.35, 2, 1, ["w", "nf"], "grid"),
 ])
-def test_invalid_sizes_are_refused(w, l, nf, m, words):
-    with pytest.raises(ValueError, match=words):
-        pfet.pfet_01v8_lvt(geo.new_layout(), w, l, nf, m)
+def test_invalid_sizes_are_refused(w, l, nf, m, parameters, limit):
+    given = {"w": w, "l": l, "nf": nf, "m": m}
+    refused(lambda **args: pfet.pfet_01v8_lvt(geo.new_layout(), **args), given, parameters, limit)
 
 
 def test_sizes_just_inside_the_limits_are_drawn():

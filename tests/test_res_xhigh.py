@@ -11,6 +11,7 @@ from satprim import tech
 from satprim.analysis import ngspice
 from satprim.analysis.ngspice import SimulationError
 from satprim.devices import res_xhigh
+from refusals import WRONG_TYPES, refused
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests/cases/devices"
@@ -101,23 +102,23 @@ def test_model_names_follow_the_width():
 
 # Limits
 
-@pytest.mark.parametrize("w, l, m, words", [
-    (0.35, 0.505, 1, "l = 0.505 um is below 0.51"),
-    (0.35, 100.005, 1, "l = 100.005 um is above 100"),
-    (0.35, 1.002, 1, "l 1.002 um is off the 5 nm grid"),
-    (0.5, 2.0, 1, r"w = 0.5 um is not a width .*0.35, 0.69, 1.41, 2.85 or 5.73"),
-    (0.345, 2.0, 1, "w = 0.345 um is not a width"),
-    (5.735, 2.0, 1, "w = 5.735 um is not a width"),
-    (0.352, 2.0, 1, "w = 0.352 um is not a width"),
-    (0.35, 2.0, 0, "m must be a whole number from 1 to 16"),
-    (0.35, 2.0, 17, "m must be a whole number from 1 to 16"),
-    (0.35, 2.0, 1.5, "m must be"),
-    (0.35, 2.0, True, "m must be"),
-    (0.35, "2", 1, "l must be a length"),
-])
-def test_sizes_past_the_limits_are_refused(w, l, m, words):
-    with pytest.raises(ValueError, match=words):
-        res_xhigh.res_xhigh_po(geo.new_layout(), w, l, m)
+@pytest.mark.parametrize("sizes, parameter, limit", [
+    ({"l": 0.505}, "l", "below 0.51"),
+    ({"l": 100.005}, "l", "above 100"),
+    ({"l": 1.002}, "l", "off the 5 nm grid"),
+    ({"w": 0.5}, "w", "0.35, 0.69, 1.41, 2.85 or 5.73 um"),
+    ({"w": 0.345}, "w", "not a width"),
+    ({"w": 5.735}, "w", "not a width"),
+    ({"w": 0.352}, "w", "not a width"),
+    ({"m": 0}, "m", "below 1"),
+    ({"m": 17}, "m", "above 16"),
+    ({"m": 1.5}, "m", "not a whole number"),
+    ({"m": True}, "m", "not a whole number"),
+] + [({"w": value}, "w", "not a width") for value in WRONG_TYPES]
+  + [({"l": value}, "l", "not a length") for value in WRONG_TYPES])
+def test_sizes_past_the_limits_are_refused(sizes, parameter, limit):
+    given = {"w": 0.35, "l": 2.0, "m": 1, **sizes}
+    refused(lambda **args: res_xhigh.res_xhigh_po(geo.new_layout(), **args), given, [parameter], limit)
 
 
 @pytest.mark.parametrize("w, l, m", [(0.35, 0.51, 1), (5.73, 100.0, 16), (0.69, 0.515, 1)])
@@ -127,8 +128,8 @@ def test_sizes_at_the_limits_are_drawn(w, l, m):
 
 
 def test_other_kit_is_refused():
-    with pytest.raises(ValueError, match="nokit"):
-        res_xhigh.res_xhigh_po(geo.new_layout(), 0.35, 0.51, kit="nokit")
+    refused(lambda **args: res_xhigh.res_xhigh_po(geo.new_layout(), **args), {"w": 0.35, "l": 0.51, "kit": "nokit"},
+            ["kit"])
 
 
 # Test cells and bench

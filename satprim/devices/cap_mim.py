@@ -5,7 +5,7 @@ import dataclasses
 import klayout.db as db
 
 from .. import geometry as geo
-from .. import tech
+from .. import limits, tech
 from ..tech import rule
 
 MODEL = "sky130_fd_pr__cap_mim_m3_1"
@@ -27,18 +27,11 @@ class Device:
 
 
 def validate(w, l, m, kit):
-    tech.check_kit(kit)
-    if not isinstance(m, int) or isinstance(m, bool) or m < 1:
-        raise ValueError(f"m must be a whole number of at least 1, not {m!r}")
-    if m > tech.CAP_MIM_COPIES_MAX:
-        raise ValueError(f"m = {m} is above {tech.CAP_MIM_COPIES_MAX}, the most copies of one cap_mim_m3_1 we draw")
-    low, high = rule("capm.1"), tech.CAP_MIM_SIDE_MAX
+    limits.check_kit(kit)
     for name, value in (("w", w), ("l", l)):
-        if value < low - 1e-9:
-            raise ValueError(f"{name} = {value:g} um is below {low:g} um, the narrowest capm (capm.1)")
-        if value > high + 1e-9:
-            raise ValueError(f"{name} = {value:g} um is above {high:g} um, the longest cap_mim_m3_1 side we draw")
-    geo.check_grid(w, l, what="w or l")
+        limits.check_length(name, value, rule("capm.1"), tech.CAP_MIM_SIDE_MAX, "the narrowest capm (capm.1)",
+                            "the longest cap_mim_m3_1 side we draw")
+    limits.check_count("m", m, 1, tech.CAP_MIM_COPIES_MAX, "the most copies of one cap_mim_m3_1 we draw")
 
 
 def cut_positions(start, end, size, space, enclosure):

@@ -11,7 +11,7 @@ import dataclasses
 import klayout.db as db
 
 from .. import geometry as geo
-from .. import tech
+from .. import limits, tech
 from ..tech import rule
 
 # Source and drain column: licon with its gate spacing and diff enclosure
@@ -84,30 +84,22 @@ class Device:
 
 
 def validate(kind, w, l, nf, m, kit):
-    tech.check_kit(kit)
-    for name, value, most, what in (("nf", nf, NF_MAX, "fingers per copy"), ("m", m, M_MAX, "copies")):
-        if not isinstance(value, int) or isinstance(value, bool) or value < 1:
-            raise ValueError(f"{name} must be a whole number of at least 1, not {value!r}")
-        if value > most:
-            raise ValueError(f"{name} = {value} is above {most}, the most {what} of {kind.name}")
-    for name, value in (("w", w), ("l", l)):
-        if not isinstance(value, (int, float)) or isinstance(value, bool):
-            raise ValueError(f"{name} must be a number in um, not {value!r}")
-        if not tech.on_grid(value):
-            raise ValueError(f"{name} = {value:g} um is off the {tech.GRID * 1000:g} nm grid")
-    if l < kind.l_min - 1e-9:
-        raise ValueError(f"l = {l:g} um is below {kind.l_min:g} um, the shortest {kind.name}")
-    if l > L_MAX + 1e-9:
-        raise ValueError(f"l = {l:g} um is above {L_MAX:g} um, the longest {kind.name}")
-    if w > W_MAX + 1e-9:
-        raise ValueError(f"w = {w:g} um is above {W_MAX:g} um, the widest copy of {kind.name}")
+    limits.check_kit(kit)
+    limits.check_count("nf", nf, 1, NF_MAX, f"the most fingers per copy of {kind.name}")
+    limits.check_count("m", m, 1, M_MAX, f"the most copies of {kind.name}")
+    limits.check_length("l", l, kind.l_min, L_MAX, f"the shortest {kind.name}", f"the longest {kind.name}")
+    limits.check_length("w", w, rule("difftap.2"), W_MAX, "the transistor width (difftap.2)",
+                        f"the widest copy of {kind.name}")
+
+    # The finger width follows from two parameters, so its message gives both
     finger = w / nf
+    given = f"w = {limits.shown(w)} um" if nf == 1 else f"w / nf = {finger:.10g} um (w = {limits.shown(w)} um, nf = {nf})"
+    if finger < rule("difftap.2") - limits.SLACK:
+        raise ValueError(f"{given} is below {rule('difftap.2'):g} um, the transistor width (difftap.2)")
+    if finger > FINGER_W_MAX + limits.SLACK:
+        raise ValueError(f"{given} is above {FINGER_W_MAX:g} um, the widest finger of {kind.name}")
     if not tech.on_grid(finger):
-        raise ValueError(f"w / nf = {finger:g} um is off the {tech.GRID * 1000:g} nm grid")
-    if finger < rule("difftap.2") - 1e-9:
-        raise ValueError(f"w / nf = {finger:g} um is below the {rule('difftap.2'):g} um transistor width (difftap.2)")
-    if finger > FINGER_W_MAX + 1e-9:
-        raise ValueError(f"w / nf = {finger:g} um is above {FINGER_W_MAX:g} um, the widest finger of {kind.name}")
+        raise ValueError(f"{given} is off the {tech.GRID * 1000:g} nm grid")
 
 
 def strip_span(low, high, minimum):

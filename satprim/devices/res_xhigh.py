@@ -5,7 +5,7 @@ import dataclasses
 import klayout.db as db
 
 from .. import geometry as geo
-from .. import tech
+from .. import limits, tech
 from ..tech import rule
 from .mos import contact_strip
 
@@ -43,20 +43,14 @@ def model_name(w):
 
 
 def validate(w, l, m, kit):
-    tech.check_kit(kit)
+    limits.check_kit(kit)
     widths = sorted(tech.XHIGH_HEAD_LICONS)
-    listed = ", ".join(f"{width:g}" for width in widths[:-1]) + f" or {widths[-1]:g}"
-    if isinstance(w, bool) or not isinstance(w, (int, float)) or not any(abs(w - width) < 1e-9 for width in widths):
-        raise ValueError(f"w = {w!r} um is not a width the kit makes of {MODEL} ({listed} um, rpm.1b to rpm.1f)")
-    if isinstance(l, bool) or not isinstance(l, (int, float)):
-        raise ValueError(f"l must be a length in um, not {l!r}")
-    if l < L_MIN - 1e-9:
-        raise ValueError(f"l = {l:g} um is below {L_MIN:g} um, the shortest marker that passes Magic's P+ poly.1a check")
-    if l > L_MAX + 1e-9:
-        raise ValueError(f"l = {l:g} um is above {L_MAX:g} um, the longest res_xhigh_po that satprim draws")
-    geo.check_grid(l, what="l")
-    if not isinstance(m, int) or isinstance(m, bool) or not 1 <= m <= M_MAX:
-        raise ValueError(f"m must be a whole number from 1 to {M_MAX}, not {m!r}")
+    if not limits.is_number(w) or not any(abs(w - width) < limits.SLACK for width in widths):
+        raise ValueError(f"w = {limits.shown(w)} is not a width that the kit makes of {MODEL} "
+                         f"({', '.join(f'{width:g}' for width in widths[:-1])} or {widths[-1]:g} um, rpm.1b to rpm.1f)")
+    limits.check_length("l", l, L_MIN, L_MAX, "the shortest marker that passes Magic's P+ poly.1a check",
+                        "the longest res_xhigh_po that satprim draws")
+    limits.check_count("m", m, 1, M_MAX, "the most copies that satprim draws")
 
 
 def head(cell, left, w, low):

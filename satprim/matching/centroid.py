@@ -12,7 +12,8 @@ import math
 import klayout.db as db
 
 from .. import geometry as geo
-from ..devices import pfet
+from .. import limits
+from ..devices import mos, pfet
 from ..tech import rule
 
 MAP_VERSION = 1
@@ -101,67 +102,84 @@ def extend(cell, strip, to):
     geo.box(cell, "met1", strip.left, min(strip.bottom, to), strip.right, max(strip.top, to))
 
 
-def validate_pattern(pattern):
+def validate_pattern(pattern, given):
+    """Refuse rows that the array cannot draw; messages give the pattern as the caller wrote it (given)."""
+    shown = f"pattern = {given!r}"
     if isinstance(pattern, str) or not pattern or any(not isinstance(row, str) for row in pattern):
-        raise ValueError("the pattern is a sequence of rows of text, such as ('ABBA', 'BAAB')")
+        raise ValueError(f"{shown} is not a sequence of rows of text, such as ('ABBA', 'BAAB')")
     if len(pattern) != 2:
-        raise ValueError("the array is drawn for two active rows")
+        raise ValueError(f"{shown} has {len(pattern)} rows; the array is drawn for two active rows")
     if any(len(row) != len(pattern[0]) for row in pattern):
-        raise ValueError("the pattern needs rows of equal length")
+        raise ValueError(f"{shown} has rows of unequal length")
     if set("".join(pattern)) - set("AB"):
-        raise ValueError("the pattern holds only the devices A and B")
+        raise ValueError(f"{shown} holds devices other than A and B")
     for row in pattern:
         if row != row[::-1]:
-            raise ValueError(f"the row {row} is not symmetric about its centre")
+            raise ValueError(f"{shown} has the row {row}, which is not symmetric about its centre")
     # Equal counts in both rows put the centroids of A and B on one height as well
     for device in "AB":
         counts = [row.count(device) for row in pattern]
         if counts[0] != counts[1]:
-            raise ValueError(f"the rows hold {counts[0]} and {counts[1]} units of {device}; both rows need the same")
+            raise ValueError(f"{shown} holds {counts[0]} and {counts[1]} units of {device}; both rows need the same")
+    if not all(device in "".join(pattern) for device in "AB"):
+        raise ValueError(f"{shown} needs units of both A and B")
 
 
 def ratio_of(pattern):
     """The ratio A:B that the pattern copies, in lowest terms, such as '1:4'."""
     count_a, count_b = ("".join(pattern).count(device) for device in "AB")
     if not count_a or not count_b:
-        raise ValueError("the pattern needs units of both A and B")
+        raise ValueError(f"pattern = {pattern!r} needs units of both A and B")
     divisor = math.gcd(count_a, count_b)
     return f"{count_a // divisor}:{count_b // divisor}"
 
 
 def pattern_for(ratio):
-    if ratio not in PATTERNS:
-        raise ValueError(f"no pattern for the ratio {ratio!r}; the generator draws {', '.join(PATTERNS)}")
+    limits.check_choice("ratio", ratio, PATTERNS, "a ratio of the common-centroid generator")
     return PATTERNS[ratio]
 
 
 def resolve(pattern, ratio):
     """The pattern and its ratio, from either or both; anything outside the table is refused."""
     if pattern is None:
-        pattern = pattern_for("1:1" if ratio is None else ratio)
+        ratio = "1:1" if ratio is None else ratio
+        return pattern_for(ratio), ratio
+    if ratio is not None:
+        pattern_for(ratio)
+    given = pattern
     if not isinstance(pattern, str):
         try:
             pattern = tuple(pattern)
         except TypeError:
-            raise ValueError(f"the pattern is {pattern!r}, not a sequence of rows of text") from None
-    validate_pattern(pattern)
+            raise ValueError(f"pattern = {given!r} is not a sequence of rows of text, such as ('ABBA', 'BAAB')") from None
+    validate_pattern(pattern, given)
     drawn = ratio_of(pattern)
     if ratio is not None and ratio != drawn:
-        raise ValueError(f"the pattern {'/'.join(pattern)} copies {drawn}, not the ratio {ratio!r} asked for")
+        raise ValueError(f"pattern = {given!r} copies {drawn}, not ratio = {ratio!r}")
     if drawn not in PATTERNS:
-        raise ValueError(f"the pattern {'/'.join(pattern)} copies {drawn}; the generator draws {', '.join(PATTERNS)}")
+        raise ValueError(f"pattern = {given!r} copies {drawn}; the generator draws {limits.listed(PATTERNS)}")
     # Only the table's own patterns have test cells at the edges of the size limits
     if pattern != PATTERNS[drawn]:
-        raise ValueError(f"the generator draws {drawn} only as {'/'.join(PATTERNS[drawn])}, not {'/'.join(pattern)}")
+        raise ValueError(f"pattern = {given!r} is not the table's pattern for {drawn}, which the generator draws "
+                         f"only as {PATTERNS[drawn]!r}")
     return pattern, drawn
+
+
+def validate(w, l, pattern=None, ratio=None, kit="sky130"):
+    """Check every parameter of the array before anything is drawn; returns the pattern and its ratio."""
+    limits.check_kit(kit)
+    pattern, ratio = resolve(pattern, ratio)
+    limits.check_length("w", w, rule("difftap.2"), UNIT_W_MAX, "the narrowest unit (difftap.2)",
+                        "the widest unit of the common-centroid array (LU.3 in the dummy rows)")
+    limits.check_length("l", l, pfet.KIND.l_min, mos.L_MAX, "the shortest pfet_01v8_lvt",
+                        "the longest unit of the common-centroid array")
+    return pattern, ratio
 
 
 def common_centroid(layout, name, w, l, pattern=None, kit="sky130", ratio=None):
     """Draw the array into a new cell and return it with its routing handles. The pattern is the table's for
     ratio ('1:1' when neither is given), or the one given, whose unit counts must give a ratio of the table."""
-    pattern, ratio = resolve(pattern, ratio)
-    if isinstance(w, (int, float)) and not isinstance(w, bool) and w > UNIT_W_MAX:
-        raise ValueError(f"w = {w:g} um is above {UNIT_W_MAX:g} um, the widest unit of the common-centroid array")
+    pattern, ratio = validate(w, l, pattern, ratio, kit)
     unit = pfet.pfet_01v8_lvt(layout, w, l, 1, 1, kit=kit, name=f"{name}_unit", straps=False, tap=False, nwell=False,
                               implants=False)
     unit_width = unit.diff[0].width()

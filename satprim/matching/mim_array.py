@@ -9,7 +9,7 @@ import dataclasses
 import klayout.db as db
 
 from .. import geometry as geo
-from .. import tech
+from .. import limits, tech
 from ..devices import cap_mim
 from ..tech import rule
 
@@ -62,8 +62,7 @@ class Unit:
 
 
 def validate(w, l, ratio, kit):
-    if ratio not in PATTERNS:
-        raise ValueError(f"no pattern for the ratio {ratio!r}; the MIM array draws {', '.join(PATTERNS)}")
+    limits.check_choice("ratio", ratio, PATTERNS, "a ratio of the MIM array")
     cap_mim.validate(w, l, 1, kit)
 
 

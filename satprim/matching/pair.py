@@ -5,7 +5,7 @@ import dataclasses
 import klayout.db as db
 
 from .. import geometry as geo
-from .. import tech
+from .. import limits, tech
 from ..devices import nfet, pfet
 from ..tech import rule
 from . import centroid, rings
@@ -52,22 +52,15 @@ def pattern_for(fingers):
 
 
 def validate(kind, w, l, fingers, kit):
-    tech.check_kit(kit)
-    if kind not in KINDS:
-        raise ValueError(f"kind must be one of {', '.join(KINDS)}, not {kind!r}")
+    limits.check_kit(kit)
+    limits.check_choice("kind", kind, KINDS, "a device of the pair")
     if not isinstance(fingers, int) or isinstance(fingers, bool):
-        raise ValueError(f"fingers must be a whole number, not {fingers!r}")
+        raise ValueError(f"fingers = {limits.shown(fingers)} is not a whole number")
     if fingers < FINGERS_MIN or fingers > FINGERS_MAX or fingers % 2:
-        raise ValueError(f"fingers = {fingers} per side; the pair takes an even count from {FINGERS_MIN} to {FINGERS_MAX}")
-    for name, value in (("w", w), ("l", l)):
-        if not isinstance(value, (int, float)) or isinstance(value, bool):
-            raise ValueError(f"{name} must be a number in um, not {value!r}")
-    if w > FINGER_W_MAX + 1e-9:
-        raise ValueError(f"w = {w:g} um is above {FINGER_W_MAX:g} um, the widest finger of the pair (LU.2, LU.3)")
-    if l > L_MAX + 1e-9:
-        raise ValueError(f"l = {l:g} um is above {L_MAX:g} um, the longest finger of the pair")
-    # The device checks the grid, the least w and the least l
-    KINDS[kind].validate(w, l, 1, 1, kit)
+        raise ValueError(f"fingers = {fingers} is not an even count from {FINGERS_MIN} to {FINGERS_MAX} a side")
+    limits.check_length("w", w, rule("difftap.2"), FINGER_W_MAX, "the transistor width (difftap.2)",
+                        "the widest finger of the pair (LU.2, LU.3)")
+    limits.check_length("l", l, KINDS[kind].KIND.l_min, L_MAX, f"the shortest {kind}", "the longest finger of the pair")
 
 
 def unit_cell(layout, kind, w, l, kit, name):

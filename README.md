@@ -73,15 +73,20 @@ in drain current near threshold at ss, -40 C), so our schematics draw matched de
 | parameter | pfet_01v8_lvt | nfet_01v8 |
 |---|---|---|
 | `l` | 0.35 um to 20 um | 0.15 um to 20 um |
-| `w` | up to 60 um | up to 60 um |
+| `w` | 0.42 um to 60 um | 0.42 um to 60 um |
 | `w / nf` | 0.42 um (difftap.2) to 30 um | 0.42 um (difftap.2) to 30 um |
 | `nf` | 1 to 8 | 1 to 8 |
 | `m` | 1 to 4 | 1 to 4 |
 | `w`, `l`, `w / nf` | on the 5 nm grid | on the 5 nm grid |
 | kit | `sky130` only | `sky130` only |
 
-A size past any of these is refused with a ValueError that names the parameter and its limit. Without
-straps and taps (as `satprim/matching/centroid.py` draws its units) the pfet keeps a narrow column of one
+A size past any of these is refused with a ValueError that names the parameter, the value given and the
+limit, for example `l = 20.005 um is above 20 um, the longest pfet_01v8_lvt`. Text, None, a bool or NaN
+given for a number is refused the same way. A finger width names both of its parameters
+(`w / nf = 0.4 um (w = 0.8 um, nf = 2) is below 0.42 um`). Every generator below checks its own parameters,
+by its own names, before it draws a device, so a unit of 0.415 um given to the pair is refused as
+`w = 0.415 um` and never as a finger width. `tests/refusals.py` holds the match that the tests use, which
+needs the parameter's name and the value as the caller wrote it. Without straps and taps (as `satprim/matching/centroid.py` draws its units) the pfet keeps a narrow column of one
 licon across, and the caller routes the columns and places the taps.
 
 The device test cells in `tests/cases/devices/` are written by `generate.py` beside them (the nfet cells
@@ -176,7 +181,8 @@ test cells at the edges of the size limits.
 Note that ABBBBA rows hold two A units for four B units, so they copy 1:2 and are refused. Any other ratio,
 a pattern whose counts give none of the table's ratios, a pattern that disagrees with the ratio given or
 with the table, a row that is not symmetric, and rows that hold different counts of A or B are refused
-with a ValueError.
+with a ValueError that names `ratio` or `pattern` with the value given (`pattern = ('ABBBBA', 'ABBBBA')
+copies 1:2, not ratio = '1:4'`).
 At 1:4 the centre unit of each row is turned by 180 degrees against its partner in the other row, so the
 whole array, with its source strips, is symmetric about its centre point, and the gate strap runs on the
 centre line. The ratio is written into the placement map, both as its top-level `"ratio"` and among its
