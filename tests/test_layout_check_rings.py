@@ -7,13 +7,14 @@ import pytest
 
 from satprim import geometry as geo, tech
 from satprim.check import __main__ as command
+from satprim.devices import mos
 from satprim.matching import ring_cells, rings
 
 
-def drawn(folder, kind, edit=None):
+def drawn(folder, kind, edit=None, **sizes):
     layout = geo.new_layout()
     name = f"probe_{kind}"
-    cell, placement = ring_cells.ring_cell(layout, kind, name)
+    cell, placement = ring_cells.ring_cell(layout, kind, name, **sizes)
     if edit:
         edit(layout, cell, placement)
     cell.flatten(-1, True)
@@ -55,6 +56,18 @@ def relabel(layout, cell, placement):
 @pytest.mark.parametrize("kind", ["nwell", "substrate"])
 def test_good_ring_cells_pass(kind, tmp_path):
     found = lines(*drawn(tmp_path, kind))
+    assert found[0].startswith("PASS"), found
+
+
+@pytest.mark.parametrize("kind, w, l", [("nwell", 0.42, tech.PFET_LVT_L_MIN), ("substrate", 0.42, tech.NFET_L_MIN)])
+def test_the_smallest_ring_cells_pass(kind, w, l, tmp_path):
+    found = lines(*drawn(tmp_path, kind, w=w, l=l))
+    assert found[0].startswith("PASS"), found
+
+
+@pytest.mark.parametrize("kind", ["nwell", "substrate"])
+def test_the_largest_ring_cells_pass(kind, tmp_path):
+    found = lines(*drawn(tmp_path, kind, w=mos.FINGER_W_MAX, l=mos.L_MAX, gap=ring_cells.GAP_MAX))
     assert found[0].startswith("PASS"), found
 
 

@@ -224,13 +224,42 @@ hand figure by half.
 
 ### Guard-ring cells
 
-`satprim.matching.ring_cells.ring_cell(layout, kind, name, w, l)` draws a guard ring as a cell of its own,
-around one small device whose body it ties: an n-well ring on `vdd` around a pfet_01v8_lvt, or a substrate
-ring on `vss` around an nfet_01v8, 1 um or more from the device. The device gives LVS something to match,
-and the body connection shows that the ring reaches its net. The four test cells in `tests/cases/matching/`
-(`ring_cases.py`) hold a 1 by 0.5 um device and a 12.005 by 8 um one of each kind, and
-`signoff/matching.toml` checks them for DRC and LVS. The layout check finds each ring in the GDS as a closed,
-contacted tap loop around the device (`tests/test_layout_check_rings.py`).
+`satprim.matching.ring_cells.ring_cell(layout, kind, name, w=1.0, l=0.5, gap=1.0)` draws a guard ring as a
+cell of its own, around one nf = 1 device of `w` by `l` whose body it ties: an n-well ring on `vdd` around a
+pfet_01v8_lvt, or a substrate ring on `vss` around an nfet_01v8. The ring's inner tap edge lies `gap` outside
+the device's drawing. The device gives LVS something to match, and the body connection shows that the ring
+reaches its net.
+
+| parameter | limit |
+|---|---|
+| `kind` | `"nwell"` or `"substrate"` |
+| `w` | 0.42 um (difftap.2) to 30 um, the widest finger of the MOS drawing |
+| `l` | 0.35 um (pfet) or 0.15 um (nfet), the shortest of the kit's models, to 20 um |
+| `gap` | 1 um to 3.995 um (LU.2, LU.3) |
+| `w`, `l`, `gap` | on the 5 nm grid |
+
+The ring is the device's only body tap, so LU.2 and LU.3 (15 um) bound the gap. The kit's Magic rules
+measure that distance from the centre of a tap licon, which lies 0.205 um inside the ring's tap edge. The
+widest device across (l = 20 um) has 10.62 um of diffusion and 0.18 um of lvtn on each side of its middle,
+so at a gap of 3.995 um its middle lies exactly 15 um from the licon centres. The nfet, whose drawing ends
+0.14 um past its diffusion, would allow 4.035 um, and we hold both kinds to the pfet's limit. The least gap
+of 1 um is our own margin and not a rule.
+
+Note that neither end of the gap is enforced by DRC. Probe cells drawn past the limits (signoff runs of
+probe configurations with `--only drc,lvs` and `--only drc`, 2026-12-25) pass DRC and LVS at gaps down to
+0.2 um of both kinds around the smallest and the largest device, and fail only at 0.1 um around the nfet
+(difftap.3). Around the largest devices, gaps from 4.0 um to 12 um (diffusion up to 22.8 um from the ring)
+pass DRC as well, so the latch-up reach is held by the generator and by our own test. `tests/test_ring_cells.py` grows
+every tap licon of a cell by 15 um less half a licon, as Magic's rules grow them, and finds no diffusion
+outside in any test cell or at any corner of the range. One step past the largest gap leaves a 10 nm strip
+of the pfet's diffusion outside.
+
+The ten test cells in `tests/cases/matching/` (`ring_cases.py`) hold, for each kind, a 1 by 0.5 um device, a
+12.005 by 8 um one, the smallest device (0.42 um by the shortest l) at a 1 um gap, and the largest
+(30 by 20 um) at 1 um and at 3.995 um. `signoff/matching.toml` checks them for DRC and LVS and extracts them
+with its library's settings. The layout check finds each ring in the GDS as a closed, contacted tap loop
+around the device (`tests/test_layout_check_rings.py`, which also draws both ends of the range).
+`tests/test_ring_cells.py` draws one step past each end of every parameter and holds it to its ValueError.
 
 ## MIM unit array
 

@@ -131,8 +131,8 @@ by 25 % or more, so either row catches it.
 
 ## Guard-ring cells
 
-Each ring is also drawn as a cell of its own by `satprim.matching.ring_cells`, around one small device whose
-body it ties (a pfet in the n-well ring on `vdd`, an nfet in the substrate ring on `vss`). A ring alone holds
+Each ring is also drawn as a cell of its own by `satprim.matching.ring_cells`, around one device whose body
+it ties (a pfet in the n-well ring on `vdd`, an nfet in the substrate ring on `vss`). A ring alone holds
 no device for LVS to match, and the body connection shows that the ring reaches its net. The layout check
 finds each ring as a closed, contacted tap loop around the device.
 
