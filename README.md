@@ -73,15 +73,20 @@ in drain current near threshold at ss, -40 C), so our schematics draw matched de
 | parameter | pfet_01v8_lvt | nfet_01v8 |
 |---|---|---|
 | `l` | 0.35 um to 20 um | 0.15 um to 20 um |
-| `w` | up to 60 um | up to 60 um |
+| `w` | 0.42 um to 60 um | 0.42 um to 60 um |
 | `w / nf` | 0.42 um (difftap.2) to 30 um | 0.42 um (difftap.2) to 30 um |
 | `nf` | 1 to 8 | 1 to 8 |
 | `m` | 1 to 4 | 1 to 4 |
 | `w`, `l`, `w / nf` | on the 5 nm grid | on the 5 nm grid |
 | kit | `sky130` only | `sky130` only |
 
-A size past any of these is refused with a ValueError that names the parameter and its limit. Without
-straps and taps (as `satprim/matching/centroid.py` draws its units) the pfet keeps a narrow column of one
+A size past any of these is refused with a ValueError that names the parameter, the value given and the
+limit, for example `l = 20.005 um is above 20 um, the longest pfet_01v8_lvt`. Text, None, a bool or NaN
+given for a number is refused the same way. A finger width names both of its parameters
+(`w / nf = 0.4 um (w = 0.8 um, nf = 2) is below 0.42 um`). Every generator below checks its own parameters,
+by its own names, before it draws a device, so a unit of 0.415 um given to the pair is refused as
+`w = 0.415 um` and never as a finger width. `tests/refusals.py` holds the match that the tests use, which
+needs the parameter's name and the value as the caller wrote it. Without straps and taps (as `satprim/matching/centroid.py` draws its units) the pfet keeps a narrow column of one
 licon across, and the caller routes the columns and places the taps.
 
 The device test cells in `tests/cases/devices/` are written by `generate.py` beside them (the nfet cells
@@ -177,7 +182,8 @@ test cells at the edges of the size limits.
 Note that ABBBBA rows hold two A units for four B units, so they copy 1:2 and are refused. Any other ratio,
 a pattern whose counts give none of the table's ratios, a pattern that disagrees with the ratio given or
 with the table, a row that is not symmetric, and rows that hold different counts of A or B are refused
-with a ValueError.
+with a ValueError that names `ratio` or `pattern` with the value given (`pattern = ('ABBBBA', 'ABBBBA')
+copies 1:2, not ratio = '1:4'`).
 At 1:4 the centre unit of each row is turned by 180 degrees against its partner in the other row, so the
 whole array, with its source strips, is symmetric about its centre point, and the gate strap runs on the
 centre line. The ratio is written into the placement map, both as its top-level `"ratio"` and among its
@@ -219,13 +225,42 @@ hand figure by half.
 
 ### Guard-ring cells
 
-`satprim.matching.ring_cells.ring_cell(layout, kind, name, w, l)` draws a guard ring as a cell of its own,
-around one small device whose body it ties: an n-well ring on `vdd` around a pfet_01v8_lvt, or a substrate
-ring on `vss` around an nfet_01v8, 1 um or more from the device. The device gives LVS something to match,
-and the body connection shows that the ring reaches its net. The four test cells in `tests/cases/matching/`
-(`ring_cases.py`) hold a 1 by 0.5 um device and a 12.005 by 8 um one of each kind, and
-`signoff/matching.toml` checks them for DRC and LVS. The layout check finds each ring in the GDS as a closed,
-contacted tap loop around the device (`tests/test_layout_check_rings.py`).
+`satprim.matching.ring_cells.ring_cell(layout, kind, name, w=1.0, l=0.5, gap=1.0)` draws a guard ring as a
+cell of its own, around one nf = 1 device of `w` by `l` whose body it ties: an n-well ring on `vdd` around a
+pfet_01v8_lvt, or a substrate ring on `vss` around an nfet_01v8. The ring's inner tap edge lies `gap` outside
+the device's drawing. The device gives LVS something to match, and the body connection shows that the ring
+reaches its net.
+
+| parameter | limit |
+|---|---|
+| `kind` | `"nwell"` or `"substrate"` |
+| `w` | 0.42 um (difftap.2) to 30 um, the widest finger of the MOS drawing |
+| `l` | 0.35 um (pfet) or 0.15 um (nfet), the shortest of the kit's models, to 20 um |
+| `gap` | 1 um to 3.995 um (LU.2, LU.3) |
+| `w`, `l`, `gap` | on the 5 nm grid |
+
+The ring is the device's only body tap, so LU.2 and LU.3 (15 um) bound the gap. The kit's Magic rules
+measure that distance from the centre of a tap licon, which lies 0.205 um inside the ring's tap edge. The
+widest device across (l = 20 um) has 10.62 um of diffusion and 0.18 um of lvtn on each side of its middle,
+so at a gap of 3.995 um its middle lies exactly 15 um from the licon centres. The nfet, whose drawing ends
+0.14 um past its diffusion, would allow 4.035 um, and we hold both kinds to the pfet's limit. The least gap
+of 1 um is our own margin and not a rule.
+
+Note that neither end of the gap is enforced by DRC. Probe cells drawn past the limits (signoff runs of
+probe configurations with `--only drc,lvs` and `--only drc`, 2026-12-25) pass DRC and LVS at gaps down to
+0.2 um of both kinds around the smallest and the largest device, and fail only at 0.1 um around the nfet
+(difftap.3). Around the largest devices, gaps from 4.0 um to 12 um (diffusion up to 22.8 um from the ring)
+pass DRC as well, so the latch-up reach is held by the generator and by our own test. `tests/test_ring_cells.py` grows
+every tap licon of a cell by 15 um less half a licon, as Magic's rules grow them, and finds no diffusion
+outside in any test cell or at any corner of the range. One step past the largest gap leaves a 10 nm strip
+of the pfet's diffusion outside.
+
+The ten test cells in `tests/cases/matching/` (`ring_cases.py`) hold, for each kind, a 1 by 0.5 um device, a
+12.005 by 8 um one, the smallest device (0.42 um by the shortest l) at a 1 um gap, and the largest
+(30 by 20 um) at 1 um and at 3.995 um. `signoff/matching.toml` checks them for DRC and LVS and extracts them
+with its library's settings. The layout check finds each ring in the GDS as a closed, contacted tap loop
+around the device (`tests/test_layout_check_rings.py`, which also draws both ends of the range).
+`tests/test_ring_cells.py` draws one step past each end of every parameter and holds it to its ValueError.
 
 ## MIM unit array
 
