@@ -70,6 +70,30 @@ def test_every_diffusion_lies_within_latchup_reach_of_a_tap(kind, w, l, nf, m):
     assert (diff - taps.sized(um(reach))).is_empty()
 
 
+@pytest.mark.parametrize("kind, w, l, nf, m", list(cases()))
+def test_met3_straps_keep_their_rules(kind, w, l, nf, m):
+    device = DRAW[kind](geo.new_layout(), w, l, nf, m)
+    met2, met3, vias = region(device, "met2"), region(device, "met3"), region(device, "via2")
+    assert len(device.columns) == nf * m + len(device.diff)
+    assert all(column.upper is not None for column in device.columns)
+    assert met3.width_check(um(tech.rule("m3.1"))).is_empty()
+    assert met3.space_check(um(tech.rule("m3.2"))).is_empty()
+    assert (vias - met2.sized(-um(tech.rule("via2.4")))).is_empty()
+    assert (vias - met3.sized(-um(tech.rule("m3.4")))).is_empty()
+    # Every column reaches its bus on met3 too
+    assert met3.count() == 2
+
+
+def test_met3_strap_needs_its_pitch():
+    least = tech.rule("via2.1a") + 2 * tech.rule("m3.4") + tech.rule("m3.2")
+    layout = geo.new_layout()
+    cell = layout.create_cell("strap")
+    strip = db.DBox(0.0, 0.0, 0.6, 2.0)
+    assert mos.met3_strip(cell, strip, round(least, 3)).width() == pytest.approx(least - tech.rule("m3.2"))
+    with pytest.raises(ValueError, match="no met3 strap fits"):
+        mos.met3_strip(cell, strip, round(least - 0.01, 3))
+
+
 @pytest.mark.parametrize("kind", DRAW)
 def test_latchup_check_sees_a_missing_tap(kind):
     device = DRAW[kind](geo.new_layout(), 60.0, 8.0, 6, 4)

@@ -2,8 +2,9 @@
 
 A device is m copies of an nf-finger group, laid in one row. Body taps are placed at the left end, and wherever
 the row would otherwise carry diffusion further than LATCHUP_SPAN from a tap, between copies or inside a copy
-(the finger group is then split into two diffusions with a tap between them). With straps, the sources rise on
-met2 to a bus above the gate bar and the drains drop to a bus below the row, both on met1, met2 and met3.
+(the finger group is then split into two diffusions with a tap between them). With straps, every source and drain
+column is strapped on met1, met2 and met3, the sources rise to a bus above the gate bar and the drains drop to a
+bus below the row, and both buses run on all three metals.
 """
 
 import dataclasses
@@ -61,6 +62,7 @@ class Column:
     role: str              # "s" or "d"
     copy: int
     metal: db.DBox         # met1 strip over the column
+    upper: db.DBox = None  # met3 strip over it, when strapped
 
 
 @dataclasses.dataclass
@@ -336,6 +338,17 @@ def bus(cell, left, bottom, right, top):
     return area
 
 
+def met3_strip(cell, strip, pitch):
+    """A met3 strip over a column's met2 strip, joined by a row of via2, with m3.2 to columns pitch away."""
+    size = rule("via2.1a")
+    width = round(min(strip.width(), int((pitch - rule("m3.2")) / (2 * tech.GRID) + 1e-6) * 2 * tech.GRID), 3)
+    if width < size + 2 * rule("m3.4") - 1e-9:
+        raise ValueError(f"no met3 strap fits at a column pitch of {pitch:g} um")
+    middle = round(strip.center().x, 3)
+    geo.cut_row(cell, "via2", strip.bottom, strip.top, size, rule("via2.2"), rule("via2.5"), round(middle - size / 2, 3))
+    return geo.box(cell, "met3", round(middle - width / 2, 3), strip.bottom, round(middle + width / 2, 3), strip.top)
+
+
 def strap(device):
     """Join the gates on met1, the drains on a bus below the row and the sources on a bus above the gate bar."""
     cell, finger_w = device.cell, device.finger_w
@@ -343,15 +356,18 @@ def strap(device):
     terminals = device.terminals
     terminals["g"] = ("met1", geo.box(cell, "met1", gate.left, gate.bottom, gate.right, gate.top))
 
-    # Every column strip doubled on met2
+    # Every column strip doubled on met2 and met3; the nearest columns stand a gate or a copy gap apart
     size = rule("via.1a")
+    nearest = round(min(device.l, COPY_GAP) + WIDE_COLUMN, 3)
     for column in device.columns:
-        low, high = strip_span(column.metal.bottom, column.metal.top, round(size + 2 * rule("via.5a"), 3))
+        least = max(size + 2 * rule("via.5a"), rule("via2.1a") + 2 * rule("via2.5"))
+        low, high = strip_span(column.metal.bottom, column.metal.top, round(least, 3))
         strip = column.metal = geo.box(cell, "met1", column.metal.left, low, column.metal.right, high)
         count = geo.count_across(strip.width(), size, rule("via.2"), rule("via.4a"))
         for left in lefts_across(round(strip.center().x, 3), count, size, rule("via.2")):
             geo.cut_row(cell, "via", strip.bottom, strip.top, size, rule("via.2"), rule("via.5a"), left)
         geo.box(cell, "met2", strip.left, strip.bottom, strip.right, strip.top)
+        column.upper = met3_strip(cell, strip, nearest)
 
     strips = geo.bounding([column.metal for column in device.columns])
     drain_bottom = round(DRAIN_BUS_TOP - BUS, 3)
@@ -360,11 +376,14 @@ def strap(device):
     source = bus(cell, strips.left, source_bottom, strips.right, round(source_bottom + BUS, 3))
     for column in device.columns:
         strip = column.metal
+        upper = column.upper
         if column.role == "d":
             for metal in ("met1", "met2"):
                 geo.box(cell, metal, strip.left, DRAIN_BUS_TOP, strip.right, strip.bottom)
+            geo.box(cell, "met3", upper.left, DRAIN_BUS_TOP, upper.right, upper.bottom)
         else:
             geo.box(cell, "met2", strip.left, strip.top, strip.right, source_bottom)
+            geo.box(cell, "met3", upper.left, upper.top, upper.right, source_bottom)
     terminals["d"] = ("met1", drain)
     terminals["s"] = ("met2", source)
 
