@@ -55,10 +55,11 @@ signed off.
 `satprim.devices.pfet_01v8_lvt(layout, w, l, nf, m)` and `satprim.devices.nfet_01v8(layout, w, l, nf, m)` are
 thin wrappers over one MOS drawing (`satprim/devices/mos.py`) that takes every value from the rules in
 `satprim/tech.py`. The width `w` is the total width of one copy, as the kit's model reads it, so each finger
-is `w / nf` wide, and `m` copies of the finger group are placed in one row and joined. Sources rise on met2
-to a bus above the gate bar and drains drop to a bus below the row, each bus on met1, met2 and met3, and
-every source and drain column carries two licons across to halve the contact resistance. The pfet sits in
-an n-well with n+ taps, and the nfet in the substrate with p+ taps, labelled `b` at the left end.
+is `w / nf` wide, and `m` copies of the finger group are placed in one row and joined. Every source and
+drain column carries two licons across to halve the contact resistance and is strapped on met1, met2 and
+met3. The sources rise to a bus above the gate bar and the drains drop to a bus below the row, and both
+buses run on all three metals. The pfet sits in an n-well with n+ taps, and the nfet in the substrate with
+p+ taps, labelled `b` at the left end.
 
 Body taps are placed so that no diffusion lies more than 12 um from a tap (LU.2 and LU.3 allow 15 um). One
 tap at the left serves a row whose diffusion ends within 12 um of it. A longer row gets a tap at each end and
@@ -86,12 +87,60 @@ licon across, and the caller routes the columns and places the taps.
 
 The device test cells in `tests/cases/devices/` are written by `generate.py` beside them (the nfet cells
 through `nfet_cases.py`), at the smallest size, the largest on every parameter, the largest at the shortest
-gate, the tallest finger and a few sizes between. `signoff/devices.toml` checks each for DRC and LVS and
-holds its drain current within 2 % of the kit's device drawn as the same nf * m fingers after extraction
-(rows `ids_match` for the pfet at Vsg = 0.35 V and `nfet_ids_match` for the nfet at Vgs = 0.5 V, where a
-1 by 1 um nfet carries what the pfet carries on its bench). At the pfet's 0.35 V the smallest nfet carries
-66 fA at ss_cold, and its drain junction, which the kit's reference device lacks, puts it 11.45 % off. That
-case is kept as the stretch row `nfet_ids_match_first` and a listed miss in `signoff/pending`.
+gate, the tallest finger and a few sizes between. `signoff/devices.toml` checks each for DRC and LVS, and its
+benches compare the drain current of each extracted cell with the kit's device drawn as the same nf * m
+fingers, with the drain at the supply (saturation) and at 50 mV. Each row holds 100 |I_cell / I_kit - 1|
+at both drain biases and every corner.
+
+| row | bench | gate | limit |
+|---|---|---|---|
+| `ids_match` | `ids` | Vsg = 0.35 V | at most 2 % |
+| `ids_match_strong` | `ids` | Vsg = 1.0 V (gate at ground) | at most 2 %, stretch row |
+| `nfet_ids_match` | `nfet_ids` | Vgs = 0.5 V | at most 2 % |
+| `nfet_ids_match_strong` | `nfet_ids` | Vgs = 1.0 V (gate at `vdd`) | at most 2 %, stretch row |
+| `nfet_ids_match_first` | `nfet_ids_first` | Vgs = 0.35 V | at most 2 %, stretch row |
+
+At the low gate biases the cells carry tens of nA per square, so the drawn device alone decides the figure
+(0.5 V gives a 1 by 1 um nfet what a 1 by 1 um pfet carries at 0.35 V). These points are nearly blind to
+wiring. With every wiring resistor of the extracted `pfet_w4_l1_nf4_m1` multiplied by 50, `ids` reads
+1.11 % in saturation and 1.07 % at 50 mV at tt, while the strong point of the same netlist reads 27.1 % and
+40.8 % (one-off ngspice runs on the netlist of `signoff extract`). The strong points were added for that
+reason. At Vgs = 0.35 V the smallest nfet carries 66 fA at ss_cold, and its drain junction, which the kit's
+reference device lacks, puts it 11.45 % off, so that bias is kept as a stretch row and a listed miss.
+
+With the gate at the full supply the contacts and straps carry the whole current, and the extracted
+netlists show where it drops. Magic puts 185 Ohm on each licon to n+ diffusion and 585 Ohm on p+, and
+adds the diffusion under the licons, so a 0.42 to 1 um finger sees 100 to 400 Ohm at each side. On a
+long finger it takes each column strap end to end, because it lumps the finger's terminal at one point.
+At 50 mV the figure is close to (Rd + Rs) / Rch, with Rch the channel resistance, 50 mV over the kit
+device's current. For example, `nfet_w60_l0p15_nf2_m1` has 2.8 Ohm on the drain and 1.9 Ohm on the source
+against 23.6 Ohm of channel at ff_cold, 20 %, and reads 16.05 %. Short gates therefore miss and long ones
+pass. `signoff run signoff/devices.toml` on 2026-12-25 gives these worst figures, all at ff_cold.
+
+| cells | `ids_match_strong` / `nfet_ids_match_strong` |
+|---|---|
+| pfet, l = 1 um and longer (6 cells) | 0.22 % to 1.65 % |
+| pfet, l = 0.35 and 0.5 um, fingers of 0.42 to 1 um (3 cells) | 3.49 % to 3.92 % |
+| pfet, l = 0.35 um, fingers of 9.96 and 30 um (3 cells) | 6.06 % to 6.66 % |
+| nfet, l = 8 and 20 um (2 cells) | 0.83 % and 0.94 % |
+| nfet, l = 0.15 to 1 um, fingers of 0.42 to 1 um (3 cells) | 2.14 % to 5.67 % |
+| nfet, l = 0.15 and 0.35 um, fingers of 9.96 and 30 um (3 cells) | 6.32 % to 16.05 % |
+
+The met3 column straps took the wide short cells down by 0.1 to 4.5 points (`nfet_w60_l0p15_nf2_m1` from
+20.58 %) and brought `nfet_w60_l8_nf6_m4` and `nfet_w60_l20_nf8_m4` under 2 % (from 2.11 % and 2.31 %). A
+third licon across every column was tried and not kept. It gained at most 1.3 points
+(`nfet_w60_l0p15_nf2_m1`, 16.05 % to 14.71 %), made three cells slightly worse and brought none of the
+twelve under 2 %, most likely because the wider column adds diffusion on Magic's path. The twelve cells
+that miss are listed one by one in `signoff/pending` with their resistances, and both strong rows are
+stretch rows, as `nfet_ids_match_first` is. The weak rows pass, at most 1.31 % (`ids_match`) and 0.40 %
+(`nfet_ids_match`) in the same run.
+
+`tests/test_ids_benches.py` runs the benches' own lines on a stand-in for `pfet_w4_l1_nf4_m1` and
+`nfet_w4_l1_nf4_m1`: the kit's device with 100 Ohm in series with its source and its drain. The hand figure
+is 100 k / (1 + k) with k = (gm + gmb) R + 2 gds R, where gm, gmb and gds come from central differences on
+the kit's device at the strong point. The strong figures (1.52 % and 2.32 % for the pfet, 4.08 % and 6.37 %
+for the nfet, at tt) lie within 1 % of it, and the test holds them to 5 %. A shunt resistor that makes the
+cell carry more than the kit's device gives the same figure with a positive sign.
 
 ### MiM capacitor
 
