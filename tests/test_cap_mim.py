@@ -1,6 +1,8 @@
 import os
 import re
+import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import klayout.db as db
@@ -209,3 +211,82 @@ def test_bench_measurement_on_the_kit_device_matches_the_hand_value():
     expected = hand_capacitance(w, l, m)
     assert expected == pytest.approx(251.835, rel=1e-4)
     assert measured == pytest.approx(expected, rel=0.01)
+
+
+# Lower bound of the capacitance row, against a plate drawn short
+
+ROOT = Path(__file__).resolve().parents[1]
+EXTRACTED = ROOT / "build" / "extracted"
+SHORT = 0.13
+
+
+def cap_match_row():
+    rows = [row for row in tomllib.loads((ROOT / "signoff/devices.toml").read_text())["spec"]
+            if row["name"] == "cap_match"]
+    assert len(rows) == 1
+    return rows[0]
+
+
+def shorten_plates(device, length):
+    """Deliberate test bug: every capm plate of a drawn cell cut back from the top by length (um).
+
+    The via3 array keeps its place, 70 nm inside the cut plate at 1 by 1 um.
+    """
+    layout = device.cell.layout()
+    shapes = device.cell.shapes(geo.layer(layout, "capm"))
+    plates = [shape.dbox for shape in shapes.each()]
+    shapes.clear()
+    for plate in plates:
+        shapes.insert(db.DBox(plate.left, plate.bottom, plate.right, round(plate.top - length, 3)))
+
+
+def extract(folder, cells):
+    """Magic's extraction of each (name, w, l, m, short) through signoff extract; returns the netlist paths."""
+    for name, w, l, m, short in cells:
+        layout = geo.new_layout()
+        device = cap_mim.cap_mim_m3_1(layout, w, l, m, name=name)
+        if short:
+            shorten_plates(device, short)
+        layout.write(str(folder / f"{name}.gds"))
+        # The schematic follows the layout, as a generator that draws and writes one wrong size would
+        (folder / f"{name}.spice").write_text(cap_mim_cases.spice(name, w, round(l - short, 3), m))
+    config = folder / "cap_short_plate.toml"
+    config.write_text("\n".join([
+        'include = "signoff/devices.limits.toml"',
+        "[library]",
+        f"cells = [{', '.join(repr(name) for name, *_ in cells)}]",
+        f'layout = "{folder}/{{cell}}.gds"',
+        f'schematic = "{folder}/{{cell}}.spice"',
+        'parasitics = "c"',
+        *[f'[[cell]]\nname = "{name}"\nports = "c0 c1"' for name, *_ in cells], ""]))
+    done = subprocess.run(["signoff", "extract", str(config), *[name for name, *_ in cells]], cwd=ROOT,
+                          capture_output=True, text=True, timeout=300)
+    assert done.returncode == 0, done.stdout + done.stderr
+    return {name: EXTRACTED / f"{name}.spice" for name, *_ in cells}
+
+
+def bench_error(name, w, l, m, netlist, fet, wiring, folder):
+    """The cap bench's figure for one extracted cell against the kit's device at w, l and m."""
+    deck = folder / f"tb_{name}.spice"
+    deck.write_text(cap_mim_cases.bench([(name, w, l, m)]))
+    lines = [f"* {name} at {fet}, cap {wiring}", *ngspice.crossed_section(ngspice.library(), fet, wiring, wiring),
+             f".include \"{netlist}\"", ngspice.bench_body(deck, netlist), ".end", ""]
+    values = re.findall(r"(?m)^cap_error_pct = (\S+)", ngspice.run("\n".join(lines)))
+    assert len(values) == 1
+    return float(values[0])
+
+
+def test_short_plate_fails_the_lower_bound(tmp_path):
+    row = cap_match_row()
+    cells = [("cap_check_w1_l1_m16", 1.0, 1.0, 16, 0.0), ("cap_short_w1_l1_m16", 1.0, 1.0, 16, SHORT)]
+    netlists = extract(tmp_path, cells)
+    assert "l=0.87" in netlists["cap_short_w1_l1_m16"].read_text()
+
+    # ff with low capacitance reads highest and ss with high capacitance lowest
+    for fet, wiring in (("ff", "low"), ("ss", "high")):
+        drawn = bench_error("cap_check_w1_l1_m16", 1.0, 1.0, 16, netlists["cap_check_w1_l1_m16"], fet, wiring, tmp_path)
+        short = bench_error("cap_short_w1_l1_m16", 1.0, 1.0, 16, netlists["cap_short_w1_l1_m16"], fet, wiring, tmp_path)
+        assert row["min"] < drawn < row["max"]
+        assert short < row["min"]
+        # The same plate passed the old row of |error| at most 10 %
+        assert abs(short) < row["max"]

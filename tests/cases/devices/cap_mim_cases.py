@@ -48,7 +48,7 @@ def bench(cells):
     for index, (name, w, l, m) in enumerate(cells, 1):
         lines += measure_lines(f"c{index}", name)
         lines += measure_lines(f"r{index}", f"{cap_mim.MODEL} W={w:g} L={l:g} m={m}")
-        checks.append(f"let error = 100 * abs(mag(i(vbc{index})) / mag(i(vbr{index})) - 1)")
+        checks.append(f"let error = 100 * (mag(i(vbc{index})) / mag(i(vbr{index})) - 1)")
         checks.append('echo "cap_error_pct = $&error"')
     lines += [".control", "set num_threads=1", f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}", *checks, ".endc", ".end"]
     return "\n".join(lines) + "\n"

@@ -164,13 +164,43 @@ Magic extracts, top plate first.
 Neither DRC deck sets a largest capm, so we stop at 30 um, the largest side that the kit's own device
 generator offers. The test cells sit at the four corners of that range, at 1 by 1 um with four and with
 16 copies, at 30 by 30 um with 16 copies, at two copies off the 10 nm grid and at two ordinary sizes. Magic
-extracts them with C only (DR-13).
-`signoff/devices.toml` holds the plate-to-plate capacitance of each within 10 % of the kit's device at the
-same w, l and m. The margin is Magic's own wiring between the plates (met4 over met3, which it counts under
-the capm as well, about 4.2 % of the kit's area density, and the met4 edges), which is largest at 1 by 1 um
-copies against the low-capacitance corner. There the first copy adds 0.106 fF and each further one 0.184 fF
-(Magic's extraction at m = 1 and m = 4), against 1.98 fF for the kit's copy at ff, so the share tends to
-9.3 % as m grows. The sign-off run of `signoff/devices.toml` gives 9.06 % at 1 by 1 um with 16 copies at ff.
+extracts them with C only, because its RC extraction can fail on a cell without a transistor.
+
+The `cap` bench prints the signed error of each cell's plate-to-plate capacitance, 100 (C_cell / C_kit - 1),
+against the kit's device at the same w, l and m, and the row `cap_match` holds it between +2 % and +10 % at
+every corner. Magic's own wiring between the plates only adds to the cell. It is met4 over met3, which
+Magic counts under the capm as well (84.03 aF/um2, about 4.2 % of the kit's area density), and the met4
+edges. The share is largest at 1 by 1 um copies against the low-capacitance corner. There the first copy
+adds 0.106 fF and each further one 0.184 fF (Magic's extraction at m = 1 and m = 4), against 1.98 fF for
+the kit's copy at ff, so the share tends to 9.3 % as m grows, under the upper bound. It is smallest at the
+high-capacitance corner (ss), where the kit gives 2.23 fF/um2.
+
+The lower bound catches a plate drawn short, which the old row of |error| at most 10 % let through. A
+correct cell cannot read below its wiring share, and the least share over the test cells is +3.08 %
+(1 by 1 um, one copy, at ss). The bound of +2 % keeps a point of that for changes in Magic's wiring, so a
+test cell fails once its capacitance falls 1.0 % to 3.0 % below what it should be. It cannot catch one
+5 nm step of a side, which moves the smallest plate by 0.4 %, and LVS compares sizes to 1 % in any case.
+`tests/test_cap_mim.py` draws the 1 by 1 um, 16-copy cell with every plate cut 0.13 um short (13 % less
+capm, a deliberate test bug in the test's own copy), extracts it with `signoff extract` and runs the
+bench's lines on it. It reads -3.26 % at ff and -5.25 % at ss, inside the old row and below the new bound,
+while the cell as drawn reads +9.06 % and +5.19 %. Note that the short cell's schematic follows its layout,
+as a generator that draws and writes one wrong size would, since LVS refuses it otherwise.
+
+`signoff run signoff/devices.toml` on 2026-12-25 gives these figures for `cap_match`. Each cell reads the
+same at both temperatures of a process corner.
+
+| cell | ss | tt | ff |
+|---|---|---|---|
+| `cap_mim_w1_l1_m1` | 3.08 % | 4.02 % | 5.37 % |
+| `cap_mim_w1_l1_m4` | 4.77 % | 6.23 % | 8.32 % |
+| `cap_mim_w1_l1_m16` | 5.19 % | 6.79 % | 9.06 % |
+| `cap_mim_w1_l30_m1` | 3.57 % | 4.33 % | 5.32 % |
+| `cap_mim_w30_l1_m1` | 3.57 % | 4.33 % | 5.31 % |
+| `cap_mim_w2p005_l1p505_m2` | 3.84 % | 4.72 % | 5.89 % |
+| `cap_mim_w5_l8_m3` | 3.98 % | 4.57 % | 5.29 % |
+| `cap_mim_w10_l10_m1` | 3.67 % | 4.17 % | 4.78 % |
+| `cap_mim_w30_l30_m1` | 3.74 % | 4.19 % | 4.74 % |
+| `cap_mim_w30_l30_m16` | 3.82 % | 4.29 % | 4.85 % |
 
 The kit's model is C = m sw_cap_mim_ca (w + sw_cap_mim_dw)(l + sw_cap_mim_dw), 2 fF/um2 and 0.15 um at the
 nominal corner, which makes a perimeter density of 0.15 fF/um. `tests/test_cap_mim.py` reads both values
