@@ -41,10 +41,28 @@ def test_committed_benches_are_current():
 def test_strong_point_has_the_gate_at_the_supply(kind, cells, gate):
     deck = BENCHES[kind](cells)
     assert gate in deck.splitlines()
-    assert deck.count('echo "ids_strong_error_pct = ') == 2 * len(cells)
+    assert deck.count('echo "ids_strong_error_pct = ') + deck.count('echo "ids_strong_listed_error_pct = ') == 2 * len(cells)
     assert deck.count('echo "ids_error_pct = ') == 2 * len(cells)
     for name, *_ in cells:
         assert len(re.findall(rf"^x\S+ \S+ gstrong \S+ \S+ {name}$", deck, re.M)) == 2
+
+
+@pytest.mark.parametrize("cells, listed", [(generate.PFETS, generate.STRONG_LISTED),
+                                           (nfet_cases.NFETS, nfet_cases.STRONG_LISTED)])
+def test_listed_cells_print_under_their_own_figure(cells, listed):
+    names = [name for name, *_ in cells]
+    assert listed and listed < set(names)
+    for index, name in enumerate(names):
+        single = (generate.bench if name.startswith("pfet") else nfet_cases.bench)([cells[index]])
+        own = "ids_strong_listed_error_pct" if name in listed else "ids_strong_error_pct"
+        other = "ids_strong_error_pct" if name in listed else "ids_strong_listed_error_pct"
+        assert single.count(f'echo "{own} = ') == 2 and f'echo "{other} = ' not in single
+
+
+def test_weak_figures_are_never_listed():
+    assert "listed" not in nfet_cases.bench(nfet_cases.NFETS, nfet_cases.FIRST_GATE, strong=False)
+    for name, *_ in generate.PFETS + nfet_cases.NFETS:
+        assert nfet_cases.figure_of("ids_error_pct", name, generate.STRONG_LISTED | nfet_cases.STRONG_LISTED) == "ids_error_pct"
 
 
 def test_first_nfet_bias_has_no_strong_point():
@@ -73,8 +91,9 @@ def bench_figures(kind, cell, netlist_text, folder):
     deck.write_text(BENCHES[kind]([cell]))
     output = ngspice.run(ngspice.deck(ngspice.bench_body(deck, netlist), include=[netlist]))
     figures = {}
-    for name in ("ids_error_pct", "ids_strong_error_pct"):
-        figures[name] = [float(value) for value in re.findall(rf"(?m)^{name} = (\S+)", output)]
+    # A listed cell prints its strong figure as ids_strong_listed_error_pct
+    for name, pattern in (("ids_error_pct", "ids_error_pct"), ("ids_strong_error_pct", "ids_strong(?:_listed)?_error_pct")):
+        figures[name] = [float(value) for value in re.findall(rf"(?m)^{pattern} = (\S+)", output)]
         if len(figures[name]) != 2:
             raise SimulationError(f"the bench printed {len(figures[name])} of 2 {name}")
     return figures

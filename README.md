@@ -100,9 +100,11 @@ at both drain biases and every corner.
 | row | bench | gate | limit |
 |---|---|---|---|
 | `ids_match` | `ids` | Vsg = 0.35 V | at most 2 % |
-| `ids_match_strong` | `ids` | Vsg = 1.0 V (gate at ground) | at most 2 %, stretch row |
+| `ids_match_strong` | `ids` | Vsg = 1.0 V (gate at ground), cells not listed | at most 2 % |
+| `ids_match_strong_listed` | `ids` | Vsg = 1.0 V, the listed cells | at most 2 %, stretch row |
 | `nfet_ids_match` | `nfet_ids` | Vgs = 0.5 V | at most 2 % |
-| `nfet_ids_match_strong` | `nfet_ids` | Vgs = 1.0 V (gate at `vdd`) | at most 2 %, stretch row |
+| `nfet_ids_match_strong` | `nfet_ids` | Vgs = 1.0 V (gate at `vdd`), cells not listed | at most 2 % |
+| `nfet_ids_match_strong_listed` | `nfet_ids` | Vgs = 1.0 V, the listed cells | at most 2 %, stretch row |
 | `nfet_ids_match_first` | `nfet_ids_first` | Vgs = 0.35 V | at most 2 %, stretch row |
 
 At the low gate biases the cells carry tens of nA per square, so the drawn device alone decides the figure
@@ -122,7 +124,7 @@ device's current. For example, `nfet_w60_l0p15_nf2_m1` has 2.8 Ohm on the drain 
 against 23.6 Ohm of channel at ff_cold, 20 %, and reads 16.05 %. Short gates therefore miss and long ones
 pass. `signoff run signoff/devices.toml` on 2026-12-25 gives these worst figures, all at ff_cold.
 
-| cells | `ids_match_strong` / `nfet_ids_match_strong` |
+| cells | worst figure at Vsg or Vgs = 1.0 V |
 |---|---|
 | pfet, l = 1 um and longer (6 cells) | 0.22 % to 1.65 % |
 | pfet, l = 0.35 and 0.5 um, fingers of 0.42 to 1 um (3 cells) | 3.49 % to 3.92 % |
@@ -136,8 +138,10 @@ The met3 column straps took the wide short cells down by 0.1 to 4.5 points (`nfe
 third licon across every column was tried and not kept. It gained at most 1.3 points
 (`nfet_w60_l0p15_nf2_m1`, 16.05 % to 14.71 %), made three cells slightly worse and brought none of the
 twelve under 2 %, most likely because the wider column adds diffusion on Magic's path. The twelve cells
-that miss are listed one by one in `signoff/pending` with their resistances, and both strong rows are
-stretch rows, as `nfet_ids_match_first` is. The weak rows pass, at most 1.31 % (`ids_match`) and 0.40 %
+that miss are listed one by one in `signoff/pending` with their resistances. The benches print them under
+a figure of their own (`ids_strong_listed_error_pct`, from the `STRONG_LISTED` sets of `generate.py` and
+`nfet_cases.py`), which the stretch rows `ids_match_strong_listed` and `nfet_ids_match_strong_listed`
+judge, so that the eight cells that meet 2 % are held to it by the binding strong rows. The weak rows pass, at most 1.31 % (`ids_match`) and 0.40 %
 (`nfet_ids_match`) in the same run.
 
 `tests/test_ids_benches.py` runs the benches' own lines on a stand-in for `pfet_w4_l1_nf4_m1` and
