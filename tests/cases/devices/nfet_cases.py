@@ -44,6 +44,25 @@ def figure_of(figure, name, listed):
     return figure
 
 
+def comparison(cells, points, model, rail, drains, listed):
+    """Deck lines and checks that set each cell beside nf * m kit fingers, at each gate point and drain bias.
+
+    Source and body sit on rail. Each drain current is read in a 0 V source between the drain and its bias
+    node, turned so that the reading is positive for either kind of device.
+    """
+    lines, checks = [], []
+    for point, gate, figure in points:
+        for index, (name, w, l, nf, m) in enumerate(cells, 1):
+            for bias, node in drains:
+                label = f"{point}{bias}{index}"
+                for side, device in (("c", name), ("r", f"{model} L={l:g} W={w / nf:g} nf=1 m={nf * m}")):
+                    ends = f"{side}{label} {node}" if rail == "vdd" else f"{node} {side}{label}"
+                    lines += [f"V{side}{label} {ends} 0", f"x{side}{label} {side}{label} {gate} {rail} {rail} {device}"]
+                checks.append(f"let error = 100 * abs(i(vc{label}) / i(vr{label}) - 1)")
+                checks.append(f'echo "{figure_of(figure, name, listed)} = $&error"')
+    return lines, checks
+
+
 def bench(cells, gate=GATE, strong=True):
     """Each cell against nf * m kit fingers with Vgs = gate, the drain at vdd or at 50 mV, and with strong
     the same again with the gate at vdd (ids_strong_error_pct), where the wiring carries the full current.
@@ -59,17 +78,8 @@ def bench(cells, gate=GATE, strong=True):
     if strong:
         lines.append("Vgstrong gstrong 0 {vdd}")
         points.append(("strong", "gstrong", "ids_strong_error_pct"))
-    checks = []
-    for point, gate_node, figure in points:
-        for index, (name, w, l, nf, m) in enumerate(cells, 1):
-            for bias, node in (("sat", "vdd"), ("lin", "lin")):
-                label = f"{point}{bias}{index}"
-                lines += [f"Vc{label} {node} c{label} 0",
-                          f"xc{label} c{label} {gate_node} 0 0 {name}",
-                          f"Vr{label} {node} r{label} 0",
-                          f"xr{label} r{label} {gate_node} 0 0 {nfet.MODEL} L={l:g} W={w / nf:g} nf=1 m={nf * m}"]
-                checks.append(f"let error = 100 * abs(i(vc{label}) / i(vr{label}) - 1)")
-                checks.append(f'echo "{figure_of(figure, name, STRONG_LISTED)} = $&error"')
+    body, checks = comparison(cells, points, nfet.MODEL, "0", (("sat", "vdd"), ("lin", "lin")), STRONG_LISTED)
+    lines += body
     lines += [".control", "set num_threads=1", "op", *checks, ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
