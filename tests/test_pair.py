@@ -1,25 +1,27 @@
 """The interdigitated pair generator: its limits, its map, and its offset sigma against the kit's mismatch."""
 
-import math
-import os
 import re
 import statistics
 import sys
+import tomllib
 from pathlib import Path
 
 import pytest
 
 from satprim import geometry as geo
-from satprim.analysis import ngspice
+from satprim.analysis import mismatch, ngspice
 from satprim.matching import pair
 
 ROOT = Path(__file__).resolve().parents[1]
 CELLS = ROOT / "tests/cases/matching"
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/combined/continuous")
+CONFIG = ROOT / "signoff/matching.toml"
 SEEDS = range(1, 41)
+STEP = 0.001
 
 sys.path.insert(0, str(CELLS))
 import pair_cases  # noqa: E402
+
+INCLUDE = [CELLS / f"{name}.spice" for _, (name, *_) in pair_cases.OFFSET_ROWS.values()]
 
 
 def draw(kind="pfet_01v8_lvt", w=1.0, l=0.5, fingers=2, kit="sky130"):
@@ -88,49 +90,92 @@ def test_map_fields():
 
 # Offset sigma against the kit's Vth mismatch
 
-def kit_vth_mismatch(model, w, l):
-    """Avt of the model (V um) times the size factor that the model puts on it."""
-    coefficient = f"sw_mm_vth0_{model}"
-    value = re.search(rf"(?m)^\+\s*{coefficient}\s*=\s*(\S+)", (KIT / "models_global.spice").read_text())
-    assert value, f"{coefficient} not found in the kit"
-
-    body = re.search(rf"(?ms)^\.subckt\s+{model}\b(.*?)^\.ends", (KIT / "models_fet.spice").read_text())[1]
-    active = [line for line in body.splitlines() if not line.lstrip().startswith("*")]
-    term = f"{coefficient}*mismatch_factor*MC_MM_SWITCH*AGAUSS(0,1.0,1)/sqrt(l*w*mult)"
-    terms = [line for line in active if "AGAUSS" in line]
-    assert len(terms) == 1 and term in terms[0]
-    delvto = next(line for line in active if "delvto" in line)
-    scaled = re.search(r"delvto\s*=\s*\{swx_vth\*(.*)\}", delvto)
-    if scaled:
-        # The nfet draws its mismatch inside swx_vth, which the size factor then scales
-        assert "swx_vth" in terms[0]
-        return float(value[1]) * eval(scaled[1], {"__builtins__": {}}, {"w": w, "l": l})
-    assert term in delvto
-    return float(value[1])
+def bench_circuit():
+    """The offset bench's sources and pairs, without its control block."""
+    text = (CELLS / "tb_pair_offset.spice").read_text()
+    assert ".control" in text
+    return text.split(".control")[0].split("\n", 1)[1]
 
 
-def samples():
-    text = (CELLS / "tb_pair_offset.spice").read_text().splitlines()
-    body = "\n".join(line for line in text[1:] if line.strip() != ".end")
-    include = [CELLS / f"{name}.spice" for _, (_, (name, *_)) in pair_cases.OFFSET_ROWS.items()]
-    names = list(pair_cases.OFFSET_ROWS)
-    jobs = [(body, names, {"include": include, "seed": seed}) for seed in SEEDS]
-    return ngspice.simulate_many(jobs, 3)
+def instance(index, kind, side, finger):
+    return f"m.x{index}.xm{side}{finger}.m{pair_cases.MODELS[kind]}"
+
+
+@pytest.fixture(scope="module")
+def hands():
+    """Hand sigma of every pair: the mobility factor from the tt operating point of one A finger, times the
+    Pelgrom figure from the kit's Avt."""
+    rows = list(pair_cases.OFFSET_ROWS.items())
+    probes = [mismatch.probe_lines(instance(index, kind, "a", 1), figure) for index, (figure, (kind, _)) in
+              enumerate(rows, 1)]
+    output = ngspice.run(ngspice.deck(bench_circuit() + ".control\nop\n" + "\n".join(probes) + "\n.endc",
+                                      include=INCLUDE))
+    found = {}
+    for figure, (kind, (_, w, l, fingers)) in rows:
+        factor = mismatch.mobility_factor(*mismatch.read_point(output, figure))
+        sigma_vth = mismatch.vth_sigma(pair_cases.MODELS[kind], w, l)
+        found[figure] = {"factor": factor, "sigma": 1000 * mismatch.pair_offset_sigma(sigma_vth, fingers, factor)}
+    return found
+
+
+@pytest.fixture(scope="module")
+def steps():
+    """Offset per volt of delvto, from a step of STEP on every A finger up and then down."""
+    lines = []
+    for sign, tag in ((1, "up"), (-1, "down")):
+        for index, (_, (kind, (_, _, _, fingers))) in enumerate(pair_cases.OFFSET_ROWS.items(), 1):
+            lines += [f"alter @{instance(index, kind, 'a', finger)}[delvto] = {sign * STEP}"
+                      for finger in range(1, fingers + 1)]
+        lines.append("dc Vid -0.4 0.4 0.0005")
+        for index in range(1, len(pair_cases.OFFSET_ROWS) + 1):
+            lines += [f"meas dc {tag}{index} when i(vda{index})=i(vdb{index})", f"print {tag}{index}"]
+    names = [f"{tag}{index}" for tag in ("up", "down") for index in range(1, len(pair_cases.OFFSET_ROWS) + 1)]
+    done = ngspice.simulate(bench_circuit() + ".control\n" + "\n".join(lines) + "\n.endc", names, include=INCLUDE)
+    return {figure: (done[f"up{index}"] - done[f"down{index}"]) / (2 * STEP)
+            for index, figure in enumerate(pair_cases.OFFSET_ROWS, 1)}
 
 
 @pytest.fixture(scope="module")
 def offsets():
-    done = samples()
-    return {name: [sample[name] for sample in done] for name in pair_cases.OFFSET_ROWS}
+    text = (CELLS / "tb_pair_offset.spice").read_text().splitlines()
+    body = "\n".join(line for line in text[1:] if line.strip() != ".end")
+    names = list(pair_cases.OFFSET_ROWS)
+    done = ngspice.simulate_many([(body, names, {"include": INCLUDE, "seed": seed}) for seed in SEEDS], 3)
+    return {name: [sample[name] for sample in done] for name in names}
 
 
-@pytest.mark.parametrize("figure", ["pplan_offset_mv", "nplan_offset_mv"])
-def test_offset_sigma_from_kit_vth_mismatch(offsets, figure):
+@pytest.mark.parametrize("figure", list(pair_cases.OFFSET_ROWS))
+def test_mobility_factor_matches_a_delvto_step(hands, steps, figure):
+    # The hand factor from the bin's mobility terms against the bench itself with one side's delvto stepped.
+    # They agree within 0.9 % over r = 0.74 to 1.03, so the mobility term is the whole of it.
+    assert steps[figure] == pytest.approx(hands[figure]["factor"], rel=0.02)
+
+
+def test_pfet_pairs_lose_offset_to_mobility(hands):
+    # pfet_01v8_lvt has dD/dE < 0 in every bin used here, nfet_01v8 about 0
+    for figure, (kind, _) in pair_cases.OFFSET_ROWS.items():
+        factor = hands[figure]["factor"]
+        assert (0.7 < factor < 0.95) if kind == "pfet_01v8_lvt" else (0.98 < factor < 1.04), figure
+
+
+@pytest.mark.parametrize("figure", list(pair_cases.OFFSET_ROWS))
+def test_offset_sigma_from_kit_vth_mismatch(hands, offsets, figure):
     # Each finger is its own instance, so sigma_vth = Avt / sqrt(W L) per finger. n fingers a side average
-    # their shifts, and the offset is the difference of the two sides: sqrt(2 / n) sigma_vth. The kit has no
-    # mobility mismatch for either device, so there is no beta term. The model moves the drain current by
-    # a little less than gm per volt of vth0, so the samples read about 10 % below this.
-    kind, (_, w, l, fingers) = pair_cases.OFFSET_ROWS[figure]
-    hand = 1000 * math.sqrt(2 / fingers) * kit_vth_mismatch(pair_cases.MODELS[kind], w, l) / math.sqrt(w * l)
+    # their shifts, and the offset is the difference of the two sides: r sqrt(2 / n) sigma_vth. The kit has
+    # no mobility mismatch for either device, so there is no beta term. A 40-sample sigma has a standard
+    # error of about 11 %.
     assert len(offsets[figure]) == len(SEEDS)
-    assert statistics.stdev(offsets[figure]) == pytest.approx(hand, rel=0.3)
+    assert statistics.stdev(offsets[figure]) == pytest.approx(hands[figure]["sigma"], rel=0.3)
+
+
+def test_rows_hold_the_hand_figures(hands):
+    rows = {row["figure"]: row for row in tomllib.loads(CONFIG.read_text())["spec"]}
+    for figure, (_, (name, *_)) in pair_cases.OFFSET_ROWS.items():
+        row = rows[f"pair_offset.{figure}"]
+        hand = hands[figure]["sigma"]
+        written = re.search(r"\(hand (\S+) mV\)", row["about"])
+        assert name in row["about"] and written, figure
+        assert float(written[1]) == pytest.approx(hand, rel=0.01), figure
+        assert (row["statistic"], row["samples"], row["corners"]) == ("sigma", 40, ["tt"])
+        assert row["min"] == pytest.approx(hand / 2, rel=0.01), figure
+        assert hand < row["max"] < 2 * hand, figure
