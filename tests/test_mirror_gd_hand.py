@@ -1,15 +1,14 @@
 """mirror_gd figures from its benches against hand estimates, at tt on the schematic netlist."""
 
 import math
-import os
-import re
 import statistics
 import subprocess
+import tomllib
 from pathlib import Path
 
 import pytest
 
-from satprim.analysis import ngspice
+from satprim.analysis import mismatch, ngspice
 from satprim.cells import mirror_gd
 from satprim.analysis.ngspice import SimulationError
 
@@ -17,7 +16,7 @@ ROOT = Path(__file__).resolve().parents[1]
 NETLIST = ROOT / "build/netlist/mirror_gd.spice"
 DC_BENCH = ROOT / "build/bench/tb_mirror_gd_dc.spice"
 AC_BENCH = ROOT / "build/bench/tb_mirror_gd_ac.spice"
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/combined/continuous")
+CONFIG = ROOT / "signoff/mirror_gd.toml"
 
 MODEL = "sky130_fd_pr__pfet_01v8_lvt"
 DEVICE = "@m.xdut.x{unit}.m" + MODEL + "[{name}]"
@@ -48,22 +47,9 @@ def operating_point_body():
             name = f"{device}_{probe}"
             lines.append(f"let {name} = " + " + ".join(DEVICE.format(unit=unit, name=probe) for unit in units))
             lines.append(f"print {name}")
+    for device, units in UNITS.items():
+        lines.append(mismatch.probe_lines(f"m.xdut.x{units[0]}.m{MODEL}", f"{device}_unit"))
     return OPERATING_POINT.format(lines="\n".join(lines))
-
-
-def kit_vth_mismatch():
-    """Avt of the device (V um) and a check that the kit scales it as 1/sqrt(l*w*mult)
-    with no other mismatch term, which the estimate below relies on."""
-    coefficient = f"sw_mm_vth0_{MODEL}"
-    value = re.search(rf"(?m)^\+\s*{coefficient}\s*=\s*(\S+)", (KIT / "models_global.spice").read_text())
-    assert value, f"{coefficient} not found in the kit"
-
-    models = (KIT / "models_fet.spice").read_text()
-    body = re.search(rf"(?ms)^\.subckt\s+{MODEL}\b(.*?)^\.ends", models)[1]
-    active = [line for line in body.splitlines() if not line.lstrip().startswith("*")]
-    terms = [line for line in active if "AGAUSS" in line]
-    assert len(terms) == 1 and f"{coefficient}*mismatch_factor*MC_MM_SWITCH*AGAUSS(0,1.0,1)/sqrt(l*w*mult)" in terms[0]
-    return float(value[1])
 
 
 @pytest.fixture(scope="module")
@@ -75,16 +61,19 @@ def results():
 
     dc = ngspice.bench_body(DC_BENCH, NETLIST)
     ac = ngspice.bench_body(AC_BENCH, NETLIST)
-    point = {device: [f"{device}_{probe}" for probe in PROBES] for device in UNITS}
     jobs = [
         (dc, ["idd_ua", "ratio_pct"], {"include": [NETLIST]}),
         (ac, ["rout_0p4_mohm", "bw_mhz"], {"include": [NETLIST]}),
-        (operating_point_body(), point["m1"] + point["m2"], {"include": [NETLIST]}),
     ]
     jobs += [(dc, ["ratio_pct"], {"include": [NETLIST], "seed": seed}) for seed in SEEDS]
-
     done = ngspice.simulate_many(jobs, WORKERS)
-    return {"dc": done[0], "ac": done[1], "op": done[2], "samples": [sample["ratio_pct"] for sample in done[3:]]}
+
+    # The operating point's own output, for the model card that showmod prints
+    output = ngspice.run(ngspice.deck(operating_point_body(), include=[NETLIST]))
+    point = ngspice.figures(output, [f"{device}_{probe}" for device in UNITS for probe in PROBES])
+    factors = {device: mismatch.mobility_factor(*mismatch.read_point(output, f"{device}_unit")) for device in UNITS}
+    return {"dc": done[0], "ac": done[1], "op": point, "factors": factors,
+            "samples": [sample["ratio_pct"] for sample in done[2:]]}
 
 
 def test_supply_current_is_input_plus_copy(results):
@@ -111,21 +100,39 @@ def test_bandwidth_is_the_input_pole(results):
     assert results["ac"]["bw_mhz"] == pytest.approx(hand, rel=0.30)
 
 
-def test_mismatch_sigma_from_kit_vth_mismatch(results):
+def mismatch_hand(point):
     # Each unit draws sigma_vth = Avt/sqrt(W L mult), with mult = 1 because every
     # unit is its own instance. N units in parallel average their shifts, so
     # sigma(Iout/Iin) = sqrt((gm1/Id1)^2 + (gm2/Id2)^2) * sigma_vth / sqrt(N).
     # The kit has no mobility mismatch for this device, so there is no beta term.
-    # At this bias the model moves Id by about 0.8 gm per volt of vth0, so the
-    # estimate reads about 20 % above the samples.
-    point = results["op"]
-    sigma_vth = kit_vth_mismatch() / math.sqrt(UNIT_W * UNIT_L * 1)
+    sigma_vth = mismatch.vth_sigma(MODEL, UNIT_W, UNIT_L)
     units = len(UNITS["m1"])
-    gm_over_id = math.hypot(point["m1_gm"] / point["m1_id"], point["m2_gm"] / point["m2_id"])
-    hand = 100 * gm_over_id * sigma_vth / math.sqrt(units)
+    return mismatch.mirror_ratio_sigma(sigma_vth, point["m1_gm"] / point["m1_id"], units,
+                                       point["m2_gm"] / point["m2_id"], units)
 
+
+def test_mismatch_sigma_from_kit_vth_mismatch(results):
+    # The model moves Id by only r gm per volt of vth0 (r = 0.85 here, the mobility factor of
+    # satprim.analysis.mismatch), so this estimate reads about 15 % above the samples.
     assert len(results["samples"]) == len(SEEDS)
-    assert statistics.stdev(results["samples"]) == pytest.approx(hand, rel=0.35)
+    assert statistics.stdev(results["samples"]) == pytest.approx(mismatch_hand(results["op"]), rel=0.35)
+
+
+def test_mismatch_sigma_with_mobility_factor(results):
+    point, factors = results["op"], results["factors"]
+    assert factors["m1"] == pytest.approx(factors["m2"], rel=0.01) and 0.8 < factors["m1"] < 0.9
+    scaled = dict(point, m1_gm=point["m1_gm"] * factors["m1"], m2_gm=point["m2_gm"] * factors["m2"])
+    assert statistics.stdev(results["samples"]) == pytest.approx(mismatch_hand(scaled), rel=0.3)
+
+
+def test_floor_row_is_half_the_hand_figure(results):
+    rows = {row["name"]: row for row in tomllib.loads(CONFIG.read_text())["spec"]}
+    row = rows["mismatch_floor"]
+    hand = mismatch_hand(results["op"])
+    kept = (row["figure"], row["statistic"], row["samples"], row["corners"])
+    assert kept == ("dc.ratio_pct", "sigma", 40, ["tt"])
+    assert row["min"] == pytest.approx(hand / 2, rel=0.01) and "max" not in row
+    assert f"{hand:.3f} %" in row["about"]
 
 
 # Runner
