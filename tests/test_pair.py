@@ -126,7 +126,7 @@ def steps():
         for index, (_, (kind, (_, _, _, fingers))) in enumerate(pair_cases.OFFSET_ROWS.items(), 1):
             lines += [f"alter @{instance(index, kind, 'a', finger)}[delvto] = {sign * STEP}"
                       for finger in range(1, fingers + 1)]
-        lines.append("dc Vid -0.4 0.4 0.0005")
+        lines.append(pair_cases.SWEEP)
         for index in range(1, len(pair_cases.OFFSET_ROWS) + 1):
             lines += [f"meas dc {tag}{index} when i(vda{index})=i(vdb{index})", f"print {tag}{index}"]
     names = [f"{tag}{index}" for tag in ("up", "down") for index in range(1, len(pair_cases.OFFSET_ROWS) + 1)]
