@@ -209,12 +209,21 @@ Vout at 0.4 V with Iin = 10 uA at a 1.0 V supply. Each A unit thus carries 5 uA,
 | row | figure | limit |
 |---|---|---|
 | `ratio_error_1to4` | 100 \|Iout / (4 Iin) - 1\| | at most 3 % |
-| `mismatch_1to4` | sigma of 100 Iout / (4 Iin) over 40 fixed seeds | none (stretch row, printed only) |
+| `mismatch_1to4` | sigma of 100 Iout / (4 Iin) over 40 fixed seeds | at least 0.281 % |
 
 `tests/test_mirror_1to4_hand.py` holds the tt ratio on the schematic within 0.05 % of a hand figure,
 4 (1 + gds (Vsd_B - Vsd_A) / Id_A), with gds the mean of one A and one B unit at the operating point. The 4
 comes from the unit counts of the 1:4 pattern, not from the netlist, so an array that copies 1:2 misses the
 hand figure by half.
+
+The specification sets no limit on the 1:4 sigma, so `mismatch_1to4` has a floor of our own, and it gates,
+because a floor eases nothing and a bench that stopped applying mismatch would read about 0. The hand figure
+is 100 sigma_vth sqrt((gm/Id)_A^2 / 2 + (gm/Id)_B^2 / 8) with 1.089 mV a unit (10.89 mV um over
+sqrt(20 um x 5 um)), 0.694 % at tt and 0.562 % at ff_hot, the least of the seven corners. The floor is half
+of the least. The same test holds the tt sigma on the schematic, over seeds 1 to 40, within 30 % of that
+figure with the mobility factor of the pair below (0.81) on each side, and the floor at half the least hand
+figure. `mirror_gd` has the same kind of floor, `mismatch_floor` at tt, half of its hand figure of 0.787 %,
+beside its locked row.
 
 ### Guard-ring cells
 
@@ -338,25 +347,56 @@ the comparator's planned size (w = 8 um, l = 1 um, four fingers a side), the sma
 10 nm grid (0.835 um by 1.005 um). Each passes DRC and LVS in `signoff/matching.toml`. `tests/test_pair.py`
 holds a size just past each limit to its ValueError.
 
-The bench `tests/cases/matching/tb_pair_offset.spice` runs the planned and the smallest pair of each kind
-on a 10 uA tail, the reference current, because the plan gives no tail current. Both drains are held at the
-input common mode (0.2 V for the pfet, 0.7 V for the nfet), so every finger stays saturated, and a DC sweep
-of the input difference finds the point where the drain currents are equal. That difference is the offset.
-The kit has no mobility mismatch for these devices, so the hand sigma is sqrt(2 / n) Avt / sqrt(W L) with
-n fingers a side (Avt is 10.89 mV um for pfet_01v8_lvt and 3.356 mV um for nfet_01v8, which the model
-scales further with size). Each row allows 20 % over that figure for the spread of a sigma taken over
-40 samples. Mismatch runs at tt only, because the kit's mismatch terms do not change with process or
-temperature.
+The bench `tests/cases/matching/tb_pair_offset.spice` runs every test pair on a 10 uA tail, the reference
+current, because the plan gives no tail current. A pair with a W / L of 2 or less a side (the 0.42 by 20 um
+pairs and the two-finger 20 by 20 um pairs) runs on 0.5 uA instead, because at 10 uA its common source would
+sit at or past a rail. Both drains are held at the input common mode (0.2 V for the pfet, 0.7 V for the
+nfet), so every finger stays saturated, and a DC sweep of the input difference finds the point where the
+drain currents are equal. That difference is the offset. The pairs that were benched first (the planned and
+the smallest of each kind) come first in the deck, because ngspice hands out the mismatch draws in netlist
+order and they keep their samples that way.
 
-| row | cell | hand (mV) | limit (mV) |
-|---|---|---|---|
-| `pair_offset_pfet_plan` | `pairp_w8_l1_f4` | 2.72 | 3.3 |
-| `pair_offset_pfet_least` | `pairp_w0p42_l0p35_f2` | 28.4 | 35 |
-| `pair_offset_nfet_plan` | `pairn_w8_l1_f4` | 0.887 | 1.1 |
-| `pair_offset_nfet_least` | `pairn_w0p42_l0p15_f2` | 55.4 | 67 |
+The kit's only mismatch term is a threshold shift (delvto) per instance, Avt / sqrt(W L), with Avt
+10.89 mV um for pfet_01v8_lvt and 3.356 mV um times a size factor for nfet_01v8. The offset is not the whole
+Vth difference, though. The models use BSIM4's mobmod = 0, where the mobility goes as u0 / D with
+D = 1 + (ua + uc Vbs) E + ub E^2 and the vertical field E = (Vgsteff + 2 Vth) / toxe, so Vth sets the mobility
+as well. In the pfet_01v8_lvt bins that our pairs use, dD/dE = ua + uc Vbs + 2 ub E is negative (ua is), so
+the side with the higher threshold also has the higher mobility and gets part of its current back. Per volt
+of Vth difference the offset is
 
-`tests/test_pair.py` reads Avt and the size factor from the kit's model files and holds the sigma of the
-planned pairs on the schematic, over seeds 1 to 40, within 30 % of the hand figure (0.88 and 0.93 of it).
+r = 1 + 2 (Id / gm) (dD/dE) / (D toxe),
+
+which is 0.74 to 0.93 for our pfet pairs and 0.99 to 1.03 for the nfet pairs. The hand sigma is therefore
+r sqrt(2 / n) Avt / sqrt(W L) with n fingers a side. `satprim.analysis.mismatch` computes it from the kit's
+files, the tt operating point and the bin's ua, ub and uc. Each row's max is the hand figure plus 25 % (two
+significant figures) for the spread of a sigma taken over 40 samples, and its min is half the hand figure,
+so a bench that lost its mismatch or doubled it fails. Mismatch runs at tt only, because the kit's mismatch
+terms do not change with process or temperature.
+
+| row | cell | tail (uA) | r | hand (mV) | min (mV) | max (mV) |
+|---|---|---|---|---|---|---|
+| `pair_offset_pfet_plan` | `pairp_w8_l1_f4` | 10 | 0.91 | 2.48 | 1.24 | 3.1 |
+| `pair_offset_pfet_least` | `pairp_w0p42_l0p35_f2` | 10 | 0.74 | 21.0 | 10.5 | 26 |
+| `pair_offset_nfet_plan` | `pairn_w8_l1_f4` | 10 | 1.00 | 0.885 | 0.443 | 1.1 |
+| `pair_offset_nfet_least` | `pairn_w0p42_l0p15_f2` | 10 | 1.03 | 57.1 | 28.6 | 67 |
+| `pair_offset_pfet_narrow` | `pairp_w0p42_l20_f8` | 0.5 | 0.79 | 1.48 | 0.741 | 1.9 |
+| `pair_offset_pfet_short` | `pairp_w20_l0p35_f8` | 10 | 0.93 | 1.92 | 0.959 | 2.4 |
+| `pair_offset_pfet_large2` | `pairp_w20_l20_f2` | 0.5 | 0.90 | 0.489 | 0.245 | 0.61 |
+| `pair_offset_pfet_large8` | `pairp_w20_l20_f8` | 10 | 0.85 | 0.232 | 0.116 | 0.29 |
+| `pair_offset_pfet_offgrid` | `pairp_w0p835_l1p005_f4` | 10 | 0.81 | 6.82 | 3.41 | 8.5 |
+| `pair_offset_nfet_narrow` | `pairn_w0p42_l20_f8` | 0.5 | 0.99 | 0.891 | 0.446 | 1.1 |
+| `pair_offset_nfet_short` | `pairn_w20_l0p15_f8` | 10 | 0.99 | 1.36 | 0.678 | 1.7 |
+| `pair_offset_nfet_large2` | `pairn_w20_l20_f2` | 0.5 | 1.00 | 0.164 | 0.0818 | 0.2 |
+| `pair_offset_nfet_large8` | `pairn_w20_l20_f8` | 10 | 1.00 | 0.0819 | 0.041 | 0.1 |
+| `pair_offset_nfet_offgrid` | `pairn_w0p835_l1p005_f4` | 10 | 1.00 | 3.66 | 1.83 | 4.6 |
+
+`pair_offset_nfet_least` and `pair_offset_pfet_offgrid` missed on their first runs (74.17 mV and 8.57 mV).
+Both are stretch rows that keep the limits that they were first written with, and listed misses in
+`signoff/pending`. The design note on common-centroid arrays gives the figures and the causes.
+
+`tests/test_pair.py` holds r of every pair within 2 % of the bench's own offset for a 1 mV delvto step on
+one side (they agree within 0.9 %), holds every pair's sigma on the schematic, over seeds 1 to 40, within
+30 % of the hand figure, and checks that each row's text, min and max follow its hand figure.
 
 The layout check learns the pair from the map's `"generator"` (`satprim.matching.pair`), and
 `satprim/check/pair.py` holds its own table. The row must be `D`, ABBA repeated for the map's finger count

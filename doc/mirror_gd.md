@@ -76,6 +76,7 @@ extraction of the layout. The mismatch column is the sigma of 40 fixed seeds at 
 | copy_error | at most 3 % | 1.94 % at ss_cold | 1.60 % at ss_cold |
 | sink_copy_error (our own) | at most 3 % | 7.48 % at ss_cold | 2.39 % at ss_cold |
 | mismatch | sigma at most 1.5 % | 1.25 % at ss_cold | 0.72 % at ss_cold |
+| mismatch_floor (our own) | sigma at least 0.394 % at tt | | 0.568 % at tt |
 | rout | at least 1 MOhm | 0.705 MOhm at ff_hot (0.6 V) | 1.42 MOhm at ff_hot (0.6 V) |
 | rout_agreement | at most 5 % | 0.057 % at ff_hot (0.4 V only) | 0.197 % at ff_hot |
 | bandwidth | at least 2 MHz | 9.96 MHz at ff_hot | 4.55 MHz at ff_hot |
@@ -86,6 +87,15 @@ extraction of the layout. The mismatch column is the sigma of 40 fixed seeds at 
 The figures at 8 / 4 um are from the sign-off run of that size with the new locked limits, before the
 benches covered the whole output range, except its Rout at 0.6 V, which is from the design check that
 opened this work. The Verilog-A rows are open until the model exists.
+
+The locked mismatch row has only a maximum, so a bench that stopped applying mismatch would read about 0
+and pass. Our own row `mismatch_floor` holds the same figure at tt to at least half the hand figure of
+`tests/test_mirror_gd_hand.py`: 100 sigma_vth sqrt((gm/Id)_1^2 + (gm/Id)_2^2) / sqrt(4), with
+sigma_vth = 10.89 mV um / sqrt(20 um x 5 um) = 1.089 mV a unit and gm/Id = 10.22 / V on both sides, which
+gives 0.787 %. The 0.568 % is from `signoff run signoff/mirror_gd.toml` on 2026-12-25. The samples read
+about 15 % below the hand figure because the model moves the drain current by only 0.85 gm per volt of
+delvto, the mobility factor derived for the interdigitated pairs in "Common-centroid arrays and the layout
+check" (section "Why the offset is less than the Vth difference").
 
 ## Output range and input compliance
 
@@ -132,7 +142,8 @@ change no draw. Nothing in the sign-off's own set-up causes the gap, so no `tool
 `tests/test_mirror_gd_hand.py` holds the schematic to hand figures at tt: the supply current against
 20 uA, Rout at 0.4 V against 1/gds of the four M2 units, the bandwidth against gm1 / (2 pi C) with C the
 gate capacitance of all eight units, and the 40-sample sigma against the kit's Vth mismatch (10.89 mV um
-over the square root of W L per unit). `tests/test_bench_measures.py` runs the three benches on stand-in
+over the square root of W L per unit), both as it is and with the mobility factor on each side's gm. It
+also holds the floor row at half the hand figure. `tests/test_bench_measures.py` runs the three benches on stand-in
 cells of known pole, output resistance and copy error, so that a factor of 2 or a swapped sign in a
 measurement fails there. Its output conductance rises or falls with Vout in two cases, so that the least
 Rout and the worst agreement must each be found at either end. The sink bench is checked against a second
