@@ -605,7 +605,7 @@ box on another layer or in another cell, and a label or an instance moved by one
 | `signoff/` | one configuration per design, the locked limits and `pending` |
 | `tests/` | pytest; `tests/cases/` holds inputs that we generate, `tests/fixtures/` excerpts of kit files |
 | `doc/` | design notes (`mirror_gd.md`, `matching.md`, `headroom.md`, `crossings.md`, `mismatch_gap.md`), the review table and CI times |
-| `study/` | scripts of studies run by hand (`study/mismatch/`, see `doc/mismatch_gap.md`) |
+| `study/` | scripts of studies run by hand (`study/mismatch/`, see `doc/mismatch_gap.md`, and `study/pair_offset/`, see `doc/matching.md`) |
 
 `make` writes one GDS per cell into `build/gds/cells/` (cleared first), each holding that cell's own shapes
 with its children as references only, and merges each top cell with its children into `build/gds/CELL.gds`. Each matched array writes its placement map beside it

@@ -3,7 +3,26 @@
 Each landing renews this table from a timed run on the session's machine. The budget is 60 minutes for
 `.ci/run` (120 minutes hard).
 
-## 2026-12-25, 8 cores
+## 2026-12-25, 8 cores, after the repair of the centroid vias, benches and sigma rows
+
+`bash .ci/run` on a fresh clone with an empty HOME took 3 min 21 s of wall time (725 % of one core), venv
+and package installation included. pytest, the layout check and the sign-off runs run as parallel make
+targets. Each run below was then timed alone, once, on the built tree of that clone with the machine
+otherwise idle.
+
+| run | simulations | wall time |
+|---|---|---|
+| `signoff run signoff/devices.toml` | 35 (ids and nfet_ids at both gate points in one deck each, nfet_ids_first, cap and res, each at seven corners), DRC, LVS and extraction of 37 cells | 20 s |
+| `signoff run signoff/matching.toml` | 348 (copy at both ratios, the 1:4 mirror's dc and the MIM ratio at seven corners, the 1:4 mirror's dc at 40 mismatch samples at each of the seven, the offset of all 14 pairs at 40 samples at tt), DRC, LVS and extraction of 44 cells | 121 s |
+| `signoff run signoff/mirror_gd.toml` | 301 (dc, ac and sink at seven corners, dc at 40 mismatch samples at each of the seven, shared by the locked mismatch row and the floor row), DRC, LVS and extraction of 1 cell, and two planted faults | 57 s |
+| `make check-layout` | none; 46 arrays, pairs and ring cells | 14 s |
+| pytest (1015 tests) | ngspice runs of the hand checks, the bench stand-ins and the capacitor test's extraction | 80 s |
+| whole `.ci/run` | | 3 min 21 s |
+
+The matching run grew from 72 s because every pair cell is now benched and the ring cells at the ends of
+their range were added. A 2-core machine was not measured. `make crossings` is outside CI.
+
+## Earlier landing, 2026-12-25, 8 cores
 
 `bash .ci/run` on a fresh clone with an empty HOME, with the locked files beside it, took 2 min 12 s of
 wall time, venv and package installation included (not timed apart in this run). pytest, the layout check
