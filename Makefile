@@ -3,13 +3,13 @@ SHELL := /bin/bash
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 XSCHEM ?= xschem
-DESIGNS := devices mirror_gd matching
+DESIGNS := devices mirror_gd mirror_fg matching
 JOBS ?= $(shell nproc)
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= sky130A
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all gds netlist bench check pytest signoff check-layout crossings clean $(addprefix signoff-,$(DESIGNS))
+.PHONY: all gds netlist bench benches trapped-charge check pytest signoff check-layout crossings clean $(addprefix signoff-,$(DESIGNS))
 
 all: gds netlist bench
 

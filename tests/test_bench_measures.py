@@ -64,9 +64,10 @@ def linear(tmp_path_factory):
     folder = tmp_path_factory.mktemp("linear")
     capacitance = 1 / (2 * math.pi * 10e3 * POLE_MHZ * 1e6)
     cell = LINEAR.format(capacitance=f"{capacitance:.6e}")
-    dc = run(DC_BENCH, cell, ["copy_error_pct", "ratio_pct", "idd_ua", "rin_kohm"], folder)
-    ac = run(AC_BENCH, cell, ["bw_mhz", "rout_mohm", "rout_dc_0p2_mohm", "rout_dc_0p4_mohm", "rout_dc_0p6_mohm",
-                              "rout_agreement_pct", "bw_step_mhz", "bw_agreement_pct"], folder)
+    dc = run(DC_BENCH, cell, ["copy_error_pct", "ratio_pct", "idd_ua", "vin_mv", "rin_dc_kohm"], folder)
+    ac = run(AC_BENCH, cell, ["bw_mhz", "lf_gain", "rin_kohm", "k", "rout_mohm", "rout_dc_0p2_mohm",
+                              "rout_dc_0p4_mohm", "rout_dc_0p6_mohm", "rout_dc_mohm", "rout_agreement_pct",
+                              "bw_step_mhz", "bw_agreement_pct"], folder)
     return dc | ac
 
 
@@ -75,7 +76,8 @@ def test_dc_figures_by_hand(linear):
     assert linear["copy_error_pct"] == pytest.approx(100 * 0.8 / 2.5e6 / 10e-6, rel=1e-3)
     assert linear["ratio_pct"] == pytest.approx(100 * (1 + 0.6 / 2.5e6 / 10e-6), rel=1e-4)
     assert linear["idd_ua"] == pytest.approx(10 + 10 + 0.6 / 2.5, rel=1e-4)
-    assert linear["rin_kohm"] == pytest.approx(10.0, rel=1e-4)
+    assert linear["vin_mv"] == pytest.approx(1e3 * (1 - 10e-6 * 10e3), rel=1e-6)
+    assert linear["rin_dc_kohm"] == pytest.approx(10.0, rel=1e-4)
 
 
 def test_ac_figures_by_hand(linear):
@@ -83,7 +85,12 @@ def test_ac_figures_by_hand(linear):
     assert linear["rout_mohm"] == pytest.approx(2.5, rel=1e-3)
     for level in ("0p2", "0p4", "0p6"):
         assert linear[f"rout_dc_{level}_mohm"] == pytest.approx(2.5, rel=1e-3)
+    assert linear["rout_dc_mohm"] == pytest.approx(2.5, rel=1e-3)
     assert linear["rout_agreement_pct"] < 0.1
+    # At 1 kHz, four decades below the pole: 10 kOhm, a gain of 1e-4 S x 10 kOhm and the gate on in
+    assert linear["rin_kohm"] == pytest.approx(10.0, rel=1e-4)
+    assert linear["lf_gain"] == pytest.approx(1.0, rel=1e-4)
+    assert linear["k"] == pytest.approx(1.0, rel=1e-9)
     # One pole: the 10 to 90 % rise is ln(9) tau, so 0.35 / rise reads 0.35 * 2 pi / ln(9) of the pole
     assert linear["bw_step_mhz"] == pytest.approx(POLE_MHZ * 0.35 * 2 * math.pi / math.log(9), rel=0.01)
     assert linear["bw_agreement_pct"] == pytest.approx(100 * abs(0.35 * 2 * math.pi / math.log(9) - 1), abs=1.0)
@@ -131,3 +138,33 @@ def test_sink_bench_against_the_sink_alone(offset, tmp_path):
     ratio = sink_alone(tmp_path) / 10
     worst = max(abs(ratio * (1 + offset - 0.1 * (level - 0.4)) - 1) for level in (0.2, 0.6))
     assert figures["copy_error_pct"] == pytest.approx(100 * worst, rel=1e-3)
+
+
+# A linear floating-gate stand-in: in couples into fg through 5.2 pF over 3.2 pF to vdd, and out copies
+# 0.8e-4 S of V(vdd, fg), so the gain is 0.8 k and the bandwidth must be read against it
+FLOATING = """.subckt mirror_fg vdd vss in out fg
+Rdrain in vdd 10k
+Cpole in vdd 1.6p
+Ccouple in fg 5.2p
+Cgate fg vdd 3.2p
+Gcopy vdd out vdd fg 0.8e-4
+Rout out vdd 2.5Meg
+.ends
+"""
+
+
+def test_floating_gate_bench_by_hand(tmp_path):
+    netlist = tmp_path / "mirror_fg.spice"
+    netlist.write_text(FLOATING)
+    bench = ROOT / "build/bench/tb_mirror_fg_ac.spice"
+    body = ".param process_index=0\n" + ngspice.bench_body(bench, netlist)
+    figures = ngspice.simulate(body, ["k", "lf_gain", "rin_kohm", "bw_mhz"], include=[netlist],
+                               options="reltol=1e-6 abstol=1e-16")
+
+    k = 5.2 / (5.2 + 3.2)
+    assert figures["k"] == pytest.approx(k, rel=1e-3)
+    assert figures["lf_gain"] == pytest.approx(0.8 * k, rel=1e-3)
+    assert figures["rin_kohm"] == pytest.approx(10.0, rel=1e-3)
+    # One pole at in, where the plate in series with the gate adds to the 1.6 pF
+    series = 5.2e-12 * 3.2e-12 / (5.2e-12 + 3.2e-12)
+    assert figures["bw_mhz"] == pytest.approx(1 / (2 * math.pi * 10e3 * (1.6e-12 + series)) / 1e6, rel=0.01)

@@ -23,6 +23,15 @@ endef
 
 netlist: $(XSCHEM_CELLS:%=build/netlist/%.spice)
 
+# Every mirror's testbenches are typed out from xschem/templates; the copies are committed
+benches: $(PYTHON)
+	$(PYTHON) -m satprim.benches
+
+# mirror_fg's trapped charge per corner, solved on the schematic netlists, then the copies again
+trapped-charge: $(PYTHON) netlist bench
+	$(PYTHON) -m satprim.analysis.trapped_charge
+	$(PYTHON) -m satprim.benches
+
 bench: $(XSCHEM_BENCHES:%=build/bench/%.spice)
 
 build/netlist/%.spice: xschem/%.sch $(XSCHEM_SOURCES)

@@ -35,7 +35,7 @@ def main(extracted_run, schematic_run):
     deck = deck.replace(".include cells.spice", ".include @CELLS@")
 
     # Per-device draws are printed after the last analysis; show reads them without touching the generator.
-    deck = deck.replace("print rin_kohm\n", "print rin_kohm\nshow m : delvto\n")
+    deck = deck.replace("print rin_dc_kohm\n", "print rin_dc_kohm\nshow m : delvto\n")
     (DECKS / "deck.sp").write_text(deck)
 
     # The same deck without what the sign-off appends after .endc
