@@ -64,3 +64,19 @@ def test_the_bench_holds_one_trapped_charge_source():
     body = charge.body("mirror_fg", 1e-12)
     assert "Itrap fg 0 1.000000000e-12" in body
     assert "Btrap" not in body
+
+
+def test_fg_is_resolved_whatever_gmin():
+    # The network's 10 pS, and not the solver's gmin, must set the DC of fg
+    corners = charge.corners()
+    options = charge.options()
+
+    def level(corner, gmin):
+        deck = charge.compose(corner, charge.body("mirror_fg"), charge.NETLISTS["mirror_fg"], f"{options} gmin={gmin}")
+        return charge.vin_mv(ngspice.run(deck))
+
+    jobs = [(corner, gmin) for corner in corners for gmin in ("1e-12", "1e-15")]
+    with ThreadPoolExecutor(max_workers=min(len(jobs), ngspice.cores())) as pool:
+        found = list(pool.map(lambda job: level(*job), jobs))
+    for index, corner in enumerate(corners):
+        assert abs(found[2 * index] - found[2 * index + 1]) < 1.0, corner["name"]
