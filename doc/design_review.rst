@@ -81,8 +81,12 @@ First review
        is about 5.2 pF, which gives a simulated k of 0.60 to 0.64 against the 3.2 pF of gate capacitance of
        the drawn units (4 x 20/5 um a device) without growing the cell. The first estimate of 7 pF and
        k = 0.86 was made at the first unit size and without the kit's density.
-     - Not built yet. The stretch ``area`` rows of ``mirror_qfg`` and ``mirror_bdqfg``, k printed by their
-       ``ac`` benches as \|v(qfg) / v(in)\| (SI-3), and k in the study table.
+     - ``mirror_fg`` carries the plates: eight of 16.25 by 20 um (2600 um2 drawn, 5.29 pF in the kit's
+       model at tt), with k of 0.621 at tt against the hand figure of 0.621 in
+       ``tests/test_mirror_fg_hand.py``, and 0.575 (ff_hot) to 0.670 (ss_cold) over the corners in
+       ``signoff run signoff/mirror_fg.toml``, whose stretch ``area`` row holds the cell. The stretch
+       ``area`` rows of ``mirror_qfg`` and ``mirror_bdqfg``, k printed by their ``ac`` benches as
+       \|v(qfg) / v(in)\| (SI-3), and k in the study table are not built yet.
    * - DR-7
      - Run one after another, the sign-off simulations, fault runs, extraction and pytest take 49 to 57
        minutes against the 60-minute budget.
@@ -325,8 +329,10 @@ device and gmin = 1e-15. ``mirror_gd`` itself held every row there. None of the 
      - serious
      - The trapped-charge current is solved once per corner to put V(in) at ``mirror_gd``'s level and then
        held fixed. Every variant runs the real-sink ``sink`` bench and prints ``vin_mv``.
-     - ``mirror_fg`` (and every other variant): the ``sink_copy_error`` row and ``vin_mv`` in the ``dc``
-       bench.
+     - ``mirror_fg``: ``tests/test_trapped_charge.py`` holds V(in) of the solved charge within 5 mV of
+       ``mirror_gd``'s at every corner on the schematic netlists, and ``signoff run
+       signoff/mirror_fg.toml`` runs the ``sink_copy_error`` row and prints ``vin_mv`` after extraction.
+       The other variants will carry the same row and figure.
    * - ST-4
      - The bulk-driven mirror's low-frequency gain is 0.83 to 0.97, so its -3 dB point depends on the
        reference: 1.59 MHz at ff_hot against an absolute 0.707, 2.68 MHz against its own low-frequency gain,
@@ -378,17 +384,20 @@ cut-off pfet, an nfet reset switch and the project's cascode sink. None of the s
      - ``rin_kohm``, ``lf_gain`` and ``k`` come from .ac at 1 kHz, or ten times the quasi-floating corner
        where that is higher, for every mirror. The bandwidth is taken against that gain, and the DC value
        is printed as ``rin_dc_kohm`` only.
-     - The shared ``ac`` and ``dc`` benches of all five mirrors, and the study table, which reads Rin from
-       ``rin_kohm``.
+     - The shared ``ac`` and ``dc`` benches, typed out from one template per bench for ``mirror_gd`` and
+       ``mirror_fg`` so far, and ``tests/test_bench_measures.py``, whose floating-gate stand-in (gain of
+       0.49) checks ``k``, ``lf_gain``, ``rin_kohm`` and ``bw_mhz`` against its own gain by hand. The study
+       table, which will read Rin from ``rin_kohm``, is not built yet.
    * - SI-3
      - An ``@m`` probe of M1's cgg in the signed-off ``dc`` deck stops ngspice with "no such device or model
        name", because extraction renumbers every device, and a run with an ngspice error is void.
      - serious
      - Extracted decks read nets only. ``qfg`` is labelled in the top cell, ``k`` is \|v(qfg) / v(in)\| from
        .ac, and the source to well current ``ibs_na`` comes from schematic runs.
-     - ``mirror_qfg`` and ``mirror_bdqfg`` (the ``qfg`` label and ``k``), ``mirror_bd`` and
-       ``mirror_bdqfg`` (``ibs_na`` from ``--schematic`` runs), and the hand analysis, which reads device
-       values from its own schematic decks.
+     - ``mirror_fg``'s decks read nets only (``k`` is \|v(fg) / v(in)\| on its ``fg`` port), and its
+       hand check of k reads cgg from its own schematic deck (``tests/test_mirror_fg_hand.py``). Not built
+       yet: ``mirror_qfg`` and ``mirror_bdqfg`` (the ``qfg`` label and ``k``), ``mirror_bd`` and
+       ``mirror_bdqfg`` (``ibs_na`` from ``--schematic`` runs), and the hand analysis.
    * - SI-4
      - Comparing the replica's ``vb`` with a servo on ``in`` cannot catch a servo on ``in``: both give
        vb = 0.45308 V at tt, 3 uV apart.
@@ -412,5 +421,7 @@ cut-off pfet, an nfet reset switch and the project's cascode sink. None of the s
      - serious
      - Every QFG bench adds 100 GOhm from ``qfg`` to its target, standing for the charge that the reset
        leaves, and sets abstol = 1e-16.
-     - ``mirror_qfg`` and ``mirror_bdqfg``: a test that each QFG figure moves by under 1 mV between gmin of
-       1e-12 and 1e-15, and ``qfg_offset_mv`` at every corner.
+     - ``mirror_fg``'s charge network is 10 pS in all with abstol = 1e-16, and
+       ``tests/test_trapped_charge.py`` holds its V(in) within 1 mV between gmin of 1e-12 and 1e-15 at
+       every corner. Not built yet: ``mirror_qfg`` and ``mirror_bdqfg``, with a test that each QFG figure
+       moves by under 1 mV between gmin of 1e-12 and 1e-15, and ``qfg_offset_mv`` at every corner.

@@ -10,6 +10,10 @@ reference. Each of M1 and M2 is four units of pfet_01v8_lvt (W = 20 um, L = 5 um
 with a dummy at every row end and a dummy row above and below, inside an n-well ring and a substrate ring.
 Its design note is `doc/mirror_gd.md`.
 
+The study mirrors use exactly the same units, pattern, dummies and rings. The first of them is `mirror_fg`,
+a floating-gate mirror whose gates sit on one node `fg`, coupled from `in` by 5.3 pF of cap_mim_m3_1 plates
+drawn over the transistor array (design note `doc/mirror_fg.md`).
+
 ## Set-up and use
 
 On a fresh machine with the tools below, these two commands do all the set-up themselves (a venv in `.venv`
@@ -595,6 +599,32 @@ which files they write, then checks every one of those files, and any other GDS 
 pfet in the test: a via drawn twice and three times, a met1 box drawn again as a polygon, a label and an
 instance drawn twice (all found), and the same via moved by one database unit in each direction, the same
 box on another layer or in another cell, and a label or an instance moved by one unit (none found).
+
+## Testbenches
+
+Every mirror runs the same three testbenches, typed out per cell by `python -m satprim.benches` (or
+`make benches`) from the templates in `xschem/templates/`. The copies `xschem/tb_CELL_BENCH.sch` are
+committed, and `tests/test_benches.py` fails when one differs from what the generator writes, so edit the
+templates and run the generator. Each deck feeds the cell from `{vdd}`, runs one thread and prints
+`name = number` lines.
+
+| bench | runs | figures |
+|---|---|---|
+| `dc` | Vout swept from 0.2 to 0.6 V at Iin = 10 uA, an operating point at Vout = 0.4 V, Iin at 9.9 and 10.1 uA | `copy_error_pct`, `ratio_pct`, `idd_ua`, `vin_mv`, `rin_dc_kohm` |
+| `ac` | .ac from 10 Hz to 1 GHz with an AC current on `in`, .ac at 10 Hz with an AC voltage on `out` at 0.2, 0.4 and 0.6 V, DC slopes at the same levels, a 1 % input step | `rin_kohm`, `lf_gain` and `k` at the reference frequency (1 kHz), `bw_mhz` against `lf_gain`, `rout_mohm`, `rout_dc_mohm`, `rout_agreement_pct`, `bw_step_mhz`, `bw_agreement_pct` |
+| `sink` | the `dc` sweep with Iin drawn by a low-voltage cascode nfet_01v8 mirror fed with 10 uA | `copy_error_pct`, `vin_min_mv`, `vin_mv` |
+
+`k` is \|v(gate) / v(in)\|, where the gate net is `in` for `mirror_gd` (so k = 1) and `fg` for
+`mirror_fg`. The decks read nets only, because extraction renumbers every device.
+
+`mirror_fg`'s copies add the charge network of `fg`, which the cell does not hold: 161 GOhm from `fg` to `in`
+and 265 GOhm from `fg` to `vdd` (10 pS in all, divided as the 5.29 pF of plates and the 3.21 pF of gate
+capacitance at tt), and a trapped-charge current out of `fg`. `python -m satprim.analysis.trapped_charge`
+(or `make trapped-charge`) solves that current at each sign-off corner on the schematic netlists, so that
+V(in) equals `mirror_gd`'s V(in) at Vout = 0.4 V, and writes `xschem/trapped_charge.json`. The generator
+turns the table into a B-source that picks the current by `process_index` and, linearly, by temperature, so
+every run of a corner holds the same current. `[spice] options` of `signoff/mirror_fg.toml` sets
+abstol = 1e-16, because the network's currents are a few pA.
 
 ## Layout
 
