@@ -59,7 +59,11 @@ check-layout: $(PYTHON)
 	done; \
 	exit $$status
 
-# Corner crossings of mirror_gd, run by hand and never by CI
+# Corner crossings of the cells that the module lists, run by hand and never by CI. CELLS picks some of them.
 crossings: all
-	signoff extract signoff/mirror_gd.toml mirror_gd
-	$(PYTHON) -m satprim.analysis.crossings
+	@cells=$$($(PYTHON) -m satprim.analysis.crossings --list $(CELLS)) || exit 1; \
+	while read -r cell config; do \
+	  echo "signoff extract $$config $$cell"; \
+	  signoff extract $$config $$cell < /dev/null || exit 1; \
+	done <<< "$$cells"; \
+	$(PYTHON) -m satprim.analysis.crossings $$(cut -d' ' -f1 <<< "$$cells")

@@ -1,5 +1,6 @@
-"""Corner crossings of mirror_gd: each transistor extreme against the opposite wiring extreme, outside CI."""
+"""Corner crossings of the listed cells: each transistor extreme against the opposite wiring extreme, outside CI."""
 
+import argparse
 import math
 import os
 import re
@@ -8,23 +9,40 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+import klayout.db as db
+
 from . import ngspice
+from .. import tech
 
 ROOT = Path(__file__).resolve().parents[2]
-CELL = "mirror_gd"
-CONFIG = ROOT / "signoff/mirror_gd.toml"
-EXTRACTED = ROOT / "build/extracted/mirror_gd.spice"
 OUTPUT = ROOT / "build/crossings"
 DOCUMENT = ROOT / "doc/crossings.md"
 COMMAND = "make crossings"
 MODULE = "python -m satprim.analysis.crossings"
 
-BENCHES = ["dc", "sink"]
-
-# Rows that must be there to judge each bench
-ROWS = {"dc": ("copy_error", "supply_current"), "sink": ("sink_copy_error",)}
-
 SEED = 1
+
+
+@dataclass(frozen=True)
+class Cell:
+    name: str
+    config: Path
+    extracted: Path
+    benches: dict
+    about: str
+
+
+# Cells and the benches that each runs, with the rows that must be there to judge each bench. Paths are
+# relative to the project's root.
+CELLS = [
+    Cell("mirror_gd", Path("signoff/mirror_gd.toml"), Path("build/extracted/mirror_gd.spice"),
+         {"dc": ("copy_error", "supply_current"), "sink": ("sink_copy_error",)},
+         "the gate-driven pMOS 1:1 current mirror that biases the other blocks (see `doc/mirror_gd.md`)"),
+    Cell("mirror_fg", Path("signoff/mirror_fg.toml"), Path("build/extracted/mirror_fg.spice"),
+         {"dc": ("copy_error", "supply_current"), "sink": ("sink_copy_error",)},
+         "the floating-gate pMOS 1:1 mirror, whose gates share one node `fg` that cap_mim_m3_1 plates couple "
+         "from `in`"),
+]
 
 
 @dataclass(frozen=True)
@@ -48,14 +66,36 @@ CROSSINGS = [
 RULE_DECKS = Path("sky130A/libs.tech/openlane")
 RULE_DECK = "rules.openrcx.sky130A.{corner}.magic"
 MAGIC_TECH = Path("sky130A/libs.tech/magic/sky130A.tech")
-
-# OpenRCX numbers the routing layers from li1 up
-RULE_LAYERS = {"li1": 1, "met1": 2, "met2": 3}
 RULE_COLUMNS = {"resistance": 3, "coupling": 1, "fringe": 2}
-
-MAGIC_WIRES = {"li1": "allli", "met1": "allm1", "met2": "allm2"}
-MAGIC_CONTACTS = {"licon": {"pdc", "psc", "nsc", "pc"}, "mcon": {"mcon"}, "via1": {"m2c"}}
 MAGIC_VARIANTS = {"min": "lrlc", "nom": "", "max": "hrhc"}
+
+
+@dataclass(frozen=True)
+class Wiring:
+    drawn: tuple
+    rule: int | None
+    magic: frozenset
+
+
+# Each wiring layer by its names in satprim.tech, with its metal number in the rule decks (which count the
+# routing layers from li1 up and hold no contacts) and its wire or contact types in Magic. Magic reads a
+# via3 that lands on a MIM top plate as a type of its own, mimcc.
+WIRING = {
+    "li1": Wiring(("li1", "li1_pin"), 1, frozenset({"allli"})),
+    "met1": Wiring(("met1", "met1_pin"), 2, frozenset({"allm1"})),
+    "met2": Wiring(("met2", "met2_pin"), 3, frozenset({"allm2"})),
+    "met3": Wiring(("met3", "met3_pin"), 4, frozenset({"allm3"})),
+    "met4": Wiring(("met4", "met4_pin"), 5, frozenset({"allm4"})),
+    "licon": Wiring(("licon",), None, frozenset({"ndc", "nsc", "pdc", "psc", "pc"})),
+    "mcon": Wiring(("mcon",), None, frozenset({"mcon"})),
+    "via1": Wiring(("via",), None, frozenset({"m2c"})),
+    "via2": Wiring(("via2",), None, frozenset({"m3c"})),
+    "via3": Wiring(("via3",), None, frozenset({"via3", "mimcc"})),
+}
+
+# Drawn layers that belong to the devices or to no net, which give no factor. Labels are text only.
+DEVICE_LAYERS = {"nwell", "diff", "tap", "poly", "npc", "psdm", "nsdm", "lvtn", "capm", "prbndry", "poly_res",
+                 "urpm"}
 
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6,
          "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
@@ -79,13 +119,25 @@ class Entry:
         return self.values[corner] / self.values["nom"]
 
 
+def pick(names=()):
+    """The cells of the table named, in the table's order, or every cell."""
+    known = [cell.name for cell in CELLS]
+    for name in names:
+        if name not in known:
+            raise CrossingError(f"no cell {name} in the table of crossings (it holds {', '.join(known)})")
+    return [cell for cell in CELLS if not names or cell.name in names]
+
+
 # Configuration
 
-def read_config(path=CONFIG, root=ROOT):
+def read_config(path, root=ROOT):
     path = Path(path)
     if not path.is_file():
         raise CrossingError(f"no configuration at {path}")
-    data = tomllib.loads(path.read_text())
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise CrossingError(f"{path}: {error}") from None
     included = data.pop("include", [])
     for name in [included] if isinstance(included, str) else included:
         for key, value in read_config(root / name, root).items():
@@ -113,11 +165,11 @@ def bench_decks(config, names, root=ROOT):
     return decks
 
 
-def bench_rows(config, bench):
+def bench_rows(config, bench, required=()):
     """The rows that judge a single run of the bench, which leaves out statistics over seeds."""
     rows = [spec for spec in config.get("spec", [])
             if spec.get("figure", "").startswith(f"{bench}.") and "samples" not in spec and "statistic" not in spec]
-    for name in ROWS.get(bench, ()):
+    for name in required:
         if not any(row.get("name") == name for row in rows):
             raise CrossingError(f"bench {bench}: no row {name} in the configuration to judge it")
     return rows
@@ -139,6 +191,54 @@ def spice_options(config):
     if unknown:
         raise CrossingError(f"[spice] keys {', '.join(sorted(unknown))} are not carried into the crossing decks")
     return spice.get("options", ngspice.OPTIONS)
+
+
+def layout_path(config, name, root=ROOT):
+    """The GDS that the sign-off reads for the cell, from its own [[cell]] entry or the [library] default."""
+    entries = [cell for cell in config.get("cell", []) if cell.get("name") == name]
+    layout = (entries[0] if entries else {}).get("layout") or config.get("library", {}).get("layout")
+    if not layout:
+        raise CrossingError("the configuration names no layout")
+    path = root / layout.format(cell=name)
+    if path.suffix != ".gds":
+        raise CrossingError(f"layout {path} is not a GDS, the only kind whose layers are read here")
+    if not path.is_file():
+        raise CrossingError(f"no layout at {path} (make all writes the layouts)")
+    return path
+
+
+def drawn_layers(path, name):
+    """The wiring layers that the cell's GDS draws on, under WIRING's names. A layer that is neither
+    wiring nor a device layer fails, so that no wiring goes without a factor."""
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise CrossingError(f"cannot read {path} ({error})") from None
+    top = layout.cell(name)
+    if top is None:
+        raise CrossingError(f"{path} holds no cell {name}")
+
+    by_number = {number: layer for layer, number in tech.LAYERS.items()}
+    found = set()
+    for index in layout.layer_indexes():
+        if top.begin_shapes_rec(index).at_end():
+            continue
+        info = layout.get_info(index)
+        layer = by_number.get((info.layer, info.datatype))
+        if layer is None:
+            raise CrossingError(f"{path} draws on {info.layer}/{info.datatype}, which is no layer of "
+                                "satprim.tech, so the crossings have no factor for it")
+        if layer.endswith("_label") or layer in DEVICE_LAYERS:
+            continue
+        wiring = [wire for wire, entry in WIRING.items() if layer in entry.drawn]
+        if not wiring:
+            raise CrossingError(f"{path} draws on {layer} ({info.layer}/{info.datatype}), which the "
+                                "wiring table of the crossings lacks")
+        found.add(wiring[0])
+    if not found:
+        raise CrossingError(f"{path} draws on no wiring layer")
+    return [wire for wire in WIRING if wire in found]
 
 
 # Wiring factors
@@ -174,7 +274,7 @@ def rule_tables(path):
     return tables
 
 
-def read_rule_decks(folder):
+def read_rule_decks(folder, layers):
     folder = Path(folder)
     names = {corner: folder / RULE_DECK.format(corner=corner) for corner in ("min", "nom", "max")}
     tables = {corner: rule_tables(path) for corner, path in names.items()}
@@ -185,7 +285,10 @@ def read_rule_decks(folder):
 
     source = RULE_DECK.format(corner="{min,nom,max}")
     entries = []
-    for layer, index in RULE_LAYERS.items():
+    for layer in layers:
+        index = WIRING[layer].rule
+        if index is None:
+            continue
         headings = [key for key in nominal if key[0].split()[:2] == ["Metal", str(index)]]
         for heading, width in headings:
             columns = ["resistance"] if "RESOVER" in heading else ["coupling", "fringe"]
@@ -242,33 +345,35 @@ def magic_values(path):
     return values
 
 
-def magic_layer(key):
-    """The layer of the mirror that a tech file line belongs to, with R or C, or None."""
+def magic_layer(key, layers):
+    """The layer among layers that a tech file line belongs to, with R or C, or None."""
     words = key.split()
+    wires = {layer: WIRING[layer].magic for layer in layers if WIRING[layer].rule is not None}
+    contacts = {layer: WIRING[layer].magic for layer in layers if WIRING[layer].rule is None}
     if words[0] == "resist":
         types = set(words[1].split("/")[0].strip("()").split(","))
-        for layer, name in MAGIC_WIRES.items():
-            if name in types:
+        for layer, names in wires.items():
+            if names & types:
                 return layer, "R"
     elif words[0] == "contact":
-        for layer, types in MAGIC_CONTACTS.items():
-            if types & set(words[1].split(",")):
+        for layer, names in contacts.items():
+            if names & set(words[1].split(",")):
                 return layer, "R"
     elif len(words) > 1:
-        for layer, name in MAGIC_WIRES.items():
-            if words[1] == name:
+        for layer, names in wires.items():
+            if words[1] in names:
                 return layer, "C"
     return None
 
 
-def read_magic_tech(path):
+def read_magic_tech(path, layers):
     path = Path(path)
     values = magic_values(path)
     nominal = values[MAGIC_VARIANTS["nom"]]
     source = f"{path.name} ({'), ('.join(MAGIC_VARIANTS.values())})"
     entries = []
     for key, value in nominal.items():
-        found = magic_layer(key)
+        found = magic_layer(key, layers)
         if not found or value == 0:
             continue
         corners = {}
@@ -278,27 +383,27 @@ def read_magic_tech(path):
             corners[corner] = values[variant][key]
         entries.append(Entry(source, found[0], found[1], key, corners))
 
-    for layer in [*MAGIC_WIRES, *MAGIC_CONTACTS]:
-        quantities = ("R", "C") if layer in MAGIC_WIRES else ("R",)
+    for layer in layers:
+        quantities = ("R", "C") if WIRING[layer].rule is not None else ("R",)
         for quantity in quantities:
             if not any(entry.layer == layer and entry.quantity == quantity for entry in entries):
                 raise CrossingError(f"{layer} has no {quantity} line in the extract section of {path}")
     return entries
 
 
-def kit_entries(pdk_root=None):
+def kit_entries(layers, pdk_root=None):
     pdk_root = Path(pdk_root or os.environ.get("PDK_ROOT", "/opt/pdk"))
-    return read_rule_decks(pdk_root / RULE_DECKS) + read_magic_tech(pdk_root / MAGIC_TECH)
+    return read_rule_decks(pdk_root / RULE_DECKS, layers) + read_magic_tech(pdk_root / MAGIC_TECH, layers)
 
 
-def wiring_factors(entries):
-    """The R and C factor of each wiring side, with the entry it was read from: the smallest
-    min/nom ratio for low, the largest max/nom ratio for high."""
+def wiring_factors(entries, layers):
+    """The R and C factor of each wiring side over the entries of the given layers, with the entry it was
+    read from: the smallest min/nom ratio for low, the largest max/nom ratio for high."""
     factors = {"low": {}, "high": {}}
     for quantity in ("R", "C"):
-        chosen = [entry for entry in entries if entry.quantity == quantity]
+        chosen = [entry for entry in entries if entry.quantity == quantity and entry.layer in layers]
         if not chosen:
-            raise CrossingError(f"no {quantity} entry to take a factor from")
+            raise CrossingError(f"no {quantity} entry of {', '.join(layers)} to take a factor from")
         low = min(chosen, key=lambda entry: entry.ratio("min"))
         high = max(chosen, key=lambda entry: entry.ratio("max"))
         factors["low"][quantity] = (low.ratio("min"), low)
@@ -339,9 +444,9 @@ def scale_wiring(text, resistance, capacitance):
 
 # Decks and runs
 
-def compose(crossing, body, netlist, options, params):
+def compose(cell, crossing, body, netlist, options, params):
     cards = ngspice.crossed_section(ngspice.library(), crossing.fet, crossing.wiring, crossing.wiring)
-    lines = [f"* {CELL} crossing {crossing.name}: {crossing.fet}, {crossing.temp:g} C, {crossing.vdd:g} V, "
+    lines = [f"* {cell} crossing {crossing.name}: {crossing.fet}, {crossing.temp:g} C, {crossing.vdd:g} V, "
              f"res and cap {crossing.wiring}",
              *cards,
              f".option seed={SEED} {options}",
@@ -385,11 +490,12 @@ def verdict(value, row):
 
 def limit_text(row):
     unit = f" {row['unit']}" if row.get("unit") else ""
+    stretch = ", stretch" if row.get("stretch") else ""
     if "min" in row and "max" in row:
-        return f"{row['min']:g} to {row['max']:g}{unit}"
+        return f"{row['min']:g} to {row['max']:g}{unit}{stretch}"
     if "max" in row:
-        return f"at most {row['max']:g}{unit}"
-    return f"at least {row['min']:g}{unit}"
+        return f"at most {row['max']:g}{unit}{stretch}"
+    return f"at least {row['min']:g}{unit}{stretch}"
 
 
 def judged(bench, figures, rows):
@@ -409,50 +515,76 @@ def judged(bench, figures, rows):
     return lines
 
 
-def run(benches=BENCHES, config_path=CONFIG, extracted=EXTRACTED, output=OUTPUT, pdk_root=None):
-    config = read_config(config_path)
-    decks = bench_decks(config, benches)
-    rows = {bench: bench_rows(config, bench) for bench in benches}
-    options = spice_options(config)
-    extracted = Path(extracted)
-    if not extracted.is_file():
-        raise CrossingError(f"no extracted netlist at {extracted} (signoff extract {CONFIG.relative_to(ROOT)} {CELL})")
+def prepare(cell, root=ROOT):
+    """Everything a cell's runs read, checked before any simulation starts."""
+    try:
+        config = read_config(root / cell.config, root)
+        decks = bench_decks(config, cell.benches, root)
+        rows = {bench: bench_rows(config, bench, required) for bench, required in cell.benches.items()}
+        options = spice_options(config)
+        extracted = root / cell.extracted
+        if not extracted.is_file():
+            raise CrossingError(f"no extracted netlist at {extracted} "
+                                f"(signoff extract {cell.config} {cell.name})")
+        layers = drawn_layers(layout_path(config, cell.name, root), cell.name)
+    except CrossingError as error:
+        raise CrossingError(f"{cell.name}: {error}") from None
+    return {"cell": cell, "config": config, "decks": decks, "rows": rows, "options": options,
+            "extracted": extracted, "layers": layers}
 
-    entries = kit_entries(pdk_root)
-    factors = wiring_factors(entries)
+
+def run_cell(prepared, entries, output):
+    cell, config, extracted = prepared["cell"], prepared["config"], prepared["extracted"]
+    factors = wiring_factors(entries, prepared["layers"])
 
     results = {}
     for crossing in CROSSINGS:
-        folder = Path(output) / crossing.name
+        folder = Path(output) / cell.name / crossing.name
         folder.mkdir(parents=True, exist_ok=True)
         scaled, counts = scale_wiring(extracted.read_text(), factors[crossing.wiring]["R"][0],
                                       factors[crossing.wiring]["C"][0])
         if not counts["r"] or not counts["c"]:
-            raise CrossingError(f"{extracted} holds {counts['r']} R and {counts['c']} C lines, "
+            raise CrossingError(f"{cell.name}: {extracted} holds {counts['r']} R and {counts['c']} C lines, "
                                 "so it is no RC extraction")
         netlist = folder / extracted.name
         netlist.write_text(scaled)
 
         params = process_params(config, crossing.fet)
         lines = []
-        for bench, deck in decks.items():
-            text = compose(crossing, ngspice.bench_body(deck, netlist), netlist, options, params)
+        for bench, deck in prepared["decks"].items():
+            text = compose(cell.name, crossing, ngspice.bench_body(deck, netlist), netlist, prepared["options"],
+                           params)
             (folder / f"{bench}.sp").write_text(text)
             try:
                 log = ngspice.run(text)
             except ngspice.SimulationError as error:
-                raise CrossingError(f"{crossing.name}, bench {bench}: {error}") from None
+                raise CrossingError(f"{cell.name}, {crossing.name}, bench {bench}: {error}") from None
             (folder / f"{bench}.log").write_text(log)
-            lines += judged(bench, printed(log), rows[bench])
+            try:
+                lines += judged(bench, printed(log), prepared["rows"][bench])
+            except CrossingError as error:
+                raise CrossingError(f"{cell.name}, {crossing.name}: {error}") from None
         results[crossing.name] = lines
-    return {"entries": entries, "factors": factors, "counts": counts, "results": results,
-            "benches": list(benches), "extracted": extracted}
+    return {"cell": cell, "layers": prepared["layers"], "factors": factors, "counts": counts,
+            "results": results, "extracted": extracted}
+
+
+def run(cells, output=OUTPUT, pdk_root=None, root=ROOT):
+    prepared = [prepare(cell, root) for cell in cells]
+    layers = [layer for layer in WIRING if any(layer in each["layers"] for each in prepared)]
+    entries = kit_entries(layers, pdk_root)
+    return {"entries": entries, "cells": [run_cell(each, entries, output) for each in prepared]}
 
 
 # Document
 
 def number(value):
     return f"{value:.5g}"
+
+
+def shown(path):
+    path = Path(path)
+    return path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
 
 
 def misses(results):
@@ -466,7 +598,7 @@ def layer_table(entries):
 
     lines = ["| layer | read from | R min/nom | R max/nom | C min/nom | C max/nom |",
              "|---|---|---:|---:|---:|---:|"]
-    order = [*RULE_LAYERS, *MAGIC_CONTACTS]
+    order = list(WIRING)
     for (layer, source), group in sorted(groups.items(), key=lambda item: (order.index(item[0][0]), item[0][1])):
         cells = []
         for quantity in ("R", "C"):
@@ -508,110 +640,161 @@ def result_table(lines):
         if row is None:
             text.append(f"| {bench} | {name} | {number(value)} | | | |")
         else:
-            shown = "**missed**" if outcome == "missed" else outcome
-            text.append(f"| {bench} | {name} | {number(value)} | {row['name']} | {limit_text(row)} | {shown} |")
+            marked = "**missed**" if outcome == "missed" else outcome
+            text.append(f"| {bench} | {name} | {number(value)} | {row['name']} | {limit_text(row)} | {marked} |")
     return "\n".join(text)
 
 
+def listing(names):
+    names = [f"`{name}`" for name in names] or ["none"]
+    return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
+
+
+def cell_section(report):
+    cell, factors, results = report["cell"], report["factors"], report["results"]
+    wires = [layer for layer in report["layers"] if WIRING[layer].rule is not None]
+    contacts = [layer for layer in report["layers"] if WIRING[layer].rule is None]
+    low, high = factors["low"], factors["high"]
+
+    text = [
+        f"## {cell.name}",
+        "",
+        f"`{cell.name}` is {cell.about}. Its GDS draws its wiring on {listing(wires)}, "
+        f"{f'with the contacts {listing(contacts)}' if contacts else 'with no contact'}. The extraction (`{shown(report['extracted'])}`) holds {report['counts']['r']} "
+        f"wiring resistors and {report['counts']['c']} wiring capacitors. The low side scales them by "
+        f"{low['R'][0]:.3f} (R) and {low['C'][0]:.3f} (C), and the high side by {high['R'][0]:.3f} and "
+        f"{high['C'][0]:.3f}, set by these numbers:",
+        "",
+        factor_table(factors),
+        "",
+    ]
+    for crossing in CROSSINGS:
+        text += [f"### {cell.name} at {crossing.name}", "", result_table(results[crossing.name]), ""]
+
+    missed = misses(results)
+    if missed:
+        text += [f"These figures of `{cell.name}` miss their rows:", ""]
+        for crossing, (bench, name, value, row, _) in missed:
+            unit = f" {row['unit']}" if row.get("unit") else ""
+            text.append(f"- {name} of bench {bench} at {crossing} is {number(value)}{unit}, "
+                        f"against {limit_text(row)} ({row['name']})")
+    else:
+        text.append(f"Every judged figure of `{cell.name}` meets its row at every crossing.")
+    text.append("")
+    return text
+
+
 def render(report):
-    factors, results = report["factors"], report["results"]
-    benches = ", ".join(f"`{bench}`" for bench in report["benches"])
-    extracted = report["extracted"]
-    extracted = extracted.relative_to(ROOT) if extracted.is_relative_to(ROOT) else extracted
+    ran = {each["cell"].name for each in report["cells"]}
+    entries = report["entries"]
 
     text = [
         f"Generated by `{COMMAND}` (`{MODULE}`). Edit the module, not this file.",
         "",
-        f"# Corner crossings of {CELL}",
+        "# Corner crossings",
         "",
-        f"`{CELL}` is the gate-driven pMOS 1:1 current mirror that biases the other blocks (see `doc/mirror_gd.md`). "
-        "Its sign-off corners move the transistors, the kit's resistor and capacitor models and the temperature "
+        "The sign-off corners move the transistors, the kit's resistor and capacitor models and the temperature "
         "together, but every corner simulates the extracted wiring at the nominal R and C that Magic wrote. "
         "The crossings pair each transistor extreme with the opposite wiring extreme at a supply 10 % low, and "
-        "the slow and cold case again at the nominal 1.0 V. They run "
-        f"the benches {benches} once at each on the Magic RC extraction of the layout (`{extracted}`). "
-        "They are not part of `make check`, so CI never runs them.",
+        "the slow and cold case again at the nominal 1.0 V. Each cell's benches run once at each crossing on "
+        "the Magic RC extraction of its layout. The crossings are not part of `make check`, so CI never runs "
+        "them.",
         "",
-        "| crossing | transistors | temperature (C) | supply (V) | resistor and capacitor models | wiring R | wiring C |",
-        "|---|---|---:|---:|---|---:|---:|",
+        "| crossing | transistors | temperature (C) | supply (V) | resistor and capacitor models | wiring |",
+        "|---|---|---:|---:|---|---|",
     ]
     for crossing in CROSSINGS:
-        side = factors[crossing.wiring]
         text.append(f"| {crossing.name} | {crossing.fet} | {crossing.temp:g} | {crossing.vdd:g} | "
-                    f"res_{crossing.wiring}__cap_{crossing.wiring} | x {side['R'][0]:.3f} | x {side['C'][0]:.3f} |")
+                    f"res_{crossing.wiring}__cap_{crossing.wiring} | {crossing.wiring} R and C |")
+
+    text += [
+        "",
+        f"These are the cells that `{COMMAND}` runs. A cell can be run on its own (`{COMMAND} CELLS=mirror_gd`), "
+        "and the document then holds that cell alone.",
+        "",
+        "| cell | configuration | benches | in this run |",
+        "|---|---|---|---|",
+    ]
+    for cell in CELLS:
+        text.append(f"| {cell.name} | `{cell.config}` | {', '.join(f'`{bench}`' for bench in cell.benches)} | "
+                    f"{'yes' if cell.name in ran else 'no'} |")
 
     text += [
         "",
         "Each deck is composed like a sign-off deck: the kit's section for the fet corner with its resistor and "
         "capacitor files swapped for those of the crossing, the scaled netlist and the bench's own lines. "
-        f"The bench sets `.param vdd` itself, so the crossing's `.param vdd` is placed after the bench, because "
+        "The bench sets `.param vdd` itself, so the crossing's `.param vdd` is placed after the bench, because "
         "ngspice takes the last value given to a parameter (`tests/test_crossings.py` runs such a deck and reads "
-        f"the supply back). The decks, their logs and the scaled netlists are in `{OUTPUT.relative_to(ROOT)}/`.",
+        f"the supply back). The decks, their logs and the scaled netlists are in `{shown(OUTPUT)}/CELL/`.",
+        "",
+        "Every figure that a bench prints is listed. A figure is judged against each row of the cell's "
+        "configuration and its included limits on that figure, and rows over mismatch samples are left out "
+        "because a crossing runs one sample. A figure without such a row has no verdict.",
         "",
         "## Wiring factors",
         "",
-        f"The extraction holds {report['counts']['r']} wiring resistors and {report['counts']['c']} wiring "
-        "capacitors. The value of every one is multiplied by the factor of its crossing, and the transistors are "
-        "left as extracted. Each factor is the extreme ratio to nominal over every number the kit gives for the "
-        "layers the mirror uses (li1, met1, met2) and their contacts (licon, mcon, via1), so it bounds the wiring "
-        "on that side: the smallest min/nom ratio for low and the largest max/nom ratio for high.",
+        "The value of every resistor and capacitor of the extraction is multiplied by the factor of its "
+        "crossing, and the devices are left as extracted. The factors are set per cell from the wiring layers "
+        "and contacts that its GDS draws on. Each is the extreme ratio to nominal over every number the kit "
+        "gives for those layers, so it bounds the cell's wiring on that side: the smallest min/nom ratio for "
+        "low and the largest max/nom ratio for high. A GDS layer that is neither in the module's wiring table "
+        "nor a device layer stops the run. Poly and diffusion count as parts of the devices and set no factor.",
+        "",
+        "The MIM capacitor (capm) is a device, not wiring. Magic writes it as a `sky130_fd_pr__cap_mim_m3_1` "
+        "instance, which the scaling leaves alone, and its value follows the crossing's capacitor model file "
+        "(`parameters_cap_low.spice` or `parameters_cap_high.spice`). The resistors and capacitors that Magic "
+        "writes for the met3 bottom plates and the met4 top wiring are scaled with the rest. Magic reads the via3 "
+        "on a top plate as a contact type of its own (mimcc), which is read with via3.",
         "",
         f"The OpenRCX rule decks (`$PDK_ROOT/{RULE_DECKS}/{RULE_DECK.format(corner='{min,nom,max}')}`, the set "
         "fitted to Magic) hold each wire's resistance and its coupling and fringe capacitance per width and "
         "spacing, but no contact resistance. The kit has no min or max Magic tech file, but the extract section "
         f"of `$PDK_ROOT/{MAGIC_TECH}` holds a low variant (lrlc) and a high variant (hrhc) beside the typical one, "
-        "contacts included. Both are read, and these numbers set the factors:",
-        "",
-        factor_table(factors),
-        "",
-        "The extreme ratios of each layer are below. Note that the kit's capacitance corners are not in order "
-        "entry by entry, which is why the C factors spread this far:",
+        "contacts included. Both are read. The extreme ratios of each layer drawn by the cells of this run are "
+        "below. Note that the kit's capacitance corners are not in order entry by entry, which is why the C "
+        "factors spread this far:",
         "",
         *(f"- in `{source}`, {above} of {total} capacitance entries are above nominal in the min set and "
-          f"{below} below it in the max set" for source, (above, below, total) in out_of_order(report["entries"]).items()),
+          f"{below} below it in the max set" for source, (above, below, total) in out_of_order(entries).items()),
         "",
-        layer_table(report["entries"]),
-        "",
-        "## Results",
-        "",
-        "Every figure that a bench prints is listed. A figure is judged against each row of "
-        f"`{CONFIG.relative_to(ROOT)}` and its included limits on that figure, and rows over mismatch samples are "
-        "left out because a crossing runs one sample. A figure without such a row has no verdict.",
+        layer_table(entries),
         "",
     ]
-    for crossing in CROSSINGS:
-        text += [f"### {crossing.name}", "", result_table(results[crossing.name]), ""]
-
-    missed = misses(results)
-    if missed:
-        text.append("These figures miss their rows:")
-        text.append("")
-        for crossing, (bench, name, value, row, _) in missed:
-            text.append(f"- {name} of bench {bench} at {crossing} is {number(value)}{' ' + row['unit'] if row.get('unit') else ''}, "
-                        f"against {limit_text(row)} ({row['name']})")
-    else:
-        text.append("Every judged figure meets its row at every crossing.")
-    text.append("")
+    for each in report["cells"]:
+        text += cell_section(each)
     return "\n".join(text)
 
 
-def main(benches=BENCHES, document=DOCUMENT):
+def main(arguments=None, document=DOCUMENT, output=OUTPUT):
+    parser = argparse.ArgumentParser(prog=MODULE, description="Corner crossings of the cells in the table.")
+    parser.add_argument("cells", nargs="*", help="cells to run (every cell of the table by default)")
+    parser.add_argument("--list", action="store_true",
+                        help="print each cell with its configuration and run nothing")
+    options = parser.parse_args(arguments)
+
     try:
-        report = run(benches)
+        cells = pick(options.cells)
+        if options.list:
+            for cell in cells:
+                print(cell.name, cell.config)
+            return 0
+        report = run(cells, output)
     except (CrossingError, ngspice.SimulationError) as error:
         print(f"crossings: {error}", file=sys.stderr)
         return 1
 
     Path(document).write_text(render(report))
-    for crossing, lines in report["results"].items():
-        for bench, name, value, row, outcome in lines:
-            judgement = f"  {outcome} ({row['name']}, {limit_text(row)})" if row else ""
-            print(f"{crossing} {bench} {name} = {number(value)}{judgement}")
+    missed = 0
+    for each in report["cells"]:
+        for crossing, lines in each["results"].items():
+            for bench, name, value, row, outcome in lines:
+                judgement = f"  {outcome} ({row['name']}, {limit_text(row)})" if row else ""
+                print(f"{each['cell'].name} {crossing} {bench} {name} = {number(value)}{judgement}")
+        missed += len(misses(each["results"]))
     print(f"wrote {document}")
 
-    missed = misses(report["results"])
     if missed:
-        print(f"crossings: {len(missed)} figures missed their rows", file=sys.stderr)
+        print(f"crossings: {missed} figures missed their rows", file=sys.stderr)
         return 1
     return 0
 

@@ -23,11 +23,14 @@ make check    # the above, then pytest, the layout check and `signoff run` on ev
 CI runs `bash .ci/run`, which checks that the tools are there, prints the open items of `signoff/pending`
 and calls `make check`.
 
-`make crossings` is run by hand and never by CI. It extracts `mirror_gd` with `signoff extract`, runs its
-`dc` and `sink` benches once at each corner crossing (slow and cold against low wiring R and C, fast and hot
-against high, with the supply 10 % low, and slow and cold again at 1.0 V) and writes `doc/crossings.md`. It
-exits non-zero while any figure misses its row, as the sink's copy error does at 0.9 V (listed in
-`signoff/pending`).
+`make crossings` is run by hand and never by CI. It extracts every cell in the table of
+`satprim/analysis/crossings.py` (`mirror_gd` and `mirror_fg`) with `signoff extract`, runs each cell's `dc`
+and `sink` benches once at each corner crossing (slow and cold against low wiring R and C, fast and hot
+against high, with the supply 10 % low, and slow and cold again at 1.0 V) and writes `doc/crossings.md`.
+The wiring factors of a cell come from the layers that its GDS draws on. `make crossings CELLS=mirror_gd`
+runs one cell. A cell whose layout, extraction or bench deck is missing stops the run, so the plain target
+fails until `mirror_fg`'s layout and benches are in. It exits non-zero while any figure misses its row, as
+the sink's copy error of `mirror_gd` does at 0.9 V (listed in `signoff/pending`).
 
 ## Tools
 
