@@ -1,5 +1,5 @@
 """mirror_gd: the gate-driven pMOS 1:1 mirror, common-centroid inside an n-well ring and a substrate ring. The same
-drawing at 1:4 gives the test mirror mirror_1to4."""
+drawing gives the test mirror mirror_1to4 at 1:4, and the floating-gate array of mirror_fg."""
 
 import klayout.db as db
 
@@ -18,9 +18,11 @@ UNIT_L = 5.0
 RING_GAP = 0.5
 
 
-def draw(layout, w=UNIT_W, l=UNIT_L, name=NAME, ratio="1:1"):
-    """Draw the mirror at unit size w by l and the ratio A:B; returns (top cell, placement map)."""
-    array = centroid.common_centroid(layout, f"{name}_array", w, l, ratio=ratio)
+def draw_in_rings(layout, w, l, name, ratio="1:1", floating_gate=False, input_strap=True):
+    """The array inside both rings, its supply buses landed on the n-well ring; returns the top cell, the array
+    and the two rings, without ports."""
+    array = centroid.common_centroid(layout, f"{name}_array", w, l, ratio=ratio, floating_gate=floating_gate,
+                                     input_strap=input_strap)
     top = layout.create_cell(name)
     top.insert(db.DCellInstArray(array.cell.cell_index(), db.DTrans()))
 
@@ -45,11 +47,22 @@ def draw(layout, w=UNIT_W, l=UNIT_L, name=NAME, ratio="1:1"):
             reach = round(size / 2 + rule("m2.5"), 3)
             geo.box(top, "met2", round(min(x - reach, bus.left), 3), bus.bottom, round(max(x + reach, bus.right), 3), bus.top)
             centroid.via_pair(top, x, bus.bottom, bus.top)
+    return top, array, nwell_ring, substrate
+
+
+def draw(layout, w=UNIT_W, l=UNIT_L, name=NAME, ratio="1:1", floating_gate=False):
+    """Draw the mirror at unit size w by l and the ratio A:B; returns (top cell, placement map). With
+    floating_gate, in is the met3 strap over A's drain landings and the gate strap is the port fg."""
+    top, array, nwell_ring, substrate = draw_in_rings(layout, w, l, name, ratio, floating_gate)
 
     # Ports
     geo.label(top, "met1", "vdd", nwell_ring.metal[0])
     geo.label(top, "met1", "vss", substrate.metal[0])
-    geo.label(top, "met1", "in", array.gate_straps[0])
+    if floating_gate:
+        geo.label(top, "met3", "in", array.input[0])
+        geo.label(top, "met1", "fg", array.gate_straps[0])
+    else:
+        geo.label(top, "met1", "in", array.gate_straps[0])
     geo.label(top, "met2", "out", array.output[0])
 
     return top, centroid.placement_map(array, [nwell_ring, substrate], name)

@@ -3,7 +3,8 @@ end and a dummy row above and below.
 
 Every unit is one pfet_01v8_lvt cell placed with its own orientation. A is the diode-connected device, so its
 drains run up onto the gate bar; B drains drop onto an output bus; sources, dummies and wells go to the supply.
-The two gate bars meet in one met1 strap on the centre line.
+The two gate bars meet in one met1 strap on the centre line. With floating_gate, A's drains stay off the gate
+bar and land on met3 instead, and the gate bars with their strap are the floating gate.
 """
 
 import dataclasses
@@ -43,6 +44,16 @@ EDGE_GAP = 1.4            # array edge to the inner edge of the n-well ring, roo
 END_GAP = 1.2             # outer diff to the ring across a dummy row's gate heads
 RISER = 0.3               # width of a vertical met2 output riser
 
+# A drain landing of the floating-gate array: a met1 pad at the gate end of the drain strip, two vias across it,
+# a met2 pad and two via2. The pad reaches over the unit's own gate, because the neighbour across the unit gap
+# may be the other A of the row with its landing facing this one. Offsets are from the drain strip's centre.
+LANDING_INWARD = 0.37     # met1 pad edge over the gate, m1.2 clear of the source strip at the shortest gate
+LANDING_OUTWARD = 0.21    # met1 pad edge toward the unit gap
+LANDING_REACH = round(pfet.HEAD_GAP - rule("m1.5") - rule("m1.2"), 3)  # strip end past the diff, m1.2 short of the gate bar
+LANDING_HEIGHT = round(rule("via.1a") + 2 * rule("via.5a"), 3)
+LANDING_MET2_HEIGHT = round(rule("via2.1a") + 2 * rule("via2.5"), 3)
+LANDING_MET2_WIDTH = round(2 * rule("via2.1a") + rule("via2.2") + 2 * rule("via2.4"), 3)
+
 
 @dataclasses.dataclass
 class Unit:
@@ -69,6 +80,8 @@ class Array:
     supply: list             # met2 supply buses
     tap_strips: list         # tap boxes of the n-tap strips
     parameters: dict
+    landings: list = dataclasses.field(default_factory=list)  # via2 of each A drain landing, floating gate only
+    input: list = dataclasses.field(default_factory=list)     # met3 strap joining the landings, when drawn
 
 
 def orientation_of(flipped, mirrored):
@@ -100,6 +113,41 @@ def via_pair(cell, x, low, high):
 def extend(cell, strip, to):
     """Extend a met1 strip vertically so that it reaches the height to."""
     geo.box(cell, "met1", strip.left, min(strip.bottom, to), strip.right, max(strip.top, to))
+
+
+def land_drain(cell, strip, diff, gate_up):
+    """Land an A drain on met3 at the gate end of its strip, two vias at each level; returns the two via2."""
+    if gate_up:
+        end = round(diff.top + LANDING_REACH, 3)
+        low = round(end - LANDING_HEIGHT, 3)
+    else:
+        end = round(diff.bottom - LANDING_REACH, 3)
+        low = end
+    extend(cell, strip, end)
+
+    middle = round(strip.center().x, 3)
+    inward = 1 if middle < diff.center().x else -1
+    left, right = sorted([round(middle + inward * LANDING_INWARD, 3), round(middle - inward * LANDING_OUTWARD, 3)])
+    geo.box(cell, "met1", left, low, right, round(low + LANDING_HEIGHT, 3))
+    centre = round((left + right) / 2, 3)
+
+    size, space = rule("via.1a"), rule("via.2")
+    via_low = round(low + rule("via.5a"), 3)
+    for offset in (-(size + space) / 2, (size + space) / 2):
+        via_left = round(centre + offset - size / 2, 3)
+        geo.box(cell, "via", via_left, via_low, round(via_left + size, 3), round(via_low + size, 3))
+
+    height = round(via_low + size / 2, 3)
+    pad_low = round(height - LANDING_MET2_HEIGHT / 2, 3)
+    geo.box(cell, "met2", round(centre - LANDING_MET2_WIDTH / 2, 3), pad_low, round(centre + LANDING_MET2_WIDTH / 2, 3),
+            round(pad_low + LANDING_MET2_HEIGHT, 3))
+    size, space = rule("via2.1a"), rule("via2.2")
+    landed = []
+    for offset in (-(size + space) / 2, (size + space) / 2):
+        via_left = round(centre + offset - size / 2, 3)
+        via_low = round(height - size / 2, 3)
+        landed.append(geo.box(cell, "via2", via_left, via_low, round(via_left + size, 3), round(via_low + size, 3)))
+    return landed
 
 
 def validate_pattern(pattern, given):
@@ -165,10 +213,15 @@ def resolve(pattern, ratio):
     return pattern, drawn
 
 
-def validate(w, l, pattern=None, ratio=None, kit="sky130"):
+def validate(w, l, pattern=None, ratio=None, kit="sky130", floating_gate=False):
     """Check every parameter of the array before anything is drawn; returns the pattern and its ratio."""
     limits.check_kit(kit)
+    if not isinstance(floating_gate, bool):
+        raise ValueError(f"floating_gate = {limits.shown(floating_gate)} is not True or False")
     pattern, ratio = resolve(pattern, ratio)
+    # The floating-gate mirrors are 1:1, and the layout check holds no other table for them
+    if floating_gate and ratio != "1:1":
+        raise ValueError(f"floating_gate = True is drawn at ratio = '1:1' only, not ratio = {ratio!r}")
     limits.check_length("w", w, rule("difftap.2"), UNIT_W_MAX, "the narrowest unit (difftap.2)",
                         "the widest unit of the common-centroid array (LU.3 in the dummy rows)")
     limits.check_length("l", l, pfet.KIND.l_min, mos.L_MAX, "the shortest pfet_01v8_lvt",
@@ -176,10 +229,15 @@ def validate(w, l, pattern=None, ratio=None, kit="sky130"):
     return pattern, ratio
 
 
-def common_centroid(layout, name, w, l, pattern=None, kit="sky130", ratio=None):
+def common_centroid(layout, name, w, l, pattern=None, kit="sky130", ratio=None, floating_gate=False,
+                    input_strap=True):
     """Draw the array into a new cell and return it with its routing handles. The pattern is the table's for
-    ratio ('1:1' when neither is given), or the one given, whose unit counts must give a ratio of the table."""
-    pattern, ratio = validate(w, l, pattern, ratio, kit)
+    ratio ('1:1' when neither is given), or the one given, whose unit counts must give a ratio of the table.
+
+    With floating_gate, A's drains land on met3 and stay off the gate bars. A met3 strap then joins the
+    landings unless input_strap is False, where the caller's own met3 (a capacitor plate) joins them.
+    """
+    pattern, ratio = validate(w, l, pattern, ratio, kit, floating_gate)
     unit = pfet.pfet_01v8_lvt(layout, w, l, 1, 1, kit=kit, name=f"{name}_unit", straps=False, tap=False, nwell=False,
                               implants=False)
     unit_width = unit.diff[0].width()
@@ -242,7 +300,7 @@ def common_centroid(layout, name, w, l, pattern=None, kit="sky130", ratio=None):
             landed.add(place)
             via_pair(cell, x, low, high)
 
-    gate_bars = []
+    gate_bars, landings = [], []
     for row in range(4):
         row_units = [item for item in units if item.row == row]
         region = row_bus[row]
@@ -268,6 +326,8 @@ def common_centroid(layout, name, w, l, pattern=None, kit="sky130", ratio=None):
             elif item.device == "B":
                 extend(cell, strips["d"], output_far)
                 land(strips["d"].center().x, output_low, output_high)
+            elif floating_gate:
+                landings += land_drain(cell, strips["d"], item.diff, gate_up=not toward_bus_up)
             else:
                 extend(cell, strips["d"], gate_far)
         if row in (1, 2):
@@ -284,6 +344,13 @@ def common_centroid(layout, name, w, l, pattern=None, kit="sky130", ratio=None):
     # Supply buses run to the ring, where the cell drops vias onto it
     supply = [geo.box(cell, "met2", left_edge, low, right_edge, high) for low, high in supply_y]
 
+    # met3 over every A landing, across the gate region
+    input_metal = []
+    if landings and input_strap:
+        span, enclose = geo.bounding(landings), rule("m3.4")
+        input_metal.append(geo.box(cell, "met3", round(span.left - enclose, 3), round(span.bottom - enclose, 3),
+                                   round(span.right + enclose, 3), round(span.top + enclose, 3)))
+
     # psdm and lvtn over each row of units
     for row, bottom in enumerate(bottoms):
         psd, lvt = rule("psd.5a"), rule("lvtn.4b")
@@ -291,8 +358,9 @@ def common_centroid(layout, name, w, l, pattern=None, kit="sky130", ratio=None):
         geo.box(cell, "lvtn", round(-lvt, 3), round(bottom - lvt, 3), round(width + lvt, 3), round(bottom + unit_height + lvt, 3))
 
     extent = db.DBox(0, round(-pfet.HEAD_GAP - 0.25, 3), width, round(bottoms[3] + unit_height + pfet.HEAD_GAP + 0.25, 3))
-    parameters = {"w": w, "l": l, "nf": 1, "pattern": list(pattern), "ratio": ratio, "unit_pitch": pitch, "kit": kit}
-    return Array(cell, units, extent, [strap], gate_bars, output, supply, tap_strips, parameters)
+    parameters = {"w": w, "l": l, "nf": 1, "pattern": list(pattern), "ratio": ratio, "unit_pitch": pitch, "kit": kit,
+                  "floating_gate": floating_gate}
+    return Array(cell, units, extent, [strap], gate_bars, output, supply, tap_strips, parameters, landings, input_metal)
 
 
 def draw_tap_strips(cell, array, ring):
@@ -310,8 +378,9 @@ def draw_tap_strips(cell, array, ring):
         geo.box(cell, "li1", round(left + offset, 3), contact, round(right - offset, 3), round(contact + size, 3))
 
 
-def placement_map(array, rings, cell_name):
-    return {
+def placement_map(array, rings, cell_name, plates=None):
+    """The map of the array; a floating-gate array also lists its capacitor plates (none without them)."""
+    data = {
         "version": MAP_VERSION,
         "generator": "satprim.matching.centroid",
         "cell": cell_name,
@@ -320,3 +389,6 @@ def placement_map(array, rings, cell_name):
         "units": [unit.entry() for unit in array.units],
         "rings": [ring.entry() for ring in rings],
     }
+    if array.parameters["floating_gate"]:
+        data["plates"] = list(plates or [])
+    return data

@@ -10,6 +10,7 @@ from satprim.cells import mirror_gd
 from satprim.devices import pfet
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import fg_cases  # noqa: E402
 import mim_array_cases  # noqa: E402
 import ratio4_cases  # noqa: E402
 import ring_cases  # noqa: E402
@@ -74,6 +75,7 @@ def write(folder):
         write_cell(folder, cells, name, w, l)
     (folder / "tb_copy.spice").write_text(bench(CELLS))
     ratio4_cases.write(folder, cells)
+    fg_cases.write(folder, cells)
     ring_cases.write(folder, cells)
     mim_array_cases.write(folder, cells)
     pair_cases.write(folder, cells)
