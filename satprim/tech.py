@@ -103,6 +103,7 @@ RULES = {
     "via2.5": 0.085,        # met2 enclosure of via2, one of two adjacent sides
     "m3.1": 0.3,            # met3 width
     "m3.2": 0.3,            # met3 spacing
+    "m3.3d": 0.4,           # met3 spacing to met3 wider than 3 um (m3.3c, m3.3d)
     "m3.4": 0.065,          # met3 enclosure of via2
     "nsd.1": 0.38,          # nsdm width
     "nsd.2": 0.38,          # nsdm spacing
