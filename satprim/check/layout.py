@@ -12,12 +12,37 @@ from ..matching import placement
 # Active rows of each ratio, bottom row first
 PATTERNS = {"1:1": ("ABBA", "BAAB"), "1:4": ("BBABB", "BBABB")}
 
-# Rings that each cell kind needs, with the net that ties each
-RINGS = {"pmos mirror": (("nwell", "vdd"), ("substrate", "vss"))}
-
 SUPPLY = "vdd"
 GATE_LINE = "in"
 OUTPUT = "out"
+FLOATING_GATE = "fg"
+
+PLATE_DEVICE = "sky130_fd_pr__cap_mim_m3_1"
+
+
+@dataclasses.dataclass(frozen=True)
+class Kind:
+    name: str
+    patterns: dict         # ratio: active rows, bottom first
+    devices: dict          # device: (gate net, nets of both sides of the diffusion)
+    rings: tuple           # (ring kind, net) of every ring that must enclose the units
+    plates: tuple = None   # (top plate net, bottom plate net) of every capm, for a kind with coupling plates
+
+    @property
+    def nets(self):
+        return tuple(dict.fromkeys([net for gate, sides in self.devices.values() for net in (gate, *sides)]
+                                   + [net for _, net in self.rings]))
+
+
+PMOS_RINGS = (("nwell", SUPPLY), ("substrate", "vss"))
+DUMMY = (SUPPLY, (SUPPLY, SUPPLY))
+
+# A pMOS mirror has a diode-connected A; the floating-gate mirror's A drains into in, and both gates sit on fg
+GATE_DRIVEN = Kind("pmos mirror", PATTERNS,
+                   {"A": (GATE_LINE, (GATE_LINE, SUPPLY)), "B": (GATE_LINE, (OUTPUT, SUPPLY)), "D": DUMMY}, PMOS_RINGS)
+FLOATING = Kind("pmos floating-gate mirror", {"1:1": PATTERNS["1:1"]},
+                {"A": (FLOATING_GATE, (GATE_LINE, SUPPLY)), "B": (FLOATING_GATE, (OUTPUT, SUPPLY)), "D": DUMMY},
+                PMOS_RINGS, plates=(FLOATING_GATE, GATE_LINE))
 
 # Largest centroid difference between two devices, as a share of the unit pitch (DR-3)
 CENTROID_SHARE = 0.01
@@ -28,10 +53,10 @@ CONTACT_GAP = 1.0
 # Largest difference between a map position and the GDS, in um
 MAP_TOLERANCE = 0.0015
 
-CONDUCTORS = ("diff", "tap", "poly", "licon", "li1", "mcon", "met1", "via", "met2")
+CONDUCTORS = ("diff", "tap", "poly", "licon", "li1", "mcon", "met1", "via", "met2", "via2", "met3", "via3", "met4", "capm")
 CONNECTIONS = (("licon", "tap"), ("licon", "poly"), ("licon", "li1"), ("li1", "mcon"), ("mcon", "met1"),
-               ("met1", "via"), ("via", "met2"))
-LABELS = ("li1", "met1", "met2")
+               ("met1", "via"), ("via", "met2"), ("met2", "via2"), ("via2", "met3"))
+LABELS = ("li1", "met1", "met2", "met3", "met4")
 
 
 class Undecided(Exception):
@@ -50,21 +75,24 @@ class Unit:
     terminals: list        # net names of the diffusion beside the gates
     row: int = -1
     column: int = -1
+    kind: Kind = GATE_DRIVEN
 
     @property
     def device(self):
-        gates, terminals = set(self.gates), sorted(self.terminals)
         if not self.gates:
             return None
-        if len(terminals) != 2:
+        if len(self.terminals) != 2:
             return "?"
-        if gates == {GATE_LINE} and terminals == sorted([GATE_LINE, SUPPLY]):
-            return "A"
-        if gates == {GATE_LINE} and terminals == sorted([OUTPUT, SUPPLY]):
-            return "B"
-        if gates == {SUPPLY} and terminals == [SUPPLY, SUPPLY]:
-            return "D"
+        for letter, (gate, sides) in self.kind.devices.items():
+            if set(self.gates) == {gate} and sorted(self.terminals) == sorted(sides):
+                return letter
         return "?"
+
+    @property
+    def diode_connected(self):
+        """One side of the diffusion on the gate's own net and the other on the supply."""
+        gates = set(self.gates)
+        return len(gates) == 1 and sorted(self.terminals) == sorted([*gates, SUPPLY])
 
     def describe(self):
         gates = ", ".join(sorted(name or "(unnamed)" for name in set(self.gates)))
@@ -87,8 +115,8 @@ class Result:
         return [f"PASS {self.cell}: {self.summary}"]
 
 
-def required_grid(ratio):
-    rows = PATTERNS[ratio]
+def required_grid(ratio, patterns=PATTERNS):
+    rows = patterns[ratio]
     dummies = "D" * (len(rows[0]) + 2)
     return [dummies] + [f"D{row}D" for row in rows] + [dummies]
 
@@ -157,12 +185,21 @@ class Nets:
         self.sd = layers["diff"] - layers["poly"]
         self.l2n.register(self.sd, "sd")
         self.layers = layers
-        for name in ("tap", "poly", "licon", "li1", "mcon", "met1", "via", "met2"):
+        for name in ("tap", "poly", "licon", "li1", "mcon", "met1", "via", "met2", "via2", "met3", "met4", "capm"):
             self.l2n.connect(layers[name])
         self.l2n.connect(self.sd)
         self.l2n.connect(self.sd, layers["licon"])
         for first, second in CONNECTIONS:
             self.l2n.connect(layers[first], layers[second])
+
+        # A via3 inside a capm reaches the top plate, and one outside it the met3 below; capm never touches met3
+        upper, lower = layers["via3"] & layers["capm"], layers["via3"] - layers["capm"]
+        self.l2n.register(upper, "via3_capm")
+        self.l2n.register(lower, "via3_met3")
+        for via, plate in ((upper, layers["capm"]), (lower, layers["met3"])):
+            self.l2n.connect(via)
+            self.l2n.connect(via, plate)
+            self.l2n.connect(via, layers["met4"])
         for metal in LABELS:
             texts = self.l2n.make_text_layer(layout.layer(*tech.LAYERS[f"{metal}_label"]), f"{metal}_label")
             self.l2n.connect(layers[metal], texts)
@@ -227,19 +264,34 @@ def unit_pitch(grid):
     return statistics.median(steps)
 
 
-def check_kind(layout, cell, diff):
-    """The cell kind from its units: p+ diffusion in n-well is a pMOS mirror."""
+def check_kind(layout, cell, diff, nets, data, result):
+    """The cell kind from the GDS: p+ diffusion in n-well is a pMOS mirror, and a net labelled fg makes it the
+    floating-gate mirror. The map's floating_gate must agree, and the map's ratio must be in the kind's table."""
     psdm, nwell = region(layout, cell, "psdm"), region(layout, cell, "nwell")
-    if (diff - psdm).is_empty() and (diff - nwell).is_empty():
-        return "pmos mirror"
-    raise Undecided("kind", "the units are not all p+ diffusion in n-well, and the table holds rings for a pMOS "
-                            "mirror only")
+    if not ((diff - psdm).is_empty() and (diff - nwell).is_empty()):
+        raise Undecided("kind", "the units are not all p+ diffusion in n-well, and the table holds rings for a pMOS "
+                                "mirror only")
+    kind = FLOATING if FLOATING_GATE in nets.names else GATE_DRIVEN
+    named = data["parameters"].get("floating_gate", False)
+    if named and kind is GATE_DRIVEN:
+        result.fail("kind", f"the map names the floating-gate option, and no net is labelled {FLOATING_GATE} in the "
+                            f"top cell, so the cell is checked as a {kind.name}")
+    elif not named and kind is FLOATING:
+        result.fail("kind", f"a net is labelled {FLOATING_GATE} in the top cell, and the map does not name the "
+                            f"floating-gate option, so the cell is checked as a {kind.name}")
+    if data["ratio"] not in kind.patterns:
+        raise Undecided("map", f"ratio {data['ratio']!r} is not in the check's table for a {kind.name} "
+                               f"({', '.join(kind.patterns)})")
+    return kind
 
 
-def check_pattern(grid, shape, ratio, result, known=True):
-    required = required_grid(ratio)
+def check_pattern(grid, shape, ratio, result, known=True, kind=GATE_DRIVEN):
+    required = required_grid(ratio, kind.patterns)
     rows, columns = shape
-    name = f"{ratio} ({' over '.join(PATTERNS[ratio])})"
+    name = f"{ratio} ({' over '.join(kind.patterns[ratio])})"
+    # A kind whose A is no diode reports a diode-connected A by name
+    gate, sides = kind.devices["A"]
+    diode_refused = gate not in sides
     if (rows, columns) != (len(required), len(required[0])):
         result.fail("pattern", f"the units stand in {rows} rows of {columns}, and {name} needs {len(required)} rows "
                                f"of {len(required[0])} with its dummies")
@@ -265,6 +317,9 @@ def check_pattern(grid, shape, ratio, result, known=True):
                 result.fail("pattern", f"{where} has a diffusion but no gate poly, and {name} needs {letter} there")
             elif not known:
                 continue
+            elif unit.device == "?" and letter == "A" and diode_refused and unit.diode_connected:
+                result.fail("pattern", f"{where} is A diode-connected ({unit.describe()}), and a {kind.name} needs "
+                                       f"A's drain on {sides[0]}")
             elif unit.device == "?":
                 result.fail("pattern", f"{where} is neither A, B nor a dummy ({unit.describe()}), and {name} needs "
                                        f"{letter} there")
@@ -379,8 +434,57 @@ def check_ring(kind, net, layout, cell, nets, units_region, result):
     return False
 
 
-def check_map(data, grid, shape, ratio, pitch, dbu, needed_rings, result, known=True):
-    required = required_grid(ratio)
+def check_plates(kind, data, layout, cell, nets, result):
+    """Every capm must couple the kind's top net over its bottom net, and the map must list exactly those plates
+    with their nets; returns how many plates the GDS holds."""
+    dbu = layout.dbu
+    found = []
+    for polygon in region(layout, cell, "capm").each():
+        box = polygon.bbox()
+        point = inner_point(polygon)
+        top, bottom = nets.name("capm", point), nets.name("met3", point)
+        found.append((box, top, bottom))
+        where = f"the plate at ({box.left * dbu:g}, {box.bottom * dbu:g}) um"
+        if not polygon.is_box():
+            result.fail("plates", f"{where} is not a rectangle")
+        if (top, bottom) != kind.plates:
+            result.fail("plates", f"{where} has its top on {top or '(unnamed)'} and its bottom on "
+                                  f"{bottom or '(unnamed)'}, and a {kind.name} needs {kind.plates[0]} over "
+                                  f"{kind.plates[1]}")
+
+    listed = data.get("plates")
+    if listed is None:
+        result.fail("map", f"lists no plates, and a {kind.name} lists its coupling plates (an empty list without them)")
+        return len(found)
+    tolerance = MAP_TOLERANCE / dbu
+    matched = set()
+    for entry in listed:
+        left, bottom, right, top = (value / dbu for value in entry["box"])
+        where = f"({entry['box'][0]:g}, {entry['box'][1]:g}) um"
+        hits = [index for index, (box, _, _) in enumerate(found)
+                if max(abs(box.left - left), abs(box.bottom - bottom), abs(box.right - right), abs(box.top - top)) <= tolerance]
+        if not hits:
+            result.fail("map", f"lists a plate at {where} that the GDS does not hold")
+            continue
+        matched.add(hits[0])
+        box, top_net, bottom_net = found[hits[0]]
+        if entry["device"] != PLATE_DEVICE:
+            result.fail("map", f"lists the plate at {where} as {entry['device']}, not {PLATE_DEVICE}")
+        if entry["nets"] != {"c0": top_net, "c1": bottom_net}:
+            result.fail("map", f"lists the plate at {where} on c0 {entry['nets']['c0']} and c1 {entry['nets']['c1']}, "
+                               f"and the GDS has c0 on {top_net or '(unnamed)'} and c1 on {bottom_net or '(unnamed)'}")
+        for side, size in (("w", box.width()), ("l", box.height())):
+            if abs(entry[side] - size * dbu) > MAP_TOLERANCE:
+                result.fail("map", f"gives the plate at {where} {side} = {entry[side]:g} um, and the GDS has "
+                                   f"{size * dbu:g} um")
+    for index, (box, _, _) in enumerate(found):
+        if index not in matched:
+            result.fail("map", f"lists no plate at ({box.left * dbu:g}, {box.bottom * dbu:g}) um, where the GDS has one")
+    return len(found)
+
+
+def check_map(data, grid, shape, ratio, pitch, dbu, needed_rings, result, known=True, patterns=PATTERNS):
+    required = required_grid(ratio, patterns)
     listed = {(unit["row"], unit["column"]): unit for unit in data["units"]}
     if shape == (len(required), len(required[0])):
         for row, letters in enumerate(required):
@@ -433,38 +537,43 @@ def check(map_path, gds_path):
         diff = region(layout, cell, "diff")
         if diff.is_empty():
             raise Undecided("pattern", "the GDS holds no diffusion, so no unit")
-        kind = check_kind(layout, cell, diff)
         nets = Nets(layout, cell)
-        unlabelled = [name for name in dict.fromkeys((SUPPLY, GATE_LINE, OUTPUT) + tuple(net for _, net in RINGS[kind]))
-                      if name not in nets.names]
+        kind = check_kind(layout, cell, diff, nets, data, result)
+        unlabelled = [name for name in kind.nets if name not in nets.names]
         for name in unlabelled:
             result.fail("ports", f"no net is labelled {name} in the top cell")
 
         units = recover_units(diff, region(layout, cell, "poly"), nets)
+        for unit in units:
+            unit.kind = kind
         grid, rows, columns = place_units(units, result)
         pitch = unit_pitch(grid)
 
         # Without the unit nets' labels no unit can be told from another, so only the drawing is checked
-        known = not set(unlabelled) & {SUPPLY, GATE_LINE, OUTPUT}
-        check_pattern(grid, (rows, columns), ratio, result, known)
+        unit_nets = {net for gate, sides in kind.devices.values() for net in (gate, *sides)}
+        known = not set(unlabelled) & unit_nets
+        check_pattern(grid, (rows, columns), ratio, result, known, kind)
         counts = {}
         if known:
             counts = check_count(units, ratio, result)
             check_centroids(units, pitch, dbu, result)
         else:
-            result.fail("pattern", "the devices cannot be told apart without the labels "
-                                   f"{', '.join(sorted({SUPPLY, GATE_LINE, OUTPUT}))}")
+            result.fail("pattern", f"the devices cannot be told apart without the labels {', '.join(sorted(unit_nets))}")
 
         units_region = db.Region([unit.box for unit in units])
-        for ring_kind, net in RINGS[kind]:
+        for ring_kind, net in kind.rings:
             check_ring(ring_kind, net, layout, cell, nets, units_region, result)
-        check_map(data, grid, (rows, columns), ratio, pitch, dbu, RINGS[kind], result, known)
+        check_map(data, grid, (rows, columns), ratio, pitch, dbu, kind.rings, result, known, kind.patterns)
+        plates = ""
+        if kind.plates:
+            count = check_plates(kind, data, layout, cell, nets, result)
+            plates = f", {count} plates of {kind.plates[0]} over {kind.plates[1]}"
 
         dummies = sum(1 for unit in units if unit.device == "D")
-        result.summary = (f"{ratio} {' over '.join(PATTERNS[ratio])}, A {counts.get('A')} and B {counts.get('B')} units, "
-                          f"{dummies} dummies, centroids within {CENTROID_SHARE * 100:g} % of the "
-                          f"{pitch * dbu:.3f} um pitch, rings {' and '.join(kind for kind, _ in RINGS[kind])} "
-                          f"closed and contacted")
+        result.summary = (f"{kind.name}, {ratio} {' over '.join(kind.patterns[ratio])}, A {counts.get('A')} and B "
+                          f"{counts.get('B')} units, {dummies} dummies{plates}, centroids within "
+                          f"{CENTROID_SHARE * 100:g} % of the {pitch * dbu:.3f} um pitch, rings "
+                          f"{' and '.join(ring for ring, _ in kind.rings)} closed and contacted")
     except Undecided as error:
         result.fail(error.topic, error.message)
     return result

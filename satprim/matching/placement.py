@@ -43,6 +43,8 @@ def read_map(path):
             raise PlacementMapError(f"{path} has no {key}")
     if not isinstance(data.get("parameters"), dict):
         raise PlacementMapError(f"{path} has no parameters")
+    if not isinstance(data["parameters"].get("floating_gate", False), bool):
+        raise PlacementMapError(f"{path} has floating_gate {data['parameters']['floating_gate']!r}, not true or false")
 
     units = data.get("units")
     if not isinstance(units, list) or not units:
@@ -74,6 +76,27 @@ def read_map(path):
             raise PlacementMapError(f"{what} has no net")
         number(ring.get("width"), f"{what} width")
         box = ring.get("box")
+        if not isinstance(box, list) or len(box) != 4:
+            raise PlacementMapError(f"{what} box is not four numbers")
+        left, bottom, right, top = (number(value, f"{what} box") for value in box)
+        if left >= right or bottom >= top:
+            raise PlacementMapError(f"{what} box is empty")
+
+    # Coupling plates, listed by a floating-gate array only
+    plates = data.get("plates", [])
+    if not isinstance(plates, list):
+        raise PlacementMapError(f"{path} plates is not a list")
+    for index, plate in enumerate(plates):
+        what = f"{path} plate {index}"
+        if not isinstance(plate, dict) or not isinstance(plate.get("device"), str) or not plate["device"]:
+            raise PlacementMapError(f"{what} has no device")
+        nets = plate.get("nets")
+        if not isinstance(nets, dict) or set(nets) != {"c0", "c1"} or \
+                not all(isinstance(net, str) and net for net in nets.values()):
+            raise PlacementMapError(f"{what} nets are not a net each for c0 and c1")
+        number(plate.get("w"), f"{what} w")
+        number(plate.get("l"), f"{what} l")
+        box = plate.get("box")
         if not isinstance(box, list) or len(box) != 4:
             raise PlacementMapError(f"{what} box is not four numbers")
         left, bottom, right, top = (number(value, f"{what} box") for value in box)
