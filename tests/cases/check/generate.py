@@ -12,6 +12,7 @@ from satprim.cells import mirror_gd
 from satprim.matching import centroid
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import fg_check_cases  # noqa: E402
 import mim_array_cases  # noqa: E402
 
 GENERATOR = "tests/cases/check/generate.py"
@@ -259,6 +260,7 @@ def write(folder):
     (folder / "map_garbled.map.json").write_text('{"version": 1, "units": [\n')
     (folder / "gds_garbled.gds").write_text("not a GDS file\n")
     mim_array_cases.write(folder)
+    fg_check_cases.write(folder, write_case)
 
 
 if __name__ == "__main__":
