@@ -10,6 +10,12 @@ reference. Each of M1 and M2 is four units of pfet_01v8_lvt (W = 20 um, L = 5 um
 with a dummy at every row end and a dummy row above and below, inside an n-well ring and a substrate ring.
 Its design note is `doc/mirror_gd.md`.
 
+The second block is `mirror_fg`, the floating-gate mirror of the survey (Low Power Circuit Design
+Techniques: A Survey, section III B). It has the same units, pattern, dummies and rings, drawn by the same
+code, with both gates on a floating node `fg` that eight MiM plates over the array couple to `in`. Its
+layout and drawn checks are described under "Floating-gate mirror" below, and its benches are not built
+yet.
+
 ## Set-up and use
 
 On a fresh machine with the tools below, these two commands do all the set-up themselves (a venv in `.venv`
@@ -244,11 +250,12 @@ shortest cells.
 
 ## Common-centroid generator
 
-`satprim.matching.centroid.common_centroid(layout, name, w, l, pattern=None, ratio=None)` draws a pMOS
-mirror array of nf = 1 units in two active rows, with a dummy at every row end and a dummy row above and
-below, together with its buses, gate straps and n-tap strips. A is the diode-connected device and B the
-output. `satprim.cells.mirror_gd.draw(layout, w, l, name, ratio)` puts the array inside an n-well ring and
-a substrate ring. Every source, every B drain and every dummy drain lands on its met2 bus through two vias,
+`satprim.matching.centroid.common_centroid(layout, name, w, l, pattern=None, ratio=None, floating_gate=False)`
+draws a pMOS mirror array of nf = 1 units in two active rows, with a dummy at every row end and a dummy row
+above and below, together with its buses, gate straps and n-tap strips. A is the diode-connected device and
+B the output. `satprim.cells.mirror_gd.draw(layout, w, l, name, ratio, floating_gate)` puts the array
+inside an n-well ring and a substrate ring, and `mirror_gd.draw_in_rings` does the same without ports for a
+block that adds its own (`mirror_fg`). Every source, every B drain and every dummy drain lands on its met2 bus through two vias,
 and each supply bus lands on both sides of the n-well ring through two vias, so one open via disconnects
 nothing. A dummy row and the active row next to it share a supply bus, and their strips in one column meet
 on it at the same x, so those two strips share one pair of vias.
@@ -278,6 +285,7 @@ centre line. The ratio is written into the placement map, both as its top-level 
 | unit `l` | 0.35 um to 20 um |
 | `w`, `l` | on the 5 nm grid |
 | ratio | `"1:1"` or `"1:4"` |
+| `floating_gate` | `True` or `False`, `True` at `"1:1"` only |
 | kit | `sky130` only |
 
 The limits come from probe runs past them at 1:1. At a unit width of 28 um, diffusion in the dummy rows
@@ -287,6 +295,32 @@ them (the 1:4 cells through `ratio4_cases.py`) at the four corners of this range
 10 nm grid, once at each ratio. `signoff/matching.toml` checks each for DRC and LVS and holds its copy error
 within 0.5 % after extraction with both drains at the same voltage. Each unit carries the same current at
 both ratios (Iin is 2.5 uA per square of unit W / L at 1:1 and 1.25 uA at 1:4).
+
+### Floating-gate option
+
+With `floating_gate=True` the A units are no longer diode-connected. Each A drain strip stops 0.1 um past its
+diffusion, m1.2 short of the gate bar, and lands on met3 there: a met1 pad reaching over the unit's own gate
+holds two vias side by side, a met2 pad above them holds two via2, and the via2 land on met3. The pad reaches
+inward because in the upper active row the two A units face each other across one unit gap. The gate bars
+and their centre strap are then the floating gate alone. Drawn on its own, the array joins the A landings
+with one met3 strap across the gate region, so the option is LVS-exact by itself. A block with its own met3
+passes `input_strap=False` and joins them itself (`mirror_fg` with its capacitor plate).
+
+| port (cell from `mirror_gd.draw`) | layer | net |
+|---|---|---|
+| `in` | met3 strap over the A landings | drains of A |
+| `fg` | met1 gate strap | gates of A and B |
+| `out`, `vdd`, `vss` | as in `mirror_gd` | |
+
+The option is drawn at 1:1 only, because the floating-gate mirrors are all 1:1 and the layout check holds
+no 1:4 table for them. `floating_gate=True` with the ratio or the pattern of 1:4 is refused
+(`floating_gate = True is drawn at ratio = '1:1' only, not ratio = '1:4'`), and so is any value that is not a
+bool. The size limits are those of the table above. The five test cells `centroidfg_*` (`fg_cases.py`
+through `generate.py`) sit at the four corners of the size range and at 0.835 by 19.995 um. Each passes DRC in
+both decks and LVS against its generated schematic, whose M1 has its drain on `in` and its gate on `fg`
+(`signoff run signoff/matching.toml --only drc,lvs,pex`, 2026-12-25), and the layout check. They have no
+bench. Their drawn checks added about 19 s of wall time to that run (66 s against 47 s without them, on the
+shared 8-core machine).
 
 ### 1:4 test mirror
 
@@ -354,6 +388,71 @@ with its library's settings. The layout check finds each ring in the GDS as a cl
 around the device (`tests/test_layout_check_rings.py`, which also draws both ends of the range).
 `tests/test_ring_cells.py` draws one step past each end of every parameter and holds it to its ValueError.
 
+## Floating-gate mirror
+
+`satprim.cells.mirror_fg.draw(layout)` draws `mirror_fg` at `mirror_gd`'s unit size. Its array is the
+common-centroid array with the floating-gate option inside both rings, drawn by `mirror_gd.draw_in_rings`, so
+M1 and M2 are exactly `mirror_gd`'s units. Over the array lie eight cap_mim_m3_1 plates of 16.25 by 20 um
+(2600 um2, `xschem/mirror_fg.sch`), drawn by `cap_mim_m3_1` as four banks of two copies without pin tabs. The
+cell keeps `mirror_gd`'s outline, 41.27 by 89.90 um.
+
+| port | layer | net |
+|---|---|---|
+| `vdd` | met1, n-well ring | sources, bodies and dummies |
+| `vss` | met1, substrate ring | substrate |
+| `in` | met3, the bottom plate | drains of M1, bottom plates |
+| `out` | met2 output bus | drains of M2 |
+| `fg` | met1 gate strap | gates of M1 and M2, top plates |
+
+The plates stand in two columns by four rows, with one horizontal gap across the middle of the array over
+the gate region between the active rows. In that gap the `fg` stack rises from the centre gate strap: two
+vias, a met2 pad, two via2, a met3 island, two via3 and the met4 that joins the banks. The A drains land on
+the bottom plate in the same gap. Magic's capm.11 holds capm 1.34 um from unrelated met3 such as the island
+(the KLayout deck asks 0.5 um), so the lower plates end 1.34 um below the island and the upper ones start
+1.34 um above it, and every via2 clears capm by at least 0.465 um (capm.8 asks 0.14 um).
+
+The bottom plate is one met3 piece over everything inside the n-well ring, open only 0.4 um around the island
+(m3.3c and m3.3d for met3 wider than 3 um). It stands between the met4 of `fg` and the `out` and `vdd` wiring
+below, because Magic couples every met4 edge to the met3 under it. The only met4 is each bank's top plate and
+the 0.8 um straps that join the banks, one of them through the island. The map lists the eight plates (device,
+box, W, L, and `fg` on `c0` and `in` on `c1`) and records `floating_gate` and the plate plan among its
+parameters.
+
+`signoff run signoff/mirror_fg.toml --only drc,lvs,pex` on 2026-12-25 passed DRC in both decks, LVS with 16
+devices and 5 ports and Magic's RC extraction (5449 resistors) in about 5 s. The spec rows wait for the
+benches, which are not built yet. These figures come from that run, from `signoff extract signoff/mirror_fg.toml
+mirror_fg` on the same layout and, for the plates, from one ngspice .ac run of the kit's model at 1 MHz.
+
+| figure | value |
+|---|---|
+| `mirror_fg.area_um2` | 3710.2 um2, as `mirror_gd` |
+| `mirror_fg.wiring_fF` | 843.6 fF |
+| wiring capacitance between `in` and `fg` | 263.4 fF |
+| wiring capacitance from `fg` to `vdd`, `out` and `vss` | 31.5, 8.8 and 5.8 fF |
+| eight plates, kit model at tt | 5.30 pF (662 fF a plate) |
+
+Note that ngspice ignores `MF` on the kit's cap_mim_m3_1 subcircuit (one instance with `MF=8` gave 662 fF), so
+the schematic repeats the instance.
+
+### Plate check
+
+LVS merges parallel MiM capacitors and compares only their total area. With the schematic's eight plates
+replaced by four of 26 by 25 um, or by eight of 20 by 16.25 um, `signoff run --only lvs` still passed on the
+layout of eight 16.25 by 20 um plates. `python -m satprim.check.plates SCHEMATIC GDS CELL` holds the plates to
+the schematic one by one instead. Every cap_mim_m3_1 instance of the cell's subcircuit, counted `MF` times `m`
+times, must be drawn as a capm rectangle of exactly its W along x and its L along y (as Magic extracts them),
+to the database unit. It prints one PASS line and exits 0, or one `FAIL CELL plates: ...` line per difference
+and exits 1. A missing or unreadable netlist or GDS, a missing subcircuit or cell, a W, L, `MF` or `m` that is
+not a plain number or a whole count, a schematic without a capacitor and a layout without capm all fail.
+`make check-layout` runs it on `mirror_fg`, and `tests/test_plates_check.py` holds it to plates traded in W and
+L both ways, one grid step and just over half a database unit off in each direction, the same area in fewer
+plates, one plate too few or too many, and the garbled inputs.
+
+`tests/test_mirror_fg.py` draws the option at the five corners and through the layout check, holds each
+refusal, and checks the floor plan of the built cell: eight plates of 16.25 by 20 um, none above 30 um a
+side, 2600 um2 in all, every via2 at least 0.14 um from capm, the island 1.34 um from capm, the bottom plate
+one piece under all met4 and over all met2, the ports and the map.
+
 ## MIM unit array
 
 `satprim.matching.mim_array.mim_array(layout, name, w, l, ratio="1:1")` draws equal cap_mim_m3_1 units of
@@ -378,9 +477,10 @@ patterns are those of the common-centroid mirror, so the check holds both arrays
 | `b` | met4, right side | top plates of B |
 | `bot` | met3 tab beside the bottom-left dummy | every bottom plate |
 
-The ports follow the floating-gate mirrors (`mirror_fg`, `mirror_qfg`, `mirror_bdqfg`), whose coupling
-capacitors share one floating node. That node is `bot`, one met3 piece under every unit, and the inputs,
-driven from low impedance, take the separate top plates.
+The ports suit a floating-gate circuit whose matched coupling capacitors share one floating node. That node
+is `bot`, one met3 piece under every unit, and the inputs, driven from low impedance, take the separate top
+plates. Note that `mirror_fg` has a single coupling capacitor and no array: its top plates are `fg` and its
+bottom plate is `in`, which shields `fg` from the wiring below (see "Floating-gate mirror").
 
 Wiring capacitance between a top plate and `bot` is what parts the ratio from the unit count, so met4 never
 runs over met3 except where each stub leaves its own plate and, at 1:1, where one bus of each device crosses
@@ -530,29 +630,39 @@ and tested in `tests/test_layout_check_pair.py`.
 Extraction models no gradient and no substrate coupling, so an array that has lost its common centroid, a
 dummy or a guard ring still passes DRC, LVS and every simulated row. `python -m satprim.check MAP GDS` catches
 these. It prints one PASS line and exits 0, or prints one `FAIL CELL TOPIC: ...` line per failure (topics
-`pattern`, `count`, `centroid`, `dummy`, `ring`, `ports`, `map`, `gds`, `kind`) and exits 1. `make check-layout`
-runs it on every block's map in `build/gds/cells/` and on every common-centroid test cell in
-`tests/cases/matching/` and `tests/cases/devices/`, and it is part of `make check`.
+`pattern`, `count`, `centroid`, `dummy`, `ring`, `ports`, `map`, `gds`, `kind`, `plates`) and exits 1.
+`make check-layout` runs it on every block's map in `build/gds/cells/` and on every common-centroid test cell
+in `tests/cases/matching/` and `tests/cases/devices/`, and it is part of `make check`.
 
-The check holds its own table of what is required, and takes only the cell name and the ratio from the map.
+The check holds its own table of what is required for each cell kind, and takes only the cell name, the ratio
+and the floating-gate flag from the map. The kind comes from the GDS. Units of p+ diffusion in n-well make a
+pMOS mirror, and a net labelled `fg` in the top cell makes it the floating-gate mirror. A map whose
+`floating_gate` disagrees with the labels fails (`kind`), and the cell is then checked as the labels say.
 
-| ratio | active rows, bottom first | units of A and B |
-|---|---|---|
-| 1:1 | ABBA over BAAB | 4 and 4 |
-| 1:4 | BBABB over BBABB | 2 and 8 |
+| kind | ratio | active rows, bottom first | units of A and B |
+|---|---|---|---|
+| pMOS mirror | 1:1 | ABBA over BAAB | 4 and 4 |
+| pMOS mirror | 1:4 | BBABB over BBABB | 2 and 8 |
+| pMOS floating-gate mirror | 1:1 | ABBA over BAAB | 4 and 4 |
 
-Each active row has a dummy at both ends, and a dummy row lies above and below. A pMOS mirror (p+ units in
-n-well) needs an n-well ring tied to `vdd` and a substrate ring tied to `vss` around every unit.
+Each active row has a dummy at both ends, and a dummy row lies above and below. Both kinds need an n-well
+ring tied to `vdd` and a substrate ring tied to `vss` around every unit.
 
 Everything else is read from the GDS. Each diffusion is a unit, placed on the grid of rows and columns that
 the diffusions form. Its device follows from the nets of its gate and of both sides of its diffusion, traced
-through tap, poly, licon, li1, mcon, met1, via and met2 to the port labels of the top cell:
+through tap, poly, licon, li1, mcon, met1, via, met2, via2, met3, via3 and met4 to the port labels of the top
+cell. A via3 inside a capm reaches the top plate and one outside it the met3 below, and capm never joins met3.
 
-| device | gate | diffusion |
-|---|---|---|
-| A (diode) | `in` | `in` and `vdd` |
-| B (output) | `in` | `out` and `vdd` |
-| D (dummy) | `vdd` | `vdd` and `vdd` |
+| kind | device | gate | diffusion |
+|---|---|---|---|
+| pMOS mirror | A (diode) | `in` | `in` and `vdd` |
+| pMOS mirror | B (output) | `in` | `out` and `vdd` |
+| floating-gate | A (input) | `fg` | `in` and `vdd` |
+| floating-gate | B (output) | `fg` | `out` and `vdd` |
+| both | D (dummy) | `vdd` | `vdd` and `vdd` |
+
+An A position of the floating-gate mirror whose unit has its drain on its own gate net is reported as a
+diode-connected A.
 
 The pattern is compared unit by unit with the table, and the counts of A and B with the ratio, so ABBBBA rows
 named 1:4 fail as 1:2. The x centroids of A and B must agree within 1 % of the unit pitch in each row and
@@ -564,12 +674,25 @@ stretch over 1 um uncontacted, and the right net. The map's units and rings are 
 found, to 1.5 nm in position. A missing or garbled map or GDS, an empty unit or ring list, or a field that
 `read_map` refuses is a failure.
 
+In the floating-gate mirror every capm must have its top plate on `fg` and the met3 under it on `in`, and the
+map must list exactly the plates of the GDS (device, box to 1.5 nm, W, L and the nets of `c0` and `c1`). Its map
+must hold a plate list, an empty one where the array is drawn without plates. The check does not count the
+plates, which LVS and the plate check below do.
+
 The cases in `tests/cases/check/` are written by `generate.py` there (from `make gds`) at a unit of
 w = 1 um, l = 0.5 um (1.5 um pitch), and on `mirror_gd` itself with one shape deleted. The centroid cases move
 one unit by one nm more or less than 1 % of the pitch times the units that share its centroid (1.033 % and
 0.967 % in a row, 1.017 % and 0.983 % in y). Two planted faults on `mirror_gd` (`abba_to_aabb` and
 `guard_ring_deleted` in `signoff/mirror_gd.toml`, patches in `tests/faults/`) pass DRC and LVS and are caught
 by the check; `doc/matching.md` describes both patterns, the check and the faults.
+
+The floating-gate cases (`fg_check_cases.py`, through `generate.py`) are drawn on the option alone at the same
+small unit and on `mirror_fg`. Each planted copy fails: an A drain moved onto `fg` (its landing vias removed and
+its strip run onto the gate bar), AABB over BBAA, the substrate ring deleted, the `fg` label deleted, the met4
+join of the bottom bank deleted (two plates with their top unnamed), and maps that drop the option, name 1:4,
+lack the plate list, list no plate, drop one plate, misplace one by 2 nm (1 nm passes), swap its nets, give a
+stale L, or hold a garbled option, plate list, box, net pair, device or W. `tests/test_layout_check_fg.py` runs
+them.
 
 ### Repeated shapes
 
@@ -600,7 +723,7 @@ box on another layer or in another cell, and a label or an instance moved by one
 
 | folder | contents |
 |---|---|
-| `satprim/` | `tech.py` (layers and rule values), `devices/`, `matching/` (guard rings, the common-centroid generator, the placement map reader), `cells/`, `check/` (the layout check), `analysis/` |
+| `satprim/` | `tech.py` (layers and rule values), `devices/`, `matching/` (guard rings, the common-centroid generator, the placement map reader), `cells/`, `check/` (the layout check and the plate check), `analysis/` |
 | `xschem/` | schematics, symbols and testbenches |
 | `signoff/` | one configuration per design, the locked limits and `pending` |
 | `tests/` | pytest; `tests/cases/` holds inputs that we generate, `tests/fixtures/` excerpts of kit files |
