@@ -47,8 +47,10 @@ RISER = 0.3               # width of a vertical met2 output riser
 # A drain landing of the floating-gate array: a met1 pad at the gate end of the drain strip, two vias across it,
 # a met2 pad and two via2. The pad reaches over the unit's own gate, because the neighbour across the unit gap
 # may be the other A of the row with its landing facing this one. Offsets are from the drain strip's centre.
-LANDING_INWARD = 0.37     # met1 pad edge over the gate, m1.2 clear of the source strip at the shortest gate
-LANDING_OUTWARD = 0.21    # met1 pad edge toward the unit gap
+LANDING_WIDTH = round(2 * rule("via.1a") + rule("via.2") + 2 * rule("via.4a"), 3)
+# Inner edge m1.2 clear of the unit's source strip at the shortest gate
+LANDING_INWARD = round(pfet.KIND.l_min + pfet.COLUMN - pfet.STRIP / 2 - rule("m1.2"), 3)
+LANDING_OUTWARD = round(LANDING_WIDTH - LANDING_INWARD, 3)
 LANDING_REACH = round(pfet.HEAD_GAP - rule("m1.5") - rule("m1.2"), 3)  # strip end past the diff, m1.2 short of the gate bar
 LANDING_HEIGHT = round(rule("via.1a") + 2 * rule("via.5a"), 3)
 LANDING_MET2_HEIGHT = round(rule("via2.1a") + 2 * rule("via2.5"), 3)
@@ -137,15 +139,15 @@ def land_drain(cell, strip, diff, gate_up):
         via_left = round(centre + offset - size / 2, 3)
         geo.box(cell, "via", via_left, via_low, round(via_left + size, 3), round(via_low + size, 3))
 
-    height = round(via_low + size / 2, 3)
-    pad_low = round(height - LANDING_MET2_HEIGHT / 2, 3)
+    level = round(via_low + size / 2, 3)
+    pad_low = round(level - LANDING_MET2_HEIGHT / 2, 3)
     geo.box(cell, "met2", round(centre - LANDING_MET2_WIDTH / 2, 3), pad_low, round(centre + LANDING_MET2_WIDTH / 2, 3),
             round(pad_low + LANDING_MET2_HEIGHT, 3))
     size, space = rule("via2.1a"), rule("via2.2")
+    via_low = round(level - size / 2, 3)
     landed = []
     for offset in (-(size + space) / 2, (size + space) / 2):
         via_left = round(centre + offset - size / 2, 3)
-        via_low = round(height - size / 2, 3)
         landed.append(geo.box(cell, "via2", via_left, via_low, round(via_left + size, 3), round(via_low + size, 3)))
     return landed
 
