@@ -26,7 +26,9 @@ VIA_STEP = round(rule("via.1a") + rule("via.2"), 3)
 UPPER_STEP = round(rule("via2.1a") + rule("via2.2"), 3)
 UPPER_SPAN = round(UPPER_STEP + rule("via2.1a"), 3)
 ISLAND_ENCLOSURE = rule("via3.5")
-STACK_MET4_HALF_WIDTH = 0.4
+
+# met4 straps between the banks' top plates
+JOIN_HALF_WIDTH = 0.4
 
 
 def stack(cell, x, y):
@@ -40,8 +42,8 @@ def stack(cell, x, y):
     geo.box(cell, "met2", round(x - pad_half_width, 3), round(y - pad_half_height, 3), round(x + pad_half_width, 3),
             round(y + pad_half_height, 3))
 
-    for name in ("via2", "via3"):
-        size = rule(f"{name}.1a") if name == "via2" else rule("via3.1")
+    # via3 stands on via2, both 0.2 um
+    for name, size in (("via2", rule("via2.1a")), ("via3", rule("via3.1"))):
         for offset in (-UPPER_STEP / 2, UPPER_STEP / 2):
             left = round(x + offset - size / 2, 3)
             geo.box(cell, name, left, round(y - size / 2, 3), round(left + size, 3), round(y + size / 2, 3))
@@ -83,8 +85,8 @@ def draw(layout, name=NAME):
     # Each bank's met4 joined to the next, through the island across the gap
     for lower, upper in zip(tops, tops[1:]):
         overlap = rule("m4.1")
-        geo.box(top, "met4", round(x - STACK_MET4_HALF_WIDTH, 3), round(lower.top - overlap, 3),
-                round(x + STACK_MET4_HALF_WIDTH, 3), round(upper.bottom + overlap, 3))
+        geo.box(top, "met4", round(x - JOIN_HALF_WIDTH, 3), round(lower.top - overlap, 3),
+                round(x + JOIN_HALF_WIDTH, 3), round(upper.bottom + overlap, 3))
 
     # The in plate: one met3 piece inside the n-well ring, open around the island
     width = nwell_ring.width
