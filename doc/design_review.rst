@@ -421,7 +421,10 @@ cut-off pfet, an nfet reset switch and the project's cascode sink. None of the s
      - serious
      - Every QFG bench adds 100 GOhm from ``qfg`` to its target, standing for the charge that the reset
        leaves, and sets abstol = 1e-16.
-     - ``mirror_fg``'s charge network is 10 pS in all with abstol = 1e-16, and
+     - ``mirror_fg``'s charge network is 100 pS in all with abstol = 1e-16, and
        ``tests/test_trapped_charge.py`` holds its V(in) within 1 mV between gmin of 1e-12 and 1e-15 at
-       every corner. Not built yet: ``mirror_qfg`` and ``mirror_bdqfg``, with a test that each QFG figure
+       every corner. At 10 pS the schematic was resolved, but on the extracted netlist ngspice left 46 fA
+       unbalanced at ``fg`` (its wiring has resistors of 2.8 milliohm) and V(in) came out 3.4 to 11.4 mV
+       off. The own row ``vin_match`` of ``signoff/mirror_fg.toml`` now holds V(in) after extraction within
+       5 mV of ``mirror_gd``'s. Not built yet: ``mirror_qfg`` and ``mirror_bdqfg``, with a test that each QFG figure
        moves by under 1 mV between gmin of 1e-12 and 1e-15, and ``qfg_offset_mv`` at every corner.

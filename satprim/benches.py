@@ -19,9 +19,10 @@ FREF = 1e3
 COUPLING = 8 * 16.4 * 20.15 * 2e-15
 GATE = 3.21e-12
 
-# Conductance of the charge network in all, in S. Its corner sits near 0.2 Hz, and ngspice resolves the DC of
-# fg with abstol = 1e-16 at this level.
-NETWORK = 10e-12
+# Conductance of the charge network in all, in S, with its corner near 1.9 Hz. At 10 pS ngspice left up to
+# 46 fA unbalanced at fg on the extracted netlist, whose fg wiring holds resistors of a few milliohms, and
+# V(in) came out up to 11 mV off; at 100 pS the same residue moves V(in) by under 1 mV.
+NETWORK = 100e-12
 
 # Where the symbol's fg pin lands with the instance at (400, -200)
 FG_PIN = (320, -180)
@@ -49,8 +50,9 @@ def resistances():
     return 1 / (NETWORK * COUPLING / total), 1 / (NETWORK * GATE / total)
 
 
-def read_charge(path=TRAPPED_CHARGE, cell="mirror_fg"):
-    """The solved trapped-charge currents of a cell: {process_index: [(temp, amperes), ...]}."""
+def read_charge(path=TRAPPED_CHARGE, cell="mirror_fg", field="current"):
+    """One solved figure of a cell's trapped-charge table by process and temperature:
+    {process_index: [(temp, value), ...]}. field is "current" (A out of fg) or "vin_gd_mv"."""
     path = Path(path)
     if not path.is_file():
         raise FileNotFoundError(f"{path} is missing; run python -m satprim.analysis.trapped_charge")
@@ -61,28 +63,29 @@ def read_charge(path=TRAPPED_CHARGE, cell="mirror_fg"):
     table = {}
     for name, corner in corners.items():
         try:
-            index, temp, current = int(corner["process_index"]), float(corner["temp"]), float(corner["current"])
+            index, temp, value = int(corner["process_index"]), float(corner["temp"]), float(corner[field])
         except (KeyError, TypeError, ValueError):
-            raise ValueError(f"{path}: corner {name} of {cell} is not a process_index, temp and current") from None
-        table.setdefault(index, []).append((temp, current))
+            raise ValueError(f"{path}: corner {name} of {cell} is not a process_index, temp and {field}") from None
+        table.setdefault(index, []).append((temp, value))
     if sorted(table) != [-1, 0, 1]:
-        raise ValueError(f"{path}: {cell} has currents for process indices {sorted(table)}, not -1, 0 and 1")
+        raise ValueError(f"{path}: {cell} has {field} for process indices {sorted(table)}, not -1, 0 and 1")
     return {index: sorted(points) for index, points in table.items()}
 
 
-def trap_expression(table):
-    """A B-source expression for the current drawn out of fg: linear in temperature between the solved
-    corners of the process that process_index names."""
+def corner_expression(table, scale=1.0):
+    """A B-source expression of a per-corner value: linear in temperature between the solved corners of the
+    process that process_index names."""
     def by_temp(points):
-        pairs = ", ".join(f"{temp:g}, {current:.6e}" for temp, current in points)
-        return f"pwl(temper, {pairs})" if len(points) > 1 else f"{points[0][1]:.6e}"
+        pairs = ", ".join(f"{temp:g}, {value * scale:.6e}" for temp, value in points)
+        return f"pwl(temper, {pairs})" if len(points) > 1 else f"{points[0][1] * scale:.6e}"
 
     return (f"({{process_index}} < -0.5) ? {by_temp(table[-1])} : "
             f"(({{process_index}} > 0.5) ? {by_temp(table[1])} : {by_temp(table[0])})")
 
 
-def network(cell, trap):
-    """SPICE lines of a cell's charge network; trap is the current line's value (an expression or a number)."""
+def network(cell, tables):
+    """SPICE lines of a cell's charge network, with the trapped charge and mirror_gd's V(in) of each corner
+    from tables ({"current": ..., "vin_gd_mv": ...})."""
     if not cell.charge:
         return ""
     to_in, to_vdd = resistances()
@@ -90,22 +93,26 @@ def network(cell, trap):
             f"Rfg_in fg in {to_in:.4g}\n"
             f"Rfg_vdd fg vdd {to_vdd:.4g}\n"
             f"* trapped charge, solved per corner so that V(in) is mirror_gd's\n"
-            f"{trap}\n")
+            f"Btrap fg 0 I = {corner_expression(tables['current'])}\n"
+            f"* mirror_gd's V(in) at the same corner, for the dc bench to compare\n"
+            f"Bvin_gd vin_gd 0 V = {corner_expression(tables['vin_gd_mv'], 1e-3)}\n")
 
 
-def trap_line(table):
-    return f"Btrap fg 0 I = {trap_expression(table)}"
+CHECKS = """let vin_gap_mv = 1e3*abs(v(in) - v(vin_gd))
+print vin_gap_mv
+"""
 
 
-def schematic(cell, bench, table=None):
+def schematic(cell, bench, tables=None):
     text = (TEMPLATES / f"{bench}.sch.in").read_text()
     pins = "\n".join(f"C {{devices/lab_pin.sym}} {x} {y} 0 0 {{name=l_{net} sig_type=std_logic lab={net}}}"
                      for net, x, y in cell.pins)
-    lines = network(cell, trap_line(table) if cell.charge else "")
-    # xschem reads braces in a property as its own, so the B-source's are escaped
+    lines = network(cell, tables)
+    # xschem reads braces in a property as its own, so the B-sources' are escaped
     lines = lines.replace("{", "\\{").replace("}", "\\}")
     text = (text.replace("@CELL@", cell.name).replace("@PINS@\n", pins + "\n" if pins else "")
-            .replace("@NETWORK@", lines).replace("@GATE@", cell.gate).replace("@FREF@", f"{FREF:g}"))
+            .replace("@NETWORK@", lines).replace("@CHECKS@\n", CHECKS if cell.charge else "")
+            .replace("@GATE@", cell.gate).replace("@FREF@", f"{FREF:g}"))
     note = f"T {{{HEADER}}} 80 -500 0 0 0.3 0.3 {{}}\n"
     return text.rstrip("\n") + "\n" + note
 
@@ -113,10 +120,12 @@ def schematic(cell, bench, table=None):
 def write(folder=ROOT / "xschem", charge=TRAPPED_CHARGE):
     written = []
     for cell in CELLS.values():
-        table = read_charge(charge, cell.name) if cell.charge else None
+        tables = None
+        if cell.charge:
+            tables = {field: read_charge(charge, cell.name, field) for field in ("current", "vin_gd_mv")}
         for bench in BENCHES:
             path = Path(folder) / f"tb_{cell.name}_{bench}.sch"
-            path.write_text(schematic(cell, bench, table))
+            path.write_text(schematic(cell, bench, tables))
             written.append(path)
     return written
 

@@ -1,5 +1,6 @@
 """The mirror benches' own measurements, run on stand-in cells whose figures are known by hand."""
 
+import json
 import math
 from pathlib import Path
 
@@ -168,3 +169,15 @@ def test_floating_gate_bench_by_hand(tmp_path):
     # One pole at in, where the plate in series with the gate adds to the 1.6 pF
     series = 5.2e-12 * 3.2e-12 / (5.2e-12 + 3.2e-12)
     assert figures["bw_mhz"] == pytest.approx(1 / (2 * math.pi * 10e3 * (1.6e-12 + series)) / 1e6, rel=0.01)
+
+
+def test_floating_gate_vin_gap_by_hand(tmp_path):
+    # The stand-in holds in at 1 V - 10 uA x 10 kOhm; the bench compares it with mirror_gd's V(in) at tt
+    netlist = tmp_path / "mirror_fg.spice"
+    netlist.write_text(FLOATING)
+    bench = ROOT / "build/bench/tb_mirror_fg_dc.spice"
+    body = ".param process_index=0\n" + ngspice.bench_body(bench, netlist)
+    figures = ngspice.simulate(body, ["vin_mv", "vin_gap_mv"], include=[netlist], options="reltol=1e-6 abstol=1e-16")
+    target = json.loads((ROOT / "xschem/trapped_charge.json").read_text())["mirror_fg"]["corners"]["tt"]["vin_gd_mv"]
+    assert figures["vin_mv"] == pytest.approx(900.0, rel=1e-6)
+    assert figures["vin_gap_mv"] == pytest.approx(900.0 - target, rel=1e-4)

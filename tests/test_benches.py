@@ -27,10 +27,11 @@ def test_network_divides_as_the_capacitances():
 
 def test_expression_picks_each_process():
     table = {-1: [(-40, 1e-12), (125, 2e-12)], 0: [(-40, 3e-12), (27, 4e-12), (125, 5e-12)], 1: [(-40, 6e-12), (125, 7e-12)]}
-    text = benches.trap_expression(table)
+    text = benches.corner_expression(table)
     assert text.startswith("({process_index} < -0.5) ? pwl(temper, -40, 1.000000e-12, 125, 2.000000e-12)")
     assert "(({process_index} > 0.5) ? pwl(temper, -40, 6.000000e-12, 125, 7.000000e-12)" in text
     assert text.endswith("pwl(temper, -40, 3.000000e-12, 27, 4.000000e-12, 125, 5.000000e-12))")
+    assert "pwl(temper, -40, 3.000000e-15, 27" in benches.corner_expression(table, 1e-3)
 
 
 def test_missing_table_fails(tmp_path):

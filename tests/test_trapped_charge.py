@@ -67,7 +67,7 @@ def test_the_bench_holds_one_trapped_charge_source():
 
 
 def test_fg_is_resolved_whatever_gmin():
-    # The network's 10 pS, and not the solver's gmin, must set the DC of fg
+    # The network's 100 pS, and not the solver's gmin, must set the DC of fg
     corners = charge.corners()
     options = charge.options()
 

@@ -314,10 +314,12 @@ C {devices/lab_pin.sym} 1060 230 1 0 {name=l82 sig_type=std_logic lab=0}
 C {devices/lab_pin.sym} 1060 200 0 1 {name=l83 sig_type=std_logic lab=0}
 C {devices/code_shown.sym} 600 -40 0 0 {name=control only_toplevel=false value=".param vdd=1.0
 * charge network of fg, divided as the coupling and gate capacitances
-Rfg_in fg in 1.607e+11
-Rfg_vdd fg vdd 2.647e+11
+Rfg_in fg in 1.607e+10
+Rfg_vdd fg vdd 2.647e+10
 * trapped charge, solved per corner so that V(in) is mirror_gd's
-Btrap fg 0 I = (\{process_index\} < -0.5) ? pwl(temper, -40, 3.040465e-12, 125, 2.064395e-12) : ((\{process_index\} > 0.5) ? pwl(temper, -40, 2.463590e-12, 125, 1.489174e-12) : pwl(temper, -40, 2.749814e-12, 27, 2.352347e-12, 125, 1.774917e-12))
+Btrap fg 0 I = (\{process_index\} < -0.5) ? pwl(temper, -40, 3.040465e-11, 125, 2.064395e-11) : ((\{process_index\} > 0.5) ? pwl(temper, -40, 2.463590e-11, 125, 1.489158e-11) : pwl(temper, -40, 2.749814e-11, 27, 2.352347e-11, 125, 1.774914e-11))
+* mirror_gd's V(in) at the same corner, for the dc bench to compare
+Bvin_gd vin_gd 0 V = (\{process_index\} < -0.5) ? pwl(temper, -40, 1.951889e-01, 125, 4.535544e-01) : ((\{process_index\} > 0.5) ? pwl(temper, -40, 3.478877e-01, 125, 6.058138e-01) : pwl(temper, -40, 2.721241e-01, 27, 3.773338e-01, 125, 5.301790e-01))
 .control
 set num_threads=1
 

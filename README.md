@@ -738,14 +738,16 @@ templates and run the generator. Each deck feeds the cell from `{vdd}`, runs one
 `k` is \|v(gate) / v(in)\|, where the gate net is `in` for `mirror_gd` (so k = 1) and `fg` for
 `mirror_fg`. The decks read nets only, because extraction renumbers every device.
 
-`mirror_fg`'s copies add the charge network of `fg`, which the cell does not hold: 161 GOhm from `fg` to `in`
-and 265 GOhm from `fg` to `vdd` (10 pS in all, divided as the 5.29 pF of plates and the 3.21 pF of gate
-capacitance at tt), and a trapped-charge current out of `fg`. `python -m satprim.analysis.trapped_charge`
+`mirror_fg`'s copies add the charge network of `fg`, which the cell does not hold: 16.1 GOhm from `fg` to
+`in` and 26.5 GOhm from `fg` to `vdd` (100 pS in all, divided as the 5.29 pF of plates and the 3.21 pF of
+gate capacitance at tt), and a trapped-charge current out of `fg`. `python -m satprim.analysis.trapped_charge`
 (or `make trapped-charge`) solves that current at each sign-off corner on the schematic netlists, so that
 V(in) equals `mirror_gd`'s V(in) at Vout = 0.4 V, and writes `xschem/trapped_charge.json`. The generator
 turns the table into a B-source that picks the current by `process_index` and, linearly, by temperature, so
-every run of a corner holds the same current. `[spice] options` of `signoff/mirror_fg.toml` sets
-abstol = 1e-16, because the network's currents are a few pA.
+every run of a corner holds the same current. The `dc` copy also prints `vin_gap_mv`, the distance of V(in)
+from `mirror_gd`'s schematic V(in) at the same corner, which our own row `vin_match` holds to 5 mV after
+extraction. `[spice] options` of `signoff/mirror_fg.toml` sets abstol = 1e-16, because the network's
+currents are tens of pA.
 
 ## Layout
 
