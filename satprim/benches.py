@@ -52,7 +52,7 @@ def resistances():
 
 def read_charge(path=TRAPPED_CHARGE, cell="mirror_fg", field="current"):
     """One solved figure of a cell's trapped-charge table by process and temperature:
-    {process_index: [(temp, value), ...]}. field is "current" (A out of fg) or "vin_gd_mv"."""
+    {process_index: [(temp, value), ...]}. field is "current" (A out of fg) or "vsg_gd_mv"."""
     path = Path(path)
     if not path.is_file():
         raise FileNotFoundError(f"{path} is missing; run python -m satprim.analysis.trapped_charge")
@@ -85,7 +85,7 @@ def corner_expression(table, scale=1.0):
 
 def network(cell, tables):
     """SPICE lines of a cell's charge network, with the trapped charge and mirror_gd's V(in) of each corner
-    from tables ({"current": ..., "vin_gd_mv": ...})."""
+    from tables ({"current": ..., "vsg_gd_mv": ...})."""
     if not cell.charge:
         return ""
     to_in, to_vdd = resistances()
@@ -94,8 +94,8 @@ def network(cell, tables):
             f"Rfg_vdd fg vdd {to_vdd:.4g}\n"
             f"* trapped charge, solved per corner so that V(in) is mirror_gd's\n"
             f"Btrap fg 0 I = {corner_expression(tables['current'])}\n"
-            f"* mirror_gd's V(in) at the same corner, for the dc bench to compare\n"
-            f"Bvin_gd vin_gd 0 V = {corner_expression(tables['vin_gd_mv'], 1e-3)}\n")
+            f"* mirror_gd's V(in) at the same corner, from its Vsg, so that it follows the supply\n"
+            f"Bvin_gd vin_gd 0 V = v(vdd) - ({corner_expression(tables['vsg_gd_mv'], 1e-3)})\n")
 
 
 CHECKS = """let vin_gap_mv = 1e3*abs(v(in) - v(vin_gd))
@@ -122,7 +122,7 @@ def write(folder=ROOT / "xschem", charge=TRAPPED_CHARGE):
     for cell in CELLS.values():
         tables = None
         if cell.charge:
-            tables = {field: read_charge(charge, cell.name, field) for field in ("current", "vin_gd_mv")}
+            tables = {field: read_charge(charge, cell.name, field) for field in ("current", "vsg_gd_mv")}
         for bench in BENCHES:
             path = Path(folder) / f"tb_{cell.name}_{bench}.sch"
             path.write_text(schematic(cell, bench, tables))

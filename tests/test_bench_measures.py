@@ -178,6 +178,7 @@ def test_floating_gate_vin_gap_by_hand(tmp_path):
     bench = ROOT / "build/bench/tb_mirror_fg_dc.spice"
     body = ".param process_index=0\n" + ngspice.bench_body(bench, netlist)
     figures = ngspice.simulate(body, ["vin_mv", "vin_gap_mv"], include=[netlist], options="reltol=1e-6 abstol=1e-16")
-    target = json.loads((ROOT / "xschem/trapped_charge.json").read_text())["mirror_fg"]["corners"]["tt"]["vin_gd_mv"]
+    # The bench's supply is 1.0 V, so mirror_gd's V(in) is 1000 mV less its Vsg at tt
+    target = 1e3 - json.loads((ROOT / "xschem/trapped_charge.json").read_text())["mirror_fg"]["corners"]["tt"]["vsg_gd_mv"]
     assert figures["vin_mv"] == pytest.approx(900.0, rel=1e-6)
     assert figures["vin_gap_mv"] == pytest.approx(900.0 - target, rel=1e-4)

@@ -318,8 +318,8 @@ Rfg_in fg in 1.607e+10
 Rfg_vdd fg vdd 2.647e+10
 * trapped charge, solved per corner so that V(in) is mirror_gd's
 Btrap fg 0 I = (\{process_index\} < -0.5) ? pwl(temper, -40, 3.040465e-11, 125, 2.064395e-11) : ((\{process_index\} > 0.5) ? pwl(temper, -40, 2.463590e-11, 125, 1.489158e-11) : pwl(temper, -40, 2.749814e-11, 27, 2.352347e-11, 125, 1.774914e-11))
-* mirror_gd's V(in) at the same corner, for the dc bench to compare
-Bvin_gd vin_gd 0 V = (\{process_index\} < -0.5) ? pwl(temper, -40, 1.951889e-01, 125, 4.535544e-01) : ((\{process_index\} > 0.5) ? pwl(temper, -40, 3.478877e-01, 125, 6.058138e-01) : pwl(temper, -40, 2.721241e-01, 27, 3.773338e-01, 125, 5.301790e-01))
+* mirror_gd's V(in) at the same corner, from its Vsg, so that it follows the supply
+Bvin_gd vin_gd 0 V = v(vdd) - ((\{process_index\} < -0.5) ? pwl(temper, -40, 8.048111e-01, 125, 5.464456e-01) : ((\{process_index\} > 0.5) ? pwl(temper, -40, 6.521123e-01, 125, 3.941862e-01) : pwl(temper, -40, 7.278759e-01, 27, 6.226662e-01, 125, 4.698210e-01)))
 .control
 set num_threads=1
 

@@ -97,8 +97,9 @@ def solve(corner, spice_options):
             break
     current, reached = points[-1]
     gap(reached, target, corner["name"])
-    return {"process_index": corner["params"]["process_index"], "temp": corner["temp"], "current": current,
-            "vin_mv": round(reached, 4), "vin_gd_mv": round(target, 4)}
+    return {"process_index": corner["params"]["process_index"], "temp": corner["temp"], "vdd": corner["vdd"],
+            "current": current, "vin_mv": round(reached, 4), "vin_gd_mv": round(target, 4),
+            "vsg_gd_mv": round(1e3 * corner["vdd"] - target, 4)}
 
 
 def gap(vin, vin_gd, name, bound=BOUND_MV):

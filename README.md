@@ -745,8 +745,8 @@ gate capacitance at tt), and a trapped-charge current out of `fg`. `python -m sa
 V(in) equals `mirror_gd`'s V(in) at Vout = 0.4 V, and writes `xschem/trapped_charge.json`. The generator
 turns the table into a B-source that picks the current by `process_index` and, linearly, by temperature, so
 every run of a corner holds the same current. The `dc` copy also prints `vin_gap_mv`, the distance of V(in)
-from `mirror_gd`'s schematic V(in) at the same corner, which our own row `vin_match` holds to 5 mV after
-extraction. `[spice] options` of `signoff/mirror_fg.toml` sets abstol = 1e-16, because the network's
+from `mirror_gd`'s schematic V(in) at the same corner (the supply less `mirror_gd`'s Vsg, so that it follows
+the supply in the crossings at 0.9 V), which our own row `vin_match` holds to 5 mV after extraction. `[spice] options` of `signoff/mirror_fg.toml` sets abstol = 1e-16, because the network's
 currents are tens of pA.
 
 ## Layout

@@ -15,7 +15,7 @@ These are the cells that `make crossings` runs. A cell can be run on its own (`m
 | cell | configuration | benches | in this run |
 |---|---|---|---|
 | mirror_gd | `signoff/mirror_gd.toml` | `dc`, `sink` | yes |
-| mirror_fg | `signoff/mirror_fg.toml` | `dc`, `sink` | no |
+| mirror_fg | `signoff/mirror_fg.toml` | `dc`, `sink` | yes |
 
 Each deck is composed like a sign-off deck: the kit's section for the fet corner with its resistor and capacitor files swapped for those of the crossing, the scaled netlist and the bench's own lines. The bench sets `.param vdd` itself, so the crossing's `.param vdd` is placed after the bench, because ngspice takes the last value given to a parameter (`tests/test_crossings.py` runs such a deck and reads the supply back). The decks, their logs and the scaled netlists are in `build/crossings/CELL/`.
 
@@ -29,8 +29,8 @@ The MIM capacitor (capm) is a device, not wiring. Magic writes it as a `sky130_f
 
 The OpenRCX rule decks (`$PDK_ROOT/sky130A/libs.tech/openlane/rules.openrcx.sky130A.{min,nom,max}.magic`, the set fitted to Magic) hold each wire's resistance and its coupling and fringe capacitance per width and spacing, but no contact resistance. The kit has no min or max Magic tech file, but the extract section of `$PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech` holds a low variant (lrlc) and a high variant (hrhc) beside the typical one, contacts included. Both are read. The extreme ratios of each layer drawn by the cells of this run are below. Note that the kit's capacitance corners are not in order entry by entry, which is why the C factors spread this far:
 
-- in `rules.openrcx.sky130A.{min,nom,max}.magic`, 749 of 787 capacitance entries are above nominal in the min set and 0 below it in the max set
-- in `sky130A.tech (lrlc), (), (hrhc)`, 1 of 45 capacitance entries are above nominal in the min set and 2 below it in the max set
+- in `rules.openrcx.sky130A.{min,nom,max}.magic`, 1281 of 1332 capacitance entries are above nominal in the min set and 0 below it in the max set
+- in `sky130A.tech (lrlc), (), (hrhc)`, 1 of 80 capacitance entries are above nominal in the min set and 4 below it in the max set
 
 | layer | read from | R min/nom | R max/nom | C min/nom | C max/nom |
 |---|---|---:|---:|---:|---:|
@@ -40,9 +40,15 @@ The OpenRCX rule decks (`$PDK_ROOT/sky130A/libs.tech/openlane/rules.openrcx.sky1
 | met1 | `sky130A.tech (lrlc), (), (hrhc)` | 0.840 | 1.160 | 0.676 | 1.883 |
 | met2 | `rules.openrcx.sky130A.{min,nom,max}.magic` | 0.840 | 1.160 | 0.847 | 2.184 |
 | met2 | `sky130A.tech (lrlc), (), (hrhc)` | 0.840 | 1.160 | 0.601 | 2.338 |
+| met3 | `rules.openrcx.sky130A.{min,nom,max}.magic` | 0.809 | 1.191 | 0.999 | 3.064 |
+| met3 | `sky130A.tech (lrlc), (), (hrhc)` | 0.809 | 1.191 | 0.690 | 1.520 |
+| met4 | `rules.openrcx.sky130A.{min,nom,max}.magic` | 0.809 | 1.191 | 0.876 | 2.324 |
+| met4 | `sky130A.tech (lrlc), (), (hrhc)` | 0.809 | 1.191 | 0.571 | 2.273 |
 | licon | `sky130A.tech (lrlc), (), (hrhc)` | 0.342 | 1.658 |  |  |
 | mcon | `sky130A.tech (lrlc), (), (hrhc)` | 0.172 | 2.473 |  |  |
 | via1 | `sky130A.tech (lrlc), (), (hrhc)` | 0.444 | 3.333 |  |  |
+| via2 | `sky130A.tech (lrlc), (), (hrhc)` | 0.147 | 2.346 |  |  |
+| via3 | `sky130A.tech (lrlc), (), (hrhc)` | 0.147 | 3.333 |  |  |
 
 ## mirror_gd
 
@@ -62,7 +68,8 @@ The OpenRCX rule decks (`$PDK_ROOT/sky130A/libs.tech/openlane/rules.openrcx.sky1
 | dc | copy_error_pct | 2.3315 | copy_error | at most 3 % | met |
 | dc | ratio_pct | 98.868 | | | |
 | dc | idd_ua | 19.887 | supply_current | at most 22 uA | met |
-| dc | rin_kohm | 7.8424 | | | |
+| dc | vin_mv | 95.09 | | | |
+| dc | rin_dc_kohm | 7.8424 | | | |
 | sink | copy_error_pct | 9.9419 | sink_copy_error | at most 3 % | **missed** |
 | sink | vin_min_mv | 101.36 | | | |
 | sink | vin_mv | 101.36 | | | |
@@ -74,7 +81,8 @@ The OpenRCX rule decks (`$PDK_ROOT/sky130A/libs.tech/openlane/rules.openrcx.sky1
 | dc | copy_error_pct | 1.2218 | copy_error | at most 3 % | met |
 | dc | ratio_pct | 100.55 | | | |
 | dc | idd_ua | 20.055 | supply_current | at most 22 uA | met |
-| dc | rin_kohm | 12.154 | | | |
+| dc | vin_mv | 503.24 | | | |
+| dc | rin_dc_kohm | 12.154 | | | |
 | sink | copy_error_pct | 1.3134 | sink_copy_error | at most 3 % | met |
 | sink | vin_min_mv | 503.35 | | | |
 | sink | vin_mv | 503.35 | | | |
@@ -86,7 +94,8 @@ The OpenRCX rule decks (`$PDK_ROOT/sky130A/libs.tech/openlane/rules.openrcx.sky1
 | dc | copy_error_pct | 1.6093 | copy_error | at most 3 % | met |
 | dc | ratio_pct | 99.266 | | | |
 | dc | idd_ua | 19.927 | supply_current | at most 22 uA | met |
-| dc | rin_kohm | 7.8425 | | | |
+| dc | vin_mv | 195.09 | | | |
+| dc | rin_dc_kohm | 7.8425 | | | |
 | sink | copy_error_pct | 2.3921 | sink_copy_error | at most 3 % | met |
 | sink | vin_min_mv | 195.71 | | | |
 | sink | vin_mv | 195.71 | | | |
@@ -94,3 +103,60 @@ The OpenRCX rule decks (`$PDK_ROOT/sky130A/libs.tech/openlane/rules.openrcx.sky1
 These figures of `mirror_gd` miss their rows:
 
 - copy_error_pct of bench sink at ss_cold_lowrc_0v9 is 9.9419 %, against at most 3 % (sink_copy_error)
+
+## mirror_fg
+
+`mirror_fg` is the floating-gate pMOS 1:1 mirror, whose gates share one node `fg` that cap_mim_m3_1 plates couple from `in`. Its GDS draws its wiring on `li1`, `met1`, `met2`, `met3` and `met4`, with the contacts `licon`, `mcon`, `via1`, `via2` and `via3`. The extraction (`build/extracted/mirror_fg.spice`) holds 5449 wiring resistors and 40 wiring capacitors. The low side scales them by 0.147 (R) and 0.571 (C), and the high side by 3.333 and 3.064, set by these numbers:
+
+| factor | value | layer | read from | entry | corner value | nominal value |
+|---|---:|---|---|---|---:|---:|
+| R low | 0.147 | via2 | `sky130A.tech (lrlc), (), (hrhc)` | contact m3c | 500 | 3410 |
+| C low | 0.571 | met4 | `sky130A.tech (lrlc), (), (hrhc)` | defaultsidewall allm4 metal4 | 53.7 | 94 |
+| R high | 3.333 | via1 | `sky130A.tech (lrlc), (), (hrhc)` | contact m2c | 15000 | 4500 |
+| C high | 3.064 | met3 | `rules.openrcx.sky130A.{min,nom,max}.magic` | Metal 4 OVER 0, width 0.3, distance 0.3, coupling | 0.00060575 | 0.000197669 |
+
+### mirror_fg at ss_cold_lowrc_0v9
+
+| bench | figure | value | row | limit | verdict |
+|---|---|---:|---|---|---|
+| dc | copy_error_pct | 2.3308 | copy_error | at most 3 %, stretch | met |
+| dc | ratio_pct | 98.868 | | | |
+| dc | idd_ua | 19.887 | supply_current | at most 22 uA, stretch | met |
+| dc | vin_mv | 95.485 | | | |
+| dc | vin_gap_mv | 0.29656 | vin_match | at most 5 mV | met |
+| dc | rin_dc_kohm | 12.614 | | | |
+| sink | copy_error_pct | 9.1518 | sink_copy_error | at most 3 % | **missed** |
+| sink | vin_min_mv | 104.52 | | | |
+| sink | vin_mv | 104.52 | | | |
+
+### mirror_fg at ff_hot_highrc_0v9
+
+| bench | figure | value | row | limit | verdict |
+|---|---|---:|---|---|---|
+| dc | copy_error_pct | 1.238 | copy_error | at most 3 %, stretch | met |
+| dc | ratio_pct | 100.53 | | | |
+| dc | idd_ua | 20.053 | supply_current | at most 22 uA, stretch | met |
+| dc | vin_mv | 501.61 | | | |
+| dc | vin_gap_mv | 4.2067 | vin_match | at most 5 mV | met |
+| dc | rin_dc_kohm | 19.426 | | | |
+| sink | copy_error_pct | 1.3305 | sink_copy_error | at most 3 % | met |
+| sink | vin_min_mv | 501.79 | | | |
+| sink | vin_mv | 501.79 | | | |
+
+### mirror_fg at ss_cold_lowrc_1v0
+
+| bench | figure | value | row | limit | verdict |
+|---|---|---:|---|---|---|
+| dc | copy_error_pct | 1.6071 | copy_error | at most 3 %, stretch | met |
+| dc | ratio_pct | 99.269 | | | |
+| dc | idd_ua | 19.927 | supply_current | at most 22 uA, stretch | met |
+| dc | vin_mv | 195.93 | | | |
+| dc | vin_gap_mv | 0.7407 | vin_match | at most 5 mV | met |
+| dc | rin_dc_kohm | 12.614 | | | |
+| sink | copy_error_pct | 2.3812 | sink_copy_error | at most 3 % | met |
+| sink | vin_min_mv | 196.93 | | | |
+| sink | vin_mv | 196.93 | | | |
+
+These figures of `mirror_fg` miss their rows:
+
+- copy_error_pct of bench sink at ss_cold_lowrc_0v9 is 9.1518 %, against at most 3 % (sink_copy_error)
