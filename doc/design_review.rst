@@ -82,9 +82,10 @@ First review
        the drawn units (4 x 20/5 um a device) without growing the cell. The first estimate of 7 pF and
        k = 0.86 was made at the first unit size and without the kit's density.
      - ``mirror_fg`` carries the plates: eight of 16.25 by 20 um (2600 um2 drawn, 5.29 pF in the kit's
-       model at tt), with k of 0.621 at tt against the hand figure of 0.621 in
-       ``tests/test_mirror_fg_hand.py``, and 0.575 (ff_hot) to 0.670 (ss_cold) over the corners in
-       ``signoff run signoff/mirror_fg.toml``, whose stretch ``area`` row holds the cell. The stretch
+       model at tt), with k of 0.621 at tt on the schematic netlist against the hand figure of 0.621 in
+       ``tests/test_mirror_fg_hand.py``, and 0.630 at tt and 0.587 (ff_hot) to 0.677 (ss_cold) over the
+       corners after extraction in ``signoff run signoff/mirror_fg.toml`` on 2026-12-25, whose stretch
+       ``area`` row holds the cell at 3710.2 um2. The stretch
        ``area`` rows of ``mirror_qfg`` and ``mirror_bdqfg``, k printed by their ``ac`` benches as
        \|v(qfg) / v(in)\| (SI-3), and k in the study table are not built yet.
    * - DR-7
