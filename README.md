@@ -421,8 +421,8 @@ box, W, L, and `fg` on `c0` and `in` on `c1`) and records `floating_gate` and th
 parameters.
 
 `signoff run signoff/mirror_fg.toml --only drc,lvs,pex` on 2026-12-25 passed DRC in both decks, LVS with 16
-devices and 5 ports and Magic's RC extraction (5449 resistors) in about 5 s. The spec rows wait for the
-benches, which are not built yet. These figures come from that run, from `signoff extract signoff/mirror_fg.toml
+devices and 5 ports and Magic's RC extraction (5449 resistors) in about 5 s. The whole run, with the benches
+(see "Testbenches" and `doc/mirror_fg.md`), ended SIGNOFF PASS on the same day. These figures come from that run, from `signoff extract signoff/mirror_fg.toml
 mirror_fg` on the same layout and, for the plates, from one ngspice .ac run of the kit's model at 1 MHz.
 
 | figure | value |
