@@ -3,7 +3,28 @@
 Each landing renews this table from a timed run on the session's machine. The budget is 60 minutes for
 `.ci/run` (120 minutes hard).
 
-## 2026-12-25, 8 cores, after the repair of the centroid vias, benches and sigma rows
+## 2026-12-25, 8 cores, after mirror_fg landed
+
+`bash .ci/run` on a fresh clone with an empty HOME took 4 min 15 s of wall time (723 % of one core), venv
+and package installation included. pytest, the layout check and the four sign-off runs run as parallel make
+targets. Each run below was then timed alone, once, with farm-bench on the built tree of that clone, the
+machine otherwise idle.
+
+| run | simulations | wall time |
+|---|---|---|
+| `signoff run signoff/devices.toml` | 35, DRC, LVS and extraction of 37 cells | 19 s |
+| `signoff run signoff/matching.toml` | 348, DRC, LVS and extraction of 49 cells (the five floating-gate centroid cells are new and have no bench) | 135 s |
+| `signoff run signoff/mirror_gd.toml` | 301 (dc, ac and sink at seven corners, dc at 40 mismatch samples at each of the seven), DRC, LVS and extraction of 1 cell, and two planted faults | 56 s |
+| `signoff run signoff/mirror_fg.toml` | 21 (dc, ac and sink at seven corners; no mismatch row), DRC, LVS and extraction of 1 cell | 38 s |
+| `make check-layout` | none; 53 arrays, pairs, ring cells and the plate check | 15 s |
+| pytest (1164 tests) | ngspice runs of the hand checks, the bench stand-ins, the trapped charge at every corner and the capacitor test's extraction | 92 s |
+| whole `.ci/run` | | 4 min 15 s |
+
+The whole run grew from 3 min 21 s by mirror_fg's sign-off and the 149 new tests, which run beside the
+matching run, the longest. A 2-core machine was not measured. `make crossings` is outside CI and took 51 s
+for both mirrors after `make`.
+
+## Earlier landing, 2026-12-25, 8 cores, after the repair of the centroid vias, benches and sigma rows
 
 `bash .ci/run` on a fresh clone with an empty HOME took 3 min 21 s of wall time (725 % of one core), venv
 and package installation included. pytest, the layout check and the sign-off runs run as parallel make
