@@ -5,7 +5,7 @@ Each landing renews this table from a timed run on the session's machine. The bu
 
 ## 2026-12-25, 8 cores, after mirror_fg landed
 
-`bash .ci/run` on a fresh clone with an empty HOME took 4 min 15 s of wall time (723 % of one core), venv
+`bash .ci/run` on a fresh clone with an empty HOME took 4 min 15 s of wall time (722 % of one core), venv
 and package installation included. pytest, the layout check and the four sign-off runs run as parallel make
 targets. Each run below was then timed alone, once, with farm-bench on the built tree of that clone, the
 machine otherwise idle.
