@@ -182,3 +182,70 @@ def test_floating_gate_vin_gap_by_hand(tmp_path):
     target = 1e3 - json.loads((ROOT / "xschem/trapped_charge.json").read_text())["mirror_fg"]["corners"]["tt"]["vsg_gd_mv"]
     assert figures["vin_mv"] == pytest.approx(900.0, rel=1e-6)
     assert figures["vin_gap_mv"] == pytest.approx(900.0 - target, rel=1e-4)
+
+
+# A linear quasi-floating stand-in: the tie {tie} S and the plate hold qfg, in couples into it through 5.2 pF
+# over 3.2 pF to vdd, and out copies 0.8e-4 S of V(vdd, qfg). The bench adds its own 100 GOhm from qfg to in.
+QUASI_FLOATING = """.subckt mirror_qfg vdd vss in out rst
+Rdrain in vdd 10k
+Ccouple in qfg 5.2p
+Cgate qfg vdd 3.2p
+Gtie qfg in qfg in {tie}
+Gcopy vdd out vdd qfg 0.8e-4
+Rout out vdd 2.5Meg
+Rrst rst 0 1Meg
+.ends
+"""
+
+
+@pytest.mark.parametrize("corner_hz", [10.0, 500.0])
+def test_quasi_floating_corner_and_reference_by_hand(corner_hz, tmp_path):
+    netlist = tmp_path / "mirror_qfg.spice"
+    total = 5.2e-12 + 3.2e-12
+    tie = 2 * math.pi * corner_hz * total - 1e-11
+    netlist.write_text(QUASI_FLOATING.format(tie=f"{tie:.6e}"))
+    bench = ROOT / "build/bench/tb_mirror_qfg_ac.spice"
+    figures = ngspice.simulate(ngspice.bench_body(bench, netlist), ["qfg_corner_hz", "fref", "k", "lf_gain"],
+                               include=[netlist], options="reltol=1e-6 abstol=1e-16")
+
+    # The tie and the bench's 100 GOhm over the whole gate capacitance; a decade above it, or 1 kHz
+    assert figures["qfg_corner_hz"] == pytest.approx(corner_hz, rel=0.01)
+    assert figures["fref"] == pytest.approx(max(1e3, 10 * corner_hz), rel=0.01)
+    # A decade above the corner the tie still lifts k by about a percent
+    k = 5.2 / (5.2 + 3.2)
+    assert figures["k"] == pytest.approx(k, rel=0.02)
+    assert figures["lf_gain"] == pytest.approx(0.8 * figures["k"], rel=1e-3)
+
+
+# The copy follows vdd through a 10 us RC, and in sits 100 mV under vdd at once
+SETTLING = """.subckt mirror_qfg vdd vss in out rst
+Rdiode in vdd 10k
+Rslow vdd slow {r}
+Cslow slow 0 1n
+Bcopy vdd out I = 10u * v(slow) / v(vdd) * (v(vdd) > 0.5 ? 1 : 0)
+Rrst rst 0 1Meg
+.ends
+"""
+
+
+def startup_figures(tmp_path, resistance):
+    netlist = tmp_path / "mirror_qfg.spice"
+    netlist.write_text(SETTLING.format(r=resistance))
+    bench = ROOT / "build/bench/tb_mirror_qfg_startup.spice"
+    return ngspice.run(ngspice.deck(ngspice.bench_body(bench, netlist), include=[netlist],
+                                    options="reltol=1e-6 abstol=1e-16"))
+
+
+def test_startup_by_hand(tmp_path):
+    output = startup_figures(tmp_path, "10k")
+    # After a ramp of T = 1 us into tau = 10 us the error is (tau / T) (exp(T / tau) - 1) exp(-t / tau)
+    tau, ramp = 10.0, 1.0
+    hand = tau * math.log(100 * tau / ramp * (math.exp(ramp / tau) - 1))
+    assert ngspice.figures(output, ["startup_us"])["startup_us"] == pytest.approx(hand, rel=0.005)
+
+
+def test_startup_that_never_settles_prints_no_figure(tmp_path):
+    output = startup_figures(tmp_path, "1Meg")
+    assert "window ends unsettled" in output
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.figures(output, ["startup_us"])

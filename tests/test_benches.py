@@ -15,7 +15,7 @@ def test_committed_copies_are_the_generators(tmp_path):
 
 def test_every_cell_has_every_bench():
     for cell in benches.CELLS:
-        for bench in benches.BENCHES:
+        for bench in benches.CELLS[cell].benches:
             assert (benches.ROOT / "xschem" / f"tb_{cell}_{bench}.sch").is_file()
 
 

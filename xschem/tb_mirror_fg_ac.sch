@@ -44,15 +44,16 @@ ac dec 100 10 1G
 let gain = abs(i(Vout))
 let zin = abs(v(in))
 let coupling = abs(v(fg)/v(in))
-meas ac lf_gain find gain at=1000
-meas ac rin_ohm find zin at=1000
-meas ac k find coupling at=1000
+let fref = 1000
+meas ac lf_gain find gain at=$&fref
+meas ac rin_ohm find zin at=$&fref
+meas ac k find coupling at=$&fref
 let rin_kohm = rin_ohm/1e3
 print lf_gain
 print rin_kohm
 print k
 let relative_gain = gain/lf_gain
-meas ac f3db_hz when relative_gain=0.7071067812 fall=1 from=1000
+meas ac f3db_hz when relative_gain=0.7071067812 fall=1 from=$&fref
 let bw_mhz = f3db_hz/1e6
 print bw_mhz
 set bw_ac = $&bw_mhz

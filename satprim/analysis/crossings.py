@@ -42,6 +42,11 @@ CELLS = [
          {"dc": ("copy_error", "supply_current"), "sink": ("sink_copy_error",)},
          "the floating-gate pMOS 1:1 mirror, whose gates share one node `fg` that cap_mim_m3_1 plates couple "
          "from `in`"),
+    Cell("mirror_qfg", Path("signoff/mirror_qfg.toml"), Path("build/extracted/mirror_qfg.spice"),
+         {"dc": ("copy_error", "supply_current", "qfg_offset"), "sink": ("sink_copy_error",),
+          "startup": ("startup",)},
+         "the quasi-floating-gate pMOS 1:1 mirror, whose gate node `qfg` is coupled from `in` by the same plates "
+         "and tied to it at DC by a pfet held in cut-off, with a reset switch for the start-up"),
 ]
 
 

@@ -723,7 +723,7 @@ box on another layer or in another cell, and a label or an instance moved by one
 
 ## Testbenches
 
-Every mirror runs the same three testbenches, typed out per cell by `python -m satprim.benches` (or
+Every mirror runs the same three testbenches, and `mirror_qfg` a fourth, typed out per cell by `python -m satprim.benches` (or
 `make benches`) from the templates in `xschem/templates/`. The copies `xschem/tb_CELL_BENCH.sch` are
 committed, and `tests/test_benches.py` fails when one differs from what the generator writes, so edit the
 templates and run the generator. Each deck feeds the cell from `{vdd}`, runs one thread and prints
@@ -734,9 +734,19 @@ templates and run the generator. Each deck feeds the cell from `{vdd}`, runs one
 | `dc` | Vout swept from 0.2 to 0.6 V at Iin = 10 uA, an operating point at Vout = 0.4 V, Iin at 9.9 and 10.1 uA | `copy_error_pct`, `ratio_pct`, `idd_ua`, `vin_mv`, `rin_dc_kohm` |
 | `ac` | .ac from 10 Hz to 1 GHz with an AC current on `in`, .ac at 10 Hz with an AC voltage on `out` at 0.2, 0.4 and 0.6 V, DC slopes at the same levels, a 1 % input step | `rin_kohm`, `lf_gain` and `k` at the reference frequency (1 kHz), `bw_mhz` against `lf_gain`, `rout_mohm`, `rout_dc_mohm`, `rout_agreement_pct`, `bw_step_mhz`, `bw_agreement_pct` |
 | `sink` | the `dc` sweep with Iin drawn by a low-voltage cascode nfet_01v8 mirror fed with 10 uA | `copy_error_pct`, `vin_min_mv`, `vin_mv` |
+| `startup` (`mirror_qfg`) | an operating point, then the supply, the sink's 10 uA and Vout ramped from zero in 1 us with `rst` asserted for the first 10 us, over 200 us | `startup_us`, the time after which Iout stays within 1 % and V(in) within 5 mV of the operating point; no figure when the window ends unsettled |
 
-`k` is \|v(gate) / v(in)\|, where the gate net is `in` for `mirror_gd` (so k = 1) and `fg` for
-`mirror_fg`. The decks read nets only, because extraction renumbers every device.
+`k` is \|v(gate) / v(in)\|, where the gate net is `in` for `mirror_gd` (so k = 1), `fg` for `mirror_fg` and
+`xdut.qfg` for `mirror_qfg`. The decks read nets only, because extraction renumbers every device, and
+`mirror_qfg` labels `qfg` in its top cell so that the name survives extraction.
+
+For `mirror_qfg` the .ac sweep starts at 1 mHz, and the `ac` bench first finds the quasi-floating corner
+`qfg_corner_hz`: the coupling is 1 at DC, where the tie holds `qfg` at `in`, and falls to k above the corner,
+and for a tie g on a plate C over C + Cgg the squared coupling is (1 + k^2) / 2 exactly at g / (2 pi (C + Cgg)).
+The reference frequency is then 1 kHz or ten times the corner, where that is higher. The `dc` bench prints
+`qfg_offset_mv`, V(qfg) - V(in) at Vout = 0.4 V. Every `mirror_qfg` deck adds 100 GOhm from `xdut.qfg` to
+`in`, for the charge that the reset leaves, because at the cold corners the cut-off pfet conducts about
+1e-16 S and ngspice cannot resolve the DC of `qfg` without it, and holds `rst` at 0 V outside `startup`.
 
 `mirror_fg`'s copies add the charge network of `fg`, which the cell does not hold: 16.1 GOhm from `fg` to
 `in` and 26.5 GOhm from `fg` to `vdd` (100 pS in all, divided as the 5.29 pF of plates and the 3.21 pF of
