@@ -1,0 +1,190 @@
+"""mirror_qfg on its schematic netlist: qfg held at in at every corner, the start-up without its reset, and the
+quasi-floating corner at ff_hot by hand."""
+
+import math
+import re
+import shutil
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import pytest
+
+from satprim.analysis import ngspice, trapped_charge as charge
+
+ROOT = Path(__file__).resolve().parents[1]
+NETLIST = ROOT / "build/netlist/mirror_qfg.spice"
+BENCHES = {name: ROOT / f"build/bench/tb_mirror_qfg_{name}.spice" for name in ("dc", "ac", "startup")}
+OPTIONS = "reltol=1e-6 abstol=1e-16"
+PFET, NFET = "sky130_fd_pr__pfet_01v8_lvt", "sky130_fd_pr__nfet_01v8"
+UNITS = ["m1a", "m1b", "m1c", "m1d", "m2a", "m2b", "m2c", "m2d"]
+CORNERS = {corner["name"]: corner for corner in charge.corners()}
+
+# Largest |V(qfg) - V(in)|, and the largest move of a figure between two gmin values, in mV
+OFFSET_MV = 1.0
+GMIN_MOVE_MV = 1.0
+
+FAULTS = {
+    "tie_gate_on_vdd": ROOT / "tests/faults/qfg_tie_gate_vdd.patch",
+    "reset_body_on_substrate": ROOT / "tests/faults/qfg_reset_body_substrate.patch",
+}
+
+
+def deck(corner, bench, netlist=NETLIST, gmin=None, body=None):
+    body = body if body is not None else ngspice.bench_body(BENCHES[bench], netlist)
+    options = OPTIONS + (f" gmin={gmin}" if gmin else "")
+    return charge.compose(CORNERS[corner], body, netlist, options)
+
+
+def dc_figures(corner, netlist=NETLIST, gmin=None):
+    return ngspice.figures(ngspice.run(deck(corner, "dc", netlist, gmin)), ["qfg_offset_mv", "vin_mv", "ratio_pct"])
+
+
+def offsets(netlist=NETLIST, gmin="1e-15"):
+    with ThreadPoolExecutor(max_workers=min(len(CORNERS), ngspice.cores())) as pool:
+        found = pool.map(lambda name: dc_figures(name, netlist, gmin)["qfg_offset_mv"], CORNERS)
+    return dict(zip(CORNERS, found))
+
+
+def worst_offset(found):
+    """The corner of the largest |V(qfg) - V(in)|, from {corner: mV}."""
+    if not found:
+        raise ValueError("no corner to judge")
+    name = max(found, key=lambda corner: abs(found[corner]))
+    return name, found[name]
+
+
+def held(found, limit=OFFSET_MV):
+    """True when every corner's offset is within the limit; a figure that is not a number is never held."""
+    name, value = worst_offset(found)
+    return all(math.isfinite(value) for value in found.values()) and abs(value) <= limit
+
+
+def test_qfg_at_in_at_every_corner():
+    found = offsets()
+    name, value = worst_offset(found)
+    assert held(found), f"V(qfg) - V(in) is {value:.4f} mV at {name}"
+
+
+def test_figures_hold_between_gmin_values():
+    # The bench's 100 GOhm, and not the solver's gmin, must set the DC of qfg (design review SI-6)
+    jobs = [(name, gmin) for name in CORNERS for gmin in ("1e-12", "1e-15")]
+    with ThreadPoolExecutor(max_workers=min(len(jobs), ngspice.cores())) as pool:
+        found = dict(zip(jobs, pool.map(lambda job: dc_figures(job[0], gmin=job[1]), jobs)))
+    for name in CORNERS:
+        high, low = found[(name, "1e-12")], found[(name, "1e-15")]
+        for figure in ("qfg_offset_mv", "vin_mv"):
+            assert abs(high[figure] - low[figure]) < GMIN_MOVE_MV, (name, figure)
+
+
+def patched_netlist(patch, folder):
+    """The schematic with a deliberate test bug applied to a copy, netlisted by xschem into folder."""
+    copy = folder / "xschem"
+    shutil.copytree(ROOT / "xschem", copy)
+    applied = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=folder, capture_output=True, text=True)
+    assert applied.returncode == 0, applied.stdout + applied.stderr
+    home = folder / "home"
+    (home / ".xschem").mkdir(parents=True)
+    done = subprocess.run(["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(copy / "xschemrc"), "--tcl",
+                           "set top_is_subckt 1; set undo_type memory", "-o", str(folder), "-N", "mirror_qfg.spice",
+                           str(copy / "mirror_qfg.sch")], capture_output=True, text=True,
+                          env={"HOME": str(home), "PATH": "/usr/bin:/bin:/usr/local/bin",
+                               "PDK_ROOT": str(ngspice.library().parents[2])})
+    netlist = folder / "mirror_qfg.spice"
+    assert done.returncode == 0 and netlist.is_file(), done.stdout + done.stderr
+    assert "IS MISSING" not in netlist.read_text()
+    return netlist
+
+
+@pytest.mark.parametrize("fault", sorted(FAULTS))
+def test_planted_faults_pull_qfg_off_in(fault, tmp_path):
+    netlist = patched_netlist(FAULTS[fault], tmp_path)
+    assert netlist.read_text() != NETLIST.read_text()
+    found = offsets(netlist)
+    assert not held(found), f"{fault}: worst offset {worst_offset(found)}"
+
+
+@pytest.mark.parametrize("found, worst", [({"tt": 0.2, "ss_hot": -0.7}, ("ss_hot", -0.7)),
+                                          ({"ss_hot": -0.7, "tt": 0.2}, ("ss_hot", -0.7))])
+def test_worst_offset_in_either_order(found, worst):
+    assert worst_offset(found) == worst
+
+
+def test_offset_just_past_the_limit_is_not_held():
+    assert held({"tt": 1.0, "ff_hot": -0.999})
+    assert not held({"tt": 1.001, "ff_hot": 0.0})
+    assert not held({"tt": -1.001})
+    assert not held({"tt": 0.1, "ss_cold": float("nan")})
+    with pytest.raises(ValueError):
+        worst_offset({})
+
+
+def startup_output(corner, reset=True):
+    body = ngspice.bench_body(BENCHES["startup"], NETLIST)
+    if not reset:
+        body, count = re.subn(r"^Vrst rst 0 dc 0 pwl\(.*\)$", "Vrst rst 0 0", body, flags=re.M)
+        assert count == 1
+    return ngspice.run(deck(corner, "startup", body=body))
+
+
+def test_startup_without_reset_never_settles_at_ss_cold():
+    # Through the tie alone qfg takes seconds to charge at ss_cold (design review ST-1)
+    output = startup_output("ss_cold", reset=False)
+    assert "window ends unsettled" in output
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.figures(output, ["startup_us"])
+
+
+def test_startup_with_reset_settles_at_ss_cold():
+    assert ngspice.figures(startup_output("ss_cold"), ["startup_us"])["startup_us"] <= 100
+
+
+PROBE = """.control
+op
+{lines}
+.endc
+"""
+
+
+def capacitor_density(corner):
+    """The kit's MIM area density and growth at a corner's capacitor setting."""
+    setting = {"low": "low", "high": "high"}.get(CORNERS[corner].get("cap"), "nom")
+    path = ngspice.library().parent / f"continuous/parameters_cap_{setting}.spice"
+    values = {}
+    for name in ("sw_cap_mim_ca", "sw_cap_mim_dw"):
+        found = re.search(rf"^\.param\s+{name}\s*=\s*\{{\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)", path.read_text(), re.M)
+        if not found:
+            raise ValueError(f"{path} sets no {name}")
+        values[name] = float(found[1])
+    return values["sw_cap_mim_ca"], values["sw_cap_mim_dw"] * 1e6
+
+
+def corner_by_hand(corner):
+    """g / (2 pi C) of qfg from the schematic's operating point. g is the two tie pfets' channels in series,
+    the drain junctions on qfg of the tie and of the reset switch at zero bias (the switch's is the larger at
+    ff_hot), the switch's channel and the bench's 100 GOhm. C is the plates, the units' cgg and the drain
+    capacitance of the tie and the switch."""
+    probes = {"g_tie1": f"@m.xdut.xmt1.m{PFET}[gds]", "g_tie2": f"@m.xdut.xmt2.m{PFET}[gds]",
+              "g_tie_junction": f"@m.xdut.xmt2.m{PFET}[gbd]", "g_reset": f"@m.xdut.xmr.m{NFET}[gds]",
+              "g_reset_junction": f"@m.xdut.xmr.m{NFET}[gbd]", "c_tie": f"@m.xdut.xmt2.m{PFET}[cdd]",
+              "c_reset": f"@m.xdut.xmr.m{NFET}[cdd]"}
+    probes["c_units"] = " + ".join(f"@m.xdut.x{unit}.m{PFET}[cgg]" for unit in UNITS)
+    lines = "\n".join(f"let {name} = {expression}\nprint {name}" for name, expression in probes.items())
+    bench = ngspice.bench_body(BENCHES["dc"], NETLIST).split(".control")[0]
+    point = ngspice.figures(ngspice.run(deck(corner, "dc", body=bench + PROBE.format(lines=lines))), list(probes))
+
+    density, growth = capacitor_density(corner)
+    plates = [(float(w), float(l)) for w, l in
+              re.findall(r"^X\S+ qfg in sky130_fd_pr__cap_mim_m3_1 W=(\S+) L=(\S+)", NETLIST.read_text(), re.M)]
+    assert len(plates) == 8
+    capacitance = (sum(density * (w + growth) * (l + growth) for w, l in plates) + point["c_units"]
+                   + abs(point["c_tie"]) + abs(point["c_reset"]))
+    conductance = (1 / (1 / point["g_tie1"] + 1 / point["g_tie2"]) + point["g_tie_junction"] + point["g_reset"]
+                   + point["g_reset_junction"] + 1 / 100e9)
+    return conductance / (2 * math.pi * capacitance)
+
+
+def test_corner_at_ff_hot_against_the_hand_figure():
+    simulated = ngspice.figures(ngspice.run(deck("ff_hot", "ac")), ["qfg_corner_hz"])["qfg_corner_hz"]
+    assert simulated < 100
+    assert simulated == pytest.approx(corner_by_hand("ff_hot"), rel=0.10)
