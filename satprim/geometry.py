@@ -26,6 +26,20 @@ def box(cell, name, left, bottom, right, top):
     return shape
 
 
+def cut(cell, name, boxes):
+    """Open the boxes in a cell's own shapes on one layer."""
+    dbu = cell.layout().dbu
+    shapes = cell.shapes(layer(cell.layout(), name))
+    kept = db.Region(shapes) - db.Region([box.to_itype(dbu) for box in boxes])
+    shapes.clear()
+    shapes.insert(kept)
+
+
+def text(cell, metal, name, point):
+    """A net name without a pin, in the top cell, so that extraction keeps the name of an inner net."""
+    cell.shapes(layer(cell.layout(), f"{metal}_label")).insert(db.DText(name, db.DTrans(point)))
+
+
 def label(cell, metal, text, shape):
     """A port: a pin shape and a label on the metal's label purpose, in the top cell."""
     cell.shapes(layer(cell.layout(), f"{metal}_pin")).insert(shape)

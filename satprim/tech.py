@@ -10,6 +10,7 @@ GRID = 0.005
 # GDS layer, datatype
 LAYERS = {
     "nwell": (64, 20),
+    "dnwell": (64, 18),
     "diff": (65, 20),
     "tap": (65, 44),
     "poly": (66, 20),
@@ -114,7 +115,7 @@ RULES = {
     "lvtn.1a": 0.38,        # lvtn width
     "lvtn.2": 0.38,         # lvtn spacing
     "lvtn.4b": 0.18,        # lvtn enclosure of gate
-    # MiM capacitor, from the KLayout deck (sky130A_mr.drc) and Magic's sky130A.tech
+    # MiM capacitor, from the kit's KLayout deck and Magic's rules
     "capm.1": 1.0,          # capm width
     "capm.2a": 0.84,        # capm spacing
     "capm.2b": 1.2,         # spacing of separate met3 bottom plates
@@ -141,6 +142,12 @@ RULES = {
     "licon.2c": 0.51,       # spacing of slotted licons along their long sides
     "npc.2": 0.27,          # npc spacing
     "poly.9": 0.48,         # poly resistor spacing to poly, diff or tap
+    # Deep n-well, as the kit's KLayout decks and Magic's rules hold it. One KLayout deck numbers the width
+    # dnwell.1, and Magic reports nwell.5a and nwell.6 together as one overlap rule.
+    "dnwell.2": 3.0,        # deep n-well width
+    "nwell.5a": 0.4,        # nwell enclosure of the deep n-well's edge, outside it
+    "nwell.6": 1.03,        # deep n-well enclosure of a hole in nwell, so nwell overlaps the edge this far inside
+    "nwell.7": 4.5,         # deep n-well spacing to nwell on another net
     "LU.2": 15.0,           # n+ diff distance to a p-tap, at most
     "LU.3": 15.0,           # p+ diff distance to an n-tap, at most
 }

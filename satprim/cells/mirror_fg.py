@@ -1,11 +1,13 @@
 """mirror_fg: the floating-gate pMOS 1:1 mirror, mirror_gd's array and rings under eight cap_mim_m3_1 plates that
 couple in to the floating gate fg."""
 
+import dataclasses
+
 import klayout.db as db
 
 from .. import geometry as geo
 from ..devices import cap_mim
-from ..matching import centroid
+from ..matching import centroid, rings
 from ..tech import rule
 from . import mirror_gd
 
@@ -53,12 +55,24 @@ def stack(cell, x, y):
                    round(y + half_height, 3))
 
 
-def draw(layout, name=NAME):
-    """Draw the mirror at mirror_gd's unit size; returns (top cell, placement map)."""
-    top, array, nwell_ring, substrate = mirror_gd.draw_in_rings(layout, mirror_gd.UNIT_W, mirror_gd.UNIT_L, name,
-                                                                floating_gate=True, input_strap=False)
+@dataclasses.dataclass
+class Plated:
+    top: db.Cell
+    array: centroid.Array
+    nwell_ring: rings.Ring
+    substrate: rings.Ring
+    inner: db.DBox         # inside of the n-well ring, which the in plate covers
+    plates: list           # capm of every copy
+    banks: list            # met4 top plate of each bank, bottom first
 
-    # fg stack in the middle of the gate region
+
+def draw_plated(layout, name, room_above=0.0):
+    """The array in its rings under the plates, with the gate stack and the in plate, and without ports."""
+    top, array, nwell_ring, substrate = mirror_gd.draw_in_rings(layout, mirror_gd.UNIT_W, mirror_gd.UNIT_L, name,
+                                                                floating_gate=True, input_strap=False,
+                                                                room_above=room_above)
+
+    # Gate stack in the middle of the gate region
     strap = array.gate_straps[0]
     x = round(strap.center().x, 3)
     y = round((array.gate_bars[0].top + array.gate_bars[1].bottom) / 2, 3)
@@ -97,15 +111,29 @@ def draw(layout, name=NAME):
     hole = island.enlarged(rule("m3.3d"), rule("m3.3d"))
     plate = db.Region(inner.to_itype(dbu)) - db.Region(hole.to_itype(dbu))
     top.shapes(geo.layer(layout, "met3")).insert(plate)
+    return Plated(top, array, nwell_ring, substrate, inner, plates, tops)
 
-    # Ports
-    geo.label(top, "met1", "vdd", nwell_ring.metal[0])
-    geo.label(top, "met1", "vss", substrate.metal[0])
+
+def label_ports(plated):
+    """The ports that every plated mirror shares: vdd, vss, in and out."""
+    top, inner = plated.top, plated.inner
+    geo.label(top, "met1", "vdd", plated.nwell_ring.metal[0])
+    geo.label(top, "met1", "vss", plated.substrate.metal[0])
     geo.label(top, "met3", "in", db.DBox(inner.left, inner.bottom, round(inner.left + 1, 3), round(inner.bottom + 1, 3)))
-    geo.label(top, "met1", "fg", strap)
-    geo.label(top, "met2", "out", array.output[0])
+    geo.label(top, "met2", "out", plated.array.output[0])
 
-    entries = [{"device": cap_mim.MODEL, "w": PLATE_W, "l": PLATE_L, "nets": {"c0": "fg", "c1": "in"},
-                "box": [round(value, 3) for value in (box.left, box.bottom, box.right, box.top)]} for box in plates]
-    array.parameters["plates"] = {"w": PLATE_W, "l": PLATE_L, "columns": PLATE_COLUMNS, "rows": PLATE_ROWS}
-    return top, centroid.placement_map(array, [nwell_ring, substrate], name, entries)
+
+def plate_entries(plated, gate):
+    """The map's plates, each with its top plate on the gate net and its bottom on in."""
+    plated.array.parameters["plates"] = {"w": PLATE_W, "l": PLATE_L, "columns": PLATE_COLUMNS, "rows": PLATE_ROWS}
+    return [{"device": cap_mim.MODEL, "w": PLATE_W, "l": PLATE_L, "nets": {"c0": gate, "c1": "in"},
+             "box": [round(value, 3) for value in (box.left, box.bottom, box.right, box.top)]} for box in plated.plates]
+
+
+def draw(layout, name=NAME):
+    """Draw the mirror at mirror_gd's unit size; returns (top cell, placement map)."""
+    plated = draw_plated(layout, name)
+    label_ports(plated)
+    geo.label(plated.top, "met1", "fg", plated.array.gate_straps[0])
+    rings_drawn = [plated.nwell_ring, plated.substrate]
+    return plated.top, centroid.placement_map(plated.array, rings_drawn, name, plate_entries(plated, "fg"))

@@ -18,9 +18,10 @@ UNIT_L = 5.0
 RING_GAP = 0.5
 
 
-def draw_in_rings(layout, w, l, name, ratio="1:1", floating_gate=False, input_strap=True):
+def draw_in_rings(layout, w, l, name, ratio="1:1", floating_gate=False, input_strap=True, room_above=0.0):
     """The array inside both rings, its supply buses landed on the n-well ring; returns the top cell, the array
-    and the two rings, without ports."""
+    and the two rings, without ports. room_above leaves that much more height inside the rings, above the top
+    dummy row, for devices of the block."""
     array = centroid.common_centroid(layout, f"{name}_array", w, l, ratio=ratio, floating_gate=floating_gate,
                                      input_strap=input_strap)
     top = layout.create_cell(name)
@@ -30,7 +31,12 @@ def draw_in_rings(layout, w, l, name, ratio="1:1", floating_gate=False, input_st
     extent = array.extent
     beyond_heads = round(centroid.END_GAP + extent.bottom, 3)
     inner = db.DBox(-centroid.EDGE_GAP, round(extent.bottom - beyond_heads, 3), round(extent.right + centroid.EDGE_GAP, 3),
-                    round(extent.top + beyond_heads, 3))
+                    round(extent.top + beyond_heads + room_above, 3))
+
+    # The ring then no longer reaches the top dummy row, so an n-tap strip runs just above its gate heads (LU.3)
+    if room_above:
+        bottom = round(max(unit.diff.top for unit in array.units) + centroid.HEAD + centroid.HEAD_CLEAR, 3)
+        array.tap_strips.append(db.DBox(inner.left, bottom, inner.right, round(bottom + centroid.TAP_STRIP, 3)))
     nwell_outer = rings.around(inner, 0.0)
     enclose = rule("difftap.10")
     well = db.DBox(round(nwell_outer.left - enclose, 3), round(nwell_outer.bottom - enclose, 3),
