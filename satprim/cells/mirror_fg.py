@@ -28,6 +28,7 @@ VIA_STEP = round(rule("via.1a") + rule("via.2"), 3)
 UPPER_STEP = round(rule("via2.1a") + rule("via2.2"), 3)
 UPPER_SPAN = round(UPPER_STEP + rule("via2.1a"), 3)
 ISLAND_ENCLOSURE = rule("via3.5")
+PAD_HALF_WIDTH = round(UPPER_SPAN / 2 + rule("via2.4"), 3)
 
 # met4 straps between the banks' top plates
 JOIN_HALF_WIDTH = 0.4
@@ -40,10 +41,13 @@ def stack(cell, x, y):
         bottom = round(y + offset - size / 2, 3)
         geo.box(cell, "via", round(x - size / 2, 3), bottom, round(x + size / 2, 3), round(bottom + size, 3))
     pad_half_height = round(VIA_STEP / 2 + size / 2 + rule("m2.4"), 3)
-    pad_half_width = round(UPPER_SPAN / 2 + rule("via2.4"), 3)
-    geo.box(cell, "met2", round(x - pad_half_width, 3), round(y - pad_half_height, 3), round(x + pad_half_width, 3),
+    geo.box(cell, "met2", round(x - PAD_HALF_WIDTH, 3), round(y - pad_half_height, 3), round(x + PAD_HALF_WIDTH, 3),
             round(y + pad_half_height, 3))
+    return rise(cell, x, y)
 
+
+def rise(cell, x, y):
+    """Two via2 and two via3 across (x, y), from a met2 pad up to a met3 island; returns the island."""
     # via3 stands on via2, both 0.2 um
     for name, size in (("via2", rule("via2.1a")), ("via3", rule("via3.1"))):
         for offset in (-UPPER_STEP / 2, UPPER_STEP / 2):

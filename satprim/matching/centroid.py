@@ -380,8 +380,9 @@ def draw_tap_strips(cell, array, ring):
         geo.box(cell, "li1", round(left + offset, 3), contact, round(right - offset, 3), round(contact + size, 3))
 
 
-def placement_map(array, rings, cell_name, plates=None):
-    """The map of the array; a floating-gate array also lists its capacitor plates (none without them)."""
+def placement_map(array, rings, cell_name, plates=None, devices=None):
+    """The map of the array; a floating-gate array also lists its capacitor plates (none without them), and a
+    block with devices of its own outside the array lists those."""
     data = {
         "version": MAP_VERSION,
         "generator": "satprim.matching.centroid",
@@ -393,4 +394,6 @@ def placement_map(array, rings, cell_name, plates=None):
     }
     if array.parameters["floating_gate"]:
         data["plates"] = list(plates or [])
+    if devices is not None:
+        data["devices"] = list(devices)
     return data

@@ -1,0 +1,218 @@
+"""mirror_qfg: the quasi-floating-gate pMOS 1:1 mirror. It is mirror_fg with its gate node qfg tied to in at DC
+through two cut-off pfets in series, and reset to in by an nfet in an isolated p-well, both placed in a strip
+above the array inside the rings."""
+
+import dataclasses
+
+import klayout.db as db
+
+from .. import geometry as geo
+from .. import tech
+from ..devices import mos, nfet, pfet
+from ..matching import centroid, rings
+from ..tech import rule
+from . import mirror_fg
+
+NAME = "mirror_qfg"
+PORTS = ("vdd", "vss", "in", "out", "rst")
+GATE = "qfg"
+TIE = "tie"
+
+# Cut-off pfets, each with gate, source and body at in
+TIE_W = 0.42
+TIE_L = 20.0
+
+# Reset switch from qfg to in
+RESET_W = 0.42
+RESET_L = 0.15
+
+# The two cut-off rows share one poly, contacted once between them, licon.9 from both p+ diffusions
+ROW_GAP = round(2 * rule("licon.9") + rule("licon.1"), 3)
+TIE_HEIGHT = round(2 * TIE_W + ROW_GAP, 3)
+TIE_LENGTH = round(2 * pfet.COLUMN + TIE_L, 3)
+TIE_WELL_HEIGHT = round(TIE_HEIGHT + 2 * rule("difftap.8"), 3)
+
+# Strip above the top dummy row, from its diffusion: gate heads, an n-tap strip, then the vdd well opened by
+# nwell.2a around the in well
+STRIP_TAP_TOP = round(centroid.HEAD + centroid.HEAD_CLEAR + centroid.TAP_STRIP, 3)
+OPENING_BOTTOM = round(STRIP_TAP_TOP + rule("difftap.10"), 3)
+TIE_WELL_BOTTOM = round(OPENING_BOTTOM + rule("nwell.2a"), 3)
+OPENING_TOP = round(TIE_WELL_BOTTOM + TIE_WELL_HEIGHT + rule("nwell.2a"), 3)
+# Where the opening faces the n-well ring, the ring's n-well is its tap and difftap.10 on either side, so the
+# ring stands back from the opening until that n-well is nwell.1 wide
+RING_CLEAR = round(rule("nwell.1") - rings.TAP_WIDTH - rule("difftap.10"), 3)
+RING_INNER = round(OPENING_TOP + RING_CLEAR, 3)
+ROOM = round(RING_INNER - centroid.END_GAP, 3)
+
+# A via, a met2 pad and a via2 from a met1 strip up to the in plate
+PAD = round(rule("via2.1a") + 2 * rule("via2.5"), 3)
+
+# met2 wires of qfg
+WIRE = round(rule("via.1a") + 2 * rule("m2.4"), 3)
+
+
+@dataclasses.dataclass
+class Tie:
+    cell: db.Cell
+    diffs: list            # lower and upper diffusion
+    well: db.DBox
+    taps: list             # met1 strips of the left and right taps
+    drain: db.DBox         # met1 strip of the upper row's drain, on qfg
+    link: db.DBox          # li1 between the rows' inner columns, the node tie
+
+
+def tie_stack(layout, name):
+    """The two cut-off pfets, one above the other in their own n-well, drawn at the lower diffusion's corner.
+
+    The lower pfet runs from in (left) to tie (right) and the upper one, mirrored, from tie (right) to qfg
+    (left), so tie is a short li1 link at the right end. The gates are one poly, contacted at the left end and
+    tied to the left tap with the lower source.
+    """
+    cell = layout.create_cell(name)
+    column = pfet.COLUMN
+    lower = geo.box(cell, "diff", 0.0, 0.0, TIE_LENGTH, TIE_W)
+    upper = geo.box(cell, "diff", 0.0, round(TIE_W + ROW_GAP, 3), TIE_LENGTH, TIE_HEIGHT)
+    geo.box(cell, "poly", column, -rule("poly.8"), round(column + TIE_L, 3), round(TIE_HEIGHT + rule("poly.8"), 3))
+
+    # Source and drain columns
+    strips = {}
+    for row, diff in (("lower", lower), ("upper", upper)):
+        for side, left in (("left", 0.0), ("right", round(column + TIE_L, 3))):
+            strips[(row, side)] = mos.contact_strip(cell, left, column, diff.bottom, diff.top)
+
+    # Taps at both ends, because the diffusion is longer than LU.3 allows from one
+    taps = []
+    for left in (round(-pfet.TAP_GAP - pfet.TAP_WIDTH, 3), round(TIE_LENGTH + pfet.TAP_GAP, 3)):
+        _, strip = mos.body_tap(cell, left, 0.0, TIE_HEIGHT)
+        taps.append(strip)
+
+    # Gate contact between the rows, on li1 to the left tap
+    size = rule("licon.1")
+    contact_left = round(column + rule("licon.8a"), 3)
+    contact_bottom = round(TIE_W + rule("licon.9"), 3)
+    contact = geo.box(cell, "licon", contact_left, contact_bottom, round(contact_left + size, 3),
+                      round(contact_bottom + size, 3))
+    geo.box(cell, "npc", *(round(value, 3) for value in
+                           (contact.left - rule("licon.15"), contact.bottom - rule("licon.15"),
+                            contact.right + rule("licon.15"), contact.top + rule("licon.15"))))
+    tap_li = round(taps[0].center().x - rule("li.1") / 2, 3)
+    geo.box(cell, "li1", tap_li, contact.bottom, round(contact.right + rule("li.5"), 3), contact.top)
+
+    # Lower source onto the left tap, and the node tie between the rows' right columns
+    half = round(rule("li.1") / 2, 3)
+    middle = round(TIE_W / 2, 3)
+    geo.box(cell, "li1", tap_li, round(middle - half, 3), round(column / 2 + half, 3), round(middle + half, 3))
+    right = round(column + TIE_L + column / 2, 3)
+    link = geo.box(cell, "li1", round(right - half, 3), middle, round(right + half, 3), round(upper.center().y, 3))
+
+    # Implants and the in well
+    low, high = round(-rule("psd.5a"), 3), round(TIE_HEIGHT + rule("psd.5a"), 3)
+    gap = round(pfet.TAP_GAP / 2, 3)
+    geo.box(cell, "psdm", -gap, low, round(TIE_LENGTH + gap, 3), high)
+    for tap_left in (round(-pfet.TAP_GAP - pfet.TAP_WIDTH, 3), round(TIE_LENGTH + pfet.TAP_GAP, 3)):
+        geo.box(cell, "nsdm", round(tap_left - gap, 3), low, round(tap_left + pfet.TAP_WIDTH + gap, 3), high)
+    enclose = rule("lvtn.4b")
+    geo.box(cell, "lvtn", -enclose, round(-rule("poly.8") - enclose, 3), round(TIE_LENGTH + enclose, 3),
+            round(TIE_HEIGHT + rule("poly.8") + enclose, 3))
+    well = geo.box(cell, "nwell", round(-pfet.TAP_GAP - pfet.TAP_WIDTH - rule("difftap.10"), 3), -rule("difftap.8"),
+                   round(TIE_LENGTH + pfet.TAP_GAP + pfet.TAP_WIDTH + rule("difftap.10"), 3),
+                   round(TIE_HEIGHT + rule("difftap.8"), 3))
+    return Tie(cell, [lower, upper], well, taps, strips[("upper", "left")], link)
+
+
+def up_to_plate(cell, x, y):
+    """A via, a met2 pad and a via2 at (x, y), from a met1 strip up to the in plate."""
+    size = rule("via.1a")
+    geo.box(cell, "via", round(x - size / 2, 3), round(y - size / 2, 3), round(x + size / 2, 3), round(y + size / 2, 3))
+    geo.box(cell, "met2", round(x - PAD / 2, 3), round(y - PAD / 2, 3), round(x + PAD / 2, 3), round(y + PAD / 2, 3))
+    size = rule("via2.1a")
+    geo.box(cell, "via2", round(x - size / 2, 3), round(y - size / 2, 3), round(x + size / 2, 3), round(y + size / 2, 3))
+
+
+def via_at(cell, x, y):
+    size = rule("via.1a")
+    geo.box(cell, "via", round(x - size / 2, 3), round(y - size / 2, 3), round(x + size / 2, 3), round(y + size / 2, 3))
+
+
+def entry(model, w, l, box, nets):
+    return {"device": model, "w": w, "l": l, "box": [round(value, 3) for value in (box.left, box.bottom, box.right, box.top)],
+            "nets": nets}
+
+
+def draw(layout, name=NAME):
+    """Draw the mirror at mirror_gd's unit size; returns (top cell, placement map)."""
+    plated = mirror_fg.draw_plated(layout, name, room_above=ROOM)
+    top, array, inner = plated.top, plated.array, plated.inner
+    base = max(unit.diff.top for unit in array.units)
+    if abs(inner.top - (base + RING_INNER)) > 1e-6:
+        raise AssertionError(f"the n-well ring stands {inner.top - base:.3f} um above the array, not {RING_INNER} um")
+
+    # Cut-off pfets at the right, their well nwell.2a inside the vdd well's opening
+    tie = tie_stack(layout, f"{name}_tie")
+    tie_x = round(inner.right - RING_CLEAR - rule("nwell.2a") - tie.well.right, 3)
+    tie_y = round(base + TIE_WELL_BOTTOM - tie.well.bottom, 3)
+    tie_trans = db.DTrans(db.DVector(tie_x, tie_y))
+    top.insert(db.DCellInstArray(tie.cell.cell_index(), tie_trans))
+    tie_well = tie_trans * tie.well
+    opening = tie_well.enlarged(rule("nwell.2a"), rule("nwell.2a"))
+
+    # Reset switch in a p-well over a deep n-well, nwell.7 from the in well, level with the lower cut-off row
+    reset = nfet.nfet_01v8(layout, RESET_W, RESET_L, 1, 1, name=f"{name}_reset", straps=False)
+    head = round(RESET_W + centroid.HEAD, 3)
+    space = rule("difftap.9")
+    pwell = db.DBox(round(reset.taps[0].left - space, 3), round(reset.diff[0].bottom - space, 3),
+                    round(reset.diff[0].right + space, 3), round(head + space, 3))
+    deep = pwell.enlarged(rule("nwell.6"), rule("nwell.6"))
+    reset_x = round(tie_well.left - rule("nwell.7") - deep.right, 3)
+    reset_trans = db.DTrans(db.DVector(reset_x, tie_y))
+    top.insert(db.DCellInstArray(reset.cell.cell_index(), reset_trans))
+    pwell, deep = reset_trans * pwell, reset_trans * deep
+    geo.box(top, "dnwell", deep.left, deep.bottom, deep.right, deep.top)
+    geo.cut(top, "nwell", [opening, pwell])
+
+    # in: both cut-off taps, and the reset's tap joined to its source
+    for strip in tie.taps:
+        centre = tie_trans * strip.center()
+        up_to_plate(top, round(centre.x, 3), round(tech.snap(centre.y), 3))
+    body = reset_trans * reset.terminals["b"][1]
+    source, drain = (reset_trans * column.metal for column in reset.columns)
+    geo.box(top, "met1", body.left, source.bottom, source.right, source.top)
+    up_to_plate(top, round(body.center().x, 3), round(body.center().y, 3))
+
+    # qfg: both drains on met2 to a rise between the wells, and on met4 to the top bank
+    riser_x = round(tech.snap((deep.right + tie_well.left) / 2), 3)
+    tie_drain = tie_trans * tie.drain
+    ends = [(round(drain.center().x, 3), round(drain.center().y, 3)),
+            (round(tie_drain.center().x, 3), round(tie_drain.center().y, 3))]
+    half, reach = round(WIRE / 2, 3), round(rule("via.1a") / 2 + rule("m2.5"), 3)
+    for x, y in ends:
+        via_at(top, x, y)
+        geo.box(top, "met2", round(min(x - reach, riser_x), 3), round(y - half, 3), round(max(x + reach, riser_x), 3),
+                round(y + half, 3))
+    low, high = sorted(y for _, y in ends)
+    riser_y = round(tech.snap((low + high) / 2), 3)
+    geo.box(top, "met2", round(riser_x - mirror_fg.PAD_HALF_WIDTH, 3), round(low - half, 3),
+            round(riser_x + mirror_fg.PAD_HALF_WIDTH, 3), round(high + half, 3))
+    island = mirror_fg.rise(top, riser_x, riser_y)
+    bank = plated.banks[-1]
+    geo.box(top, "met4", round(riser_x - mirror_fg.JOIN_HALF_WIDTH, 3), round(bank.top - rule("m4.1"), 3),
+            round(riser_x + mirror_fg.JOIN_HALF_WIDTH, 3), island.top)
+    geo.cut(top, "met3", [island.enlarged(rule("m3.3d"), rule("m3.3d"))])
+    top.shapes(geo.layer(layout, "met3")).insert(island)
+
+    # Ports, and the inner nets by name
+    mirror_fg.label_ports(plated)
+    geo.label(top, "met1", "rst", reset_trans * reset.gates[0])
+    geo.text(top, "met1", GATE, array.gate_straps[0].center())
+    geo.text(top, "li1", TIE, (tie_trans * tie.link).center())
+
+    lower, upper = (tie_trans * diff for diff in tie.diffs)
+    devices = [entry(pfet.MODEL, TIE_W, TIE_L, lower, {"d": TIE, "g": "in", "s": "in", "b": "in"}),
+               entry(pfet.MODEL, TIE_W, TIE_L, upper, {"d": GATE, "g": "in", "s": TIE, "b": "in"}),
+               entry(nfet.MODEL, RESET_W, RESET_L, reset_trans * reset.diff[0], {"d": GATE, "g": "rst", "s": "in", "b": "in"})]
+    array.parameters["quasi_floating"] = True
+    array.parameters["room_above"] = ROOM
+    placement = centroid.placement_map(array, [plated.nwell_ring, plated.substrate], name,
+                                       mirror_fg.plate_entries(plated, GATE), devices)
+    return top, placement
+
