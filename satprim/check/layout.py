@@ -15,9 +15,14 @@ PATTERNS = {"1:1": ("ABBA", "BAAB"), "1:4": ("BBABB", "BBABB")}
 SUPPLY = "vdd"
 GATE_LINE = "in"
 OUTPUT = "out"
+SUBSTRATE = "vss"
 FLOATING_GATE = "fg"
+QUASI_FLOATING_GATE = "qfg"
+RESET = "rst"
 
 PLATE_DEVICE = "sky130_fd_pr__cap_mim_m3_1"
+MODELS = {("p", False): "sky130_fd_pr__pfet_01v8", ("p", True): "sky130_fd_pr__pfet_01v8_lvt",
+          ("n", False): "sky130_fd_pr__nfet_01v8", ("n", True): "sky130_fd_pr__nfet_01v8_lvt"}
 
 
 @dataclasses.dataclass(frozen=True)
@@ -27,11 +32,18 @@ class Kind:
     devices: dict          # device: (gate net, nets of both sides of the diffusion)
     rings: tuple           # (ring kind, net) of every ring that must enclose the units
     plates: tuple = None   # (top plate net, bottom plate net) of every capm, for a kind with coupling plates
+    option: str = None     # what the map names for this kind
+    tie: bool = False      # gate node tied to in by cut-off pfets and reset by an nfet, outside the array
+    labels: tuple = ()     # further nets that the top cell must label
+
+    @property
+    def gate(self):
+        return self.devices["A"][0]
 
     @property
     def nets(self):
         return tuple(dict.fromkeys([net for gate, sides in self.devices.values() for net in (gate, *sides)]
-                                   + [net for _, net in self.rings]))
+                                   + [net for _, net in self.rings] + list(self.labels)))
 
 
 PMOS_RINGS = (("nwell", SUPPLY), ("substrate", "vss"))
@@ -42,7 +54,13 @@ GATE_DRIVEN = Kind("pmos mirror", PATTERNS,
                    {"A": (GATE_LINE, (GATE_LINE, SUPPLY)), "B": (GATE_LINE, (OUTPUT, SUPPLY)), "D": DUMMY}, PMOS_RINGS)
 FLOATING = Kind("pmos floating-gate mirror", {"1:1": PATTERNS["1:1"]},
                 {"A": (FLOATING_GATE, (GATE_LINE, SUPPLY)), "B": (FLOATING_GATE, (OUTPUT, SUPPLY)), "D": DUMMY},
-                PMOS_RINGS, plates=(FLOATING_GATE, GATE_LINE))
+                PMOS_RINGS, plates=(FLOATING_GATE, GATE_LINE), option="floating-gate option")
+# The quasi-floating-gate mirror is the floating-gate table on qfg, with qfg tied to in outside the array
+QUASI_FLOATING = Kind("pmos quasi-floating-gate mirror", {"1:1": PATTERNS["1:1"]},
+                      {"A": (QUASI_FLOATING_GATE, (GATE_LINE, SUPPLY)), "B": (QUASI_FLOATING_GATE, (OUTPUT, SUPPLY)),
+                       "D": DUMMY},
+                      PMOS_RINGS, plates=(QUASI_FLOATING_GATE, GATE_LINE), option="quasi-floating gate", tie=True,
+                      labels=(RESET,))
 
 # Largest centroid difference between two devices, as a share of the unit pitch (DR-3)
 CENTROID_SHARE = 0.01
@@ -76,6 +94,9 @@ class Unit:
     row: int = -1
     column: int = -1
     kind: Kind = GATE_DRIVEN
+    sides: list = dataclasses.field(default_factory=list)   # (name, id) of each side of the diffusion
+    gate_boxes: list = dataclasses.field(default_factory=list)
+    side_boxes: list = dataclasses.field(default_factory=list)
 
     @property
     def device(self):
@@ -208,8 +229,14 @@ class Nets:
         self.names = {net.name for net in circuit.each_net() if net.name} if circuit else set()
 
     def name(self, layer, point):
+        return self.identity(layer, point)[0]
+
+    def identity(self, layer, point):
+        """The net's name ("" when unnamed) and an id that tells two unnamed nets apart."""
         net = self.l2n.probe_net(self.layers[layer] if layer != "sd" else self.sd, point)
-        return net.name if net is not None and net.name else ""
+        if net is None:
+            return "", None
+        return net.name or "", net.cluster_id
 
 
 def recover_units(diff, poly, nets):
@@ -219,9 +246,13 @@ def recover_units(diff, poly, nets):
     for polygon in diff.each():
         box = polygon.bbox()
         area = db.Region(polygon)
-        gates = [nets.name("poly", inner_point(piece)) for piece in (gate & area).each()]
-        terminals = [nets.name("sd", inner_point(piece)) for piece in (sd & area).each()] if gates else []
-        units.append(Unit(box, gates, terminals))
+        gate_pieces = list((gate & area).each())
+        gates = [nets.name("poly", inner_point(piece)) for piece in gate_pieces]
+        side_pieces = list((sd & area).each()) if gates else []
+        sides = [nets.identity("sd", inner_point(piece)) for piece in side_pieces]
+        units.append(Unit(box, gates, [name for name, _ in sides], sides=sides,
+                          gate_boxes=[piece.bbox() for piece in gate_pieces],
+                          side_boxes=[piece.bbox() for piece in side_pieces]))
     return units
 
 
@@ -264,25 +295,68 @@ def unit_pitch(grid):
     return statistics.median(steps)
 
 
-def check_kind(layout, cell, diff, nets, data, result):
-    """The cell kind from the GDS: p+ diffusion in n-well is a pMOS mirror, and a net labelled fg makes it the
-    floating-gate mirror. The map's floating_gate must agree, and the map's ratio must be in the kind's table."""
-    psdm, nwell = region(layout, cell, "psdm"), region(layout, cell, "nwell")
-    if not ((diff - psdm).is_empty() and (diff - nwell).is_empty()):
-        raise Undecided("kind", "the units are not all p+ diffusion in n-well, and the table holds rings for a pMOS "
-                                "mirror only")
-    kind = FLOATING if FLOATING_GATE in nets.names else GATE_DRIVEN
-    named = data["parameters"].get("floating_gate", False)
-    if named and kind is GATE_DRIVEN:
-        result.fail("kind", f"the map names the floating-gate option, and no net is labelled {FLOATING_GATE} in the "
-                            f"top cell, so the cell is checked as a {kind.name}")
-    elif not named and kind is FLOATING:
-        result.fail("kind", f"a net is labelled {FLOATING_GATE} in the top cell, and the map does not name the "
-                            f"floating-gate option, so the cell is checked as a {kind.name}")
+def check_kind(nets, data, result):
+    """The cell kind from the GDS: a net labelled fg makes the floating-gate mirror and one labelled qfg the
+    quasi-floating-gate mirror. The map's option must agree, and the map's ratio must be in the kind's table."""
+    labelled = [kind for kind in (QUASI_FLOATING, FLOATING) if kind.gate in nets.names]
+    if len(labelled) > 1:
+        raise Undecided("kind", f"nets are labelled both {QUASI_FLOATING_GATE} and {FLOATING_GATE} in the top cell, "
+                                f"and a mirror has one gate node")
+    kind = labelled[0] if labelled else GATE_DRIVEN
+    parameters = data["parameters"]
+    named = QUASI_FLOATING if parameters.get("quasi_floating") else \
+        FLOATING if parameters.get("floating_gate") else GATE_DRIVEN
+    if named is not kind:
+        if kind.option:
+            result.fail("kind", f"a net is labelled {kind.gate} in the top cell, and the map does not name the "
+                                f"{kind.option}, so the cell is checked as a {kind.name}")
+        else:
+            result.fail("kind", f"the map names the {named.option}, and no net is labelled {named.gate} in the top "
+                                f"cell, so the cell is checked as a {kind.name}")
     if data["ratio"] not in kind.patterns:
         raise Undecided("map", f"ratio {data['ratio']!r} is not in the check's table for a {kind.name} "
                                f"({', '.join(kind.patterns)})")
     return kind
+
+
+def n_wells(layout, cell, nets):
+    """Each n-well as a region, with the nets of the n-taps inside it."""
+    taps = region(layout, cell, "tap") & region(layout, cell, "nsdm")
+    wells = []
+    for polygon in region(layout, cell, "nwell").each():
+        well = db.Region(polygon)
+        wells.append((well, {nets.name("tap", inner_point(tap)) for tap in (taps & well).each()}))
+    return wells
+
+
+def well_of(polygon, wells):
+    """The nets of the n-well that holds the whole polygon, or None outside every n-well."""
+    for well, names in wells:
+        if (db.Region(polygon) - well).is_empty():
+            return names
+    return None
+
+
+def split_array(layout, cell, diff, nets, kind):
+    """The array's diffusion and, for a kind with a tie, the rest. A unit of the array is p+ diffusion in
+    n-well, and in a mirror with a tie only p+ diffusion in an n-well on vdd counts, so the cut-off pfets in
+    their own well and the reset nfet stay out of the grid."""
+    psdm = region(layout, cell, "psdm")
+    wells = n_wells(layout, cell, nets)
+    array, rest = db.Region(), db.Region()
+    for polygon in diff.each():
+        p_plus = (db.Region(polygon) - psdm).is_empty()
+        names = well_of(polygon, wells)
+        if p_plus and names is not None and (not kind.tie or SUPPLY in names):
+            array.insert(polygon)
+        else:
+            rest.insert(polygon)
+    if not kind.tie and not rest.is_empty():
+        raise Undecided("kind", "the units are not all p+ diffusion in n-well, and the table holds rings for a pMOS "
+                                "mirror only")
+    if array.is_empty():
+        raise Undecided("pattern", f"no p+ diffusion lies in an n-well on {SUPPLY}, so the array has no unit")
+    return array, rest
 
 
 def check_pattern(grid, shape, ratio, result, known=True, kind=GATE_DRIVEN):
@@ -483,6 +557,158 @@ def check_plates(kind, data, layout, cell, nets, result):
     return len(found)
 
 
+@dataclasses.dataclass
+class Device:
+    """A device outside the array, as the GDS draws it."""
+    unit: Unit
+    model: str
+    w: float               # um
+    l: float               # um
+    body: set              # nets of the well or p-well taps under it
+    where: str
+
+    @property
+    def gate(self):
+        return ", ".join(sorted(name or "(unnamed)" for name in set(self.unit.gates))) or "nothing"
+
+    @property
+    def side_names(self):
+        return sorted(name or "(unnamed)" for name, _ in self.unit.sides)
+
+    @property
+    def body_name(self):
+        return ", ".join(sorted(name or "(unnamed)" for name in self.body)) or "nothing"
+
+
+def body_of(polygon, p_plus, wells, layout, cell, nets):
+    """The nets that bias a diffusion from below: its n-well's taps for p+, and for n+ the p-taps of its
+    isolated p-well, or of the substrate outside every n-well and deep n-well. Returns (nets, note)."""
+    if p_plus:
+        names = well_of(polygon, wells)
+        return (names, "") if names is not None else (set(), "lies in no n-well")
+    nwell, deep = region(layout, cell, "nwell"), region(layout, cell, "dnwell")
+    taps = region(layout, cell, "tap") & region(layout, cell, "psdm")
+    for pocket in (deep - nwell).merged().each():
+        pocket = db.Region(pocket)
+        if (db.Region(polygon) - pocket).is_empty():
+            names = {nets.name("tap", inner_point(tap)) for tap in (taps & pocket).each()}
+            tied = set().union(*[names for well, names in wells if not (well & deep.interacting(pocket)).is_empty()])
+            return names, "" if tied == {SUPPLY} else (f"its deep n-well is tied to "
+                                                        f"{', '.join(sorted(name or '(unnamed)' for name in tied)) or 'nothing'}, "
+                                                        f"not {SUPPLY}")
+    substrate = (taps - nwell - deep)
+    return {nets.name("tap", inner_point(tap)) for tap in substrate.each()}, "lies in no deep n-well"
+
+
+def devices_outside(units, layout, cell, nets):
+    """Each diffusion outside the array as a device with its model, size and body."""
+    dbu = layout.dbu
+    psdm, lvtn = region(layout, cell, "psdm"), region(layout, cell, "lvtn")
+    wells = n_wells(layout, cell, nets)
+    found = []
+    for unit in units:
+        box = unit.box
+        polygon = db.Polygon(box)
+        p_plus = (db.Region(polygon) - psdm).is_empty()
+        low_threshold = bool(unit.gate_boxes) and all((db.Region(gate) - lvtn).is_empty() for gate in unit.gate_boxes)
+        model = MODELS[("p" if p_plus else "n", low_threshold)]
+        w = l = 0.0
+        if len(unit.gate_boxes) == 1 and len(unit.side_boxes) == 2:
+            gate = unit.gate_boxes[0]
+            first, second = (side.center() for side in unit.side_boxes)
+            across_x = abs(first.x - second.x) >= abs(first.y - second.y)
+            l, w = (gate.width(), gate.height()) if across_x else (gate.height(), gate.width())
+        body, note = body_of(polygon, p_plus, wells, layout, cell, nets)
+        found.append((Device(unit, model, round(w * dbu, 3), round(l * dbu, 3), body,
+                             f"the {'pfet' if p_plus else 'nfet'} at ({box.left * dbu:g}, {box.bottom * dbu:g}) um"),
+                      note))
+    return found
+
+
+def check_tie(found, result):
+    """The check's own table of the devices outside the array: two cut-off pfets in series from in to qfg, each
+    with its gate and its own n-well on in, and one reset nfet from qfg to in, gated by rst, in a p-well on in over
+    a deep n-well on vdd. Every junction on qfg then sits at in."""
+    gate, line = QUASI_FLOATING_GATE, GATE_LINE
+    pfets = [(device, note) for device, note in found if device.model.startswith("sky130_fd_pr__pfet")]
+    nfets = [(device, note) for device, note in found if device.model.startswith("sky130_fd_pr__nfet")]
+    for device, _ in found:
+        if len(device.unit.gate_boxes) != 1 or len(device.unit.side_boxes) != 2:
+            result.fail("tie", f"{device.where} is not one gate across one diffusion ({device.unit.describe()})")
+
+    if len(pfets) != 2:
+        result.fail("tie", f"{len(pfets)} pfets lie outside the array, and qfg is tied to {line} by two cut-off "
+                           f"pfets in series")
+    for device, note in pfets:
+        if set(device.unit.gates) != {line}:
+            result.fail("tie", f"{device.where} has its gate on {device.gate}, and a cut-off pfet has it on {line}")
+        if note or device.body != {line}:
+            result.fail("tie", f"{device.where} {note or 'lies in an n-well on ' + device.body_name}, and a cut-off "
+                               f"pfet lies in an n-well of its own on {line}")
+    if len(pfets) == 2:
+        first, second = (device.unit.sides for device, _ in pfets)
+        shared = {identity for _, identity in first} & {identity for _, identity in second}
+        ends = sorted(name for name, identity in first + second if identity not in shared)
+        middle = [name for name, identity in first if identity in shared]
+        if len(shared) != 1 or ends != sorted([line, gate]) or \
+                set(middle) & {line, gate, SUPPLY, SUBSTRATE, OUTPUT, RESET}:
+            sides = " and ".join(", ".join(device.side_names) for device, _ in pfets)
+            result.fail("tie", f"the cut-off pfets have their diffusions on {sides}, and they run in series from "
+                               f"{line} to {gate} through a node of their own")
+
+    if len(nfets) != 1:
+        result.fail("reset", f"{len(nfets)} nfets lie outside the array, and qfg has one reset nfet")
+    for device, note in nfets:
+        if set(device.unit.gates) != {RESET}:
+            result.fail("reset", f"{device.where} has its gate on {device.gate}, not {RESET}")
+        if device.side_names != sorted([line, gate]):
+            result.fail("reset", f"{device.where} has its diffusion on {', '.join(device.side_names)}, not "
+                                 f"{gate} and {line}")
+        if note or device.body != {line}:
+            where = f"{note}, so its body is the substrate ({device.body_name})" if note == "lies in no deep n-well" \
+                else note or f"has its p-well on {device.body_name}"
+            result.fail("reset", f"{device.where} {where}, and the reset nfet lies in a p-well on {line} over a deep "
+                                 f"n-well on {SUPPLY}")
+
+
+def check_devices_map(kind, data, found, dbu, result):
+    """The map must list exactly the devices outside the array, with their models, sizes and nets."""
+    listed = data.get("devices")
+    if listed is None:
+        result.fail("map", f"lists no devices, and a {kind.name} lists its cut-off pfets and reset nfet")
+        return
+    tolerance = MAP_TOLERANCE / dbu
+    matched = set()
+    for entry in listed:
+        left, bottom, right, top = (value / dbu for value in entry["box"])
+        where = f"({entry['box'][0]:g}, {entry['box'][1]:g}) um"
+        hits = [index for index, (device, _) in enumerate(found)
+                if max(abs(device.unit.box.left - left), abs(device.unit.box.bottom - bottom),
+                       abs(device.unit.box.right - right), abs(device.unit.box.top - top)) <= tolerance]
+        if not hits:
+            result.fail("map", f"lists a device at {where} that the GDS does not hold")
+            continue
+        matched.add(hits[0])
+        device = found[hits[0]][0]
+        if entry["device"] != device.model:
+            result.fail("map", f"lists the device at {where} as {entry['device']}, and the GDS draws {device.model}")
+        for side, size in (("w", device.w), ("l", device.l)):
+            if abs(entry[side] - size) > MAP_TOLERANCE:
+                result.fail("map", f"gives the device at {where} {side} = {entry[side]:g} um, and the GDS has {size:g} um")
+        nets = entry["nets"]
+        drawn = {"g": device.gate, "b": device.body_name, "d and s": ", ".join(device.side_names)}
+        given = {"g": nets["g"], "b": nets["b"], "d and s": ", ".join(sorted([nets["d"], nets["s"]]))}
+        for terminal in drawn:
+            if drawn[terminal] != given[terminal]:
+                result.fail("map", f"lists the device at {where} with {terminal} on {given[terminal]}, and the GDS "
+                                   f"has {drawn[terminal]}")
+    for index, (device, _) in enumerate(found):
+        if index not in matched:
+            box = device.unit.box
+            result.fail("map", f"lists no device at ({box.left * dbu:g}, {box.bottom * dbu:g}) um, where the GDS "
+                               f"has one")
+
+
 def check_map(data, grid, shape, ratio, pitch, dbu, needed_rings, result, known=True, patterns=PATTERNS):
     required = required_grid(ratio, patterns)
     listed = {(unit["row"], unit["column"]): unit for unit in data["units"]}
@@ -538,14 +764,17 @@ def check(map_path, gds_path):
         if diff.is_empty():
             raise Undecided("pattern", "the GDS holds no diffusion, so no unit")
         nets = Nets(layout, cell)
-        kind = check_kind(layout, cell, diff, nets, data, result)
+        kind = check_kind(nets, data, result)
         unlabelled = [name for name in kind.nets if name not in nets.names]
         for name in unlabelled:
             result.fail("ports", f"no net is labelled {name} in the top cell")
 
-        units = recover_units(diff, region(layout, cell, "poly"), nets)
+        array_diff, rest = split_array(layout, cell, diff, nets, kind)
+        poly = region(layout, cell, "poly")
+        units = recover_units(array_diff, poly, nets)
         for unit in units:
             unit.kind = kind
+        outside = recover_units(rest, poly, nets)
         grid, rows, columns = place_units(units, result)
         pitch = unit_pitch(grid)
 
@@ -560,7 +789,8 @@ def check(map_path, gds_path):
         else:
             result.fail("pattern", f"the devices cannot be told apart without the labels {', '.join(sorted(unit_nets))}")
 
-        units_region = db.Region([unit.box for unit in units])
+        # The devices outside the array sit inside both rings too
+        units_region = db.Region([unit.box for unit in units + outside])
         for ring_kind, net in kind.rings:
             check_ring(ring_kind, net, layout, cell, nets, units_region, result)
         check_map(data, grid, (rows, columns), ratio, pitch, dbu, kind.rings, result, known, kind.patterns)
@@ -568,6 +798,12 @@ def check(map_path, gds_path):
         if kind.plates:
             count = check_plates(kind, data, layout, cell, nets, result)
             plates = f", {count} plates of {kind.plates[0]} over {kind.plates[1]}"
+        if kind.tie:
+            found = devices_outside(outside, layout, cell, nets)
+            check_tie(found, result)
+            check_devices_map(kind, data, found, dbu, result)
+            plates += (f", {QUASI_FLOATING_GATE} tied to {GATE_LINE} by two cut-off pfets in series in an n-well on "
+                       f"{GATE_LINE} and reset by an nfet in a p-well on {GATE_LINE} over a deep n-well on {SUPPLY}")
 
         dummies = sum(1 for unit in units if unit.device == "D")
         result.summary = (f"{kind.name}, {ratio} {' over '.join(kind.patterns[ratio])}, A {counts.get('A')} and B "

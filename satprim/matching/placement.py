@@ -8,6 +8,7 @@ from .centroid import MAP_VERSION
 DEVICES = {"A", "B", "D"}
 ORIENTATIONS = {"R0", "MY", "MX", "R180"}
 RING_KINDS = {"nwell", "substrate"}
+TERMINALS = ("d", "g", "s", "b")
 
 
 class PlacementMapError(ValueError):
@@ -43,8 +44,9 @@ def read_map(path):
             raise PlacementMapError(f"{path} has no {key}")
     if not isinstance(data.get("parameters"), dict):
         raise PlacementMapError(f"{path} has no parameters")
-    if not isinstance(data["parameters"].get("floating_gate", False), bool):
-        raise PlacementMapError(f"{path} has floating_gate {data['parameters']['floating_gate']!r}, not true or false")
+    for option in ("floating_gate", "quasi_floating"):
+        if not isinstance(data["parameters"].get(option, False), bool):
+            raise PlacementMapError(f"{path} has {option} {data['parameters'][option]!r}, not true or false")
 
     units = data.get("units")
     if not isinstance(units, list) or not units:
@@ -97,6 +99,27 @@ def read_map(path):
         number(plate.get("w"), f"{what} w")
         number(plate.get("l"), f"{what} l")
         box = plate.get("box")
+        if not isinstance(box, list) or len(box) != 4:
+            raise PlacementMapError(f"{what} box is not four numbers")
+        left, bottom, right, top = (number(value, f"{what} box") for value in box)
+        if left >= right or bottom >= top:
+            raise PlacementMapError(f"{what} box is empty")
+
+    # Devices of the block outside the array, by their diffusion
+    devices = data.get("devices", [])
+    if not isinstance(devices, list):
+        raise PlacementMapError(f"{path} devices is not a list")
+    for index, device in enumerate(devices):
+        what = f"{path} device {index}"
+        if not isinstance(device, dict) or not isinstance(device.get("device"), str) or not device["device"]:
+            raise PlacementMapError(f"{what} has no device")
+        nets = device.get("nets")
+        if not isinstance(nets, dict) or set(nets) != set(TERMINALS) or \
+                not all(isinstance(net, str) and net for net in nets.values()):
+            raise PlacementMapError(f"{what} nets are not a net each for {', '.join(TERMINALS)}")
+        number(device.get("w"), f"{what} w")
+        number(device.get("l"), f"{what} l")
+        box = device.get("box")
         if not isinstance(box, list) or len(box) != 4:
             raise PlacementMapError(f"{what} box is not four numbers")
         left, bottom, right, top = (number(value, f"{what} box") for value in box)
