@@ -593,9 +593,9 @@ def body_of(polygon, p_plus, wells, layout, cell, nets):
         if (db.Region(polygon) - pocket).is_empty():
             names = {nets.name("tap", inner_point(tap)) for tap in (taps & pocket).each()}
             tied = set().union(*[names for well, names in wells if not (well & deep.interacting(pocket)).is_empty()])
-            return names, "" if tied == {SUPPLY} else (f"its deep n-well is tied to "
-                                                        f"{', '.join(sorted(name or '(unnamed)' for name in tied)) or 'nothing'}, "
-                                                        f"not {SUPPLY}")
+            if tied == {SUPPLY}:
+                return names, ""
+            return names, f"has its deep n-well tied to {', '.join(sorted(name or '(unnamed)' for name in tied)) or 'nothing'}"
     substrate = (taps - nwell - deep)
     return {nets.name("tap", inner_point(tap)) for tap in substrate.each()}, "lies in no deep n-well"
 

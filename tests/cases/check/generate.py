@@ -14,6 +14,7 @@ from satprim.matching import centroid
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import fg_check_cases  # noqa: E402
 import mim_array_cases  # noqa: E402
+import qfg_check_cases  # noqa: E402
 
 GENERATOR = "tests/cases/check/generate.py"
 
@@ -261,6 +262,7 @@ def write(folder):
     (folder / "gds_garbled.gds").write_text("not a GDS file\n")
     mim_array_cases.write(folder)
     fg_check_cases.write(folder, write_case)
+    qfg_check_cases.write(folder, write_case)
 
 
 if __name__ == "__main__":
