@@ -16,6 +16,10 @@ code, with both gates on a floating node `fg` that eight MiM plates over the arr
 `in`. Its layout is described under "Floating-gate mirror" below, its benches under "Testbenches", and its
 design note is `doc/mirror_fg.md`.
 
+The third block is `mirror_qfg`, the quasi-floating-gate mirror of the same survey (section III C). It is
+`mirror_fg` with its gate node `qfg` tied to `in` at DC through two cut-off pfets and reset to `in` by an nfet,
+both drawn in a strip above the array. Its layout is described under "Quasi-floating-gate mirror" below.
+
 ## Set-up and use
 
 On a fresh machine with the tools below, these two commands do all the set-up themselves (a venv in `.venv`
@@ -257,7 +261,9 @@ draws a pMOS mirror array of nf = 1 units in two active rows, with a dummy at ev
 above and below, together with its buses, gate straps and n-tap strips. A is the diode-connected device and
 B the output. `satprim.cells.mirror_gd.draw(layout, w, l, name, ratio, floating_gate)` puts the array
 inside an n-well ring and a substrate ring, and `mirror_gd.draw_in_rings` does the same without ports for a
-block that adds its own (`mirror_fg`). Every source, every B drain and every dummy drain lands on its met2 bus through two vias,
+block that adds its own (`mirror_fg`, `mirror_qfg`). With `room_above` it leaves that much more height inside the
+rings above the top dummy row and runs an n-tap strip just above that row's gate heads, because the ring no
+longer keeps the row within LU.3 of a tap. Every source, every B drain and every dummy drain lands on its met2 bus through two vias,
 and each supply bus lands on both sides of the n-well ring through two vias, so one open via disconnects
 nothing. A dummy row and the active row next to it share a supply bus, and their strips in one column meet
 on it at the same x, so those two strips share one pair of vias.
@@ -446,7 +452,7 @@ times, must be drawn as a capm rectangle of exactly its W along x and its L alon
 to the database unit. It prints one PASS line and exits 0, or one `FAIL CELL plates: ...` line per difference
 and exits 1. A missing or unreadable netlist or GDS, a missing subcircuit or cell, a W, L, `MF` or `m` that is
 not a plain number or a whole count, a schematic without a capacitor and a layout without capm all fail.
-`make check-layout` runs it on `mirror_fg`, and `tests/test_plates_check.py` holds it to plates traded in W and
+`make check-layout` runs it on `mirror_fg` and `mirror_qfg`, and `tests/test_plates_check.py` holds it to plates traded in W and
 L both ways, one grid step and just over half a database unit off in each direction, the same area in fewer
 plates, one plate too few or too many, and the garbled inputs.
 
@@ -454,6 +460,97 @@ plates, one plate too few or too many, and the garbled inputs.
 refusal, and checks the floor plan of the built cell: eight plates of 16.25 by 20 um, none above 30 um a
 side, 2600 um2 in all, every via2 at least 0.14 um from capm, the island 1.34 um from capm, the bottom plate
 one piece under all met4 and over all met2, the ports and the map.
+
+## Quasi-floating-gate mirror
+
+`satprim.cells.mirror_qfg.draw(layout)` draws `mirror_qfg`, the pMOS 1:1 mirror whose gates sit on a node
+`qfg` that `in` drives through the coupling plates at signal frequencies and holds at DC through a very large
+resistor. The array, the plates, the gate stack and the `in` plate are `mirror_fg`'s, drawn by the same code
+(`mirror_fg.draw_plated`), so M1, M2 and the eight plates are exactly those of `mirror_fg` with `fg` renamed
+`qfg`. The cell is drawn at that one size and takes no size parameters.
+
+| port | layer | net |
+|---|---|---|
+| `vdd` | met1, n-well ring | sources, bodies, dummies, the deep n-well |
+| `vss` | met1, substrate ring | substrate |
+| `in` | met3, the bottom plate | drains of M1, bottom plates, gate, source and well of both cut-off pfets, source and p-well of the reset nfet |
+| `out` | met2 output bus | drains of M2 |
+| `rst` | met1 gate bar of the reset nfet | reset, asserted high |
+
+`qfg` is not a port. It is named by a label without a pin on the met1 gate strap, so that extraction keeps the
+name and a testbench can read `v(xdut.qfg)`. The node between the two cut-off pfets is named `tie` on li1 in the
+same way.
+
+The large resistor is two pfet_01v8_lvt of W = 0.42 um, L = 20 um in series from `in` to `qfg`, each with its
+gate and body on `in`. Two in series halve the conductance of one, which keeps the quasi-floating corner below
+100 Hz at ff_hot (design review, ST-5). The reset switch is one nfet_01v8 of W = 0.42 um, L = 0.15 um from `qfg` to `in`, gated by `rst`.
+It sits in an isolated p-well on `in` over a deep n-well, because in the substrate its drain junction leaked
+13 pA at 125 C and pulled `qfg` down (design review, SI-5). Every junction on `qfg` thus sits at `in`.
+
+### Strip above the array
+
+Both devices stand in a strip between the top dummy row and the n-well ring, and both rings grow by 4.72 um in
+height for it. From the top dummy row up, the strip holds:
+
+- the n-tap strip that keeps the top dummy row within LU.3 of a tap, 0.15 um above the gate heads,
+- an opening in the `vdd` n-well, 0.18 um above that tap (difftap.10),
+- the cut-off pfets' own n-well on `in`, 1.27 um inside the opening on every side (nwell.2a), holding the two
+  20.58 um diffusions one above the other with an n-tap at both ends, because one tap would leave the far end
+  more than 15 um away,
+- the n-well ring, 0.25 um above the opening, so that the ring's own n-well is 0.84 um wide (nwell.1).
+
+The two cut-off rows share one poly, contacted once between them at the left end, 0.235 um from both p+
+diffusions (licon.9). The lower pfet runs from `in` at the left to `tie` at the right and the upper one, turned
+over, from `tie` back to `qfg` at the left, so `tie` is a short li1 link at the right end.
+
+The deep n-well is 4.18 by 3.71 um at the left of the strip, level with the lower cut-off row, and its right edge
+stands 4.5 um from the cut-off n-well (nwell.7 on another net). The `vdd` n-well covers its edge from 0.4 um
+outside (nwell.5a) to 1.03 um inside (nwell.6), and opens inside that over the p-well, which holds the nfet and
+its p-tap 0.34 um from the n-well (difftap.9). The deep n-well is thus tied to `vdd` through the well that the
+n-well ring contacts. Its width is above dnwell.2 (3 um), and no p+ implant crosses its edge (dnwell.5). Magic
+extracts no device for the junction between the p-well and the deep n-well, so the schematic holds none.
+
+Both drains reach `qfg` on met2 at a rise between the two wells, whose met3 island stands in an opening of the
+`in` plate (m3.3d) and 1.34 um or more from capm (Magic's capm.11), and a met4 strap joins it to the top bank of
+plates. The `in` connections rise through a via2 to the `in` plate at each cut-off tap and at the reset nfet's
+tap, which is joined to its source on met1.
+
+Three placements were compared from the same rules. The strip above the array adds 4.72 um of height on
+41.27 um of width (3905.0 um2, as drawn). A column beside the array, with the cut-off pfets turned along the
+rows' height, would need about 2.41 um more width over 89.90 um of height (about 3927 um2). A strip between the
+n-well ring and the substrate ring would add about 2.9 um of height (about 3831 um2), but it leaves the devices
+outside the n-well ring. Only the first was drawn.
+
+The map lists the plates as `mirror_fg`'s map does, with `qfg` on `c0`, sets `quasi_floating` among its
+parameters, and lists the devices outside the array (device, diffusion box, W, L and the nets of `d`, `g`, `s`
+and `b`).
+
+| device | model | W x L (um) | d | g | s | b |
+|---|---|---|---|---|---|---|
+| lower cut-off | pfet_01v8_lvt | 0.42 x 20 | `tie` | `in` | `in` | `in` |
+| upper cut-off | pfet_01v8_lvt | 0.42 x 20 | `qfg` | `in` | `tie` | `in` |
+| reset | nfet_01v8 | 0.42 x 0.15 | `qfg` | `rst` | `in` | `in` |
+
+`xschem/mirror_qfg.sch` draws M1 and M2 as `xschem/mirror_fg.sch` does, the eight plates from `qfg` to `in`, the
+two cut-off pfets (`MT1`, `MT2`) and the reset nfet (`MR`), each with its junction areas and perimeters. The
+symbol is `mirror_fg`'s with the pin `fg` renamed `rst` at the same place.
+
+`signoff run signoff/mirror_qfg.toml --only drc,lvs,pex` on 2026-12-25 passed DRC in both decks, LVS with 19
+devices and 5 ports and Magic's RC extraction (2493 resistors) in about 6 s of wall time. The benches of the
+configuration are not in this tree yet, so the specification's rows were not run. These figures come from that
+run and from `signoff extract signoff/mirror_qfg.toml mirror_qfg` on the same layout.
+
+| figure | value |
+|---|---|
+| `mirror_qfg.area_um2` | 3905.0 um2 (41.27 by 94.62 um) |
+| `mirror_qfg.wiring_fF` | 871.6 fF |
+| wiring capacitance between `in` and `qfg` | 266.0 fF |
+| wiring capacitance from `qfg` to `vdd`, `out`, `vss` and `rst` | 31.9, 8.8, 5.7 and 0.02 fF (46.5 fF in all) |
+
+`tests/test_mirror_qfg.py` checks the built cell: the outline (`mirror_fg`'s grown by the strip, under
+4000 um2), the array and plates against `mirror_fg`'s map, the labels and pins, the wells of the strip against
+the rules above, the n-tap strip, both met3 islands against capm, the `in` plate, the map's devices, the
+schematic's tie and reset, and the plate check, which also fails on the layout check's copy without a plate.
 
 ## MIM unit array
 
@@ -632,26 +729,30 @@ and tested in `tests/test_layout_check_pair.py`.
 Extraction models no gradient and no substrate coupling, so an array that has lost its common centroid, a
 dummy or a guard ring still passes DRC, LVS and every simulated row. `python -m satprim.check MAP GDS` catches
 these. It prints one PASS line and exits 0, or prints one `FAIL CELL TOPIC: ...` line per failure (topics
-`pattern`, `count`, `centroid`, `dummy`, `ring`, `ports`, `map`, `gds`, `kind`, `plates`) and exits 1.
+`pattern`, `count`, `centroid`, `dummy`, `ring`, `ports`, `map`, `gds`, `kind`, `plates`, `tie`, `reset`) and
+exits 1.
 `make check-layout` runs it on every block's map in `build/gds/cells/` and on every common-centroid test cell
 in `tests/cases/matching/` and `tests/cases/devices/`, and it is part of `make check`.
 
 The check holds its own table of what is required for each cell kind, and takes only the cell name, the ratio
-and the floating-gate flag from the map. The kind comes from the GDS. Units of p+ diffusion in n-well make a
-pMOS mirror, and a net labelled `fg` in the top cell makes it the floating-gate mirror. A map whose
-`floating_gate` disagrees with the labels fails (`kind`), and the cell is then checked as the labels say.
+and the floating-gate and quasi-floating flags from the map. The kind comes from the GDS. Units of p+ diffusion
+in n-well make a pMOS mirror, a net labelled `fg` in the top cell makes it the floating-gate mirror, and one
+labelled `qfg` the quasi-floating-gate mirror. A map whose `floating_gate` or `quasi_floating` disagrees with the
+labels fails (`kind`), and the cell is then checked as the labels say.
 
 | kind | ratio | active rows, bottom first | units of A and B |
 |---|---|---|---|
 | pMOS mirror | 1:1 | ABBA over BAAB | 4 and 4 |
 | pMOS mirror | 1:4 | BBABB over BBABB | 2 and 8 |
 | pMOS floating-gate mirror | 1:1 | ABBA over BAAB | 4 and 4 |
+| pMOS quasi-floating-gate mirror | 1:1 | ABBA over BAAB | 4 and 4 |
 
-Each active row has a dummy at both ends, and a dummy row lies above and below. Both kinds need an n-well
+Each active row has a dummy at both ends, and a dummy row lies above and below. Every kind needs an n-well
 ring tied to `vdd` and a substrate ring tied to `vss` around every unit.
 
 Everything else is read from the GDS. Each diffusion is a unit, placed on the grid of rows and columns that
-the diffusions form. Its device follows from the nets of its gate and of both sides of its diffusion, traced
+the diffusions form. In the quasi-floating-gate mirror only p+ diffusion in an n-well tied to `vdd` is a unit,
+and every other diffusion is a device outside the array (see below). Its device follows from the nets of its gate and of both sides of its diffusion, traced
 through tap, poly, licon, li1, mcon, met1, via, met2, via2, met3, via3 and met4 to the port labels of the top
 cell. A via3 inside a capm reaches the top plate and one outside it the met3 below, and capm never joins met3.
 
@@ -661,9 +762,11 @@ cell. A via3 inside a capm reaches the top plate and one outside it the met3 bel
 | pMOS mirror | B (output) | `in` | `out` and `vdd` |
 | floating-gate | A (input) | `fg` | `in` and `vdd` |
 | floating-gate | B (output) | `fg` | `out` and `vdd` |
-| both | D (dummy) | `vdd` | `vdd` and `vdd` |
+| quasi-floating-gate | A (input) | `qfg` | `in` and `vdd` |
+| quasi-floating-gate | B (output) | `qfg` | `out` and `vdd` |
+| every kind | D (dummy) | `vdd` | `vdd` and `vdd` |
 
-An A position of the floating-gate mirror whose unit has its drain on its own gate net is reported as a
+An A position of either floating-gate kind whose unit has its drain on its own gate net is reported as a
 diode-connected A.
 
 The pattern is compared unit by unit with the table, and the counts of A and B with the ratio, so ABBBBA rows
@@ -679,7 +782,21 @@ found, to 1.5 nm in position. A missing or garbled map or GDS, an empty unit or 
 In the floating-gate mirror every capm must have its top plate on `fg` and the met3 under it on `in`, and the
 map must list exactly the plates of the GDS (device, box to 1.5 nm, W, L and the nets of `c0` and `c1`). Its map
 must hold a plate list, an empty one where the array is drawn without plates. The check does not count the
-plates, which LVS and the plate check below do.
+plates, which LVS and the plate check below do. The quasi-floating-gate mirror is held to the same rules with
+`qfg` in place of `fg`.
+
+Its devices outside the array are held to a table of the check's own, because a tie whose junctions sit at any
+other potential than `in` pulls `qfg` away (design review, DR-1 and SI-5). Each device's body is the net of
+the n-taps in its n-well, or for an nfet the net of the p-taps in its p-well over a deep n-well, or of the
+substrate where there is no deep n-well.
+
+| topic | device | gate | diffusion | body |
+|---|---|---|---|---|
+| `tie` | two pfets in series | `in` | `in` and a node of their own, that node and `qfg` | an n-well of their own on `in` |
+| `reset` | one nfet | `rst` | `qfg` and `in` | a p-well on `in` over a deep n-well whose n-well is on `vdd` |
+
+Both must lie inside both rings, and the map must list exactly these devices (device, diffusion box to 1.5 nm,
+W, L and the nets of `d`, `g`, `s` and `b`, with `d` and `s` compared as a pair).
 
 The cases in `tests/cases/check/` are written by `generate.py` there (from `make gds`) at a unit of
 w = 1 um, l = 0.5 um (1.5 um pitch), and on `mirror_gd` itself with one shape deleted. The centroid cases move
@@ -695,6 +812,14 @@ join of the bottom bank deleted (two plates with their top unnamed), and maps th
 lack the plate list, list no plate, drop one plate, misplace one by 2 nm (1 nm passes), swap its nets, give a
 stale L, or hold a garbled option, plate list, box, net pair, device or W. `tests/test_layout_check_fg.py` runs
 them.
+
+The quasi-floating-gate cases (`qfg_check_cases.py`, through `generate.py`) are drawn on `mirror_qfg`. Each
+planted copy fails: the cut-off gate moved to `vdd` (its li1 link to `in` removed and the poly contacted to the
+n-well ring instead), the deep n-well deleted (the reset nfet's body is then the substrate), the `qfg` label
+deleted, one plate deleted with its via3, and the cut-off n-well bridged to the `vdd` well, and so do maps that
+drop the quasi-floating flag or the device list, drop one device, misplace one by 2 nm (1 nm passes), give a
+stale gate or L, drop a plate, or hold a garbled flag, device list, box, net set, device or W.
+`tests/test_layout_check_qfg.py` runs them.
 
 ### Repeated shapes
 
