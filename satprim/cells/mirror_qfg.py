@@ -1,6 +1,4 @@
-"""mirror_qfg: the quasi-floating-gate pMOS 1:1 mirror. It is mirror_fg with its gate node qfg tied to in at DC
-through two cut-off pfets in series, and reset to in by an nfet in an isolated p-well, both placed in a strip
-above the array inside the rings."""
+"""mirror_qfg: mirror_fg with its gate node qfg tied to in by two cut-off pfets and reset to in by an nfet."""
 
 import dataclasses
 
@@ -120,18 +118,16 @@ def tie_stack(layout, name):
     return Tie(cell, [lower, upper], well, taps, strips[("upper", "left")], link)
 
 
+def square(cell, name, x, y, size):
+    half = size / 2
+    geo.box(cell, name, round(x - half, 3), round(y - half, 3), round(x + half, 3), round(y + half, 3))
+
+
 def up_to_plate(cell, x, y):
     """A via, a met2 pad and a via2 at (x, y), from a met1 strip up to the in plate."""
-    size = rule("via.1a")
-    geo.box(cell, "via", round(x - size / 2, 3), round(y - size / 2, 3), round(x + size / 2, 3), round(y + size / 2, 3))
-    geo.box(cell, "met2", round(x - PAD / 2, 3), round(y - PAD / 2, 3), round(x + PAD / 2, 3), round(y + PAD / 2, 3))
-    size = rule("via2.1a")
-    geo.box(cell, "via2", round(x - size / 2, 3), round(y - size / 2, 3), round(x + size / 2, 3), round(y + size / 2, 3))
-
-
-def via_at(cell, x, y):
-    size = rule("via.1a")
-    geo.box(cell, "via", round(x - size / 2, 3), round(y - size / 2, 3), round(x + size / 2, 3), round(y + size / 2, 3))
+    square(cell, "via", x, y, rule("via.1a"))
+    square(cell, "met2", x, y, PAD)
+    square(cell, "via2", x, y, rule("via2.1a"))
 
 
 def entry(model, w, l, box, nets):
@@ -186,7 +182,7 @@ def draw(layout, name=NAME):
             (round(tie_drain.center().x, 3), round(tie_drain.center().y, 3))]
     half, reach = round(WIRE / 2, 3), round(rule("via.1a") / 2 + rule("m2.5"), 3)
     for x, y in ends:
-        via_at(top, x, y)
+        square(top, "via", x, y, rule("via.1a"))
         geo.box(top, "met2", round(min(x - reach, riser_x), 3), round(y - half, 3), round(max(x + reach, riser_x), 3),
                 round(y + half, 3))
     low, high = sorted(y for _, y in ends)

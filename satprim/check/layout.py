@@ -592,7 +592,8 @@ def body_of(polygon, p_plus, wells, layout, cell, nets):
         pocket = db.Region(pocket)
         if (db.Region(polygon) - pocket).is_empty():
             names = {nets.name("tap", inner_point(tap)) for tap in (taps & pocket).each()}
-            tied = set().union(*[names for well, names in wells if not (well & deep.interacting(pocket)).is_empty()])
+            tied = set().union(*[well_nets for well, well_nets in wells
+                                 if not (well & deep.interacting(pocket)).is_empty()])
             if tied == {SUPPLY}:
                 return names, ""
             return names, f"has its deep n-well tied to {', '.join(sorted(name or '(unnamed)' for name in tied)) or 'nothing'}"
