@@ -482,10 +482,11 @@ name and a testbench can read `v(xdut.qfg)`. The node between the two cut-off pf
 same way.
 
 The large resistor is two pfet_01v8_lvt of W = 0.42 um, L = 20 um in series from `in` to `qfg`, each with its
-gate and body on `in`. Two in series halve the conductance of one, which keeps the quasi-floating corner below
-100 Hz at ff_hot (design review, ST-5). The reset switch is one nfet_01v8 of W = 0.42 um, L = 0.15 um from `qfg` to `in`, gated by `rst`.
-It sits in an isolated p-well on `in` over a deep n-well, because in the substrate its drain junction leaked
-13 pA at 125 C and pulled `qfg` down (design review, SI-5). Every junction on `qfg` thus sits at `in`.
+gate and body on `in`. Two in series halve the conductance of one, to bring the quasi-floating corner at
+ff_hot below 100 Hz (design review, ST-5). The benches that print the corner are not in this tree yet. The
+reset switch is one nfet_01v8 of W = 0.42 um, L = 0.15 um from `qfg` to `in`, gated by `rst`. It sits in an
+isolated p-well on `in` over a deep n-well, because in the substrate its drain junction leaked 13 pA at 125 C
+and pulled `qfg` down (design review, SI-5). Every junction on `qfg` thus sits at `in`.
 
 ### Strip above the array
 
@@ -504,9 +505,9 @@ diffusions (licon.9). The lower pfet runs from `in` at the left to `tie` at the 
 over, from `tie` back to `qfg` at the left, so `tie` is a short li1 link at the right end.
 
 The deep n-well is 4.18 by 3.71 um at the left of the strip, level with the lower cut-off row, and its right edge
-stands 4.5 um from the cut-off n-well (nwell.7 on another net). The `vdd` n-well covers its edge from 0.4 um
-outside (nwell.5a) to 1.03 um inside (nwell.6), and opens inside that over the p-well, which holds the nfet and
-its p-tap 0.34 um from the n-well (difftap.9). The deep n-well is thus tied to `vdd` through the well that the
+stands 4.5 um from the cut-off n-well (nwell.7 on another net). The `vdd` n-well covers its edge, at least
+0.4 um outside it (nwell.5a) and 1.03 um inside (nwell.6), and opens inside that over the p-well, which holds
+the nfet and its p-tap 0.34 um from the n-well (difftap.9). The deep n-well is thus tied to `vdd` through the well that the
 n-well ring contacts. Its width is above dnwell.2 (3 um), and no p+ implant crosses its edge (dnwell.5). Magic
 extracts no device for the junction between the p-well and the deep n-well, so the schematic holds none.
 
