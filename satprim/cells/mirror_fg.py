@@ -1,11 +1,13 @@
 """mirror_fg: the floating-gate pMOS 1:1 mirror, mirror_gd's array and rings under eight cap_mim_m3_1 plates that
 couple in to the floating gate fg."""
 
+import dataclasses
+
 import klayout.db as db
 
 from .. import geometry as geo
 from ..devices import cap_mim
-from ..matching import centroid
+from ..matching import centroid, rings
 from ..tech import rule
 from . import mirror_gd
 
@@ -26,6 +28,7 @@ VIA_STEP = round(rule("via.1a") + rule("via.2"), 3)
 UPPER_STEP = round(rule("via2.1a") + rule("via2.2"), 3)
 UPPER_SPAN = round(UPPER_STEP + rule("via2.1a"), 3)
 ISLAND_ENCLOSURE = rule("via3.5")
+PAD_HALF_WIDTH = round(UPPER_SPAN / 2 + rule("via2.4"), 3)
 
 # met4 straps between the banks' top plates
 JOIN_HALF_WIDTH = 0.4
@@ -38,10 +41,13 @@ def stack(cell, x, y):
         bottom = round(y + offset - size / 2, 3)
         geo.box(cell, "via", round(x - size / 2, 3), bottom, round(x + size / 2, 3), round(bottom + size, 3))
     pad_half_height = round(VIA_STEP / 2 + size / 2 + rule("m2.4"), 3)
-    pad_half_width = round(UPPER_SPAN / 2 + rule("via2.4"), 3)
-    geo.box(cell, "met2", round(x - pad_half_width, 3), round(y - pad_half_height, 3), round(x + pad_half_width, 3),
+    geo.box(cell, "met2", round(x - PAD_HALF_WIDTH, 3), round(y - pad_half_height, 3), round(x + PAD_HALF_WIDTH, 3),
             round(y + pad_half_height, 3))
+    return rise(cell, x, y)
 
+
+def rise(cell, x, y):
+    """Two via2 and two via3 across (x, y), from a met2 pad up to a met3 island; returns the island."""
     # via3 stands on via2, both 0.2 um
     for name, size in (("via2", rule("via2.1a")), ("via3", rule("via3.1"))):
         for offset in (-UPPER_STEP / 2, UPPER_STEP / 2):
@@ -53,12 +59,24 @@ def stack(cell, x, y):
                    round(y + half_height, 3))
 
 
-def draw(layout, name=NAME):
-    """Draw the mirror at mirror_gd's unit size; returns (top cell, placement map)."""
-    top, array, nwell_ring, substrate = mirror_gd.draw_in_rings(layout, mirror_gd.UNIT_W, mirror_gd.UNIT_L, name,
-                                                                floating_gate=True, input_strap=False)
+@dataclasses.dataclass
+class Plated:
+    top: db.Cell
+    array: centroid.Array
+    nwell_ring: rings.Ring
+    substrate: rings.Ring
+    inner: db.DBox         # inside of the n-well ring, which the in plate covers
+    plates: list           # capm of every copy
+    banks: list            # met4 top plate of each bank, bottom first
 
-    # fg stack in the middle of the gate region
+
+def draw_plated(layout, name, room_above=0.0):
+    """The array in its rings under the plates, with the gate stack and the in plate, and without ports."""
+    top, array, nwell_ring, substrate = mirror_gd.draw_in_rings(layout, mirror_gd.UNIT_W, mirror_gd.UNIT_L, name,
+                                                                floating_gate=True, input_strap=False,
+                                                                room_above=room_above)
+
+    # Gate stack in the middle of the gate region
     strap = array.gate_straps[0]
     x = round(strap.center().x, 3)
     y = round((array.gate_bars[0].top + array.gate_bars[1].bottom) / 2, 3)
@@ -97,15 +115,29 @@ def draw(layout, name=NAME):
     hole = island.enlarged(rule("m3.3d"), rule("m3.3d"))
     plate = db.Region(inner.to_itype(dbu)) - db.Region(hole.to_itype(dbu))
     top.shapes(geo.layer(layout, "met3")).insert(plate)
+    return Plated(top, array, nwell_ring, substrate, inner, plates, tops)
 
-    # Ports
-    geo.label(top, "met1", "vdd", nwell_ring.metal[0])
-    geo.label(top, "met1", "vss", substrate.metal[0])
+
+def label_ports(plated):
+    """The ports that every plated mirror shares: vdd, vss, in and out."""
+    top, inner = plated.top, plated.inner
+    geo.label(top, "met1", "vdd", plated.nwell_ring.metal[0])
+    geo.label(top, "met1", "vss", plated.substrate.metal[0])
     geo.label(top, "met3", "in", db.DBox(inner.left, inner.bottom, round(inner.left + 1, 3), round(inner.bottom + 1, 3)))
-    geo.label(top, "met1", "fg", strap)
-    geo.label(top, "met2", "out", array.output[0])
+    geo.label(top, "met2", "out", plated.array.output[0])
 
-    entries = [{"device": cap_mim.MODEL, "w": PLATE_W, "l": PLATE_L, "nets": {"c0": "fg", "c1": "in"},
-                "box": [round(value, 3) for value in (box.left, box.bottom, box.right, box.top)]} for box in plates]
-    array.parameters["plates"] = {"w": PLATE_W, "l": PLATE_L, "columns": PLATE_COLUMNS, "rows": PLATE_ROWS}
-    return top, centroid.placement_map(array, [nwell_ring, substrate], name, entries)
+
+def plate_entries(plated, gate):
+    """The map's plates, each with its top plate on the gate net and its bottom on in."""
+    plated.array.parameters["plates"] = {"w": PLATE_W, "l": PLATE_L, "columns": PLATE_COLUMNS, "rows": PLATE_ROWS}
+    return [{"device": cap_mim.MODEL, "w": PLATE_W, "l": PLATE_L, "nets": {"c0": gate, "c1": "in"},
+             "box": [round(value, 3) for value in (box.left, box.bottom, box.right, box.top)]} for box in plated.plates]
+
+
+def draw(layout, name=NAME):
+    """Draw the mirror at mirror_gd's unit size; returns (top cell, placement map)."""
+    plated = draw_plated(layout, name)
+    label_ports(plated)
+    geo.label(plated.top, "met1", "fg", plated.array.gate_straps[0])
+    rings_drawn = [plated.nwell_ring, plated.substrate]
+    return plated.top, centroid.placement_map(plated.array, rings_drawn, name, plate_entries(plated, "fg"))
