@@ -6,6 +6,7 @@ from pathlib import Path
 
 import pytest
 
+from satprim import benches
 from satprim.analysis import ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -185,7 +186,7 @@ def test_floating_gate_vin_gap_by_hand(tmp_path):
 
 
 # A linear quasi-floating stand-in: the tie {tie} S and the plate hold qfg, in couples into it through 5.2 pF
-# over 3.2 pF to vdd, and out copies 0.8e-4 S of V(vdd, qfg). The bench adds its own 100 GOhm from qfg to in.
+# over 3.2 pF to vdd, and out copies 0.8e-4 S of V(vdd, qfg). The bench adds its own tie from qfg to in.
 QUASI_FLOATING = """.subckt mirror_qfg vdd vss in out rst
 Rdrain in vdd 10k
 Ccouple in qfg 5.2p
@@ -202,13 +203,13 @@ Rrst rst 0 1Meg
 def test_quasi_floating_corner_and_reference_by_hand(corner_hz, tmp_path):
     netlist = tmp_path / "mirror_qfg.spice"
     total = 5.2e-12 + 3.2e-12
-    tie = 2 * math.pi * corner_hz * total - 1e-11
+    tie = 2 * math.pi * corner_hz * total - 1 / benches.TIE
     netlist.write_text(QUASI_FLOATING.format(tie=f"{tie:.6e}"))
     bench = ROOT / "build/bench/tb_mirror_qfg_ac.spice"
     figures = ngspice.simulate(ngspice.bench_body(bench, netlist), ["qfg_corner_hz", "fref", "k", "lf_gain"],
                                include=[netlist], options="reltol=1e-6 abstol=1e-16")
 
-    # The tie and the bench's 100 GOhm over the whole gate capacitance; a decade above it, or 1 kHz
+    # The tie and the bench's own over the whole gate capacitance; a decade above it, or 1 kHz
     assert figures["qfg_corner_hz"] == pytest.approx(corner_hz, rel=0.01)
     assert figures["fref"] == pytest.approx(max(1e3, 10 * corner_hz), rel=0.01)
     # A decade above the corner the tie still lifts k by about a percent

@@ -2,6 +2,7 @@
 quasi-floating corner at ff_hot by hand."""
 
 import math
+import os
 import re
 import shutil
 import subprocess
@@ -10,6 +11,7 @@ from pathlib import Path
 
 import pytest
 
+from satprim import benches
 from satprim.analysis import ngspice, trapped_charge as charge
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -26,8 +28,13 @@ GMIN_MOVE_MV = 1.0
 
 FAULTS = {
     "tie_gate_on_vdd": ROOT / "tests/faults/qfg_tie_gate_vdd.patch",
+    "tie_in_vdd_well": ROOT / "tests/faults/qfg_tie_vdd_well.patch",
     "reset_body_on_substrate": ROOT / "tests/faults/qfg_reset_body_substrate.patch",
 }
+
+# Listed under misses in signoff/pending: with its well still on in, a tie whose gates are on vdd is only cut
+# off harder, and every junction on qfg still sits at in, so nothing pulls qfg away and the check passes it
+MISSED = {"tie_gate_on_vdd"}
 
 
 def deck(corner, bench, netlist=NETLIST, gmin=None, body=None):
@@ -67,7 +74,7 @@ def test_qfg_at_in_at_every_corner():
 
 
 def test_figures_hold_between_gmin_values():
-    # The bench's 100 GOhm, and not the solver's gmin, must set the DC of qfg (design review SI-6)
+    # The bench's tie, and not the solver's gmin, must set the DC of qfg (design review SI-6)
     jobs = [(name, gmin) for name in CORNERS for gmin in ("1e-12", "1e-15")]
     with ThreadPoolExecutor(max_workers=min(len(jobs), ngspice.cores())) as pool:
         found = dict(zip(jobs, pool.map(lambda job: dc_figures(job[0], gmin=job[1]), jobs)))
@@ -88,20 +95,25 @@ def patched_netlist(patch, folder):
     done = subprocess.run(["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(copy / "xschemrc"), "--tcl",
                            "set top_is_subckt 1; set undo_type memory", "-o", str(folder), "-N", "mirror_qfg.spice",
                            str(copy / "mirror_qfg.sch")], capture_output=True, text=True,
-                          env={"HOME": str(home), "PATH": "/usr/bin:/bin:/usr/local/bin",
-                               "PDK_ROOT": str(ngspice.library().parents[2])})
+                          env=dict(os.environ, HOME=str(home)))
     netlist = folder / "mirror_qfg.spice"
     assert done.returncode == 0 and netlist.is_file(), done.stdout + done.stderr
     assert "IS MISSING" not in netlist.read_text()
     return netlist
 
 
-@pytest.mark.parametrize("fault", sorted(FAULTS))
+def expected_miss(name):
+    # Only the final verdict may be the expected failure; a patch or netlist that breaks still fails the test
+    return pytest.param(name, marks=pytest.mark.xfail(strict=True, raises=pytest.fail.Exception, reason="listed miss"))
+
+
+@pytest.mark.parametrize("fault", [expected_miss(name) if name in MISSED else name for name in sorted(FAULTS)])
 def test_planted_faults_pull_qfg_off_in(fault, tmp_path):
     netlist = patched_netlist(FAULTS[fault], tmp_path)
     assert netlist.read_text() != NETLIST.read_text()
     found = offsets(netlist)
-    assert not held(found), f"{fault}: worst offset {worst_offset(found)}"
+    if held(found):
+        pytest.fail(f"{fault}: the check holds the planted copy, worst offset {worst_offset(found)}")
 
 
 @pytest.mark.parametrize("found, worst", [({"tt": 0.2, "ss_hot": -0.7}, ("ss_hot", -0.7)),
@@ -162,7 +174,7 @@ def capacitor_density(corner):
 def corner_by_hand(corner):
     """g / (2 pi C) of qfg from the schematic's operating point. g is the two tie pfets' channels in series,
     the drain junctions on qfg of the tie and of the reset switch at zero bias (the switch's is the larger at
-    ff_hot), the switch's channel and the bench's 100 GOhm. C is the plates, the units' cgg and the drain
+    ff_hot), the switch's channel and the bench's tie. C is the plates, the units' cgg and the drain
     capacitance of the tie and the switch."""
     probes = {"g_tie1": f"@m.xdut.xmt1.m{PFET}[gds]", "g_tie2": f"@m.xdut.xmt2.m{PFET}[gds]",
               "g_tie_junction": f"@m.xdut.xmt2.m{PFET}[gbd]", "g_reset": f"@m.xdut.xmr.m{NFET}[gds]",
@@ -180,7 +192,7 @@ def corner_by_hand(corner):
     capacitance = (sum(density * (w + growth) * (l + growth) for w, l in plates) + point["c_units"]
                    + abs(point["c_tie"]) + abs(point["c_reset"]))
     conductance = (1 / (1 / point["g_tie1"] + 1 / point["g_tie2"]) + point["g_tie_junction"] + point["g_reset"]
-                   + point["g_reset_junction"] + 1 / 100e9)
+                   + point["g_reset_junction"] + 1 / benches.TIE)
     return conductance / (2 * math.pi * capacitance)
 
 

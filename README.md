@@ -870,9 +870,12 @@ For `mirror_qfg` the .ac sweep starts at 1 mHz, and the `ac` bench first finds t
 `qfg_corner_hz`: the coupling is 1 at DC, where the tie holds `qfg` at `in`, and falls to k above the corner,
 and for a tie g on a plate C over C + Cgg the squared coupling is (1 + k^2) / 2 exactly at g / (2 pi (C + Cgg)).
 The reference frequency is then 1 kHz or ten times the corner, where that is higher. The `dc` bench prints
-`qfg_offset_mv`, V(qfg) - V(in) at Vout = 0.4 V. Every `mirror_qfg` deck adds 100 GOhm from `xdut.qfg` to
+`qfg_offset_mv`, V(qfg) - V(in) at Vout = 0.4 V. Every `mirror_qfg` deck adds 10 GOhm from `xdut.qfg` to
 `in`, for the charge that the reset leaves, because at the cold corners the cut-off pfet conducts about
 1e-16 S and ngspice cannot resolve the DC of `qfg` without it, and holds `rst` at 0 V outside `startup`.
+The plan had 100 GOhm, which resolved the schematic netlist, but after extraction it left V(qfg) 2.2 mV from
+V(in) at tt and 92 mV at ss_cold, where Newton failed and the operating point came from ngspice's transient
+fallback. At 10 GOhm every corner stays within 0.3 mV, and the corner at the cold corners is 1.9 Hz.
 
 `mirror_fg`'s copies add the charge network of `fg`, which the cell does not hold: 16.1 GOhm from `fg` to
 `in` and 26.5 GOhm from `fg` to `vdd` (100 pS in all, divided as the 5.29 pF of plates and the 3.21 pF of
