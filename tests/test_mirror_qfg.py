@@ -149,15 +149,39 @@ def test_in_plate_is_one_piece_open_only_at_both_islands(flat):
 
 def test_map_lists_the_devices_as_drawn(data, flat):
     devices = data["devices"]
-    assert [(device["device"], device["w"], device["l"]) for device in devices] == [
-        ("sky130_fd_pr__pfet_01v8_lvt", 0.42, 20.0), ("sky130_fd_pr__pfet_01v8_lvt", 0.42, 20.0),
-        ("sky130_fd_pr__nfet_01v8", 0.42, 0.15)]
+    assert [(device["device"], device["w"], device["l"], device["nf"]) for device in devices] == [
+        ("sky130_fd_pr__pfet_01v8_lvt", 0.42, 20.0, 1), ("sky130_fd_pr__pfet_01v8_lvt", 0.42, 20.0, 1),
+        ("sky130_fd_pr__nfet_01v8", 4.0, 0.15, 8)]
     assert [device["nets"] for device in devices] == [
         {"d": "tie", "g": "in", "s": "in", "b": "in"}, {"d": "qfg", "g": "in", "s": "tie", "b": "in"},
         {"d": "qfg", "g": "rst", "s": "in", "b": "in"}]
     drawn = sorted(tuple(round(value * tech.DBU, 3) for value in (box.left, box.bottom, box.right, box.top))
                    for box in (polygon.bbox() for polygon in region(flat, "diff").each()))
     assert all(tuple(device["box"]) in drawn for device in devices)
+
+
+def test_reset_fingers_share_their_drains_between_gates(flat, data):
+    # Eight gates of 0.5 by 0.15 um on one diffusion, with in at both ends, so the four drains on qfg lie inside
+    diff = db.Region(db.Box(*(um(value) for value in data["devices"][2]["box"])))
+    gates = sorted((diff & region(flat, "poly")).each(), key=lambda polygon: polygon.bbox().left)
+    assert [(polygon.bbox().width(), polygon.bbox().height()) for polygon in gates] == [(um(0.15), um(0.5))] * 8
+    sides = sorted((diff - region(flat, "poly")).each(), key=lambda polygon: polygon.bbox().left)
+    assert len(sides) == 9
+    widths = [polygon.bbox().width() for polygon in sides]
+    assert widths == [um(0.29)] * 9
+
+    # Each drain column reaches the met2 bar through a via and no source column does
+    vias = region(flat, "via")
+    on_via = [not (db.Region(polygon) & vias).is_empty() for polygon in sides]
+    assert on_via == [False, True] * 4 + [False]
+
+
+def test_reset_deep_well_fits_under_the_n_well_ring(flat, data):
+    deep = region(flat, "dnwell").bbox()
+    ring = next(ring for ring in data["rings"] if ring["kind"] == "nwell")
+    inner_top = um(ring["box"][3] - ring["width"])
+    assert deep.top + um(tech.rule("nwell.5a")) <= inner_top
+    assert deep.width() == um(7.26) and deep.height() == um(3.79)
 
 
 # Schematic
@@ -173,6 +197,8 @@ def test_schematic_holds_the_tie_and_the_reset():
     assert devices["XMT1"][1:6] == ["tie", "in", "in", "in", "sky130_fd_pr__pfet_01v8_lvt"]
     assert devices["XMT2"][1:6] == ["qfg", "in", "tie", "in", "sky130_fd_pr__pfet_01v8_lvt"]
     assert devices["XMR"][1:6] == ["qfg", "rst", "in", "in", "sky130_fd_pr__nfet_01v8"]
+    assert {"W=4", "L=0.15", "nf=8"} <= set(devices["XMR"])
+    assert mirror_qfg.RESET_W == 4.0 and mirror_qfg.RESET_L == 0.15 and mirror_qfg.RESET_NF == 8
     for name in ("XMT1", "XMT2", "XMR"):
         words = devices[name]
         assert all(any(word.startswith(f"{key}=") for word in words) for key in ("ad", "as", "pd", "ps"))

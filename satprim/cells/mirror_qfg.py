@@ -20,9 +20,11 @@ TIE = "tie"
 TIE_W = 0.42
 TIE_L = 20.0
 
-# Reset switch from qfg to in
-RESET_W = 0.42
+# Reset switch from qfg to in, as fingers of 0.5 um so that the p-well keeps the strip's height. The drains
+# sit between the fingers, which halves their junction area on qfg against one 4 um finger.
+RESET_W = 4.0
 RESET_L = 0.15
+RESET_NF = 8
 
 # The two cut-off rows share one poly, contacted once between them, licon.9 from both p+ diffusions
 ROW_GAP = round(2 * rule("licon.9") + rule("licon.1"), 3)
@@ -130,9 +132,9 @@ def up_to_plate(cell, x, y):
     square(cell, "via2", x, y, rule("via2.1a"))
 
 
-def entry(model, w, l, box, nets):
-    return {"device": model, "w": w, "l": l, "box": [round(value, 3) for value in (box.left, box.bottom, box.right, box.top)],
-            "nets": nets}
+def entry(model, w, l, nf, box, nets):
+    return {"device": model, "w": w, "l": l, "nf": nf,
+            "box": [round(value, 3) for value in (box.left, box.bottom, box.right, box.top)], "nets": nets}
 
 
 def draw(layout, name=NAME):
@@ -153,11 +155,12 @@ def draw(layout, name=NAME):
     opening = tie_well.enlarged(rule("nwell.2a"), rule("nwell.2a"))
 
     # Reset switch in a p-well over a deep n-well, nwell.7 from the in well, level with the lower cut-off row
-    reset = nfet.nfet_01v8(layout, RESET_W, RESET_L, 1, 1, name=f"{name}_reset", straps=False)
-    head = round(RESET_W + centroid.HEAD, 3)
+    reset = nfet.nfet_01v8(layout, RESET_W, RESET_L, RESET_NF, 1, name=f"{name}_reset", straps=False)
+    reset_diff = geo.bounding(reset.diff)
+    head = round(reset.finger_w + centroid.HEAD, 3)
     space = rule("difftap.9")
-    pwell = db.DBox(round(reset.taps[0].left - space, 3), round(reset.diff[0].bottom - space, 3),
-                    round(reset.diff[0].right + space, 3), round(head + space, 3))
+    pwell = db.DBox(round(reset.taps[0].left - space, 3), round(reset_diff.bottom - space, 3),
+                    round(reset_diff.right + space, 3), round(head + space, 3))
     deep = pwell.enlarged(rule("nwell.6"), rule("nwell.6"))
     reset_x = round(tie_well.left - rule("nwell.7") - deep.right, 3)
     reset_trans = db.DTrans(db.DVector(reset_x, tie_y))
@@ -166,26 +169,32 @@ def draw(layout, name=NAME):
     geo.box(top, "dnwell", deep.left, deep.bottom, deep.right, deep.top)
     geo.cut(top, "nwell", [opening, pwell])
 
-    # in: both cut-off taps, and the reset's tap joined to its source
+    # in: both cut-off taps, and the reset's tap and sources combed together on met1 below the row
     for strip in tie.taps:
         centre = tie_trans * strip.center()
         up_to_plate(top, round(centre.x, 3), round(tech.snap(centre.y), 3))
     body = reset_trans * reset.terminals["b"][1]
-    source, drain = (reset_trans * column.metal for column in reset.columns)
-    geo.box(top, "met1", body.left, source.bottom, source.right, source.top)
+    sources = [reset_trans * column.metal for column in reset.columns if column.role == "s"]
+    drains = [reset_trans * column.metal for column in reset.columns if column.role == "d"]
+    bar_top = round(min(strip.bottom for strip in drains) - rule("m1.2"), 3)
+    bar_bottom = round(bar_top - rule("m1.1"), 3)
+    geo.box(top, "met1", body.left, bar_bottom, sources[-1].right, bar_top)
+    for strip in [body, *sources]:
+        geo.box(top, "met1", strip.left, bar_top, strip.right, strip.bottom)
     up_to_plate(top, round(body.center().x, 3), round(body.center().y, 3))
 
-    # qfg: both drains on met2 to a rise between the wells, and on met4 to the top bank
+    # qfg: the drains on met2 to a rise between the wells, and on met4 to the top bank
     riser_x = round(tech.snap((deep.right + tie_well.left) / 2), 3)
     tie_drain = tie_trans * tie.drain
-    ends = [(round(drain.center().x, 3), round(drain.center().y, 3)),
-            (round(tie_drain.center().x, 3), round(tie_drain.center().y, 3))]
     half, reach = round(WIRE / 2, 3), round(rule("via.1a") / 2 + rule("m2.5"), 3)
-    for x, y in ends:
+    reset_y = round(drains[0].center().y, 3)
+    tie_point = (round(tie_drain.center().x, 3), round(tie_drain.center().y, 3))
+    for x, y in [(round(strip.center().x, 3), reset_y) for strip in drains] + [tie_point]:
         square(top, "via", x, y, rule("via.1a"))
-        geo.box(top, "met2", round(min(x - reach, riser_x), 3), round(y - half, 3), round(max(x + reach, riser_x), 3),
+    for first, last, y in ((drains[0].center().x, drains[-1].center().x, reset_y), (tie_point[0], tie_point[0], tie_point[1])):
+        geo.box(top, "met2", round(min(first - reach, riser_x), 3), round(y - half, 3), round(max(last + reach, riser_x), 3),
                 round(y + half, 3))
-    low, high = sorted(y for _, y in ends)
+    low, high = sorted((reset_y, tie_point[1]))
     riser_y = round(tech.snap((low + high) / 2), 3)
     geo.box(top, "met2", round(riser_x - mirror_fg.PAD_HALF_WIDTH, 3), round(low - half, 3),
             round(riser_x + mirror_fg.PAD_HALF_WIDTH, 3), round(high + half, 3))
@@ -203,9 +212,10 @@ def draw(layout, name=NAME):
     geo.text(top, "li1", TIE, (tie_trans * tie.link).center())
 
     lower, upper = (tie_trans * diff for diff in tie.diffs)
-    devices = [entry(pfet.MODEL, TIE_W, TIE_L, lower, {"d": TIE, "g": "in", "s": "in", "b": "in"}),
-               entry(pfet.MODEL, TIE_W, TIE_L, upper, {"d": GATE, "g": "in", "s": TIE, "b": "in"}),
-               entry(nfet.MODEL, RESET_W, RESET_L, reset_trans * reset.diff[0], {"d": GATE, "g": "rst", "s": "in", "b": "in"})]
+    devices = [entry(pfet.MODEL, TIE_W, TIE_L, 1, lower, {"d": TIE, "g": "in", "s": "in", "b": "in"}),
+               entry(pfet.MODEL, TIE_W, TIE_L, 1, upper, {"d": GATE, "g": "in", "s": TIE, "b": "in"}),
+               entry(nfet.MODEL, RESET_W, RESET_L, RESET_NF, reset_trans * reset_diff,
+                     {"d": GATE, "g": "rst", "s": "in", "b": "in"})]
     array.parameters["quasi_floating"] = True
     array.parameters["room_above"] = ROOM
     placement = centroid.placement_map(array, [plated.nwell_ring, plated.substrate], name,

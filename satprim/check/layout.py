@@ -562,10 +562,28 @@ class Device:
     """A device outside the array, as the GDS draws it."""
     unit: Unit
     model: str
-    w: float               # um
-    l: float               # um
+    w: float               # um, all fingers together
+    lengths: list          # um, of each finger along the row
     body: set              # nets of the well or p-well taps under it
     where: str
+    sides: list = dataclasses.field(default_factory=list)   # net names of the diffusion along the row
+
+    @property
+    def nf(self):
+        return len(self.lengths)
+
+    @property
+    def l(self):
+        """The fingers' length, or None where they differ."""
+        return self.lengths[0] if len(set(self.lengths)) == 1 else None
+
+    def shown_l(self):
+        return " and ".join(f"{value:g}" for value in sorted(set(self.lengths))) or "0"
+
+    @property
+    def in_a_row(self):
+        """Gates and sides alternate along one diffusion, a side at each end."""
+        return bool(self.lengths) and len(self.sides) == len(self.lengths) + 1
 
     @property
     def gate(self):
@@ -602,7 +620,8 @@ def body_of(polygon, p_plus, wells, layout, cell, nets):
 
 
 def devices_outside(units, layout, cell, nets):
-    """Each diffusion outside the array as a device with its model, size and body."""
+    """Each diffusion outside the array as a device with its model, size and body. The gates and sides are put
+    in order along the row, which runs across the gates."""
     dbu = layout.dbu
     psdm, lvtn = region(layout, cell, "psdm"), region(layout, cell, "lvtn")
     wells = n_wells(layout, cell, nets)
@@ -613,16 +632,24 @@ def devices_outside(units, layout, cell, nets):
         p_plus = (db.Region(polygon) - psdm).is_empty()
         low_threshold = bool(unit.gate_boxes) and all((db.Region(gate) - lvtn).is_empty() for gate in unit.gate_boxes)
         model = MODELS[("p" if p_plus else "n", low_threshold)]
-        w = l = 0.0
-        if len(unit.gate_boxes) == 1 and len(unit.side_boxes) == 2:
-            gate = unit.gate_boxes[0]
-            first, second = (side.center() for side in unit.side_boxes)
-            across_x = abs(first.x - second.x) >= abs(first.y - second.y)
-            l, w = (gate.width(), gate.height()) if across_x else (gate.height(), gate.width())
+        w, lengths, sides = 0.0, [], []
+        if unit.gate_boxes and len(unit.side_boxes) >= 2:
+            centres = [side.center() for side in unit.side_boxes]
+            across_x = max(centre.x for centre in centres) - min(centre.x for centre in centres) >= \
+                max(centre.y for centre in centres) - min(centre.y for centre in centres)
+
+            def along(shape):
+                return shape.center().x if across_x else shape.center().y
+
+            for gate in sorted(unit.gate_boxes, key=along):
+                length, width = (gate.width(), gate.height()) if across_x else (gate.height(), gate.width())
+                lengths.append(round(length * dbu, 3))
+                w += width
+            sides = [name for _, (name, _) in sorted(zip(unit.side_boxes, unit.sides), key=lambda pair: along(pair[0]))]
         body, note = body_of(polygon, p_plus, wells, layout, cell, nets)
-        found.append((Device(unit, model, round(w * dbu, 3), round(l * dbu, 3), body,
-                             f"the {'pfet' if p_plus else 'nfet'} at ({box.left * dbu:g}, {box.bottom * dbu:g}) um"),
-                      note))
+        found.append((Device(unit, model, round(w * dbu, 3), lengths, body,
+                             f"the {'pfet' if p_plus else 'nfet'} at ({box.left * dbu:g}, {box.bottom * dbu:g}) um",
+                             sides), note))
     return found
 
 
@@ -633,7 +660,7 @@ def check_tie(found, result):
     gate, line = QUASI_FLOATING_GATE, GATE_LINE
     pfets = [(device, note) for device, note in found if device.model.startswith("sky130_fd_pr__pfet")]
     nfets = [(device, note) for device, note in found if device.model.startswith("sky130_fd_pr__nfet")]
-    for device, _ in found:
+    for device, _ in pfets:
         if len(device.unit.gate_boxes) != 1 or len(device.unit.side_boxes) != 2:
             result.fail("tie", f"{device.where} is not one gate across one diffusion ({device.unit.describe()})")
 
@@ -662,9 +689,19 @@ def check_tie(found, result):
     for device, note in nfets:
         if set(device.unit.gates) != {RESET}:
             result.fail("reset", f"{device.where} has its gate on {device.gate}, not {RESET}")
-        if device.side_names != sorted([line, gate]):
-            result.fail("reset", f"{device.where} has its diffusion on {', '.join(device.side_names)}, not "
-                                 f"{gate} and {line}")
+        if not device.in_a_row:
+            result.fail("reset", f"{device.where} is not a row of gates across one diffusion ({device.unit.describe()})")
+        else:
+            # Every finger runs from qfg to in, so a finger with both sides on one net is reported by its place
+            for finger in range(device.nf):
+                pair = device.sides[finger:finger + 2]
+                if sorted(pair) != sorted([line, gate]):
+                    shown = " and ".join(name or "(unnamed)" for name in pair)
+                    result.fail("reset", f"{device.where} has finger {finger + 1} of {device.nf} between {shown}, "
+                                         f"not {gate} and {line}")
+        if device.lengths and device.l is None:
+            result.fail("reset", f"{device.where} has fingers of l = {device.shown_l()} um, and its fingers are "
+                                 f"one length")
         if note or device.body != {line}:
             where = f"{note}, so its body is the substrate ({device.body_name})" if note == "lies in no deep n-well" \
                 else note or f"has its p-well on {device.body_name}"
@@ -693,12 +730,17 @@ def check_devices_map(kind, data, found, dbu, result):
         device = found[hits[0]][0]
         if entry["device"] != device.model:
             result.fail("map", f"lists the device at {where} as {entry['device']}, and the GDS draws {device.model}")
-        for side, size in (("w", device.w), ("l", device.l)):
-            if abs(entry[side] - size) > MAP_TOLERANCE:
-                result.fail("map", f"gives the device at {where} {side} = {entry[side]:g} um, and the GDS has {size:g} um")
+        if abs(entry["w"] - device.w) > MAP_TOLERANCE:
+            result.fail("map", f"gives the device at {where} w = {entry['w']:g} um, and the GDS has {device.w:g} um")
+        if device.l is None or abs(entry["l"] - device.l) > MAP_TOLERANCE:
+            result.fail("map", f"gives the device at {where} l = {entry['l']:g} um, and the GDS has "
+                               f"{device.shown_l()} um")
+        if entry["nf"] != device.nf:
+            result.fail("map", f"gives the device at {where} nf = {entry['nf']}, and the GDS has {device.nf} "
+                               f"finger{'s' if device.nf != 1 else ''}")
         nets = entry["nets"]
-        drawn = {"g": device.gate, "b": device.body_name, "d and s": ", ".join(device.side_names)}
-        given = {"g": nets["g"], "b": nets["b"], "d and s": ", ".join(sorted([nets["d"], nets["s"]]))}
+        drawn = {"g": device.gate, "b": device.body_name, "d and s": ", ".join(sorted(set(device.side_names)))}
+        given = {"g": nets["g"], "b": nets["b"], "d and s": ", ".join(sorted({nets["d"], nets["s"]}))}
         for terminal in drawn:
             if drawn[terminal] != given[terminal]:
                 result.fail("map", f"lists the device at {where} with {terminal} on {given[terminal]}, and the GDS "

@@ -119,6 +119,8 @@ def read_map(path):
             raise PlacementMapError(f"{what} nets are not a net each for {', '.join(TERMINALS)}")
         number(device.get("w"), f"{what} w")
         number(device.get("l"), f"{what} l")
+        if whole(device.get("nf"), f"{what} nf") < 1:
+            raise PlacementMapError(f"{what} nf is 0, and a device has one finger or more")
         box = device.get("box")
         if not isinstance(box, list) or len(box) != 4:
             raise PlacementMapError(f"{what} box is not four numbers")

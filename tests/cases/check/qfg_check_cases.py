@@ -90,6 +90,34 @@ def cutoff_well_on_vdd(layout, data):
     geo.box(top, "nwell", round(lower.right, 3), lower.bottom, round(db.DBox(*ring["box"]).right, 3), lower.top)
 
 
+def reset_columns(layout, data):
+    """The reset's diffusion and its source and drain pieces in order along the row, from the flat cell."""
+    diff = db.DBox(*data["devices"][2]["box"])
+    top = flat(layout, data)
+    poly = db.Region(top.begin_shapes_rec(geo.layer(layout, "poly"))).merged()
+    pieces = db.Region(diff.to_itype(layout.dbu)) - poly
+    return top, diff, sorted((piece.bbox().to_dtype(layout.dbu) for piece in pieces.each()), key=lambda box: box.left)
+
+
+def reset_drain_on_in(layout, data):
+    """Lift the reset's first drain off qfg (its via to the met2 bar removed) and run its met1 strip down onto
+    the source comb, so that the first two fingers lie between in and in."""
+    top, diff, pieces = reset_columns(layout, data)
+    drain = pieces[1]
+    erase(top, geo.layer(layout, "via"), lambda shape: shape.dbbox().inside(drain))
+    strips = [shape.dbbox() for shape in top.shapes(geo.layer(layout, "met1")).each()
+              if shape.dbbox().inside(drain.enlarged(0.01, 0.2))]
+    strip = strips[0]
+    geo.box(top, "met1", strip.left, round(diff.bottom - 0.2, 3), strip.right, strip.bottom)
+
+
+def reset_finger_long(layout, data, finger):
+    """Widen one poly finger of the reset by 5 nm on its right, over the diffusion only."""
+    top, diff, pieces = reset_columns(layout, data)
+    gate_right = pieces[finger + 1].left
+    geo.box(top, "poly", gate_right, diff.bottom, round(gate_right + 0.005, 3), diff.top)
+
+
 def edited(edit, *arguments):
     layout, data = full()
     edit(layout, data, *arguments)
@@ -115,6 +143,9 @@ CASES = {
     "mirror_qfg_qfg_label_deleted": (lambda: edited(delete_label, "qfg"), False),
     "mirror_qfg_plate_deleted": (lambda: edited(delete_plate), False),
     "mirror_qfg_cutoff_well_on_vdd": (lambda: edited(cutoff_well_on_vdd), False),
+    "mirror_qfg_reset_drain_on_in": (lambda: edited(reset_drain_on_in), False),
+    "mirror_qfg_reset_first_finger_long": (lambda: edited(reset_finger_long, 0), False),
+    "mirror_qfg_reset_last_finger_long": (lambda: edited(reset_finger_long, mirror_qfg.RESET_NF - 1), False),
     "mirror_qfg_map_not_quasi_floating": (lambda: with_map(lambda data: data["parameters"].update(quasi_floating=False)), False),
     "mirror_qfg_map_devices_missing": (lambda: with_map(lambda data: data.pop("devices")), False),
     "mirror_qfg_map_device_dropped": (lambda: with_map(lambda data: data["devices"].pop()), False),
@@ -122,6 +153,10 @@ CASES = {
     "mirror_qfg_map_device_off_2nm": (lambda: with_map(lambda data: shift_device(data, 0.002)), False),
     "mirror_qfg_map_device_gate_stale": (lambda: with_map(lambda data: data["devices"][2]["nets"].update(g="in")), False),
     "mirror_qfg_map_device_l_stale": (lambda: with_map(lambda data: data["devices"][0].update(l=19.995)), False),
+    "mirror_qfg_map_device_w_off_1nm": (lambda: with_map(lambda data: data["devices"][2].update(w=4.001)), True),
+    "mirror_qfg_map_device_w_off_2nm": (lambda: with_map(lambda data: data["devices"][2].update(w=3.998)), False),
+    "mirror_qfg_map_device_nf_stale": (lambda: with_map(lambda data: data["devices"][2].update(nf=7)), False),
+    "mirror_qfg_map_cutoff_nf_stale": (lambda: with_map(lambda data: data["devices"][1].update(nf=2)), False),
     "mirror_qfg_map_plate_dropped": (lambda: with_map(lambda data: data["plates"].pop()), False),
 }
 
@@ -133,6 +168,9 @@ MAPS = {
     "device_nets_garbled": lambda data: data["devices"][0].update(nets={"d": "qfg"}),
     "device_model_missing": lambda data: data["devices"][0].pop("device"),
     "device_w_garbled": lambda data: data["devices"][0].update(w="wide"),
+    "device_nf_missing": lambda data: data["devices"][2].pop("nf"),
+    "device_nf_fraction": lambda data: data["devices"][2].update(nf=2.5),
+    "device_nf_zero": lambda data: data["devices"][2].update(nf=0),
 }
 
 
