@@ -15,29 +15,29 @@ PASSING = ["mirror_qfg", "mirror_qfg_map_device_off_1nm", "mirror_qfg_map_device
 FAILING = {
     "mirror_qfg_cutoff_gate_on_vdd": ["tie: the pfet at (13.99, 87.35) um has its gate on vdd, and a cut-off pfet has "
                                       "it on in", "tie: the pfet at (13.99, 88.41) um has its gate on vdd"],
-    "mirror_qfg_deep_well_deleted": ["reset: the nfet at (3.42, 87.35) um lies in no deep n-well, so its body is the "
+    "mirror_qfg_deep_well_deleted": ["reset: the nfet at (5.18, 87.35) um lies in no deep n-well, so its body is the "
                                      "substrate (in, vss)"],
     "mirror_qfg_qfg_label_deleted": ["kind: the map names the quasi-floating gate, and no net is labelled qfg in the "
                                      "top cell"],
     "mirror_qfg_plate_deleted": ["map: lists a plate at (1.12, -0.065) um that the GDS does not hold"],
     "mirror_qfg_cutoff_well_on_vdd": ["tie: 0 pfets lie outside the array", "pattern: the units stand in 6 rows of 6",
-                                      "reset: the nfet at (3.42, 87.35) um has its deep n-well tied to in, vdd"],
+                                      "reset: the nfet at (5.18, 87.35) um has its deep n-well tied to in, vdd"],
     "mirror_qfg_map_not_quasi_floating": ["kind: a net is labelled qfg in the top cell, and the map does not name the "
                                           "quasi-floating gate"],
     "mirror_qfg_map_devices_missing": ["map: lists no devices"],
-    "mirror_qfg_map_device_dropped": ["map: lists no device at (3.42, 87.35) um"],
-    "mirror_qfg_map_device_off_2nm": ["map: lists a device at (3.422, 87.35) um that the GDS does not hold"],
-    "mirror_qfg_map_device_gate_stale": ["map: lists the device at (3.42, 87.35) um with g on in, and the GDS has rst"],
+    "mirror_qfg_map_device_dropped": ["map: lists no device at (5.18, 87.35) um"],
+    "mirror_qfg_map_device_off_2nm": ["map: lists a device at (5.182, 87.35) um that the GDS does not hold"],
+    "mirror_qfg_map_device_gate_stale": ["map: lists the device at (5.18, 87.35) um with g on in, and the GDS has rst"],
     "mirror_qfg_map_device_l_stale": ["map: gives the device at (13.99, 87.35) um l = 19.995 um"],
     "mirror_qfg_map_plate_dropped": ["map: lists no plate at (18.21, 64.675) um"],
-    "mirror_qfg_reset_drain_on_in": ["reset: the nfet at (3.42, 87.35) um has finger 1 of 8 between in and in",
-                                     "reset: the nfet at (3.42, 87.35) um has finger 2 of 8 between in and in"],
-    "mirror_qfg_reset_first_finger_long": ["reset: the nfet at (3.42, 87.35) um has fingers of l = 0.15 and 0.155 um",
-                                           "map: gives the device at (3.42, 87.35) um l = 0.15 um, and the GDS has "
+    "mirror_qfg_reset_drain_on_in": ["reset: the nfet at (5.18, 87.35) um has finger 1 of 4 between in and in",
+                                     "reset: the nfet at (5.18, 87.35) um has finger 2 of 4 between in and in"],
+    "mirror_qfg_reset_first_finger_long": ["reset: the nfet at (5.18, 87.35) um has fingers of l = 0.15 and 0.155 um",
+                                           "map: gives the device at (5.18, 87.35) um l = 0.15 um, and the GDS has "
                                            "0.15 and 0.155 um"],
-    "mirror_qfg_reset_last_finger_long": ["reset: the nfet at (3.42, 87.35) um has fingers of l = 0.15 and 0.155 um"],
-    "mirror_qfg_map_device_w_off_2nm": ["map: gives the device at (3.42, 87.35) um w = 3.998 um, and the GDS has 4 um"],
-    "mirror_qfg_map_device_nf_stale": ["map: gives the device at (3.42, 87.35) um nf = 7, and the GDS has 8 fingers"],
+    "mirror_qfg_reset_last_finger_long": ["reset: the nfet at (5.18, 87.35) um has fingers of l = 0.15 and 0.155 um"],
+    "mirror_qfg_map_device_w_off_2nm": ["map: gives the device at (5.18, 87.35) um w = 3.998 um, and the GDS has 4 um"],
+    "mirror_qfg_map_device_nf_stale": ["map: gives the device at (5.18, 87.35) um nf = 3, and the GDS has 4 fingers"],
     "mirror_qfg_map_cutoff_nf_stale": ["map: gives the device at (13.99, 88.41) um nf = 2, and the GDS has 1 finger"],
 }
 

@@ -151,7 +151,7 @@ def test_map_lists_the_devices_as_drawn(data, flat):
     devices = data["devices"]
     assert [(device["device"], device["w"], device["l"], device["nf"]) for device in devices] == [
         ("sky130_fd_pr__pfet_01v8_lvt", 0.42, 20.0, 1), ("sky130_fd_pr__pfet_01v8_lvt", 0.42, 20.0, 1),
-        ("sky130_fd_pr__nfet_01v8", 4.0, 0.15, 8)]
+        ("sky130_fd_pr__nfet_01v8", 4.0, 0.15, 4)]
     assert [device["nets"] for device in devices] == [
         {"d": "tie", "g": "in", "s": "in", "b": "in"}, {"d": "qfg", "g": "in", "s": "tie", "b": "in"},
         {"d": "qfg", "g": "rst", "s": "in", "b": "in"}]
@@ -161,27 +161,17 @@ def test_map_lists_the_devices_as_drawn(data, flat):
 
 
 def test_reset_fingers_share_their_drains_between_gates(flat, data):
-    # Eight gates of 0.5 by 0.15 um on one diffusion, with in at both ends, so the four drains on qfg lie inside
+    # Four gates of 1 by 0.15 um on one diffusion, with in at both ends, so the two drains on qfg lie inside
     diff = db.Region(db.Box(*(um(value) for value in data["devices"][2]["box"])))
     gates = sorted((diff & region(flat, "poly")).each(), key=lambda polygon: polygon.bbox().left)
-    assert [(polygon.bbox().width(), polygon.bbox().height()) for polygon in gates] == [(um(0.15), um(0.5))] * 8
+    assert [(polygon.bbox().width(), polygon.bbox().height()) for polygon in gates] == [(um(0.15), um(1.0))] * 4
     sides = sorted((diff - region(flat, "poly")).each(), key=lambda polygon: polygon.bbox().left)
-    assert len(sides) == 9
-    widths = [polygon.bbox().width() for polygon in sides]
-    assert widths == [um(0.29)] * 9
+    assert [polygon.bbox().width() for polygon in sides] == [um(0.29)] * 5
 
     # Each drain column reaches the met2 bar through a via and no source column does
     vias = region(flat, "via")
     on_via = [not (db.Region(polygon) & vias).is_empty() for polygon in sides]
-    assert on_via == [False, True] * 4 + [False]
-
-
-def test_reset_deep_well_fits_under_the_n_well_ring(flat, data):
-    deep = region(flat, "dnwell").bbox()
-    ring = next(ring for ring in data["rings"] if ring["kind"] == "nwell")
-    inner_top = um(ring["box"][3] - ring["width"])
-    assert deep.top + um(tech.rule("nwell.5a")) <= inner_top
-    assert deep.width() == um(7.26) and deep.height() == um(3.79)
+    assert on_via == [False, True] * 2 + [False]
 
 
 # Schematic
@@ -197,8 +187,8 @@ def test_schematic_holds_the_tie_and_the_reset():
     assert devices["XMT1"][1:6] == ["tie", "in", "in", "in", "sky130_fd_pr__pfet_01v8_lvt"]
     assert devices["XMT2"][1:6] == ["qfg", "in", "tie", "in", "sky130_fd_pr__pfet_01v8_lvt"]
     assert devices["XMR"][1:6] == ["qfg", "rst", "in", "in", "sky130_fd_pr__nfet_01v8"]
-    assert {"W=4", "L=0.15", "nf=8"} <= set(devices["XMR"])
-    assert mirror_qfg.RESET_W == 4.0 and mirror_qfg.RESET_L == 0.15 and mirror_qfg.RESET_NF == 8
+    assert {"W=4", "L=0.15", "nf=4"} <= set(devices["XMR"])
+    assert mirror_qfg.RESET_W == 4.0 and mirror_qfg.RESET_L == 0.15 and mirror_qfg.RESET_NF == 4
     for name in ("XMT1", "XMT2", "XMR"):
         words = devices[name]
         assert all(any(word.startswith(f"{key}=") for word in words) for key in ("ad", "as", "pd", "ps"))

@@ -281,7 +281,7 @@ C {devices/lab_pin.sym} 470 500 0 0 {name=l44 sig_type=std_logic lab=rst}
 C {sky130_fd_pr/nfet_01v8.sym} 520 500 0 0 {name=MR
 L=0.15
 W=4
-nf=8
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -296,5 +296,5 @@ T {M1 and M2 are four W=20 L=5 units each, with both gates on the quasi-floating
 Every unit is its own instance because the kit scales mismatch with mult, not m.
 C1 to C8 are the coupling plates drawn over the array, top plate (c0) on qfg and met3 (c1) on in.
 MT1 and MT2 are the cut-off pfets that tie qfg to in at DC, in series through tie, each with its gate,
-source and body on in, in an n-well of their own. MR, eight fingers of 0.5 um, resets qfg to in while rst is high,
+source and body on in, in an n-well of their own. MR, four fingers of 1 um, resets qfg to in while rst is high,
 in a p-well on in over a deep n-well on vdd. vss carries no device here. It is the net of the substrate ring in layout.} 200 -320 0 0 0.3 0.3 {}

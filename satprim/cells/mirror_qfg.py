@@ -20,11 +20,11 @@ TIE = "tie"
 TIE_W = 0.42
 TIE_L = 20.0
 
-# Reset switch from qfg to in, as fingers of 0.5 um so that the p-well keeps the strip's height. The drains
-# sit between the fingers, which halves their junction area on qfg against one 4 um finger.
+# Reset switch from qfg to in, as four fingers of 1 um with the drains between them, which halves the drain
+# junction on qfg against one 4 um finger. Fewer, wider fingers would push the deep n-well out of the strip.
 RESET_W = 4.0
 RESET_L = 0.15
-RESET_NF = 8
+RESET_NF = 4
 
 # The two cut-off rows share one poly, contacted once between them, licon.9 from both p+ diffusions
 ROW_GAP = round(2 * rule("licon.9") + rule("licon.1"), 3)

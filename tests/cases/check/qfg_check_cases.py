@@ -155,7 +155,7 @@ CASES = {
     "mirror_qfg_map_device_l_stale": (lambda: with_map(lambda data: data["devices"][0].update(l=19.995)), False),
     "mirror_qfg_map_device_w_off_1nm": (lambda: with_map(lambda data: data["devices"][2].update(w=4.001)), True),
     "mirror_qfg_map_device_w_off_2nm": (lambda: with_map(lambda data: data["devices"][2].update(w=3.998)), False),
-    "mirror_qfg_map_device_nf_stale": (lambda: with_map(lambda data: data["devices"][2].update(nf=7)), False),
+    "mirror_qfg_map_device_nf_stale": (lambda: with_map(lambda data: data["devices"][2].update(nf=3)), False),
     "mirror_qfg_map_cutoff_nf_stale": (lambda: with_map(lambda data: data["devices"][1].update(nf=2)), False),
     "mirror_qfg_map_plate_dropped": (lambda: with_map(lambda data: data["plates"].pop()), False),
 }
