@@ -484,9 +484,19 @@ same way.
 The large resistor is two pfet_01v8_lvt of W = 0.42 um, L = 20 um in series from `in` to `qfg`, each with its
 gate and body on `in`. Two in series halve the conductance of one, to bring the quasi-floating corner at
 ff_hot below 100 Hz (design review, ST-5). The benches that print the corner are not in this tree yet. The
-reset switch is one nfet_01v8 of W = 0.42 um, L = 0.15 um from `qfg` to `in`, gated by `rst`. It sits in an
-isolated p-well on `in` over a deep n-well, because in the substrate its drain junction leaked 13 pA at 125 C
-and pulled `qfg` down (design review, SI-5). Every junction on `qfg` thus sits at `in`.
+reset switch is one nfet_01v8 of W = 4 um, L = 0.15 um from `qfg` to `in`, gated by `rst`, drawn as four
+fingers of 1 um. It sits in an isolated p-well on `in` over a deep n-well, because in the substrate its drain
+junction leaked 13 pA at 125 C and pulled `qfg` down (design review, SI-5). Every junction on `qfg` thus sits
+at `in`.
+
+The switch was 0.42 um wide at first. With `rst` at 1.0 V and `in` at 0.53 to 0.61 V at the hot corners it
+has only 0.39 to 0.47 V of gate drive. In schematic runs of the `startup` bench it had not brought `qfg` to `in`
+by the end of the 10 us reset (28 mV apart at tt_hot), and at W = 4 um every corner settled within 4.1 us.
+Those runs were made on the schematic, and the start-up of the extracted cell has not been run. The wider switch adds drain junction on `qfg`, which
+conducts a little even at zero bias and so raises the quasi-floating corner. The fingers share their drains,
+so the two drains lie between the gates with `in` at both ends of the row. That halves the drain junction area
+of a single 4 um finger (0.58 against 1.16 um2) and shortens its perimeter (5.16 against 8.58 um). Any even
+count gives the same area, and fewer fingers give the shorter perimeter (6.32 um at nf = 8).
 
 ### Strip above the array
 
@@ -504,54 +514,70 @@ The two cut-off rows share one poly, contacted once between them at the left end
 diffusions (licon.9). The lower pfet runs from `in` at the left to `tie` at the right and the upper one, turned
 over, from `tie` back to `qfg` at the left, so `tie` is a short li1 link at the right end.
 
-The deep n-well is 4.18 by 3.71 um at the left of the strip, level with the lower cut-off row, and its right edge
+The deep n-well is 5.5 by 4.29 um at the left of the strip, level with the lower cut-off row, and its right edge
 stands 4.5 um from the cut-off n-well (nwell.7 on another net). The `vdd` n-well covers its edge, at least
 0.4 um outside it (nwell.5a) and 1.03 um inside (nwell.6), and opens inside that over the p-well, which holds
-the nfet and its p-tap 0.34 um from the n-well (difftap.9). The deep n-well is thus tied to `vdd` through the well that the
-n-well ring contacts. Its width is above dnwell.2 (3 um), and no p+ implant crosses its edge (dnwell.5). Magic
-extracts no device for the junction between the p-well and the deep n-well, so the schematic holds none.
+the nfet and its p-tap 0.34 um from the n-well (difftap.9). The deep n-well is thus tied to `vdd` through the
+well that the n-well ring contacts. Its width is above dnwell.2 (3 um), and no p+ implant crosses its edge
+(dnwell.5). Magic extracts no device for the junction between the p-well and the deep n-well, so the schematic
+holds none.
 
-Both drains reach `qfg` on met2 at a rise between the two wells, whose met3 island stands in an opening of the
-`in` plate (m3.3d) and 1.34 um or more from capm (Magic's capm.11), and a met4 strap joins it to the top bank of
-plates. The `in` connections rise through a via2 to the `in` plate at each cut-off tap and at the reset nfet's
-tap, which is joined to its source on met1.
+The top edge of the deep n-well stands 0.26 um below the ring's tap, so the ring's own n-well gives the 0.4 um
+there, and the strip is no taller than with the 0.42 um switch. Four fingers are the fewest that fit. With two
+fingers of 2 um the deep n-well would reach 0.15 um past the ring's n-well, and the n-well around it into the
+substrate ring, so the strip would have to grow (worked out from the rules, not drawn).
 
-Three placements were compared from the same rules. The strip above the array adds 4.72 um of height on
-41.27 um of width (3905.0 um2, as drawn). A column beside the array, with the cut-off pfets turned along the
-rows' height, would need about 2.41 um more width over 89.90 um of height (about 3927 um2). A strip between the
-n-well ring and the substrate ring would add about 2.9 um of height (about 3831 um2), but it leaves the devices
-outside the n-well ring. Only the first was drawn.
+The two drains of the reset nfet and the upper cut-off drain reach `qfg` on met2 at a rise between the two
+wells, whose met3 island stands in an opening of the `in` plate (m3.3d) and 1.34 um or more from capm (Magic's
+capm.11), and a met4 strap joins it to the top bank of plates. The reset's three sources and its p-tap are
+joined by a met1 comb below the row, 0.14 um under the drain strips (m1.2). The `in` connections rise through a
+via2 to the `in` plate at each cut-off tap and at the reset nfet's tap.
+
+Three placements were compared from the same rules, with the 0.42 um switch. The strip above the array adds
+4.72 um of height on 41.27 um of width (3905.0 um2, as drawn, and unchanged with the 4 um switch). A column
+beside the array, with the cut-off pfets turned along the rows' height, would need about 2.41 um more width
+over 89.90 um of height (about 3927 um2). A strip between the n-well ring and the substrate ring would add
+about 2.9 um of height (about 3831 um2), but it leaves the devices outside the n-well ring. Only the first was
+drawn, and the other two were not estimated again for the 4 um switch.
 
 The map lists the plates as `mirror_fg`'s map does, with `qfg` on `c0`, sets `quasi_floating` among its
-parameters, and lists the devices outside the array (device, diffusion box, W, L and the nets of `d`, `g`, `s`
-and `b`).
+parameters, and lists the devices outside the array (device, diffusion box, W, L, nf and the nets of `d`, `g`,
+`s` and `b`). W is the total over the fingers.
 
-| device | model | W x L (um) | d | g | s | b |
-|---|---|---|---|---|---|---|
-| lower cut-off | pfet_01v8_lvt | 0.42 x 20 | `tie` | `in` | `in` | `in` |
-| upper cut-off | pfet_01v8_lvt | 0.42 x 20 | `qfg` | `in` | `tie` | `in` |
-| reset | nfet_01v8 | 0.42 x 0.15 | `qfg` | `rst` | `in` | `in` |
+| device | model | W x L (um) | nf | d | g | s | b |
+|---|---|---|---|---|---|---|---|
+| lower cut-off | pfet_01v8_lvt | 0.42 x 20 | 1 | `tie` | `in` | `in` | `in` |
+| upper cut-off | pfet_01v8_lvt | 0.42 x 20 | 1 | `qfg` | `in` | `tie` | `in` |
+| reset | nfet_01v8 | 4 x 0.15 | 4 | `qfg` | `rst` | `in` | `in` |
 
 `xschem/mirror_qfg.sch` draws M1 and M2 as `xschem/mirror_fg.sch` does, the eight plates from `qfg` to `in`, the
-two cut-off pfets (`MT1`, `MT2`) and the reset nfet (`MR`), each with its junction areas and perimeters. The
-symbol is `mirror_fg`'s with the pin `fg` renamed `rst` at the same place.
+two cut-off pfets (`MT1`, `MT2`) and the reset nfet (`MR`, W = 4 um with nf = 4), each with its junction areas
+and perimeters from the kit's expressions in nf. The symbol is `mirror_fg`'s with the pin `fg` renamed `rst` at
+the same place. Note that LVS merges the switch's fingers and compares only the total W (it passed with the
+schematic at nf = 8 on the layout of four fingers), so `tests/test_mirror_qfg.py` holds the schematic's nf to
+the generator's.
 
-`signoff run signoff/mirror_qfg.toml --only drc,lvs,pex` on 2026-12-25 passed DRC in both decks, LVS with 19
-devices and 5 ports and Magic's RC extraction (2493 resistors) in about 6 s of wall time. The benches of the
-configuration are not in this tree yet, so the specification's rows were not run. These figures come from that
-run and from `signoff extract signoff/mirror_qfg.toml mirror_qfg` on the same layout.
+`signoff run signoff/mirror_qfg.toml --only drc,lvs,pex` on 2026-12-25, with the 4 um switch, passed DRC in
+both decks, LVS with 19 devices and 5 ports (Magic extracts the switch as four 1 um devices, which netgen
+merges) and Magic's RC extraction (2533 resistors). The specification's rows were not run. These figures come from that run and from
+`signoff extract signoff/mirror_qfg.toml mirror_qfg` on the same layout, which gave the same netlist figures.
 
 | figure | value |
 |---|---|
 | `mirror_qfg.area_um2` | 3905.0 um2 (41.27 by 94.62 um) |
-| `mirror_qfg.wiring_fF` | 871.6 fF |
-| wiring capacitance between `in` and `qfg` | 266.0 fF |
-| wiring capacitance from `qfg` to `vdd`, `out`, `vss` and `rst` | 31.9, 8.8, 5.7 and 0.02 fF (46.5 fF in all) |
+| `mirror_qfg.wiring_fF` | 873.8 fF |
+| wiring capacitance between `in` and `qfg` | 266.9 fF |
+| wiring capacitance from `qfg` to `vdd`, `out`, `vss` and `rst` | 31.9, 8.8, 5.8 and 0.16 fF (46.6 fF in all) |
+| extracted drain junction of the switch on `qfg` | 0.58 um2 and 5.16 um over four fingers, as the schematic's ad and pd |
+
+With the 0.42 um switch the same run gave 871.6 fF of wiring, 266.0 fF between `in` and `qfg` and 46.5 fF from
+`qfg` to the other nets.
 
 `tests/test_mirror_qfg.py` checks the built cell: the outline (`mirror_fg`'s grown by the strip, under
 4000 um2), the array and plates against `mirror_fg`'s map, the labels and pins, the wells of the strip against
-the rules above, the n-tap strip, both met3 islands against capm, the `in` plate, the map's devices, the
-schematic's tie and reset, and the plate check, which also fails on the layout check's copy without a plate.
+the rules above, the n-tap strip, both met3 islands against capm, the `in` plate, the map's devices, the reset's
+four gates and five columns with a via on each drain only, the schematic's tie and reset, and the plate check,
+which also fails on the layout check's copy without a plate.
 
 ## MIM unit array
 
@@ -794,10 +820,13 @@ substrate where there is no deep n-well.
 | topic | device | gate | diffusion | body |
 |---|---|---|---|---|
 | `tie` | two pfets in series | `in` | `in` and a node of their own, that node and `qfg` | an n-well of their own on `in` |
-| `reset` | one nfet | `rst` | `qfg` and `in` | a p-well on `in` over a deep n-well whose n-well is on `vdd` |
+| `reset` | one nfet of one or more fingers | `rst` | `qfg` on one side of every finger and `in` on the other | a p-well on `in` over a deep n-well whose n-well is on `vdd` |
 
+Each cut-off pfet must be one gate across one diffusion. The reset's gates and columns are read in order along
+the row, and a finger with both sides on one net is reported by its place, as are fingers of unequal length.
 Both must lie inside both rings, and the map must list exactly these devices (device, diffusion box to 1.5 nm,
-W, L and the nets of `d`, `g`, `s` and `b`, with `d` and `s` compared as a pair).
+W over all fingers and L to 1.5 nm, nf exactly, and the nets of `d`, `g`, `s` and `b`, with `d` and `s` compared
+as a pair). `read_map` refuses a device without nf, or with an nf that is not a whole number of one or more.
 
 The cases in `tests/cases/check/` are written by `generate.py` there (from `make gds`) at a unit of
 w = 1 um, l = 0.5 um (1.5 um pitch), and on `mirror_gd` itself with one shape deleted. The centroid cases move
@@ -817,9 +846,12 @@ them.
 The quasi-floating-gate cases (`qfg_check_cases.py`, through `generate.py`) are drawn on `mirror_qfg`. Each
 planted copy fails: the cut-off gate moved to `vdd` (its li1 link to `in` removed and the poly contacted to the
 n-well ring instead), the deep n-well deleted (the reset nfet's body is then the substrate), the `qfg` label
-deleted, one plate deleted with its via3, and the cut-off n-well bridged to the `vdd` well, and so do maps that
-drop the quasi-floating flag or the device list, drop one device, misplace one by 2 nm (1 nm passes), give a
-stale gate or L, drop a plate, or hold a garbled flag, device list, box, net set, device or W.
+deleted, one plate deleted with its via3, the cut-off n-well bridged to the `vdd` well, the reset's first drain
+moved onto `in` (its via removed and its strip run down onto the source comb), and the reset's first or last
+finger made 5 nm longer. So do maps that drop the quasi-floating flag or the device list, drop one device,
+misplace one by 2 nm (1 nm passes), give the reset a W 2 nm off (1 nm passes), give a stale gate, L or nf (3 on
+the reset, 2 on a cut-off pfet), drop a plate, or hold a garbled flag, device list, box, net set, device or W,
+or an nf that is missing, 2.5 or 0.
 `tests/test_layout_check_qfg.py` runs them.
 
 ### Repeated shapes
