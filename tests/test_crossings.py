@@ -270,11 +270,12 @@ def test_unknown_cell_fails(capsys):
 
 
 def test_cells_picked_and_listed(capsys):
-    assert [cell.name for cell in crossings.pick()] == ["mirror_gd", "mirror_fg"]
+    assert [cell.name for cell in crossings.pick()] == ["mirror_gd", "mirror_fg", "mirror_qfg"]
     assert [cell.name for cell in crossings.pick(["mirror_fg"])] == ["mirror_fg"]
     assert crossings.main(["--list"]) == 0
     assert capsys.readouterr().out.splitlines() == ["mirror_gd signoff/mirror_gd.toml",
-                                                    "mirror_fg signoff/mirror_fg.toml"]
+                                                    "mirror_fg signoff/mirror_fg.toml",
+                                                    "mirror_qfg signoff/mirror_qfg.toml"]
 
 
 @pytest.mark.parametrize("cell", crossings.CELLS, ids=lambda cell: cell.name)
@@ -354,7 +355,7 @@ def report_of(cell, layers, entries, lines):
 
 
 def test_both_cells_rendered():
-    gd, fg = crossings.CELLS
+    gd, fg = crossings.CELLS[:2]
     entries = [entry("met1", "R", 0.84, 1.16), entry("met1", "C", 0.68, 2.53), entry("via1", "R", 0.44, 3.33),
                entry("met3", "C", 0.57, 3.06), entry("via2", "R", 0.15, 2.35)]
     row = {"name": "copy_error", "figure": "dc.copy_error_pct", "max": 3, "unit": "%"}

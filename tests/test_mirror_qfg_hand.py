@@ -174,7 +174,7 @@ def capacitor_density(corner):
 def corner_by_hand(corner):
     """g / (2 pi C) of qfg from the schematic's operating point. g is the two tie pfets' channels in series,
     the drain junctions on qfg of the tie and of the reset switch at zero bias (the switch's is the larger at
-    ff_hot), the switch's channel and the bench's tie. C is the plates, the units' cgg and the drain
+    ff_hot), the switch's channel and the bench's two resistors. C is the plates, the units' cgg and the drain
     capacitance of the tie and the switch."""
     probes = {"g_tie1": f"@m.xdut.xmt1.m{PFET}[gds]", "g_tie2": f"@m.xdut.xmt2.m{PFET}[gds]",
               "g_tie_junction": f"@m.xdut.xmt2.m{PFET}[gbd]", "g_reset": f"@m.xdut.xmr.m{NFET}[gds]",
@@ -191,7 +191,8 @@ def corner_by_hand(corner):
     assert len(plates) == 8
     capacitance = (sum(density * (w + growth) * (l + growth) for w, l in plates) + point["c_units"]
                    + abs(point["c_tie"]) + abs(point["c_reset"]))
-    conductance = (1 / (1 / point["g_tie1"] + 1 / point["g_tie2"]) + point["g_tie_junction"] + point["g_reset"]
+    conductance = (1 / (1 / (point["g_tie1"] + 1 / benches.MIDDLE) + 1 / point["g_tie2"]) + point["g_tie_junction"]
+                   + point["g_reset"]
                    + point["g_reset_junction"] + 1 / benches.TIE)
     return conductance / (2 * math.pi * capacitance)
 

@@ -40,9 +40,15 @@ CORNERS
 
 At the cold corners the tie conducts too little for ngspice to resolve the DC of `qfg`: for gmin from 1e-15 to
 1e-19 the same netlist gave offsets from -26 to +877 mV (design review SI-6). Every `mirror_qfg` testbench
-therefore adds 100 GOhm from `qfg` to `in`, standing for the charge that the reset leaves, and sets
-abstol = 1e-16. The corner at the cold corners is then set by the bench's resistor (about 0.2 Hz), which is
-still far below the reference frequency.
+therefore adds a resistor from `qfg` to `in`, standing for the charge that the reset leaves, and sets
+abstol = 1e-16. The plan asked for 100 GOhm. That resolved the schematic netlist, but on the extracted netlist,
+where the wiring of `qfg` holds resistors of a few milliohms, V(qfg) came out 2.2 mV from V(in) at tt, and at
+ss_cold Newton failed and the transient fallback left it 92 mV off (`signoff run signoff/mirror_qfg.toml`,
+first run). This is the numeric residue that `mirror_fg` met with its charge network (see `doc/mirror_fg.md`).
+At 10 GOhm the same extracted decks gave offsets within 0.3 mV at tt, tt_cold, ss_cold, ss_hot and ff_cold,
+so the benches use 10 GOhm. The corner at the cold corners is then set by this resistor, at about 1.9 Hz,
+still far below the reference frequency. `tests/test_mirror_qfg_hand.py` holds V(qfg) - V(in) and V(in)
+within 1 mV between gmin of 1e-12 and 1e-15 at every corner on the schematic netlist.
 
 ## Reset
 
