@@ -15,7 +15,7 @@ TRAPPED_CHARGE = ROOT / "xschem/trapped_charge.json"
 FREF = 1e3
 FSTART = 10
 
-# A quasi-floating mirror's sweep starts low enough to hold its corner, 1.9 Hz at the cold corners, and the
+# A quasi-floating mirror's sweep starts low enough to hold its corner, 19 Hz at the cold corners, and the
 # figures are read at FREF or ten times the corner, where that is higher. The corner is where the coupling,
 # 1 at DC through the tie, has come halfway in power to its value at 100 kHz: for a tie g and a plate C over
 # C + Cgg on the gate, |v(qfg) / v(in)|^2 is (1 + k^2) / 2 exactly at g / (2 pi (C + Cgg)).
@@ -46,9 +46,10 @@ FG_PIN = (320, -180)
 # Resistor from qfg to in for the charge that the reset leaves. At the cold corners the cut-off pfet conducts
 # 1e-16 S, too little for ngspice to resolve the DC of qfg. 100 GOhm resolved the schematic, but on the
 # extracted netlist, whose qfg wiring holds milliohm resistors, it left V(qfg) 2.2 mV off at tt and failed
-# Newton at ss_cold (92 mV off after the transient fallback); 10 GOhm keeps every corner within 0.3 mV and the
-# cold corners' corner at 1.9 Hz.
-TIE = 10e9
+# Newton at ss_cold. 10 GOhm held the nominal corners within 0.03 mV, yet 3 of the 280 mismatch samples still
+# fell back to ngspice's transient operating point and stopped 110 to 118 mV off, their copy ratios 0.4 points
+# out. 1 GOhm puts the corner at the cold corners at 19 Hz, still a decade and more under 1 kHz.
+TIE = 1e9
 
 # Resistor from the node between the two cut-off pfets to in. That node is held only by the pfets' 1e-16 S at
 # the cold corners, and on the extracted netlist ngspice left it unresolved, which dragged qfg 86 mV below in at
