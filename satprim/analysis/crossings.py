@@ -99,8 +99,8 @@ WIRING = {
 }
 
 # Drawn layers that belong to the devices or to no net, which give no factor. Labels are text only.
-DEVICE_LAYERS = {"nwell", "diff", "tap", "poly", "npc", "psdm", "nsdm", "lvtn", "capm", "prbndry", "poly_res",
-                 "urpm"}
+DEVICE_LAYERS = {"nwell", "dnwell", "diff", "tap", "poly", "npc", "psdm", "nsdm", "lvtn", "capm", "prbndry",
+                 "poly_res", "urpm"}
 
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6,
          "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}

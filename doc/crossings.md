@@ -16,6 +16,7 @@ These are the cells that `make crossings` runs. A cell can be run on its own (`m
 |---|---|---|---|
 | mirror_gd | `signoff/mirror_gd.toml` | `dc`, `sink` | yes |
 | mirror_fg | `signoff/mirror_fg.toml` | `dc`, `sink` | yes |
+| mirror_qfg | `signoff/mirror_qfg.toml` | `dc`, `sink`, `startup` | yes |
 
 Each deck is composed like a sign-off deck: the kit's section for the fet corner with its resistor and capacitor files swapped for those of the crossing, the scaled netlist and the bench's own lines. The bench sets `.param vdd` itself, so the crossing's `.param vdd` is placed after the bench, because ngspice takes the last value given to a parameter (`tests/test_crossings.py` runs such a deck and reads the supply back). The decks, their logs and the scaled netlists are in `build/crossings/CELL/`.
 
@@ -160,3 +161,69 @@ These figures of `mirror_gd` miss their rows:
 These figures of `mirror_fg` miss their rows:
 
 - copy_error_pct of bench sink at ss_cold_lowrc_0v9 is 9.1518 %, against at most 3 % (sink_copy_error)
+
+## mirror_qfg
+
+`mirror_qfg` is the quasi-floating-gate pMOS 1:1 mirror, whose gate node `qfg` is coupled from `in` by the same plates and tied to it at DC by a pfet held in cut-off, with a reset switch for the start-up. Its GDS draws its wiring on `li1`, `met1`, `met2`, `met3` and `met4`, with the contacts `licon`, `mcon`, `via1`, `via2` and `via3`. The extraction (`build/extracted/mirror_qfg.spice`) holds 2533 wiring resistors and 66 wiring capacitors. The low side scales them by 0.147 (R) and 0.571 (C), and the high side by 3.333 and 3.064, set by these numbers:
+
+| factor | value | layer | read from | entry | corner value | nominal value |
+|---|---:|---|---|---|---:|---:|
+| R low | 0.147 | via2 | `sky130A.tech (lrlc), (), (hrhc)` | contact m3c | 500 | 3410 |
+| C low | 0.571 | met4 | `sky130A.tech (lrlc), (), (hrhc)` | defaultsidewall allm4 metal4 | 53.7 | 94 |
+| R high | 3.333 | via1 | `sky130A.tech (lrlc), (), (hrhc)` | contact m2c | 15000 | 4500 |
+| C high | 3.064 | met3 | `rules.openrcx.sky130A.{min,nom,max}.magic` | Metal 4 OVER 0, width 0.3, distance 0.3, coupling | 0.00060575 | 0.000197669 |
+
+### mirror_qfg at ss_cold_lowrc_0v9
+
+| bench | figure | value | row | limit | verdict |
+|---|---|---:|---|---|---|
+| dc | copy_error_pct | 2.3326 | copy_error | at most 3 %, stretch | met |
+| dc | ratio_pct | 98.867 | | | |
+| dc | idd_ua | 19.887 | supply_current | at most 22 uA, stretch | met |
+| dc | vin_mv | 94.975 | | | |
+| dc | qfg_offset_mv | 0.13047 | qfg_offset | -1 to 1 mV | met |
+| dc | rin_dc_kohm | 7.8302 | | | |
+| sink | copy_error_pct | 9.969 | sink_copy_error | at most 3 % | **missed** |
+| sink | vin_min_mv | 101.26 | | | |
+| sink | vin_mv | 101.26 | | | |
+| startup | iout_op_ua | 9.1137 | | | |
+| startup | vin_op_mv | 101.26 | | | |
+| startup | startup_us | 1.2557 | startup | at most 100 us | met |
+
+### mirror_qfg at ff_hot_highrc_0v9
+
+| bench | figure | value | row | limit | verdict |
+|---|---|---:|---|---|---|
+| dc | copy_error_pct | 1.2284 | copy_error | at most 3 %, stretch | met |
+| dc | ratio_pct | 100.54 | | | |
+| dc | idd_ua | 20.054 | supply_current | at most 22 uA, stretch | met |
+| dc | vin_mv | 503.14 | | | |
+| dc | qfg_offset_mv | -0.0072192 | qfg_offset | -1 to 1 mV | met |
+| dc | rin_dc_kohm | 12.164 | | | |
+| sink | copy_error_pct | 1.3201 | sink_copy_error | at most 3 % | met |
+| sink | vin_min_mv | 503.25 | | | |
+| sink | vin_mv | 503.25 | | | |
+| startup | iout_op_ua | 10.045 | | | |
+| startup | vin_op_mv | 503.25 | | | |
+| startup | startup_us | 7.2473 | startup | at most 100 us | met |
+
+### mirror_qfg at ss_cold_lowrc_1v0
+
+| bench | figure | value | row | limit | verdict |
+|---|---|---:|---|---|---|
+| dc | copy_error_pct | 1.6108 | copy_error | at most 3 %, stretch | met |
+| dc | ratio_pct | 99.265 | | | |
+| dc | idd_ua | 19.926 | supply_current | at most 22 uA, stretch | met |
+| dc | vin_mv | 194.84 | | | |
+| dc | qfg_offset_mv | 0.26766 | qfg_offset | -1 to 1 mV | met |
+| dc | rin_dc_kohm | 7.8302 | | | |
+| sink | copy_error_pct | 2.3951 | sink_copy_error | at most 3 % | met |
+| sink | vin_min_mv | 195.47 | | | |
+| sink | vin_mv | 195.47 | | | |
+| startup | iout_op_ua | 9.8475 | | | |
+| startup | vin_op_mv | 195.47 | | | |
+| startup | startup_us | 1.1299 | startup | at most 100 us | met |
+
+These figures of `mirror_qfg` miss their rows:
+
+- copy_error_pct of bench sink at ss_cold_lowrc_0v9 is 9.969 %, against at most 3 % (sink_copy_error)
