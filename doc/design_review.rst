@@ -26,8 +26,12 @@ First review
      - serious
      - Gate, source and its own n-well go on the DC target (``in`` for QFG, ``vb`` for BD-QFG), drain on
        ``qfg``.
-     - Not built yet. ``mirror_qfg`` and ``mirror_bdqfg`` will carry an operating-point test at
-       gmin = 1e-15 at every corner (\|V(qfg) - target\| < 1 mV) and the ``qfg_offset_mv`` figure.
+     - ``mirror_qfg``: ``tests/test_mirror_qfg_hand.py`` holds \|V(qfg) - V(in)\| under 1 mV at gmin = 1e-15
+       at every corner on the schematic netlist (0.9 nV at worst) and fails the planted copies with the tie in
+       the vdd well (1.31 mV at ff_hot) and the reset body on the substrate (-16.3 mV at ss_hot). A copy with
+       only the tie's gates on vdd is not caught, and is listed under ``misses``. After extraction our own row
+       ``qfg_offset`` holds the offset within 1 mV (3.2 uV at worst in ``signoff run signoff/mirror_qfg.toml`` on 2026-12-25). ``mirror_bdqfg`` is not built
+       yet.
    * - DR-2
      - No fixed ``vb`` makes the bulk-driven mirror copy, because M1's source to well junction is forward
        biased by its own Vsd (0.85 V at ss_cold, ratio 0.21 to 2.4).
@@ -85,9 +89,10 @@ First review
        model at tt), with k of 0.621 at tt on the schematic netlist against the hand figure of 0.621 in
        ``tests/test_mirror_fg_hand.py``, and 0.630 at tt and 0.587 (ff_hot) to 0.677 (ss_cold) over the
        corners after extraction in ``signoff run signoff/mirror_fg.toml`` on 2026-12-25, whose stretch
-       ``area`` row holds the cell at 3710.2 um2. The stretch
-       ``area`` rows of ``mirror_qfg`` and ``mirror_bdqfg``, k printed by their ``ac`` benches as
-       \|v(qfg) / v(in)\| (SI-3), and k in the study table are not built yet.
+       ``area`` row holds the cell at 3710.2 um2. ``mirror_qfg`` carries the same plates, with k printed by its
+       ``ac`` bench as \|v(qfg) / v(in)\| (0.631 at tt, 0.590 to 0.678 over the corners) and its stretch
+       ``area`` row met at 3905.0 um2 in ``signoff run signoff/mirror_qfg.toml`` on 2026-12-25.
+       ``mirror_bdqfg`` and k in the study table are not built yet.
    * - DR-7
      - Run one after another, the sign-off simulations, fault runs, extraction and pytest take 49 to 57
        minutes against the 60-minute budget.
@@ -314,8 +319,10 @@ device and gmin = 1e-15. ``mirror_gd`` itself held every row there. None of the 
      - serious
      - A reset switch from ``qfg`` to its DC target on a reset port ``rst``, asserted for the first 10 us of
        the ramp, and a ``startup`` bench with no operating-point start.
-     - ``mirror_qfg`` and ``mirror_bdqfg``: the ``startup`` bench and its own row, ``startup_us`` at 100 us
-       or less at every corner (read as in SI-1).
+     - ``mirror_qfg``: the ``startup`` bench and our own row ``startup`` (1.09 to 5.79 us after extraction in
+       ``signoff run signoff/mirror_qfg.toml`` on 2026-12-25), and a test of the same bench at ss_cold with ``rst`` never asserted, which ends unsettled
+       (Iout 4.80 uA at 100 us, ``tests/test_mirror_qfg_hand.py``). The reset switch had to be widened to
+       4 um to settle at the hot corners (``doc/mirror_qfg.md``). ``mirror_bdqfg`` is not built yet.
    * - ST-2
      - With the bulk-driven servo target at 0.25 V, M1 sits at the edge of saturation (vdsat 0.18 to 0.20 V
        at 125 C), and the worst copy error over Vout 0.2 to 0.6 V was 2.92 to 3.83 %, over 3 % at five
@@ -351,14 +358,19 @@ device and gmin = 1e-15. ``mirror_gd`` itself held every row there. None of the 
      - The cut-off device is made long or stacked until g / (2 pi C(qfg)) stays below 100 Hz at ff_hot, the
        QFG small-signal figures are taken at the reference frequency, at least a decade above the corner,
        and the corner is printed.
-     - ``mirror_qfg`` and ``mirror_bdqfg``: ``qfg_corner_hz`` from the ``ac`` bench at every corner.
+     - ``mirror_qfg``: two 0.42/20 um pfets in series, ``qfg_corner_hz`` from the ``ac`` bench at every corner
+       and our own row ``qfg_corner`` at 100 Hz or less (68.2 Hz at ff_hot in ``signoff run
+       signoff/mirror_qfg.toml`` on 2026-12-25), and the hand figure at ff_hot in
+       ``tests/test_mirror_qfg_hand.py`` (65.3 Hz against 70.6 Hz on the schematic).
+       ``mirror_bdqfg`` is not built yet.
 
 Review of the study work items
 ------------------------------
 
 Before the study mirrors were handed out, their work items were worked through schematic runs at the
 process corners, on a QFG model of 4 x 20/5 um a device with three 30 x 29 um MIM plates, a 0.42/17 um
-cut-off pfet, an nfet reset switch and the project's cascode sink. None of the study mirrors is built yet.
+cut-off pfet, an nfet reset switch and the project's cascode sink. ``mirror_fg`` and ``mirror_qfg`` have
+been built since.
 
 .. list-table::
    :header-rows: 1
@@ -375,8 +387,9 @@ cut-off pfet, an nfet reset switch and the project's cascode sink. None of the s
      - serious
      - ``startup_us`` is read against the deck's own DC operating point (Iout within 1 % and V(in) within
        5 mV), and a window that ends unsettled prints no figure, so the row fails.
-     - ``mirror_qfg`` and ``mirror_bdqfg``: the ``startup`` bench, with a test that runs it without the
-       reset and must fail.
+     - ``mirror_qfg``: ``startup_us`` is read against the deck's own operating point and prints nothing for an
+       unsettled window (``tests/test_bench_measures.py`` runs both cases on a stand-in, and
+       ``tests/test_mirror_qfg_hand.py`` runs the cell without its reset). ``mirror_bdqfg`` is not built yet.
    * - SI-2
      - The two-point DC Rin of a quasi-floating mirror is that of its DC tie: 9.82 kOhm for QFG against
        15.70 kOhm from .ac at 1 kHz at tt, and 36.4 kOhm for BD-QFG against 11.14 kOhm. At ff_hot the BD-QFG
@@ -387,8 +400,11 @@ cut-off pfet, an nfet reset switch and the project's cascode sink. None of the s
        is printed as ``rin_dc_kohm`` only.
      - The shared ``ac`` and ``dc`` benches, typed out from one template per bench for ``mirror_gd`` and
        ``mirror_fg`` so far, and ``tests/test_bench_measures.py``, whose floating-gate stand-in (gain of
-       0.49) checks ``k``, ``lf_gain``, ``rin_kohm`` and ``bw_mhz`` against its own gain by hand. The study
-       table, which will read Rin from ``rin_kohm``, is not built yet.
+       0.49) checks ``k``, ``lf_gain``, ``rin_kohm`` and ``bw_mhz`` against its own gain by hand. For
+       ``mirror_qfg`` the ``ac`` bench finds its corner and reads the figures at 1 kHz or ten times the corner
+       (stand-ins at 10 and 500 Hz in the same test), and after extraction gives Rin of 15.57 kOhm at 1 kHz
+       against a DC value of 9.84 kOhm at tt. The study table, which will read Rin from ``rin_kohm``, is not
+       built yet.
    * - SI-3
      - An ``@m`` probe of M1's cgg in the signed-off ``dc`` deck stops ngspice with "no such device or model
        name", because extraction renumbers every device, and a run with an ngspice error is void.
@@ -396,8 +412,9 @@ cut-off pfet, an nfet reset switch and the project's cascode sink. None of the s
      - Extracted decks read nets only. ``qfg`` is labelled in the top cell, ``k`` is \|v(qfg) / v(in)\| from
        .ac, and the source to well current ``ibs_na`` comes from schematic runs.
      - ``mirror_fg``'s decks read nets only (``k`` is \|v(fg) / v(in)\| on its ``fg`` port), and its
-       hand check of k reads cgg from its own schematic deck (``tests/test_mirror_fg_hand.py``). Not built
-       yet: ``mirror_qfg`` and ``mirror_bdqfg`` (the ``qfg`` label and ``k``), ``mirror_bd`` and
+       hand check of k reads cgg from its own schematic deck (``tests/test_mirror_fg_hand.py``). ``mirror_qfg``
+       labels ``qfg`` and ``tie`` in its top cell, and its decks read ``v(xdut.qfg)`` and tie their
+       resistors to those nets after extraction. Not built yet: ``mirror_bdqfg``, ``mirror_bd`` and
        ``mirror_bdqfg`` (``ibs_na`` from ``--schematic`` runs), and the hand analysis.
    * - SI-4
      - Comparing the replica's ``vb`` with a servo on ``in`` cannot catch a servo on ``in``: both give
@@ -413,8 +430,10 @@ cut-off pfet, an nfet reset switch and the project's cascode sink. None of the s
      - serious
      - Every junction on ``qfg`` sits at the DC target: the reset nfet is drawn in an isolated p-well (deep
        n-well) with its body on the target.
-     - ``mirror_qfg`` and ``mirror_bdqfg``: ``qfg_offset_mv`` in the ``dc`` bench at every corner, and LVS
-       of the switch in its isolated well.
+     - ``mirror_qfg``: the reset nfet in an isolated p-well over a deep n-well, matched by LVS in ``signoff run signoff/mirror_qfg.toml`` on 2026-12-25,
+       ``qfg_offset_mv`` in the ``dc`` bench at every corner (3.2 uV at worst), and the planted copy with the
+       switch's body on the substrate, which the DR-1 test fails (-16.3 mV at ss_hot). ``mirror_bdqfg`` is not
+       built yet.
    * - SI-6
      - The tie conducts 1e-15 S or less at the cold corners, below what ngspice resolves, so the same QFG
        netlist at ss_cold gave V(qfg) - V(in) of -26, +64 and +877 mV for gmin of 1e-15, 1e-17 and 1e-19,
@@ -427,5 +446,10 @@ cut-off pfet, an nfet reset switch and the project's cascode sink. None of the s
        every corner. At 10 pS the schematic was resolved, but on the extracted netlist ngspice left 46 fA
        unbalanced at ``fg`` (its wiring has resistors of 2.8 milliohm) and V(in) came out 3.4 to 11.4 mV
        off. The own row ``vin_match`` of ``signoff/mirror_fg.toml`` now holds V(in) after extraction within
-       5 mV of ``mirror_gd``'s. Not built yet: ``mirror_qfg`` and ``mirror_bdqfg``, with a test that each QFG figure
-       moves by under 1 mV between gmin of 1e-12 and 1e-15, and ``qfg_offset_mv`` at every corner.
+       5 mV of ``mirror_gd``'s. ``mirror_qfg``'s benches tie ``qfg`` to ``in`` through 1 GOhm, not 100 GOhm,
+       and the node between its tie pfets through 100 GOhm, because on the extracted netlist 100 GOhm left
+       V(qfg) 92 mV off at ss_cold and 10 GOhm still let 3 of 280 mismatch samples fall back to a false
+       state (``doc/mirror_qfg.md``). ``tests/test_mirror_qfg_hand.py`` holds V(qfg) - V(in) and V(in)
+       within 1 mV between gmin of 1e-12 and 1e-15 at every corner, and our own row ``qfg_offset`` holds the
+       extracted offset within 1 mV (3.2 uV at worst in ``signoff run signoff/mirror_qfg.toml`` on
+       2026-12-25). ``mirror_bdqfg`` is not built yet.

@@ -46,14 +46,15 @@ FG_PIN = (320, -180)
 # Resistor from qfg to in for the charge that the reset leaves. At the cold corners the cut-off pfet conducts
 # 1e-16 S, too little for ngspice to resolve the DC of qfg. 100 GOhm resolved the schematic, but on the
 # extracted netlist, whose qfg wiring holds milliohm resistors, it left V(qfg) 2.2 mV off at tt and failed
-# Newton at ss_cold. 10 GOhm held the nominal corners within 0.03 mV, yet 3 of the 280 mismatch samples still
-# fell back to ngspice's transient operating point and stopped 110 to 118 mV off, their copy ratios 0.4 points
-# out. 1 GOhm puts the corner at the cold corners at 19 Hz, still a decade and more under 1 kHz.
+# Newton at ss_cold. 10 GOhm, with MIDDLE below, held the nominal corners within 0.03 mV, yet 3 of the 280
+# mismatch samples still fell back to ngspice's transient operating point and stopped 110 to 118 mV off, their
+# copy ratios 0.4 points out. 1 GOhm puts the corner at the cold corners at 19 Hz, a decade and more under
+# 1 kHz.
 TIE = 1e9
 
 # Resistor from the node between the two cut-off pfets to in. That node is held only by the pfets' 1e-16 S at
 # the cold corners, and on the extracted netlist ngspice left it unresolved, which dragged qfg 86 mV below in at
-# tt_cold. 100 GOhm stands for its junction leakage and moves the corner at ff_hot, where the pfet beside it
+# tt_cold with 10 GOhm on qfg. 100 GOhm stands for its junction leakage and moves the corner at ff_hot, where the pfet beside it
 # conducts 4.3 nS, by 0.2 %.
 MIDDLE = 100e9
 

@@ -483,8 +483,8 @@ same way.
 
 The large resistor is two pfet_01v8_lvt of W = 0.42 um, L = 20 um in series from `in` to `qfg`, each with its
 gate and body on `in`. Two in series halve the conductance of one, to bring the quasi-floating corner at
-ff_hot below 100 Hz (design review, ST-5). The benches that print the corner are not in this tree yet. The
-reset switch is one nfet_01v8 of W = 4 um, L = 0.15 um from `qfg` to `in`, gated by `rst`, drawn as four
+ff_hot below 100 Hz (design review, ST-5). The `ac` bench prints the corner as `qfg_corner_hz` (68.2 Hz at
+ff_hot after extraction, `doc/mirror_qfg.md`). The reset switch is one nfet_01v8 of W = 4 um, L = 0.15 um from `qfg` to `in`, gated by `rst`, drawn as four
 fingers of 1 um. It sits in an isolated p-well on `in` over a deep n-well, because in the substrate its drain
 junction leaked 13 pA at 125 C and pulled `qfg` down (design review, SI-5). Every junction on `qfg` thus sits
 at `in`.
@@ -492,7 +492,7 @@ at `in`.
 The switch was 0.42 um wide at first. With `rst` at 1.0 V and `in` at 0.53 to 0.61 V at the hot corners it
 has only 0.39 to 0.47 V of gate drive. In schematic runs of the `startup` bench it had not brought `qfg` to `in`
 by the end of the 10 us reset (28 mV apart at tt_hot), and at W = 4 um every corner settled within 4.1 us.
-Those runs were made on the schematic, and the start-up of the extracted cell has not been run. The wider switch adds drain junction on `qfg`, which
+After extraction the start-up takes 1.09 to 5.79 us (`signoff run signoff/mirror_qfg.toml` on 2026-12-25). The wider switch adds drain junction on `qfg`, which
 conducts a little even at zero bias and so raises the quasi-floating corner. The fingers share their drains,
 so the two drains lie between the gates with `in` at both ends of the row. That halves the drain junction area
 of a single 4 um finger (0.58 against 1.16 um2) and shortens its perimeter (5.16 against 8.58 um). Any even
@@ -902,12 +902,13 @@ For `mirror_qfg` the .ac sweep starts at 1 mHz, and the `ac` bench first finds t
 `qfg_corner_hz`: the coupling is 1 at DC, where the tie holds `qfg` at `in`, and falls to k above the corner,
 and for a tie g on a plate C over C + Cgg the squared coupling is (1 + k^2) / 2 exactly at g / (2 pi (C + Cgg)).
 The reference frequency is then 1 kHz or ten times the corner, where that is higher. The `dc` bench prints
-`qfg_offset_mv`, V(qfg) - V(in) at Vout = 0.4 V. Every `mirror_qfg` deck adds 10 GOhm from `xdut.qfg` to
-`in`, for the charge that the reset leaves, because at the cold corners the cut-off pfet conducts about
-1e-16 S and ngspice cannot resolve the DC of `qfg` without it, and holds `rst` at 0 V outside `startup`.
-The plan had 100 GOhm, which resolved the schematic netlist, but after extraction it left V(qfg) 2.2 mV from
-V(in) at tt and 92 mV at ss_cold, where Newton failed and the operating point came from ngspice's transient
-fallback. At 10 GOhm every corner stays within 0.3 mV, and the corner at the cold corners is 1.9 Hz.
+`qfg_offset_mv`, V(qfg) - V(in) at Vout = 0.4 V. Every `mirror_qfg` deck adds 1 GOhm from `xdut.qfg` to
+`in`, for the charge that the reset leaves, and 100 GOhm from `xdut.tie` (the node between the two cut-off
+pfets) to `in`, because at the cold corners the cut-off pfets conduct about 1e-16 S and ngspice cannot
+resolve those nodes without them. It also holds `rst` at 0 V outside `startup`. The plan had 100 GOhm on
+`qfg`, which resolved the schematic netlist, but the extracted netlist needed 1 GOhm before every corner and
+every mismatch sample solved without ngspice's transient fallback (`doc/mirror_qfg.md` gives the steps). The
+corner at the cold corners is then 19 Hz.
 
 `mirror_fg`'s copies add the charge network of `fg`, which the cell does not hold: 16.1 GOhm from `fg` to
 `in` and 26.5 GOhm from `fg` to `vdd` (100 pS in all, divided as the 5.29 pF of plates and the 3.21 pF of
