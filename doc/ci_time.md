@@ -3,7 +3,25 @@
 Each landing renews this table from a timed run on the session's machine. The budget is 60 minutes for
 `.ci/run` (120 minutes hard).
 
-## 2026-12-25, 8 cores, after mirror_fg landed
+## 2026-12-25, 8 cores, after mirror_qfg landed
+
+`bash .ci/run` on a fresh clone with an empty HOME took 5 min 55 s of wall time (736 % of one core), venv
+and package installation included. pytest, the layout check and the five sign-off runs run as parallel make
+targets. The runs below were timed alone, once, with farm-bench on the built tree of that clone; devices,
+mirror_gd and mirror_fg did not change since the landing below and were not timed again.
+
+| run | simulations | wall time |
+|---|---|---|
+| `signoff run signoff/matching.toml` | 348, DRC, LVS and extraction of 49 cells | 148 s |
+| `signoff run signoff/mirror_qfg.toml` | 308 (dc, ac, sink and startup at seven corners, dc at 40 mismatch samples at each of the seven; a start-up run takes about 20 s), DRC, LVS and extraction of 1 cell | 78 s |
+| `make check-layout` | none; 55 arrays, pairs, ring cells and the plate checks | 16 s |
+| pytest (1229 tests and one listed miss) | adds the quasi-floating tests, which netlist patched schematics with xschem | 109 s |
+| whole `.ci/run` | | 5 min 55 s |
+
+The whole run grew from 4 min 15 s by mirror_qfg's sign-off, whose 280 mismatch samples share the cores with
+the matching run, and by the new tests. `make crossings` took 1 min 50 s for the three mirrors after `make`.
+
+## Earlier landing, 2026-12-25, 8 cores, after mirror_fg landed
 
 `bash .ci/run` on a fresh clone with an empty HOME took 4 min 15 s of wall time (722 % of one core), venv
 and package installation included. pytest, the layout check and the four sign-off runs run as parallel make
