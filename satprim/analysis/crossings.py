@@ -47,6 +47,10 @@ CELLS = [
           "startup": ("startup",)},
          "the quasi-floating-gate pMOS 1:1 mirror, whose gate node `qfg` is coupled from `in` by the same plates "
          "and tied to it at DC by a pfet held in cut-off, with a reset switch for the start-up"),
+    Cell("mirror_bd", Path("signoff/mirror_bd.toml"), Path("build/extracted/mirror_bd.spice"),
+         {"dc": ("copy_error", "supply_current"), "sink": ("sink_copy_error",)},
+         "the bulk-driven pMOS 1:1 mirror, whose gates sit at `vb` from the bench's replica leg and whose input "
+         "drives the wells of its units"),
 ]
 
 

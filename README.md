@@ -900,6 +900,15 @@ templates and run the generator. Each deck feeds the cell from `{vdd}`, runs one
 `xdut.qfg` for `mirror_qfg`. The decks read nets only, because extraction renumbers every device, and
 `mirror_qfg` labels `qfg` in its top cell so that the name survives extraction.
 
+`mirror_bd`'s copies build its gate bias `vb` from a replica leg of kit devices on the same `vdd`: one unit
+of M1 (pfet_01v8_lvt, W = 20 um, L = 5 um) with its gate on `vb` and its body on its drain, fed with M1's unit
+current of 2.5 uA. A servo (a B-source bounded to 0 V and the supply by a tanh, behind a 1 ms RC filter)
+holds the replica's Vsd, which is also its source to well forward bias, at 0.30 V. The servo never senses the
+mirror, so `vb` is fixed in every analysis, and the `ac` bench prints `vb_coupling_ppm`, \|v(vb) / v(in)\|
+at 10 Hz in parts per million. The `dc` bench prints `forward_bias_mv` (Vdd - V(in)), `idd_bias_ua` (the
+replica's current, which `idd_ua` includes) and `vb_mv`. The source to well current and the vertical pnp are
+device internals, so `python -m satprim.analysis.bulk` gives them from the schematic netlist.
+
 For `mirror_qfg` the .ac sweep starts at 1 mHz, and the `ac` bench first finds the quasi-floating corner
 `qfg_corner_hz`: the coupling is 1 at DC, where the tie holds `qfg` at `in`, and falls to k above the corner,
 and for a tie g on a plate C over C + Cgg the squared coupling is (1 + k^2) / 2 exactly at g / (2 pi (C + Cgg)).
