@@ -581,6 +581,35 @@ the rules above, the n-tap strip, both met3 islands against capm, the `in` plate
 four gates and five columns with a via on each drain only, the schematic's tie and reset, and the plate check,
 which also fails on the layout check's copy without a plate.
 
+## Bulk-driven mirror
+
+`mirror_bd` is the bulk-driven pMOS 1:1 mirror. Its gates sit on a DC bias `vb`, and `in` drives the bodies, so
+every A and B unit needs an n-well of its own on `in`. The units, the pattern, the dummies and both rings are
+`mirror_gd`'s.
+
+### Cost of the well islands
+
+Before drawing, the islands were costed from the rules. Each unit's island holds its p+ diffusion with
+difftap.8 (0.18 um) of n-well round it and one n-tap of 0.41 um along its source side, 0.30 um from the
+diffusion, which puts the whole 5.58 by 20 um unit within LU.3 of the tap. Neighbouring islands stand nwell.2a
+(1.27 um) apart, so the unit gap grows from 0.42 um to 0.18 + 1.27 + 0.30 + 0.41 + 0.18 = 2.34 um and the pitch
+from 6.00 to 7.92 um. The dummy rows keep their n-tap strip in each bus region, now 0.30 um from the dummy
+diffusion, and the `vdd` well ends 0.18 um past that tap and 1.27 um short of the islands, so each bus region
+grows from 1.40 um to 0.30 + 0.41 + 0.18 + 1.27 + 0.18 = 2.34 um. The gate region keeps its 1.75 um, because
+the islands of the two active rows then stand 1.39 um apart and its tap strip is no longer needed.
+
+| | `mirror_gd` | `mirror_bd` |
+|---|---|---|
+| array width | 35.58 um | 6 x 7.92 - 2.34 = 45.18 um |
+| cell width | 41.27 um | 50.87 um |
+| cell height | 89.90 um | 89.90 + 2 x 0.94 = 91.78 um |
+| cell area | 3710.2 um2 | 4668.9 um2 (+25.8 %) |
+
+The cell thus misses the stretch row `mirror_bd.area_um2` (at most 4000 um2) by about 670 um2 at full unit
+size. Taps at both ends of every unit instead of along a side would need a unit gap of only 1.63 um but two
+more taps in each bus region and two in the gate region, for about 47.32 by 95.24 um (4507 um2). That is
+4 % smaller and still over 4000 um2, and it puts `in` taps between the gate bars, so the side taps were drawn.
+
 ## MIM unit array
 
 `satprim.matching.mim_array.mim_array(layout, name, w, l, ratio="1:1")` draws equal cap_mim_m3_1 units of
