@@ -8,13 +8,14 @@ from pathlib import Path
 import klayout.db as db
 
 from . import geometry as geo
-from .cells import mirror_fg, mirror_gd, mirror_qfg
+from .cells import mirror_bd, mirror_fg, mirror_gd, mirror_qfg
 
 BLOCKS = {
     "mirror_gd": mirror_gd.draw,
     "mirror_1to4": functools.partial(mirror_gd.draw, name="mirror_1to4", ratio="1:4"),
     "mirror_fg": mirror_fg.draw,
     "mirror_qfg": mirror_qfg.draw,
+    "mirror_bd": mirror_bd.draw,
 }
 
 

@@ -18,12 +18,13 @@ UNIT_L = 5.0
 RING_GAP = 0.5
 
 
-def draw_in_rings(layout, w, l, name, ratio="1:1", floating_gate=False, input_strap=True, room_above=0.0):
+def draw_in_rings(layout, w, l, name, ratio="1:1", floating_gate=False, input_strap=True, room_above=0.0,
+                  well_islands=False):
     """The array inside both rings, its supply buses landed on the n-well ring; returns the top cell, the array
     and the two rings, without ports. room_above leaves that much more height inside the rings, above the top
     dummy row, for devices of the block."""
     array = centroid.common_centroid(layout, f"{name}_array", w, l, ratio=ratio, floating_gate=floating_gate,
-                                     input_strap=input_strap)
+                                     input_strap=input_strap, well_islands=well_islands)
     top = layout.create_cell(name)
     top.insert(db.DCellInstArray(array.cell.cell_index(), db.DTrans()))
 

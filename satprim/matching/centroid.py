@@ -56,6 +56,16 @@ LANDING_HEIGHT = round(rule("via.1a") + 2 * rule("via.5a"), 3)
 LANDING_MET2_HEIGHT = round(rule("via2.1a") + 2 * rule("via2.5"), 3)
 LANDING_MET2_WIDTH = round(2 * rule("via2.1a") + rule("via2.2") + 2 * rule("via2.4"), 3)
 
+# Well islands of the bulk-driven array: each A and B unit in an n-well of its own, tapped along its source
+# side, nwell.2a from its neighbours' wells. The dummies keep the vdd well and a tap strip in each bus region.
+ISLAND_W = 20.0
+ISLAND_L = 5.0
+ISLAND_TAP_SIDE = round(pfet.TAP_GAP + pfet.TAP_WIDTH + rule("difftap.10"), 3)     # diff edge to the island edge
+ISLAND_GAP = round(rule("difftap.8") + rule("nwell.2a") + ISLAND_TAP_SIDE, 3)
+ISLAND_BUS_REGION = round(pfet.TAP_GAP + TAP_STRIP + rule("difftap.10") + rule("nwell.2a") + rule("difftap.8"), 3)
+ISLAND_PAD_WIDTH = round(rule("via2.1a") + 2 * rule("via2.4"), 3)
+ISLAND_PAD_HEIGHT = round(2 * rule("via2.1a") + rule("via2.2") + 2 * rule("via2.5"), 3)
+
 
 @dataclasses.dataclass
 class Unit:
@@ -84,6 +94,7 @@ class Array:
     parameters: dict
     landings: list = dataclasses.field(default_factory=list)  # via2 of each A drain landing, floating gate only
     input: list = dataclasses.field(default_factory=list)     # met3 strap joining the landings, when drawn
+    islands: list = dataclasses.field(default_factory=list)   # (unit, n-well, tap) of each unit, well islands only
 
 
 def orientation_of(flipped, mirrored):
@@ -152,6 +163,35 @@ def land_drain(cell, strip, diff, gate_up):
     return landed
 
 
+def land_tap(cell, strip, diff, gate_up):
+    """Land an island tap's met1 strip on met3 at the gate end, two vias and two via2 stacked along it; returns
+    the via2. The strip ends where an A drain strip ends, m1.2 short of the gate bar."""
+    if gate_up:
+        end = round(diff.top + LANDING_REACH, 3)
+        extend(cell, strip, end)
+        pad = db.DBox(0, round(end - ISLAND_PAD_HEIGHT, 3), 0, end)
+    else:
+        end = round(diff.bottom - LANDING_REACH, 3)
+        extend(cell, strip, end)
+        pad = db.DBox(0, end, 0, round(end + ISLAND_PAD_HEIGHT, 3))
+    middle = round(strip.center().x, 3)
+    geo.box(cell, "met2", round(middle - ISLAND_PAD_WIDTH / 2, 3), pad.bottom, round(middle + ISLAND_PAD_WIDTH / 2, 3),
+            pad.top)
+
+    size, space = rule("via.1a"), rule("via.2")
+    for index in range(2):
+        low = round(pad.top - rule("via.5a") - size - index * (size + space), 3) if gate_up else \
+            round(pad.bottom + rule("via.5a") + index * (size + space), 3)
+        geo.box(cell, "via", round(middle - size / 2, 3), low, round(middle + size / 2, 3), round(low + size, 3))
+    size, space = rule("via2.1a"), rule("via2.2")
+    landed = []
+    for index in range(2):
+        low = round(pad.bottom + rule("via2.5") + index * (size + space), 3)
+        landed.append(geo.box(cell, "via2", round(middle - size / 2, 3), low, round(middle + size / 2, 3),
+                              round(low + size, 3)))
+    return landed
+
+
 def validate_pattern(pattern, given):
     """Refuse rows that the array cannot draw; messages give the pattern as the caller wrote it (given)."""
     shown = f"pattern = {given!r}"
@@ -215,15 +255,26 @@ def resolve(pattern, ratio):
     return pattern, drawn
 
 
-def validate(w, l, pattern=None, ratio=None, kit="sky130", floating_gate=False):
+def validate(w, l, pattern=None, ratio=None, kit="sky130", floating_gate=False, well_islands=False):
     """Check every parameter of the array before anything is drawn; returns the pattern and its ratio."""
     limits.check_kit(kit)
     if not isinstance(floating_gate, bool):
         raise ValueError(f"floating_gate = {limits.shown(floating_gate)} is not True or False")
+    if not isinstance(well_islands, bool):
+        raise ValueError(f"well_islands = {limits.shown(well_islands)} is not True or False")
     pattern, ratio = resolve(pattern, ratio)
     # The floating-gate mirrors are 1:1, and the layout check holds no other table for them
     if floating_gate and ratio != "1:1":
         raise ValueError(f"floating_gate = True is drawn at ratio = '1:1' only, not ratio = {ratio!r}")
+    # The islands are drawn and checked at mirror_bd's one size, with A's drains landed as in the floating gate
+    if well_islands:
+        if not floating_gate:
+            raise ValueError("well_islands = True needs floating_gate = True, which lands A's drains off the gate bar")
+        if ratio != "1:1":
+            raise ValueError(f"well_islands = True is drawn at ratio = '1:1' only, not ratio = {ratio!r}")
+        if abs(w - ISLAND_W) > limits.SLACK or abs(l - ISLAND_L) > limits.SLACK:
+            raise ValueError(f"well_islands = True is drawn at w = {ISLAND_W:g} um, l = {ISLAND_L:g} um only, not "
+                             f"w = {limits.shown(w)} um, l = {limits.shown(l)} um")
     limits.check_length("w", w, rule("difftap.2"), UNIT_W_MAX, "the narrowest unit (difftap.2)",
                         "the widest unit of the common-centroid array (LU.3 in the dummy rows)")
     limits.check_length("l", l, pfet.KIND.l_min, mos.L_MAX, "the shortest pfet_01v8_lvt",
@@ -232,19 +283,25 @@ def validate(w, l, pattern=None, ratio=None, kit="sky130", floating_gate=False):
 
 
 def common_centroid(layout, name, w, l, pattern=None, kit="sky130", ratio=None, floating_gate=False,
-                    input_strap=True):
+                    input_strap=True, well_islands=False):
     """Draw the array into a new cell and return it with its routing handles. The pattern is the table's for
     ratio ('1:1' when neither is given), or the one given, whose unit counts must give a ratio of the table.
 
     With floating_gate, A's drains land on met3 and stay off the gate bars. A met3 strap then joins the
     landings unless input_strap is False, where the caller's own met3 (a capacitor plate) joins them.
+
+    With well_islands every A and B unit gets an n-well of its own with an n-tap along its source side, landed
+    on met3 beside the A drains, so that the met3 strap joins the bodies to A's drains.
     """
-    pattern, ratio = validate(w, l, pattern, ratio, kit, floating_gate)
+    pattern, ratio = validate(w, l, pattern, ratio, kit, floating_gate, well_islands)
     unit = pfet.pfet_01v8_lvt(layout, w, l, 1, 1, kit=kit, name=f"{name}_unit", straps=False, tap=False, nwell=False,
                               implants=False)
     unit_width = unit.diff[0].width()
     unit_height = unit.diff[0].height()
-    pitch = round(unit_width + UNIT_GAP, 3)
+    unit_gap = ISLAND_GAP if well_islands else UNIT_GAP
+    bus_region = ISLAND_BUS_REGION if well_islands else BUS_REGION
+    bus_inset = round((bus_region - 2 * BUS - 2 * REACH - rule("m1.2")) / 2, 3)
+    pitch = round(unit_width + unit_gap, 3)
     cell = layout.create_cell(name)
 
     rows = ["D" * (len(pattern[0]) + 2)] + ["D" + row + "D" for row in pattern] + ["D" * (len(pattern[0]) + 2)]
@@ -252,12 +309,12 @@ def common_centroid(layout, name, w, l, pattern=None, kit="sky130", ratio=None, 
 
     # Row heights: dummy, bus region, active, gate region, active (flipped), bus region, dummy
     bottoms = [0.0]
-    bottoms.append(round(bottoms[0] + unit_height + BUS_REGION, 3))
+    bottoms.append(round(bottoms[0] + unit_height + bus_region, 3))
     gate_region = round(2 * (HEAD + HEAD_CLEAR) + TAP_STRIP, 3)
     bottoms.append(round(bottoms[1] + unit_height + gate_region, 3))
-    bottoms.append(round(bottoms[2] + unit_height + BUS_REGION, 3))
+    bottoms.append(round(bottoms[2] + unit_height + bus_region, 3))
     flips = [True, False, True, False]
-    width = round(columns * pitch - UNIT_GAP, 3)
+    width = round(columns * pitch - unit_gap, 3)
 
     units = []
     for row, (letters, bottom, flipped) in enumerate(zip(rows, bottoms, flips)):
@@ -272,10 +329,10 @@ def common_centroid(layout, name, w, l, pattern=None, kit="sky130", ratio=None, 
     # Bus regions: supply bus on the dummy side, output bus on the active side
     regions = [(round(bottoms[0] + unit_height, 3), bottoms[1]), (round(bottoms[2] + unit_height, 3), bottoms[3])]
     left_edge, right_edge = round(-EDGE_GAP, 3), round(width + EDGE_GAP, 3)
-    supply_y = [(round(regions[0][0] + BUS_INSET, 3), round(regions[0][0] + BUS_INSET + BUS, 3)),
-                (round(regions[1][1] - BUS_INSET - BUS, 3), round(regions[1][1] - BUS_INSET, 3))]
-    output_y = [(round(regions[0][1] - BUS_INSET - BUS, 3), round(regions[0][1] - BUS_INSET, 3)),
-                (round(regions[1][0] + BUS_INSET, 3), round(regions[1][0] + BUS_INSET + BUS, 3))]
+    supply_y = [(round(regions[0][0] + bus_inset, 3), round(regions[0][0] + bus_inset + BUS, 3)),
+                (round(regions[1][1] - bus_inset - BUS, 3), round(regions[1][1] - bus_inset, 3))]
+    output_y = [(round(regions[0][1] - bus_inset - BUS, 3), round(regions[0][1] - bus_inset, 3)),
+                (round(regions[1][0] + bus_inset, 3), round(regions[1][0] + bus_inset + BUS, 3))]
     riser_left = [round(-EDGE_GAP / 2 - RISER / 2, 3), round(width + EDGE_GAP / 2 - RISER / 2, 3)]
     output = [geo.box(cell, "met2", riser_left[0], low, round(riser_left[1] + RISER, 3), high) for low, high in output_y]
     for left in riser_left:
@@ -285,10 +342,15 @@ def common_centroid(layout, name, w, l, pattern=None, kit="sky130", ratio=None, 
     # every active row, so that tall units keep every p+ diff within LU.3 of a tap
     tap_strips = []
     gate_middle = (bottoms[1] + unit_height + bottoms[2]) / 2
-    for low, high in regions + [(gate_middle, gate_middle)]:
-        middle = (low + high) / 2
-        bottom = round(round((middle - TAP_STRIP / 2) / 0.005) * 0.005, 3)
-        tap_strips.append(db.DBox(left_edge, bottom, right_edge, round(bottom + TAP_STRIP, 3)))
+    if well_islands:
+        # Only the dummy rows need them, so each strip hugs its dummy row and the islands keep nwell.2a clear
+        for bottom in (round(regions[0][0] + pfet.TAP_GAP, 3), round(regions[1][1] - pfet.TAP_GAP - TAP_STRIP, 3)):
+            tap_strips.append(db.DBox(left_edge, bottom, right_edge, round(bottom + TAP_STRIP, 3)))
+    else:
+        for low, high in regions + [(gate_middle, gate_middle)]:
+            middle = (low + high) / 2
+            bottom = round(round((middle - TAP_STRIP / 2) / 0.005) * 0.005, 3)
+            tap_strips.append(db.DBox(left_edge, bottom, right_edge, round(bottom + TAP_STRIP, 3)))
 
     # Source and drain columns
     # A dummy row and its active row share a supply bus, and their strips in one column meet there at the same
@@ -302,7 +364,7 @@ def common_centroid(layout, name, w, l, pattern=None, kit="sky130", ratio=None, 
             landed.add(place)
             via_pair(cell, x, low, high)
 
-    gate_bars, landings = [], []
+    gate_bars, landings, islands = [], [], []
     for row in range(4):
         row_units = [item for item in units if item.row == row]
         region = row_bus[row]
@@ -332,6 +394,9 @@ def common_centroid(layout, name, w, l, pattern=None, kit="sky130", ratio=None, 
                 landings += land_drain(cell, strips["d"], item.diff, gate_up=not toward_bus_up)
             else:
                 extend(cell, strips["d"], gate_far)
+            if well_islands and item.device != "D":
+                islands.append(draw_island(cell, item, strips["s"], gate_up=not toward_bus_up))
+                landings += islands[-1][3]
         if row in (1, 2):
             active = pads[1:-1]
             bar = geo.bounding(active)
@@ -353,16 +418,46 @@ def common_centroid(layout, name, w, l, pattern=None, kit="sky130", ratio=None, 
         input_metal.append(geo.box(cell, "met3", round(span.left - enclose, 3), round(span.bottom - enclose, 3),
                                    round(span.right + enclose, 3), round(span.top + enclose, 3)))
 
-    # psdm and lvtn over each row of units
-    for row, bottom in enumerate(bottoms):
-        psd, lvt = rule("psd.5a"), rule("lvtn.4b")
-        geo.box(cell, "psdm", round(-psd, 3), round(bottom - psd, 3), round(width + psd, 3), round(bottom + unit_height + psd, 3))
-        geo.box(cell, "lvtn", round(-lvt, 3), round(bottom - lvt, 3), round(width + lvt, 3), round(bottom + unit_height + lvt, 3))
+    # psdm and lvtn over each row of units, or over each unit where island taps stand between them
+    psd, lvt = rule("psd.5a"), rule("lvtn.4b")
+    if well_islands:
+        for item in units:
+            box = item.diff
+            geo.box(cell, "psdm", round(box.left - psd, 3), round(box.bottom - psd, 3), round(box.right + psd, 3),
+                    round(box.top + psd, 3))
+            geo.box(cell, "lvtn", round(box.left - lvt, 3), round(box.bottom - lvt, 3), round(box.right + lvt, 3),
+                    round(box.top + lvt, 3))
+    else:
+        for row, bottom in enumerate(bottoms):
+            geo.box(cell, "psdm", round(-psd, 3), round(bottom - psd, 3), round(width + psd, 3), round(bottom + unit_height + psd, 3))
+            geo.box(cell, "lvtn", round(-lvt, 3), round(bottom - lvt, 3), round(width + lvt, 3), round(bottom + unit_height + lvt, 3))
 
     extent = db.DBox(0, round(-pfet.HEAD_GAP - 0.25, 3), width, round(bottoms[3] + unit_height + pfet.HEAD_GAP + 0.25, 3))
     parameters = {"w": w, "l": l, "nf": 1, "pattern": list(pattern), "ratio": ratio, "unit_pitch": pitch, "kit": kit,
                   "floating_gate": floating_gate}
-    return Array(cell, units, extent, [strap], gate_bars, output, supply, tap_strips, parameters, landings, input_metal)
+    if well_islands:
+        parameters["well_islands"] = True
+    return Array(cell, units, extent, [strap], gate_bars, output, supply, tap_strips, parameters, landings, input_metal,
+                 [island[:3] for island in islands])
+
+
+def draw_island(cell, item, source, gate_up):
+    """An n-tap along the unit's source side and the n-well round the unit and its tap; returns
+    (unit, n-well, tap, via2 of the tap's landing)."""
+    diff = item.diff
+    if source.center().x < diff.center().x:
+        left = round(diff.left - pfet.TAP_GAP - pfet.TAP_WIDTH, 3)
+    else:
+        left = round(diff.right + pfet.TAP_GAP, 3)
+    tap, strip = mos.body_tap(cell, left, diff.bottom, diff.top)
+    enclose = rule("nsd.5b")
+    geo.box(cell, "nsdm", round(tap.left - enclose, 3), round(tap.bottom - enclose, 3), round(tap.right + enclose, 3),
+            round(tap.top + enclose, 3))
+    around = geo.bounding([diff, tap])
+    enclose = max(rule("difftap.8"), rule("difftap.10"))
+    well = geo.box(cell, "nwell", round(around.left - enclose, 3), round(around.bottom - enclose, 3),
+                   round(around.right + enclose, 3), round(around.top + enclose, 3))
+    return item, well, tap, land_tap(cell, strip, diff, gate_up)
 
 
 def draw_tap_strips(cell, array, ring):
@@ -392,8 +487,12 @@ def placement_map(array, rings, cell_name, plates=None, devices=None):
         "units": [unit.entry() for unit in array.units],
         "rings": [ring.entry() for ring in rings],
     }
-    if array.parameters["floating_gate"]:
+    if array.parameters["floating_gate"] and not array.parameters.get("well_islands"):
         data["plates"] = list(plates or [])
+    if array.islands:
+        data["wells"] = [{"net": "in", "box": [round(value, 3) for value in (well.left, well.bottom, well.right, well.top)],
+                          "unit": {"row": unit.row, "column": unit.column, "device": unit.device}}
+                         for unit, well, _ in array.islands]
     if devices is not None:
         data["devices"] = list(devices)
     return data
