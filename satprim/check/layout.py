@@ -19,6 +19,7 @@ SUBSTRATE = "vss"
 FLOATING_GATE = "fg"
 QUASI_FLOATING_GATE = "qfg"
 RESET = "rst"
+BIAS = "vb"
 
 PLATE_DEVICE = "sky130_fd_pr__cap_mim_m3_1"
 MODELS = {("p", False): "sky130_fd_pr__pfet_01v8", ("p", True): "sky130_fd_pr__pfet_01v8_lvt",
@@ -35,6 +36,7 @@ class Kind:
     option: str = None     # what the map names for this kind
     tie: bool = False      # gate node tied to in by cut-off pfets and reset by an nfet, outside the array
     labels: tuple = ()     # further nets that the top cell must label
+    islands: str = None    # for a kind whose A and B units each sit in an n-well of their own, the wells' net
 
     @property
     def gate(self):
@@ -61,6 +63,11 @@ QUASI_FLOATING = Kind("pmos quasi-floating-gate mirror", {"1:1": PATTERNS["1:1"]
                        "D": DUMMY},
                       PMOS_RINGS, plates=(QUASI_FLOATING_GATE, GATE_LINE), option="quasi-floating gate", tie=True,
                       labels=(RESET,))
+
+# The bulk-driven mirror drives the bodies from in, so every A and B unit has an n-well island on in
+BULK_DRIVEN = Kind("pmos bulk-driven mirror", {"1:1": PATTERNS["1:1"]},
+                   {"A": (BIAS, (GATE_LINE, SUPPLY)), "B": (BIAS, (OUTPUT, SUPPLY)), "D": DUMMY},
+                   PMOS_RINGS, option="well islands", islands=GATE_LINE)
 
 # Largest centroid difference between two devices, as a share of the unit pitch (DR-3)
 CENTROID_SHARE = 0.01
@@ -298,13 +305,14 @@ def unit_pitch(grid):
 def check_kind(nets, data, result):
     """The cell kind from the GDS: a net labelled fg makes the floating-gate mirror and one labelled qfg the
     quasi-floating-gate mirror. The map's option must agree, and the map's ratio must be in the kind's table."""
-    labelled = [kind for kind in (QUASI_FLOATING, FLOATING) if kind.gate in nets.names]
+    labelled = [kind for kind in (QUASI_FLOATING, FLOATING, BULK_DRIVEN) if kind.gate in nets.names]
     if len(labelled) > 1:
-        raise Undecided("kind", f"nets are labelled both {QUASI_FLOATING_GATE} and {FLOATING_GATE} in the top cell, "
+        raise Undecided("kind", f"nets are labelled {' and '.join(kind.gate for kind in labelled)} in the top cell, "
                                 f"and a mirror has one gate node")
     kind = labelled[0] if labelled else GATE_DRIVEN
     parameters = data["parameters"]
     named = QUASI_FLOATING if parameters.get("quasi_floating") else \
+        BULK_DRIVEN if parameters.get("well_islands") else \
         FLOATING if parameters.get("floating_gate") else GATE_DRIVEN
     if named is not kind:
         if kind.option:
@@ -335,6 +343,46 @@ def well_of(polygon, wells):
         if (db.Region(polygon) - well).is_empty():
             return names
     return None
+
+
+def check_islands(kind, units, layout, cell, nets, result):
+    """Every A and B unit must sit in an n-well that holds that unit alone, tapped to the kind's island net, and
+    every dummy in an n-well on vdd; read from the n-well regions of the GDS. Returns the count of islands."""
+    wells = n_wells(layout, cell, nets)
+    dbu = layout.dbu
+    held = {}
+    for unit in units:
+        for index, (well, _) in enumerate(wells):
+            if (db.Region(unit.box) - well).is_empty():
+                held.setdefault(index, []).append(unit)
+                break
+    islands = 0
+    for index, members in sorted(held.items()):
+        names = wells[index][1]
+        box = wells[index][0].bbox()
+        where = f"the n-well at ({box.left * dbu:g}, {box.bottom * dbu:g}) um"
+        devices = sorted({unit.device or "?" for unit in members})
+        active = [unit for unit in members if unit.device in ("A", "B")]
+        tied = ", ".join(sorted(name or "(unnamed)" for name in names)) or "nothing"
+        places = ", ".join(f"row {unit.row} column {unit.column} ({unit.device})"
+                           for unit in sorted(members, key=lambda unit: (unit.row, unit.column)))
+        if not active:
+            if names != {SUPPLY}:
+                result.fail("wells", f"{where} holds dummies only and is tied to {tied}, not {SUPPLY}")
+            continue
+        if {"A", "B"} <= set(devices):
+            result.fail("wells", f"{where} holds units of both A and B ({places}), and every unit of a {kind.name} "
+                                 f"has an n-well island of its own")
+        elif len(members) > 1:
+            result.fail("wells", f"{where} holds {len(members)} units ({places}), and every unit of a {kind.name} "
+                                 f"has an n-well island of its own")
+        if names != {kind.islands}:
+            unit = active[0]
+            result.fail("wells", f"{where}, which holds the {unit.device} unit at row {unit.row} column {unit.column}, "
+                                 f"is tied to {tied}, and an island is tied to {kind.islands}")
+        if len(members) == 1 and names == {kind.islands}:
+            islands += 1
+    return islands
 
 
 def split_array(layout, cell, diff, nets, kind):
@@ -838,6 +886,9 @@ def check(map_path, gds_path):
             check_ring(ring_kind, net, layout, cell, nets, units_region, result)
         check_map(data, grid, (rows, columns), ratio, pitch, dbu, kind.rings, result, known, kind.patterns)
         plates = ""
+        if kind.islands:
+            count = check_islands(kind, units, layout, cell, nets, result) if known else 0
+            plates = f", {count} n-well islands on {kind.islands}, one for each unit of A and B"
         if kind.plates:
             count = check_plates(kind, data, layout, cell, nets, result)
             plates = f", {count} plates of {kind.plates[0]} over {kind.plates[1]}"
