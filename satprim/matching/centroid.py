@@ -268,10 +268,10 @@ def validate(w, l, pattern=None, ratio=None, kit="sky130", floating_gate=False, 
         raise ValueError(f"floating_gate = True is drawn at ratio = '1:1' only, not ratio = {ratio!r}")
     # The islands are drawn and checked at mirror_bd's one size, with A's drains landed as in the floating gate
     if well_islands:
-        if not floating_gate:
-            raise ValueError("well_islands = True needs floating_gate = True, which lands A's drains off the gate bar")
         if ratio != "1:1":
             raise ValueError(f"well_islands = True is drawn at ratio = '1:1' only, not ratio = {ratio!r}")
+        if not floating_gate:
+            raise ValueError("well_islands = True needs floating_gate = True, which lands A's drains off the gate bar")
         if abs(w - ISLAND_W) > limits.SLACK or abs(l - ISLAND_L) > limits.SLACK:
             raise ValueError(f"well_islands = True is drawn at w = {ISLAND_W:g} um, l = {ISLAND_L:g} um only, not "
                              f"w = {limits.shown(w)} um, l = {limits.shown(l)} um")

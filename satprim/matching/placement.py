@@ -44,7 +44,7 @@ def read_map(path):
             raise PlacementMapError(f"{path} has no {key}")
     if not isinstance(data.get("parameters"), dict):
         raise PlacementMapError(f"{path} has no parameters")
-    for option in ("floating_gate", "quasi_floating"):
+    for option in ("floating_gate", "quasi_floating", "well_islands"):
         if not isinstance(data["parameters"].get(option, False), bool):
             raise PlacementMapError(f"{path} has {option} {data['parameters'][option]!r}, not true or false")
 

@@ -15,6 +15,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import fg_check_cases  # noqa: E402
 import mim_array_cases  # noqa: E402
 import qfg_check_cases  # noqa: E402
+import bd_check_cases  # noqa: E402
 
 GENERATOR = "tests/cases/check/generate.py"
 
@@ -263,6 +264,7 @@ def write(folder):
     mim_array_cases.write(folder)
     fg_check_cases.write(folder, write_case)
     qfg_check_cases.write(folder, write_case)
+    bd_check_cases.write(folder, write_case)
 
 
 if __name__ == "__main__":
