@@ -22,6 +22,11 @@ The third block is `mirror_qfg`, the quasi-floating-gate mirror of the same surv
 `mirror_fg` with its gate node `qfg` tied to `in` at DC through two cut-off pfets and reset to `in` by an nfet,
 both drawn in a strip above the array. Its layout is described under "Quasi-floating-gate mirror" below.
 
+The fourth is `mirror_bd`, the bulk-driven mirror (section III D of the same survey). Its units, pattern,
+dummies and rings are `mirror_gd`'s, with both gates on a DC bias `vb` and every unit's body on `in` in an
+n-well island of its own. Its layout is described under "Bulk-driven mirror" below, and its benches are not
+in this branch yet.
+
 ## Set-up and use
 
 On a fresh machine with the tools below, these two commands do all the set-up themselves (a venv in `.venv`
@@ -583,9 +588,64 @@ which also fails on the layout check's copy without a plate.
 
 ## Bulk-driven mirror
 
-`mirror_bd` is the bulk-driven pMOS 1:1 mirror. Its gates sit on a DC bias `vb`, and `in` drives the bodies, so
-every A and B unit needs an n-well of its own on `in`. The units, the pattern, the dummies and both rings are
-`mirror_gd`'s.
+`satprim.cells.mirror_bd.draw(layout)` draws `mirror_bd`, the bulk-driven pMOS 1:1 mirror. Its gates sit on a
+DC bias `vb`, and `in` drives the bodies, so every A and B unit stands in an n-well island of its own on `in`.
+The array is the common-centroid array with `floating_gate=True` and `well_islands=True`, drawn inside both
+rings by `mirror_gd.draw_in_rings`, so M1 and M2 are exactly `mirror_gd`'s units in ABBA over BAAB with the 16
+dummies. The cell is drawn at that one size and takes no size parameters.
+
+| port | layer | net |
+|---|---|---|
+| `vdd` | met1, n-well ring | sources, dummies, the dummies' n-well |
+| `vss` | met1, substrate ring | substrate |
+| `in` | met3 strap across the gate region | drains of M1, the n-taps of all eight islands |
+| `out` | met2 output bus | drains of M2 |
+| `vb` | met1 gate strap | gates of M1 and M2 |
+
+With `floating_gate` the A drains stay off the gate bars and land on met3 in the gate region. With
+`well_islands` each A and B unit also gets an n-tap of 0.41 um along its source side, 0.30 um from the
+diffusion and as tall as it, and an n-well round the unit and its tap with 0.18 um to spare (difftap.8 and
+difftap.10). The tap's met1 strip ends at the gate end where an A drain strip ends, 0.14 um short of the gate
+bar, and lands on met3 through two vias and two via2 stacked along it. The one met3 strap of the option then
+joins the A drains and all eight taps. We chose a strap over a plate covering the whole array because it
+joins every landing just as well and keeps the wiring capacitance of `in` to what the gate region adds.
+
+The dummies stay in the `vdd` well of the n-well ring, which opens round the eight islands 1.27 um clear of
+each (nwell.2a). The opening leaves the dummies of the active rows exactly difftap.8 inside the `vdd` well. The
+gate region needs no tap strip now, and each bus region keeps one, 0.30 um from its dummy row, for LU.3 at the
+far end of the dummies. The units' psdm and lvtn are drawn unit by unit, because the island taps stand between
+them. Magic extracts no device for the island wells, so the schematic holds none.
+
+| rule | what it sets |
+|---|---|
+| nwell.2a (1.27 um) | island to island, and island to the `vdd` well |
+| difftap.8 (0.18 um) | n-well round each unit, and the `vdd` well round the dummies |
+| difftap.10 (0.18 um) | n-well round each island tap and each dummy tap strip |
+| LU.3 (15 um) | a tap along each 20 um unit, and the dummy rows' tap strips |
+| m1.2 (0.14 um) | the island tap strips' end below the gate bar |
+
+The option is refused at any size but w = 20 um, l = 5 um, at 1:4, and without `floating_gate`
+(`well_islands = True is drawn at w = 20 um, l = 5 um only, not w = 19.995 um, l = 5 um`), because no other
+size has test cells. The map records `well_islands` among its parameters and lists every well under `wells`:
+each island with its box, its net `in` and the unit that it holds, and the `vdd` well with its outer box and
+its opening. It lists no plates.
+
+`xschem/mirror_bd.sch` draws each of the eight units as its own instance with its gate on `vb` and its body on
+`in`, and the junction areas and perimeters of `mirror_gd`'s schematic. The symbol is `mirror_gd`'s with the
+pin `vb` at (-80, 20), where `mirror_fg` has `fg`.
+
+`signoff run signoff/mirror_bd.toml --only drc,lvs,pex` on 2026-12-25 passed DRC in both decks, LVS with 8
+devices and 5 ports (the 16 dummies are shorted and dropped) and Magic's RC extraction (925 resistors), in
+about 5 s of wall time. The specification's rows were not run, because the benches are not in this branch.
+
+| figure | value |
+|---|---|
+| `mirror_bd.area_um2` | 4668.8 um2 (50.87 by 91.78 um) |
+| `mirror_bd.wiring_fF` | 566.2 fF |
+
+`tests/test_mirror_bd.py` checks the outline, one island for each A and B unit with one tap each and the map's
+boxes, nwell.2a between all nine wells and nwell.1, every p+ diffusion within LU.3 of a tap licon of its own
+well, the port labels, the schematic's nets and the refusals.
 
 ### Cost of the well islands
 
@@ -787,7 +847,8 @@ and tested in `tests/test_layout_check_pair.py`.
 Extraction models no gradient and no substrate coupling, so an array that has lost its common centroid, a
 dummy or a guard ring still passes DRC, LVS and every simulated row. `python -m satprim.check MAP GDS` catches
 these. It prints one PASS line and exits 0, or prints one `FAIL CELL TOPIC: ...` line per failure (topics
-`pattern`, `count`, `centroid`, `dummy`, `ring`, `ports`, `map`, `gds`, `kind`, `plates`, `tie`, `reset`) and
+`pattern`, `count`, `centroid`, `dummy`, `ring`, `ports`, `map`, `gds`, `kind`, `plates`, `tie`, `reset`,
+`wells`) and
 exits 1.
 `make check-layout` runs it on every block's map in `build/gds/cells/` and on every common-centroid test cell
 in `tests/cases/matching/` and `tests/cases/devices/`, and it is part of `make check`.
@@ -795,8 +856,9 @@ in `tests/cases/matching/` and `tests/cases/devices/`, and it is part of `make c
 The check holds its own table of what is required for each cell kind, and takes only the cell name, the ratio
 and the floating-gate and quasi-floating flags from the map. The kind comes from the GDS. Units of p+ diffusion
 in n-well make a pMOS mirror, a net labelled `fg` in the top cell makes it the floating-gate mirror, and one
-labelled `qfg` the quasi-floating-gate mirror. A map whose `floating_gate` or `quasi_floating` disagrees with the
-labels fails (`kind`), and the cell is then checked as the labels say.
+labelled `qfg` the quasi-floating-gate mirror, and one labelled `vb` the bulk-driven mirror. A map whose
+`floating_gate`, `quasi_floating` or `well_islands` disagrees with the labels fails (`kind`), and the cell is
+then checked as the labels say.
 
 | kind | ratio | active rows, bottom first | units of A and B |
 |---|---|---|---|
@@ -804,6 +866,7 @@ labels fails (`kind`), and the cell is then checked as the labels say.
 | pMOS mirror | 1:4 | BBABB over BBABB | 2 and 8 |
 | pMOS floating-gate mirror | 1:1 | ABBA over BAAB | 4 and 4 |
 | pMOS quasi-floating-gate mirror | 1:1 | ABBA over BAAB | 4 and 4 |
+| pMOS bulk-driven mirror | 1:1 | ABBA over BAAB | 4 and 4 |
 
 Each active row has a dummy at both ends, and a dummy row lies above and below. Every kind needs an n-well
 ring tied to `vdd` and a substrate ring tied to `vss` around every unit.
@@ -822,6 +885,8 @@ cell. A via3 inside a capm reaches the top plate and one outside it the met3 bel
 | floating-gate | B (output) | `fg` | `out` and `vdd` |
 | quasi-floating-gate | A (input) | `qfg` | `in` and `vdd` |
 | quasi-floating-gate | B (output) | `qfg` | `out` and `vdd` |
+| bulk-driven | A (input) | `vb` | `in` and `vdd` |
+| bulk-driven | B (output) | `vb` | `out` and `vdd` |
 | every kind | D (dummy) | `vdd` | `vdd` and `vdd` |
 
 An A position of either floating-gate kind whose unit has its drain on its own gate net is reported as a
@@ -884,6 +949,13 @@ misplace one by 2 nm (1 nm passes), give the reset a W 2 nm off (1 nm passes), g
 the reset, 2 on a cut-off pfet), drop a plate, or hold a garbled flag, device list, box, net set, device or W,
 or an nf that is missing, 2.5 or 0.
 `tests/test_layout_check_qfg.py` runs them.
+
+In the bulk-driven mirror every A and B unit must lie in an n-well that holds that unit alone and whose n-taps
+are on `in`, and every n-well that holds only dummies must be tied to `vdd`. The wells are read from the n-well
+layer of the GDS, not from the map. The cases (`bd_check_cases.py`, through `generate.py`) are drawn on
+`mirror_bd`. Each planted copy fails: the islands of an A and a B unit bridged by n-well, the `vdd` well run
+over one A unit's island, and the `vb` label deleted. So do maps that drop `well_islands`, hold it garbled,
+or name 1:4. `tests/test_layout_check_bd.py` runs them with the missing and garbled inputs.
 
 ### Repeated shapes
 
