@@ -24,8 +24,8 @@ both drawn in a strip above the array. Its layout is described under "Quasi-floa
 
 The fourth is `mirror_bd`, the bulk-driven mirror (section III D of the same survey). Its units, pattern,
 dummies and rings are `mirror_gd`'s, with both gates on a DC bias `vb` and every unit's body on `in` in an
-n-well island of its own. Its layout is described under "Bulk-driven mirror" below, and its benches are not
-in this branch yet.
+n-well island of its own. Its layout is described under "Bulk-driven mirror" below, and its testbenches are
+written apart from the layout.
 
 ## Set-up and use
 
