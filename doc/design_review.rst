@@ -41,8 +41,10 @@ First review
        A bench servo holds the replica's Vsd at 0.30 V (0.25 V broke the copy error, see ST-2) and never
        acts on the mirror's own ``in``, so ``vb`` is fixed in the .ac, step and sweep runs. The replica's
        current is part of ``idd_ua`` and is printed apart as ``idd_bias_ua``.
-     - Not built yet. ``mirror_bd`` and ``mirror_bdqfg`` will print ``forward_bias_mv``, ``idd_bias_ua`` and
-       (from schematic runs) ``ibs_na`` at every corner (see also second review, case 5, and SI-4).
+     - ``mirror_bd``: the replica and its servo in the typed-out benches, ``forward_bias_mv`` (299.9 to
+       303.7 mV after extraction) and ``idd_bias_ua`` (2.500 uA, inside ``idd_ua``, which is 22.54 to 22.66
+       uA) in ``signoff run signoff/mirror_bd.toml`` on 2026-12-25, and ``ibs_na`` at every corner from the schematic netlist
+       (``python -m satprim.analysis.bulk``, ``doc/mirror_bd.md``). ``mirror_bdqfg`` is not built yet.
    * - DR-3
      - A layout check that compares whole-array centroids cannot tell AABB over BBAA from ABBA over BAAB.
      - serious
@@ -139,7 +141,9 @@ First review
        ratio and ``idd_ua`` include them.
      - minor
      - ``ibs_na`` is printed beside both.
-     - Not built yet. The ``dc`` bench of ``mirror_bd`` and ``mirror_bdqfg``.
+     - ``mirror_bd``: the source to well current at every corner from the schematic netlist (0.085 nA at tt,
+       128 nA at ff_hot, ``doc/mirror_bd.md``), checked against the wells' terminal current in
+       ``tests/test_bulk.py``. ``mirror_bdqfg`` is not built yet.
    * - DR-15
      - The mirror's area from real rule values is about 1400 um2, not 1000.
      - minor
@@ -193,10 +197,11 @@ Second review
    * - 5
      - A live ``vb`` servo in the bulk-driven benches holds ``in`` still during ``ac`` and the step, so
        Rin, the bandwidth and the step agreement are the servo's.
-     - Holds for the plan. The bulk-driven mirrors are not built yet. The rule for them: solve ``vb`` once
-       per corner on the nominal netlist at Iin = 10 uA and apply it as a fixed source in the .ac, step,
-       sweep and mismatch runs.
-     - The ``brief:cell:mirror_bd`` and ``brief:cell:mirror_bdqfg`` rows of ``signoff/pending``.
+     - Fixed for ``mirror_bd`` in the form of the replica leg (DR-2): the servo senses the replica and never
+       ``in``, so ``vb`` is fixed in the .ac, step and sweep runs, and the replica carries its own mismatch.
+       ``mirror_bdqfg`` is not built yet.
+     - ``mirror_bd``: the ``vb_coupling`` row in ``signoff run signoff/mirror_bd.toml`` on 2026-12-25 and the test of a servo on ``in`` (SI-4). The
+       ``brief:cell:mirror_bdqfg`` row of ``signoff/pending``.
 
 Design check of mirror_gd over its output range
 -----------------------------------------------
@@ -329,8 +334,8 @@ device and gmin = 1e-15. ``mirror_gd`` itself held every row there. None of the 
        corners.
      - serious
      - The target is 0.30 V (0.93 to 2.19 % at all seven corners; 0.35 V gave 3.57 % at ff_hot).
-     - ``mirror_bd`` and ``mirror_bdqfg``: the replica servo at 0.30 V, ``forward_bias_mv`` in the ``dc``
-       bench and their ``copy_error`` rows.
+     - ``mirror_bd``: the replica servo at 0.30 V, ``forward_bias_mv`` in the ``dc`` bench and the
+       ``copy_error`` row (0.94 to 2.14 % in ``signoff run signoff/mirror_bd.toml`` on 2026-12-25). ``mirror_bdqfg`` is not built yet.
    * - ST-3
      - With an ideal input sink, the FG charge network without trapped charge put V(in) at -0.301 V at
        ss_cold with Iout at 9.76 uA, a pass.
@@ -348,8 +353,10 @@ device and gmin = 1e-15. ``mirror_gd`` itself held every row there. None of the 
      - serious
      - Bandwidth is taken relative to the gain at the reference frequency, which the ``ac`` bench prints as
        ``lf_gain`` (see SI-2 for the reference frequency).
-     - The shared ``ac`` bench of all five mirrors (``bw_mhz`` against ``lf_gain``), and the
-       ``bw_agreement`` row of ``mirror_bd`` and ``mirror_bdqfg``.
+     - The shared ``ac`` bench (``bw_mhz`` against ``lf_gain``), and the ``bw_agreement`` row of ``mirror_bd``
+       (0.17 to 0.74 % in ``signoff run signoff/mirror_bd.toml`` on 2026-12-25, with ``lf_gain`` from 0.830 to 0.984).
+       ``tests/test_mirror_bd_hand.py`` compares the step and .ac bandwidths at tt on the schematic netlist.
+       ``mirror_bdqfg`` is not built yet.
    * - ST-5
      - The cut-off pfet conducts 2.04 uS (0.42/0.35 um) or 18 nS (0.42/5 um) at ff_hot against 3.8e-16 S at
        ss_cold, so the quasi-floating corner is 38 kHz or 340 Hz, and Rin at 1 kHz is the gate-driven
@@ -422,7 +429,10 @@ been built since.
      - serious
      - The ``ac`` deck prints \|v(vb) / v(in)\| at 10 Hz, held below 1e-3, and a test holds ``lf_gain`` at tt
        within 5 % of gmb2 / (gmb1 + gds1) from a schematic operating point.
-     - ``mirror_bd`` and ``mirror_bdqfg``: that figure as an own row, and the ``lf_gain`` test.
+     - ``mirror_bd``: our own row ``vb_coupling`` (at most 1000 ppm, 0.039 ppm at worst in ``signoff run signoff/mirror_bd.toml`` on 2026-12-25), and
+       ``tests/test_mirror_bd_hand.py``, which holds ``lf_gain`` at tt within 5 % of gmb2 / (gmb1 + gds1)
+       (0.9693 both) and runs a copy of the deck with its servo on ``in``, which breaks both (4.9e8 ppm, gain
+       1.0197). ``mirror_bdqfg`` is not built yet.
    * - SI-5
      - A reset nfet in the substrate leaks 13 pA from ``qfg`` at 125 C against a cut-off conductance of
        0.11 nS at ss_hot. V(qfg) fell to 28 mV with V(in) at 0.976 V and Iout at 108 uA at ss_hot, and

@@ -636,7 +636,8 @@ pin `vb` at (-80, 20), where `mirror_fg` has `fg`.
 
 `signoff run signoff/mirror_bd.toml --only drc,lvs,pex` on 2026-12-25 passed DRC in both decks, LVS with 8
 devices and 5 ports (the 16 dummies are shorted and dropped) and Magic's RC extraction (925 resistors), in
-about 5 s of wall time. The specification's rows were not run, because the benches are not in this branch.
+about 5 s of wall time. The whole run with the benches (see "Testbenches" and `doc/mirror_bd.md`) ended SIGNOFF PASS on the same
+day, with the stretch rows of area and supply current unmet and listed in `signoff/pending`.
 
 | figure | value |
 |---|---|

@@ -17,6 +17,7 @@ These are the cells that `make crossings` runs. A cell can be run on its own (`m
 | mirror_gd | `signoff/mirror_gd.toml` | `dc`, `sink` | yes |
 | mirror_fg | `signoff/mirror_fg.toml` | `dc`, `sink` | yes |
 | mirror_qfg | `signoff/mirror_qfg.toml` | `dc`, `sink`, `startup` | yes |
+| mirror_bd | `signoff/mirror_bd.toml` | `dc`, `sink` | yes |
 
 Each deck is composed like a sign-off deck: the kit's section for the fet corner with its resistor and capacitor files swapped for those of the crossing, the scaled netlist and the bench's own lines. The bench sets `.param vdd` itself, so the crossing's `.param vdd` is placed after the bench, because ngspice takes the last value given to a parameter (`tests/test_crossings.py` runs such a deck and reads the supply back). The decks, their logs and the scaled netlists are in `build/crossings/CELL/`.
 
@@ -227,3 +228,68 @@ These figures of `mirror_fg` miss their rows:
 These figures of `mirror_qfg` miss their rows:
 
 - copy_error_pct of bench sink at ss_cold_lowrc_0v9 is 9.969 %, against at most 3 % (sink_copy_error)
+
+## mirror_bd
+
+`mirror_bd` is the bulk-driven pMOS 1:1 mirror, whose gates sit at `vb` from the bench's replica leg and whose input drives the wells of its units. Its GDS draws its wiring on `li1`, `met1`, `met2` and `met3`, with the contacts `licon`, `mcon`, `via1` and `via2`. The extraction (`build/extracted/mirror_bd.spice`) holds 925 wiring resistors and 40 wiring capacitors. The low side scales them by 0.147 (R) and 0.601 (C), and the high side by 3.333 and 3.064, set by these numbers:
+
+| factor | value | layer | read from | entry | corner value | nominal value |
+|---|---:|---|---|---|---:|---:|
+| R low | 0.147 | via2 | `sky130A.tech (lrlc), (), (hrhc)` | contact m3c | 500 | 3410 |
+| C low | 0.601 | met2 | `sky130A.tech (lrlc), (), (hrhc)` | defaultoverlap allm2 metal2 allm1 metal1 | 80.4 | 133.86 |
+| R high | 3.333 | via1 | `sky130A.tech (lrlc), (), (hrhc)` | contact m2c | 15000 | 4500 |
+| C high | 3.064 | met3 | `rules.openrcx.sky130A.{min,nom,max}.magic` | Metal 4 OVER 0, width 0.3, distance 0.3, coupling | 0.00060575 | 0.000197669 |
+
+### mirror_bd at ss_cold_lowrc_0v9
+
+| bench | figure | value | row | limit | verdict |
+|---|---|---:|---|---|---|
+| dc | copy_error_pct | 1.8595 | copy_error | at most 3 %, stretch | met |
+| dc | ratio_pct | 101.16 | | | |
+| dc | idd_ua | 22.616 | supply_current | at most 22 uA, stretch | **missed** |
+| dc | vin_mv | 598.92 | | | |
+| dc | forward_bias_mv | 301.08 | | | |
+| dc | idd_bias_ua | 2.5 | | | |
+| dc | vb_mv | 171.29 | | | |
+| dc | rin_dc_kohm | 29.42 | | | |
+| sink | copy_error_pct | 1.7423 | sink_copy_error | at most 3 % | met |
+| sink | vin_min_mv | 599.26 | | | |
+| sink | vin_mv | 599.27 | | | |
+
+### mirror_bd at ff_hot_highrc_0v9
+
+| bench | figure | value | row | limit | verdict |
+|---|---|---:|---|---|---|
+| dc | copy_error_pct | 1.6468 | copy_error | at most 3 %, stretch | met |
+| dc | ratio_pct | 100.1 | | | |
+| dc | idd_ua | 22.51 | supply_current | at most 22 uA, stretch | **missed** |
+| dc | vin_mv | 593.08 | | | |
+| dc | forward_bias_mv | 306.92 | | | |
+| dc | idd_bias_ua | 2.5 | | | |
+| dc | vb_mv | 581.92 | | | |
+| dc | rin_dc_kohm | 39.248 | | | |
+| sink | copy_error_pct | 1.6615 | sink_copy_error | at most 3 % | met |
+| sink | vin_min_mv | 593.15 | | | |
+| sink | vin_mv | 593.15 | | | |
+
+### mirror_bd at ss_cold_lowrc_1v0
+
+| bench | figure | value | row | limit | verdict |
+|---|---|---:|---|---|---|
+| dc | copy_error_pct | 2.1794 | copy_error | at most 3 %, stretch | met |
+| dc | ratio_pct | 101.53 | | | |
+| dc | idd_ua | 22.653 | supply_current | at most 22 uA, stretch | **missed** |
+| dc | vin_mv | 699.14 | | | |
+| dc | forward_bias_mv | 300.86 | | | |
+| dc | idd_bias_ua | 2.5 | | | |
+| dc | vb_mv | 271.22 | | | |
+| dc | rin_dc_kohm | 29.421 | | | |
+| sink | copy_error_pct | 2.1608 | sink_copy_error | at most 3 % | met |
+| sink | vin_min_mv | 699.2 | | | |
+| sink | vin_mv | 699.2 | | | |
+
+These figures of `mirror_bd` miss their rows:
+
+- idd_ua of bench dc at ss_cold_lowrc_0v9 is 22.616 uA, against at most 22 uA, stretch (supply_current)
+- idd_ua of bench dc at ff_hot_highrc_0v9 is 22.51 uA, against at most 22 uA, stretch (supply_current)
+- idd_ua of bench dc at ss_cold_lowrc_1v0 is 22.653 uA, against at most 22 uA, stretch (supply_current)
