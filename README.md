@@ -14,18 +14,17 @@ The second block is `mirror_fg`, the floating-gate mirror of the survey (Low Pow
 Techniques: A Survey, section III B). It has the same units, pattern, dummies and rings, drawn by the same
 code, with both gates on a floating node `fg` that eight MiM plates over the array (5.29 pF at tt) couple to
 `in`. Its layout is described under "Floating-gate mirror" below, its benches under "Testbenches", and its
-design note is `doc/mirror_fg.md`. The third is `mirror_qfg`, the quasi-floating-gate mirror (section III C of
-the same survey), whose gate node `qfg` is tied to `in` at DC by two pfets held in cut-off and reset by an
-nfet in a deep n-well while the supply comes up (design note `doc/mirror_qfg.md`).
+design note is `doc/mirror_fg.md`.
 
 The third block is `mirror_qfg`, the quasi-floating-gate mirror of the same survey (section III C). It is
-`mirror_fg` with its gate node `qfg` tied to `in` at DC through two cut-off pfets and reset to `in` by an nfet,
-both drawn in a strip above the array. Its layout is described under "Quasi-floating-gate mirror" below.
+`mirror_fg` with its gate node `qfg` tied to `in` at DC through two cut-off pfets and reset to `in` by an nfet
+in a deep n-well, both drawn in a strip above the array. Its layout is described under "Quasi-floating-gate
+mirror" below, and its design note is `doc/mirror_qfg.md`.
 
 The fourth is `mirror_bd`, the bulk-driven mirror (section III D of the same survey). Its units, pattern,
 dummies and rings are `mirror_gd`'s, with both gates on a DC bias `vb` and every unit's body on `in` in an
-n-well island of its own. Its layout is described under "Bulk-driven mirror" below, and its testbenches are
-written apart from the layout.
+n-well island of its own. Its layout is described under "Bulk-driven mirror" below, its replica bias under
+"Testbenches", and its design note is `doc/mirror_bd.md`.
 
 ## Set-up and use
 
@@ -1042,7 +1041,7 @@ currents are tens of pA.
 | `xschem/` | schematics, symbols and testbenches |
 | `signoff/` | one configuration per design, the locked limits and `pending` |
 | `tests/` | pytest; `tests/cases/` holds inputs that we generate, `tests/fixtures/` excerpts of kit files |
-| `doc/` | design notes (`mirror_gd.md`, `mirror_fg.md`, `mirror_qfg.md`, `matching.md`, `headroom.md`, `crossings.md`, `mismatch_gap.md`), the review table and CI times |
+| `doc/` | design notes (`mirror_gd.md`, `mirror_fg.md`, `mirror_qfg.md`, `mirror_bd.md`, `matching.md`, `headroom.md`, `crossings.md`, `mismatch_gap.md`), the review table and CI times |
 | `study/` | scripts of studies run by hand (`study/mismatch/`, see `doc/mismatch_gap.md`, and `study/pair_offset/`, see `doc/matching.md`) |
 
 `make` writes one GDS per cell into `build/gds/cells/` (cleared first), each holding that cell's own shapes
