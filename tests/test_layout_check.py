@@ -1,12 +1,9 @@
 import subprocess
 import sys
-from pathlib import Path
 
 import pytest
 
-from satprim.check import layout
-
-CASES = Path(__file__).resolve().parent / "cases" / "check"
+from check_cases import CASES, case, run
 ROOT = CASES.parents[2]
 
 # Cases written by tests/cases/check/generate.py (make gds): the words that each failure line must hold
@@ -64,16 +61,6 @@ DAMAGED_MAPS = {
     "unit_x_garbled": "x is 'wide', not a number", "pitch_garbled": "unit_pitch is 'wide', not a number",
     "cell_unknown": "holds no cell nocell", "garbled": "is not JSON",
 }
-
-
-def case(name):
-    path = CASES / f"{name}.map.json"
-    assert path.is_file(), f"{path} is missing; make gds writes the cases"
-    return path, CASES / f"{name}.gds"
-
-
-def run(map_path, gds_path):
-    return layout.check(map_path, gds_path).lines()
 
 
 @pytest.mark.parametrize("name", PASSING)

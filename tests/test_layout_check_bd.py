@@ -1,12 +1,9 @@
 import subprocess
 import sys
-from pathlib import Path
 
 import pytest
 
-from satprim.check import layout
-
-CASES = Path(__file__).resolve().parent / "cases" / "check"
+from check_cases import CASES, case, run
 ROOT = CASES.parents[2]
 
 # Cases written by tests/cases/check/bd_check_cases.py (make gds): the words that each failure must hold
@@ -23,16 +20,6 @@ DAMAGED_MAPS = {
     "islands_garbled": "well_islands 'yes', not true or false",
     "ratio_1to4": "ratio '1:4' is not in the check's table for a pmos bulk-driven mirror (1:1)",
 }
-
-
-def case(name):
-    path = CASES / f"{name}.map.json"
-    assert path.is_file(), f"{path} is missing; make gds writes the cases"
-    return path, CASES / f"{name}.gds"
-
-
-def run(map_path, gds_path):
-    return layout.check(map_path, gds_path).lines()
 
 
 def test_good_cell_passes():

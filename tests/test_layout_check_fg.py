@@ -1,12 +1,9 @@
 import subprocess
 import sys
-from pathlib import Path
 
 import pytest
 
-from satprim.check import layout
-
-CASES = Path(__file__).resolve().parent / "cases" / "check"
+from check_cases import CASES, case, run
 ROOT = CASES.parents[2]
 
 # Cases written by tests/cases/check/fg_check_cases.py (make gds): the words that each failure must hold
@@ -39,16 +36,6 @@ DAMAGED_MAPS = {
     "plate_device_missing": "plate 0 has no device",
     "plate_w_garbled": "plate 0 w is 'wide', not a number",
 }
-
-
-def case(name):
-    path = CASES / f"{name}.map.json"
-    assert path.is_file(), f"{path} is missing; make gds writes the cases"
-    return path, CASES / f"{name}.gds"
-
-
-def run(map_path, gds_path):
-    return layout.check(map_path, gds_path).lines()
 
 
 @pytest.mark.parametrize("name", PASSING)

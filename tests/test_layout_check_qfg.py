@@ -1,12 +1,9 @@
 import subprocess
 import sys
-from pathlib import Path
 
 import pytest
 
-from satprim.check import layout
-
-CASES = Path(__file__).resolve().parent / "cases" / "check"
+from check_cases import CASES, case, run
 ROOT = CASES.parents[2]
 
 # Cases written by tests/cases/check/qfg_check_cases.py (make gds): the words that each failure must hold
@@ -52,16 +49,6 @@ DAMAGED_MAPS = {
     "device_nf_fraction": "device 2 nf is 2.5, not a whole number",
     "device_nf_zero": "device 2 nf is 0, and a device has one finger or more",
 }
-
-
-def case(name):
-    path = CASES / f"{name}.map.json"
-    assert path.is_file(), f"{path} is missing; make gds writes the cases"
-    return path, CASES / f"{name}.gds"
-
-
-def run(map_path, gds_path):
-    return layout.check(map_path, gds_path).lines()
 
 
 @pytest.mark.parametrize("name", PASSING)
