@@ -70,11 +70,12 @@ class Plated:
     banks: list            # met4 top plate of each bank, bottom first
 
 
-def draw_plated(layout, name, room_above=0.0):
-    """The array in its rings under the plates, with the gate stack and the in plate, and without ports."""
+def draw_plated(layout, name, room_above=0.0, well_islands=False):
+    """The array in its rings under the plates, with the gate stack and the in plate, and without ports. With
+    well_islands the array is mirror_bd's, each A and B unit in an n-well of its own, which the in plate taps."""
     top, array, nwell_ring, substrate = mirror_gd.draw_in_rings(layout, mirror_gd.UNIT_W, mirror_gd.UNIT_L, name,
                                                                 floating_gate=True, input_strap=False,
-                                                                room_above=room_above)
+                                                                room_above=room_above, well_islands=well_islands)
 
     # Gate stack in the middle of the gate region
     strap = array.gate_straps[0]

@@ -137,9 +137,23 @@ def entry(model, w, l, nf, box, nets):
             "box": [round(value, 3) for value in (box.left, box.bottom, box.right, box.top)], "nets": nets}
 
 
-def draw(layout, name=NAME):
-    """Draw the mirror at mirror_gd's unit size; returns (top cell, placement map)."""
-    plated = mirror_fg.draw_plated(layout, name, room_above=ROOM)
+@dataclasses.dataclass
+class Strip:
+    tie: Tie
+    tie_trans: db.DTrans
+    tie_well: db.DBox
+    reset: object
+    reset_trans: db.DTrans
+    reset_diff: db.DBox
+    deep: db.DBox
+    body: db.DBox          # met1 strip of the reset's p-tap
+    sources: list          # met1 strips of the reset's sources
+    drains: list           # met1 strips of the reset's drains, on qfg
+    bar: db.DBox = None    # met1 comb under the reset's sources and tap
+
+
+def place_strip(layout, plated, name):
+    """The cut-off pfets and the reset switch in the strip above the array, with their wells; no wiring."""
     top, array, inner = plated.top, plated.array, plated.inner
     base = max(unit.diff.top for unit in array.units)
     if abs(inner.top - (base + RING_INNER)) > 1e-6:
@@ -154,7 +168,7 @@ def draw(layout, name=NAME):
     tie_well = tie_trans * tie.well
     opening = tie_well.enlarged(rule("nwell.2a"), rule("nwell.2a"))
 
-    # Reset switch in a p-well over a deep n-well, nwell.7 from the in well, level with the lower cut-off row
+    # Reset switch in a p-well over a deep n-well, nwell.7 from the tie's well, level with the lower cut-off row
     reset = nfet.nfet_01v8(layout, RESET_W, RESET_L, RESET_NF, 1, name=f"{name}_reset", straps=False)
     reset_diff = geo.bounding(reset.diff)
     head = round(reset.finger_w + centroid.HEAD, 3)
@@ -169,27 +183,31 @@ def draw(layout, name=NAME):
     geo.box(top, "dnwell", deep.left, deep.bottom, deep.right, deep.top)
     geo.cut(top, "nwell", [opening, pwell])
 
-    # in: both cut-off taps, and the reset's tap and sources combed together on met1 below the row
-    for strip in tie.taps:
-        centre = tie_trans * strip.center()
-        up_to_plate(top, round(centre.x, 3), round(tech.snap(centre.y), 3))
     body = reset_trans * reset.terminals["b"][1]
     sources = [reset_trans * column.metal for column in reset.columns if column.role == "s"]
     drains = [reset_trans * column.metal for column in reset.columns if column.role == "d"]
-    bar_top = round(min(strip.bottom for strip in drains) - rule("m1.2"), 3)
-    bar_bottom = round(bar_top - rule("m1.1"), 3)
-    geo.box(top, "met1", body.left, bar_bottom, sources[-1].right, bar_top)
-    for strip in [body, *sources]:
-        geo.box(top, "met1", strip.left, bar_top, strip.right, strip.bottom)
-    up_to_plate(top, round(body.center().x, 3), round(body.center().y, 3))
+    return Strip(tie, tie_trans, tie_well, reset, reset_trans, reset_diff, deep, body, sources, drains)
 
-    # qfg: the drains on met2 to a rise between the wells, and on met4 to the top bank
-    riser_x = round(tech.snap((deep.right + tie_well.left) / 2), 3)
-    tie_drain = tie_trans * tie.drain
+
+def comb(top, strip):
+    """The reset's sources and p-tap joined on met1 below the row; returns the bar."""
+    bar_top = round(min(drain.bottom for drain in strip.drains) - rule("m1.2"), 3)
+    bar_bottom = round(bar_top - rule("m1.1"), 3)
+    strip.bar = geo.box(top, "met1", strip.body.left, bar_bottom, strip.sources[-1].right, bar_top)
+    for column in [strip.body, *strip.sources]:
+        geo.box(top, "met1", column.left, bar_top, column.right, column.bottom)
+    return strip.bar
+
+
+def wire_gate(top, plated, strip):
+    """qfg: the drains on met2 to a rise between the wells, and on met4 to the top bank."""
+    tie_trans, drains = strip.tie_trans, strip.drains
+    riser_x = round(tech.snap((strip.deep.right + strip.tie_well.left) / 2), 3)
+    tie_drain = tie_trans * strip.tie.drain
     half, reach = round(WIRE / 2, 3), round(rule("via.1a") / 2 + rule("m2.5"), 3)
     reset_y = round(drains[0].center().y, 3)
     tie_point = (round(tie_drain.center().x, 3), round(tie_drain.center().y, 3))
-    for x, y in [(round(strip.center().x, 3), reset_y) for strip in drains] + [tie_point]:
+    for x, y in [(round(column.center().x, 3), reset_y) for column in drains] + [tie_point]:
         square(top, "via", x, y, rule("via.1a"))
     for first, last, y in ((drains[0].center().x, drains[-1].center().x, reset_y), (tie_point[0], tie_point[0], tie_point[1])):
         geo.box(top, "met2", round(min(first - reach, riser_x), 3), round(y - half, 3), round(max(last + reach, riser_x), 3),
@@ -203,22 +221,45 @@ def draw(layout, name=NAME):
     geo.box(top, "met4", round(riser_x - mirror_fg.JOIN_HALF_WIDTH, 3), round(bank.top - rule("m4.1"), 3),
             round(riser_x + mirror_fg.JOIN_HALF_WIDTH, 3), island.top)
     geo.cut(top, "met3", [island.enlarged(rule("m3.3d"), rule("m3.3d"))])
-    top.shapes(geo.layer(layout, "met3")).insert(island)
+    top.shapes(geo.layer(top.layout(), "met3")).insert(island)
+
+
+def label_strip(top, strip):
+    """rst on the reset's gate bar, and the inner node tie by name."""
+    geo.label(top, "met1", "rst", strip.reset_trans * strip.reset.gates[0])
+    geo.text(top, "li1", TIE, (strip.tie_trans * strip.tie.link).center())
+
+
+def strip_devices(strip, target):
+    """The map's entries of the cut-off pfets and the reset switch, with every terminal but qfg's on target."""
+    lower, upper = (strip.tie_trans * diff for diff in strip.tie.diffs)
+    return [entry(pfet.MODEL, TIE_W, TIE_L, 1, lower, {"d": TIE, "g": target, "s": target, "b": target}),
+            entry(pfet.MODEL, TIE_W, TIE_L, 1, upper, {"d": GATE, "g": target, "s": TIE, "b": target}),
+            entry(nfet.MODEL, RESET_W, RESET_L, RESET_NF, strip.reset_trans * strip.reset_diff,
+                  {"d": GATE, "g": "rst", "s": target, "b": target})]
+
+
+def draw(layout, name=NAME):
+    """Draw the mirror at mirror_gd's unit size; returns (top cell, placement map)."""
+    plated = mirror_fg.draw_plated(layout, name, room_above=ROOM)
+    top, array = plated.top, plated.array
+    strip = place_strip(layout, plated, name)
+
+    # in: both cut-off taps, and the reset's tap and sources combed together on met1 below the row
+    for tap in strip.tie.taps:
+        centre = strip.tie_trans * tap.center()
+        up_to_plate(top, round(centre.x, 3), round(tech.snap(centre.y), 3))
+    comb(top, strip)
+    up_to_plate(top, round(strip.body.center().x, 3), round(strip.body.center().y, 3))
+    wire_gate(top, plated, strip)
 
     # Ports, and the inner nets by name
     mirror_fg.label_ports(plated)
-    geo.label(top, "met1", "rst", reset_trans * reset.gates[0])
+    label_strip(top, strip)
     geo.text(top, "met1", GATE, array.gate_straps[0].center())
-    geo.text(top, "li1", TIE, (tie_trans * tie.link).center())
 
-    lower, upper = (tie_trans * diff for diff in tie.diffs)
-    devices = [entry(pfet.MODEL, TIE_W, TIE_L, 1, lower, {"d": TIE, "g": "in", "s": "in", "b": "in"}),
-               entry(pfet.MODEL, TIE_W, TIE_L, 1, upper, {"d": GATE, "g": "in", "s": TIE, "b": "in"}),
-               entry(nfet.MODEL, RESET_W, RESET_L, RESET_NF, reset_trans * reset_diff,
-                     {"d": GATE, "g": "rst", "s": "in", "b": "in"})]
     array.parameters["quasi_floating"] = True
     array.parameters["room_above"] = ROOM
     placement = centroid.placement_map(array, [plated.nwell_ring, plated.substrate], name,
-                                       mirror_fg.plate_entries(plated, GATE), devices)
+                                       mirror_fg.plate_entries(plated, GATE), strip_devices(strip, "in"))
     return top, placement
-

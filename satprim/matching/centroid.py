@@ -487,7 +487,7 @@ def placement_map(array, rings, cell_name, plates=None, devices=None):
         "units": [unit.entry() for unit in array.units],
         "rings": [ring.entry() for ring in rings],
     }
-    if array.parameters["floating_gate"] and not array.parameters.get("well_islands"):
+    if array.parameters["floating_gate"] and (not array.parameters.get("well_islands") or plates is not None):
         data["plates"] = list(plates or [])
     if array.islands:
         data["wells"] = [{"net": "in", "box": [round(value, 3) for value in (well.left, well.bottom, well.right, well.top)],
