@@ -88,8 +88,9 @@ def draw_plated(layout, name, room_above=0.0, well_islands=False):
                                 tab=False)
     span = round(PLATE_COLUMNS * PLATE_W + (PLATE_COLUMNS - 1) * rule("capm.2a"), 3)
     left = round(x - span / 2, 3)
-    below = round(island.bottom - CAPM_TO_ISLAND, 3)
-    above = round(island.top + CAPM_TO_ISLAND, 3)
+    # The island taps land on the bottom plate at the edges of the gap, where they, and not the island, set it
+    below = round(min(island.bottom - CAPM_TO_ISLAND, min(via.bottom for via in array.landings) - rule("capm.8")), 3)
+    above = round(max(island.top + CAPM_TO_ISLAND, max(via.top for via in array.landings) + rule("capm.8")), 3)
     step = round(PLATE_L + rule("capm.2a"), 3)
     half = PLATE_ROWS // 2
     bottoms = [round(below - PLATE_L - index * step, 3) for index in reversed(range(half))]

@@ -37,6 +37,7 @@ class Kind:
     tie: bool = False      # gate node tied to in by cut-off pfets and reset by an nfet, outside the array
     labels: tuple = ()     # further nets that the top cell must label
     islands: str = None    # for a kind whose A and B units each sit in an n-well of their own, the wells' net
+    target: str = GATE_LINE  # the DC target of the gate node, on which the tie and the reset sit
 
     @property
     def gate(self):
@@ -68,6 +69,12 @@ QUASI_FLOATING = Kind("pmos quasi-floating-gate mirror", {"1:1": PATTERNS["1:1"]
 BULK_DRIVEN = Kind("pmos bulk-driven mirror", {"1:1": PATTERNS["1:1"]},
                    {"A": (BIAS, (GATE_LINE, SUPPLY)), "B": (BIAS, (OUTPUT, SUPPLY)), "D": DUMMY},
                    PMOS_RINGS, option="well islands", islands=GATE_LINE)
+
+# The bulk-driven quasi-floating-gate mirror has the islands on in and the plates, and its tie and reset on vb
+BULK_QUASI_FLOATING = Kind("pmos bulk-driven quasi-floating-gate mirror", {"1:1": PATTERNS["1:1"]},
+                           QUASI_FLOATING.devices, PMOS_RINGS, plates=QUASI_FLOATING.plates,
+                           option="quasi-floating gate with well islands", tie=True, labels=(RESET, BIAS),
+                           islands=GATE_LINE, target=BIAS)
 
 # Largest centroid difference between two devices, as a share of the unit pitch (DR-3)
 CENTROID_SHARE = 0.01
@@ -303,15 +310,19 @@ def unit_pitch(grid):
 
 
 def check_kind(nets, data, result):
-    """The cell kind from the GDS: a net labelled fg makes the floating-gate mirror and one labelled qfg the
+    """The cell kind from the GDS: a net labelled fg makes the floating-gate mirror, one labelled qfg the
+    quasi-floating-gate mirror and one labelled vb the bulk-driven mirror, and qfg with vb the bulk-driven
     quasi-floating-gate mirror. The map's option must agree, and the map's ratio must be in the kind's table."""
     labelled = [kind for kind in (QUASI_FLOATING, FLOATING, BULK_DRIVEN) if kind.gate in nets.names]
+    if labelled == [QUASI_FLOATING, BULK_DRIVEN]:
+        labelled = [BULK_QUASI_FLOATING]
     if len(labelled) > 1:
         raise Undecided("kind", f"nets are labelled {' and '.join(kind.gate for kind in labelled)} in the top cell, "
                                 f"and a mirror has one gate node")
     kind = labelled[0] if labelled else GATE_DRIVEN
     parameters = data["parameters"]
-    named = QUASI_FLOATING if parameters.get("quasi_floating") else \
+    named = BULK_QUASI_FLOATING if parameters.get("quasi_floating") and parameters.get("well_islands") else \
+        QUASI_FLOATING if parameters.get("quasi_floating") else \
         BULK_DRIVEN if parameters.get("well_islands") else \
         FLOATING if parameters.get("floating_gate") else GATE_DRIVEN
     if named is not kind:
@@ -387,15 +398,15 @@ def check_islands(kind, units, layout, cell, nets, result):
 
 def split_array(layout, cell, diff, nets, kind):
     """The array's diffusion and, for a kind with a tie, the rest. A unit of the array is p+ diffusion in
-    n-well, and in a mirror with a tie only p+ diffusion in an n-well on vdd counts, so the cut-off pfets in
-    their own well and the reset nfet stay out of the grid."""
+    n-well, and in a mirror with a tie only p+ diffusion in an n-well on vdd, or on the island net of a kind
+    with islands, counts, so the cut-off pfets in their own well and the reset nfet stay out of the grid."""
     psdm = region(layout, cell, "psdm")
     wells = n_wells(layout, cell, nets)
     array, rest = db.Region(), db.Region()
     for polygon in diff.each():
         p_plus = (db.Region(polygon) - psdm).is_empty()
         names = well_of(polygon, wells)
-        if p_plus and names is not None and (not kind.tie or SUPPLY in names):
+        if p_plus and names is not None and (not kind.tie or names in ({SUPPLY}, {kind.islands})):
             array.insert(polygon)
         else:
             rest.insert(polygon)
@@ -701,11 +712,12 @@ def devices_outside(units, layout, cell, nets):
     return found
 
 
-def check_tie(found, result):
-    """The check's own table of the devices outside the array: two cut-off pfets in series from in to qfg, each
-    with its gate and its own n-well on in, and one reset nfet from qfg to in, gated by rst, in a p-well on in over
-    a deep n-well on vdd. Every junction on qfg then sits at in."""
-    gate, line = QUASI_FLOATING_GATE, GATE_LINE
+def check_tie(found, result, line=GATE_LINE):
+    """The check's own table of the devices outside the array: two cut-off pfets in series from the target line
+    (in, or vb in the bulk-driven kind) to qfg, each with its gate and its own n-well on the target, and one reset
+    nfet from qfg to the target, gated by rst, in a p-well on the target over a deep n-well on vdd. Every junction
+    on qfg then sits at the target."""
+    gate = QUASI_FLOATING_GATE
     pfets = [(device, note) for device, note in found if device.model.startswith("sky130_fd_pr__pfet")]
     nfets = [(device, note) for device, note in found if device.model.startswith("sky130_fd_pr__nfet")]
     for device, _ in pfets:
@@ -727,7 +739,7 @@ def check_tie(found, result):
         ends = sorted(name for name, identity in first + second if identity not in shared)
         middle = [name for name, identity in first if identity in shared]
         if len(shared) != 1 or ends != sorted([line, gate]) or \
-                set(middle) & {line, gate, SUPPLY, SUBSTRATE, OUTPUT, RESET}:
+                set(middle) & {line, gate, SUPPLY, SUBSTRATE, OUTPUT, RESET, GATE_LINE, BIAS}:
             sides = " and ".join(", ".join(device.side_names) for device, _ in pfets)
             result.fail("tie", f"the cut-off pfets have their diffusions on {sides}, and they run in series from "
                                f"{line} to {gate} through a node of their own")
@@ -891,13 +903,14 @@ def check(map_path, gds_path):
             plates = f", {count} n-well islands on {kind.islands}, one for each unit of A and B"
         if kind.plates:
             count = check_plates(kind, data, layout, cell, nets, result)
-            plates = f", {count} plates of {kind.plates[0]} over {kind.plates[1]}"
+            plates += f", {count} plates of {kind.plates[0]} over {kind.plates[1]}"
         if kind.tie:
             found = devices_outside(outside, layout, cell, nets)
-            check_tie(found, result)
+            check_tie(found, result, kind.target)
             check_devices_map(kind, data, found, dbu, result)
-            plates += (f", {QUASI_FLOATING_GATE} tied to {GATE_LINE} by two cut-off pfets in series in an n-well on "
-                       f"{GATE_LINE} and reset by an nfet in a p-well on {GATE_LINE} over a deep n-well on {SUPPLY}")
+            plates += (f", {QUASI_FLOATING_GATE} tied to {kind.target} by two cut-off pfets in series in an n-well "
+                       f"on {kind.target} and reset by an nfet in a p-well on {kind.target} over a deep n-well on "
+                       f"{SUPPLY}")
 
         dummies = sum(1 for unit in units if unit.device == "D")
         result.summary = (f"{kind.name}, {ratio} {' over '.join(kind.patterns[ratio])}, A {counts.get('A')} and B "
