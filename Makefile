@@ -49,8 +49,8 @@ $(addprefix signoff-,$(DESIGNS)): signoff-%:
 
 # Layout check of every matched array: each block's map, and each test cell's GDS with its map in cells/.
 # A pattern that matches nothing stays literal, so the check fails on the missing file.
-# LVS compares parallel MIM capacitors by their total area only, so the plates of mirror_fg and mirror_qfg
-# are held to the schematic one by one here.
+# LVS compares parallel MIM capacitors by their total area only, so the plates of mirror_fg, mirror_qfg and
+# mirror_bdqfg are held to the schematic one by one here.
 check-layout: $(PYTHON)
 	@status=0; \
 	for map in build/gds/cells/*.map.json; do \
@@ -61,6 +61,7 @@ check-layout: $(PYTHON)
 	done; \
 	$(PYTHON) -m satprim.check.plates build/netlist/mirror_fg.spice build/gds/mirror_fg.gds mirror_fg || status=1; \
 	$(PYTHON) -m satprim.check.plates build/netlist/mirror_qfg.spice build/gds/mirror_qfg.gds mirror_qfg || status=1; \
+	$(PYTHON) -m satprim.check.plates build/netlist/mirror_bdqfg.spice build/gds/mirror_bdqfg.gds mirror_bdqfg || status=1; \
 	exit $$status
 
 # Corner crossings of the cells that the module lists, run by hand and never by CI. CELLS picks some of them.

@@ -16,6 +16,7 @@ import fg_check_cases  # noqa: E402
 import mim_array_cases  # noqa: E402
 import qfg_check_cases  # noqa: E402
 import bd_check_cases  # noqa: E402
+import bdqfg_check_cases  # noqa: E402
 
 GENERATOR = "tests/cases/check/generate.py"
 
@@ -265,6 +266,7 @@ def write(folder):
     fg_check_cases.write(folder, write_case)
     qfg_check_cases.write(folder, write_case)
     bd_check_cases.write(folder, write_case)
+    bdqfg_check_cases.write(folder, write_case)
 
 
 if __name__ == "__main__":
