@@ -398,15 +398,15 @@ def check_islands(kind, units, layout, cell, nets, result):
 
 def split_array(layout, cell, diff, nets, kind):
     """The array's diffusion and, for a kind with a tie, the rest. A unit of the array is p+ diffusion in
-    n-well, and in a mirror with a tie only p+ diffusion in an n-well on vdd, or on the island net of a kind
-    with islands, counts, so the cut-off pfets in their own well and the reset nfet stay out of the grid."""
+    n-well, and in a mirror with a tie only p+ diffusion in an n-well on vdd, or in an island of a kind with
+    islands, counts, so the cut-off pfets in their own well and the reset nfet stay out of the grid."""
     psdm = region(layout, cell, "psdm")
     wells = n_wells(layout, cell, nets)
     array, rest = db.Region(), db.Region()
     for polygon in diff.each():
         p_plus = (db.Region(polygon) - psdm).is_empty()
         names = well_of(polygon, wells)
-        if p_plus and names is not None and (not kind.tie or names in ({SUPPLY}, {kind.islands})):
+        if p_plus and names is not None and (not kind.tie or SUPPLY in names or names == {kind.islands}):
             array.insert(polygon)
         else:
             rest.insert(polygon)

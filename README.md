@@ -26,6 +26,11 @@ dummies and rings are `mirror_gd`'s, with both gates on a DC bias `vb` and every
 n-well island of its own. Its layout is described under "Bulk-driven mirror" below, its replica bias under
 "Testbenches", and its design note is `doc/mirror_bd.md`.
 
+The fifth is `mirror_bdqfg`, the bulk-driven quasi-floating-gate mirror (section III E). It joins the two
+before it: `mirror_bd`'s island array under `mirror_qfg`'s plates, with `qfg` tied and reset to the bias `vb`
+in the same strip above the array. Its layout is described under "Bulk-driven quasi-floating-gate mirror"
+below. Its testbenches are not in this tree yet.
+
 ## Set-up and use
 
 On a fresh machine with the tools below, these two commands do all the set-up themselves (a venv in `.venv`
@@ -458,7 +463,7 @@ times, must be drawn as a capm rectangle of exactly its W along x and its L alon
 to the database unit. It prints one PASS line and exits 0, or one `FAIL CELL plates: ...` line per difference
 and exits 1. A missing or unreadable netlist or GDS, a missing subcircuit or cell, a W, L, `MF` or `m` that is
 not a plain number or a whole count, a schematic without a capacitor and a layout without capm all fail.
-`make check-layout` runs it on `mirror_fg` and `mirror_qfg`, and `tests/test_plates_check.py` holds it to plates traded in W and
+`make check-layout` runs it on `mirror_fg`, `mirror_qfg` and `mirror_bdqfg`, and `tests/test_plates_check.py` holds it to plates traded in W and
 L both ways, one grid step and just over half a database unit off in each direction, the same area in fewer
 plates, one plate too few or too many, and the garbled inputs.
 
@@ -670,6 +675,74 @@ size. Taps at both ends of every unit instead of along a side would need a unit 
 more taps in each bus region and two in the gate region, for about 47.32 by 95.24 um (4507 um2). That is
 4 % smaller and still over 4000 um2, and it puts `in` taps between the gate bars, so the side taps were drawn.
 
+## Bulk-driven quasi-floating-gate mirror
+
+`satprim.cells.mirror_bdqfg.draw(layout)` draws `mirror_bdqfg`. The gates of M1 and M2 sit on `qfg`, which the
+plates couple to `in` at signal frequencies, and every unit's body is on `in` in an n-well island of its own.
+At DC `qfg` is held at the bias `vb` through the two cut-off pfets, and the reset nfet pulls it to `vb` while
+`rst` is high. Nothing is drawn anew. The array is `mirror_bd`'s (`mirror_fg.draw_plated` with
+`well_islands=True`, and `mirror_bd.open_islands` for the opening of the `vdd` well), and the plates, the gate
+stack and the `in` plate are `mirror_fg`'s. The strip above the array is `mirror_qfg`'s, drawn by the same
+functions (`place_strip`, `comb`, `wire_gate`), with the tie and the reset wired to `vb` instead of `in`. The
+cell is drawn at that one size and takes no size parameters.
+
+| port | layer | net |
+|---|---|---|
+| `vdd` | met1, n-well ring | sources, dummies, the dummies' n-well, the deep n-well |
+| `vss` | met1, substrate ring | substrate |
+| `in` | met3, the bottom plate | drains of M1, the n-taps of all eight islands, bottom plates |
+| `out` | met2 output bus | drains of M2 |
+| `vb` | met1 bar under the strip | gate, source and well of both cut-off pfets, source and p-well of the reset nfet |
+| `rst` | met1 gate bar of the reset nfet | reset, asserted high |
+
+`qfg` (met1, on the gate strap) and `tie` (li1) are labels without pins, as in `mirror_qfg`.
+
+The in plate reaches every island tap through the landings of `mirror_bd`'s array, so the met3 strap of that
+array is not drawn. The tap landings stand at the edges of the gap between the plates, closer to it than the
+A drain landings, and with the plates placed as in `mirror_fg` their via2 stood 0.04 um from capm, which
+Magic's DRC refused (capm.8 asks 0.14 um). The gap is therefore set by whichever is larger, 1.34 um from
+the gate stack's island or capm.8 from every landing's via2. In this cell the plates move 0.1 um apart on
+either side of the gap, and in `mirror_fg` and `mirror_qfg` the island still sets the gap.
+
+`vb` runs on met1 as the reset's source comb, carried on to the right under the lower cut-off row and up into
+both cut-off taps. The comb stands m1.2 (0.14 um) below the reset's drain strips and 0.185 um below the
+column strips of the lower cut-off row, whose diffusion is at the reset's height. The wider array (45.18 um) leaves the strip's layout as
+it is in `mirror_qfg`, with the cut-off well at the right and the reset 4.5 um to its left, and the met4 from
+the rise of `qfg` still lands on the top bank.
+
+The map is `mirror_bd`'s map (the units, each island and the `vdd` well) with `mirror_qfg`'s plates, devices
+and `quasi_floating` flag. Its devices have `vb` where `mirror_qfg`'s have `in`.
+
+| device | model | W x L (um) | nf | d | g | s | b |
+|---|---|---|---|---|---|---|---|
+| lower cut-off | pfet_01v8_lvt | 0.42 x 20 | 1 | `tie` | `vb` | `vb` | `vb` |
+| upper cut-off | pfet_01v8_lvt | 0.42 x 20 | 1 | `qfg` | `vb` | `tie` | `vb` |
+| reset | nfet_01v8 | 4 x 0.15 | 4 | `qfg` | `rst` | `vb` | `vb` |
+
+`xschem/mirror_bdqfg.sch` draws the eight units as `xschem/mirror_bd.sch` does but with the gates on `qfg`, the
+eight plates from `qfg` (c0) to `in` (c1), and `MT1`, `MT2` and `MR` as in `xschem/mirror_qfg.sch` on `vb`, each
+device with the junction areas and perimeters of the kit's expressions in nf. The symbol is `mirror_gd`'s with
+`vb` at (-80, 20) and `rst` at (-80, 40).
+
+`signoff run signoff/mirror_bdqfg.toml --only drc,lvs,pex` on 2026-12-25 passed DRC in both decks (4.5 s), LVS
+with 19 devices and 6 ports in the configuration's order (1.4 s) and Magic's RC extraction with 1258 resistors
+(5.2 s), in 6 s of wall time. The benches and the specification's rows were not run. The capacitances between
+nets come from the extracted netlist of that run, with the nodes joined through its resistors.
+
+| figure | value |
+|---|---|
+| `mirror_bdqfg.area_um2` | 4909.0 um2 (50.87 by 96.50 um), `mirror_bd`'s outline grown by the 4.72 um strip |
+| `mirror_bdqfg.wiring_fF` | 1012.9 fF |
+| wiring capacitance between `in` and `qfg` | 271.5 fF |
+| wiring capacitance from `qfg` to `vdd`, `vss`, `out`, `vb` and `rst` | 18.7, 10.7, 8.6, 1.2 and 0.16 fF (39.3 fF in all) |
+
+The cell misses the stretch row `mirror_bdqfg.area_um2` (at most 4000 um2) by 909 um2. The islands cost
+`mirror_bd`'s 958 um2 over `mirror_gd`, and the strip 240 um2 more on the wider cell.
+
+`tests/test_mirror_bdqfg.py` checks the outline against `mirror_bd`'s, the units and islands against
+`mirror_bd`'s map, the plates, nwell.2a and nwell.1 between all wells, LU.3 for every p+ diffusion, every via2
+against capm, the `in` plate, the labels and pins, the map's devices, the schematic's nets and the plate check.
+
 ## MIM unit array
 
 `satprim.matching.mim_array.mim_array(layout, name, w, l, ratio="1:1")` draws equal cap_mim_m3_1 units of
@@ -856,7 +929,8 @@ in `tests/cases/matching/` and `tests/cases/devices/`, and it is part of `make c
 The check holds its own table of what is required for each cell kind, and takes only the cell name, the ratio
 and the floating-gate and quasi-floating flags from the map. The kind comes from the GDS. Units of p+ diffusion
 in n-well make a pMOS mirror, a net labelled `fg` in the top cell makes it the floating-gate mirror, and one
-labelled `qfg` the quasi-floating-gate mirror, and one labelled `vb` the bulk-driven mirror. A map whose
+labelled `qfg` the quasi-floating-gate mirror, one labelled `vb` the bulk-driven mirror, and `qfg` with `vb`
+together the bulk-driven quasi-floating-gate mirror. A map whose
 `floating_gate`, `quasi_floating` or `well_islands` disagrees with the labels fails (`kind`), and the cell is
 then checked as the labels say.
 
@@ -867,13 +941,16 @@ then checked as the labels say.
 | pMOS floating-gate mirror | 1:1 | ABBA over BAAB | 4 and 4 |
 | pMOS quasi-floating-gate mirror | 1:1 | ABBA over BAAB | 4 and 4 |
 | pMOS bulk-driven mirror | 1:1 | ABBA over BAAB | 4 and 4 |
+| pMOS bulk-driven quasi-floating-gate mirror | 1:1 | ABBA over BAAB | 4 and 4 |
 
 Each active row has a dummy at both ends, and a dummy row lies above and below. Every kind needs an n-well
 ring tied to `vdd` and a substrate ring tied to `vss` around every unit.
 
 Everything else is read from the GDS. Each diffusion is a unit, placed on the grid of rows and columns that
 the diffusions form. In the quasi-floating-gate mirror only p+ diffusion in an n-well tied to `vdd` is a unit,
-and every other diffusion is a device outside the array (see below). Its device follows from the nets of its gate and of both sides of its diffusion, traced
+and every other diffusion is a device outside the array (see below). The bulk-driven quasi-floating-gate
+mirror also counts p+ diffusion in an n-well tied to `in` alone (an island). Its device follows from the nets
+of its gate and of both sides of its diffusion, traced
 through tap, poly, licon, li1, mcon, met1, via, met2, via2, met3, via3 and met4 to the port labels of the top
 cell. A via3 inside a capm reaches the top plate and one outside it the met3 below, and capm never joins met3.
 
@@ -887,6 +964,8 @@ cell. A via3 inside a capm reaches the top plate and one outside it the met3 bel
 | quasi-floating-gate | B (output) | `qfg` | `out` and `vdd` |
 | bulk-driven | A (input) | `vb` | `in` and `vdd` |
 | bulk-driven | B (output) | `vb` | `out` and `vdd` |
+| bulk-driven quasi-floating-gate | A (input) | `qfg` | `in` and `vdd` |
+| bulk-driven quasi-floating-gate | B (output) | `qfg` | `out` and `vdd` |
 | every kind | D (dummy) | `vdd` | `vdd` and `vdd` |
 
 An A position of either floating-gate kind whose unit has its drain on its own gate net is reported as a
@@ -956,6 +1035,16 @@ layer of the GDS, not from the map. The cases (`bd_check_cases.py`, through `gen
 `mirror_bd`. Each planted copy fails: the islands of an A and a B unit bridged by n-well, the `vdd` well run
 over one A unit's island, and the `vb` label deleted. So do maps that drop `well_islands`, hold it garbled,
 or name 1:4. `tests/test_layout_check_bd.py` runs them with the missing and garbled inputs.
+
+The bulk-driven quasi-floating-gate mirror is held to the island rules of the bulk-driven mirror, to the plate
+rules with `qfg` over `in`, and to the tie and reset table with `vb` in place of `in` in every column. The
+cases (`bdqfg_check_cases.py`, through `generate.py`) are drawn on `mirror_bdqfg`, with the planted edits of the
+two mirrors' cases. Each planted copy fails: the islands of an A and a B unit bridged, the `qfg` label deleted
+(then checked as the bulk-driven mirror), the `vb` label deleted (then checked as the quasi-floating-gate
+mirror), the cut-off n-well bridged to the `vdd` well, the deep n-well deleted, the reset's first drain moved
+onto `vb`, and one plate deleted. So do maps that give a cut-off pfet its gate on `in` or the reset its body on
+`in`, drop the quasi-floating flag, the island flag, the device list or the plate list, hold a garbled flag,
+or name 1:4. `tests/test_layout_check_bdqfg.py` runs them with the missing and garbled inputs.
 
 ### Repeated shapes
 
