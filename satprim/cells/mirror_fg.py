@@ -70,11 +70,12 @@ class Plated:
     banks: list            # met4 top plate of each bank, bottom first
 
 
-def draw_plated(layout, name, room_above=0.0):
-    """The array in its rings under the plates, with the gate stack and the in plate, and without ports."""
+def draw_plated(layout, name, room_above=0.0, well_islands=False):
+    """The array in its rings under the plates, with the gate stack and the in plate, and without ports. With
+    well_islands the array is mirror_bd's, each A and B unit in an n-well of its own, which the in plate taps."""
     top, array, nwell_ring, substrate = mirror_gd.draw_in_rings(layout, mirror_gd.UNIT_W, mirror_gd.UNIT_L, name,
                                                                 floating_gate=True, input_strap=False,
-                                                                room_above=room_above)
+                                                                room_above=room_above, well_islands=well_islands)
 
     # Gate stack in the middle of the gate region
     strap = array.gate_straps[0]
@@ -87,8 +88,9 @@ def draw_plated(layout, name, room_above=0.0):
                                 tab=False)
     span = round(PLATE_COLUMNS * PLATE_W + (PLATE_COLUMNS - 1) * rule("capm.2a"), 3)
     left = round(x - span / 2, 3)
-    below = round(island.bottom - CAPM_TO_ISLAND, 3)
-    above = round(island.top + CAPM_TO_ISLAND, 3)
+    # The island taps land on the bottom plate at the edges of the gap, where they, and not the island, set it
+    below = round(min(island.bottom - CAPM_TO_ISLAND, min(via.bottom for via in array.landings) - rule("capm.8")), 3)
+    above = round(max(island.top + CAPM_TO_ISLAND, max(via.top for via in array.landings) + rule("capm.8")), 3)
     step = round(PLATE_L + rule("capm.2a"), 3)
     half = PLATE_ROWS // 2
     bottoms = [round(below - PLATE_L - index * step, 3) for index in reversed(range(half))]
