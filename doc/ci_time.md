@@ -3,15 +3,16 @@
 Each landing renews this table from a timed run on the session's machine. The budget is 60 minutes for
 `.ci/run` (120 minutes hard).
 
-## 2026-12-25, 8 cores, after mirror_bd landed
+## 2026-12-25, 8 cores, after mirror_bd and the layout of mirror_bdqfg landed
 
-`bash .ci/run` on a fresh clone with an empty HOME took 6 min 10 s of wall time (743 % of one core), venv
-and package installation included, with six sign-off runs as parallel make targets beside pytest and the
-layout check. Timed alone with farm-bench on the built tree of that clone, `signoff run
-signoff/mirror_bd.toml` took 23 s (21 simulations, dc, ac and sink at seven corners, no mismatch row; DRC, LVS
-and extraction of 1 cell) and pytest 118 s (1268 tests and one listed miss). The other runs did not change
-since the landing below and were not timed again. `make crossings` took about 2 min 30 s for the four mirrors
-after `make`.
+`bash .ci/run` on a fresh clone with an empty HOME took 6 min 7 s of wall time (722 % of one core), venv
+and package installation included, with six sign-off runs as parallel make targets beside pytest (1303 tests
+and one listed miss) and the layout check. mirror_bdqfg has no sign-off run in CI yet, only its layout tests
+and its layout and plate checks. Timed alone with farm-bench on the built tree of the clone before the
+mirror_bdqfg layout landed, `signoff run signoff/mirror_bd.toml` took 23 s (21 simulations, dc, ac and sink at
+seven corners, no mismatch row; DRC, LVS and extraction of 1 cell) and pytest 118 s (1268 tests then). The
+other runs did not change since the landing below and were not timed again. `make crossings` took about
+2 min 30 s for the four mirrors after `make`.
 
 ## Earlier landing, 2026-12-25, 8 cores, after mirror_qfg landed
 
