@@ -27,6 +27,16 @@ def whole(value, what):
     return value
 
 
+def read_box(box, what):
+    """A map's [left, bottom, right, top], which must be four numbers around some area."""
+    if not isinstance(box, list) or len(box) != 4:
+        raise PlacementMapError(f"{what} box is not four numbers")
+    left, bottom, right, top = (number(value, f"{what} box") for value in box)
+    if left >= right or bottom >= top:
+        raise PlacementMapError(f"{what} box is empty")
+    return left, bottom, right, top
+
+
 def read_map(path):
     path = Path(path)
     if not path.is_file():
@@ -77,12 +87,7 @@ def read_map(path):
         if not isinstance(ring.get("net"), str) or not ring["net"]:
             raise PlacementMapError(f"{what} has no net")
         number(ring.get("width"), f"{what} width")
-        box = ring.get("box")
-        if not isinstance(box, list) or len(box) != 4:
-            raise PlacementMapError(f"{what} box is not four numbers")
-        left, bottom, right, top = (number(value, f"{what} box") for value in box)
-        if left >= right or bottom >= top:
-            raise PlacementMapError(f"{what} box is empty")
+        read_box(ring.get("box"), what)
 
     # Coupling plates, listed by a floating-gate array only
     plates = data.get("plates", [])
@@ -98,12 +103,7 @@ def read_map(path):
             raise PlacementMapError(f"{what} nets are not a net each for c0 and c1")
         number(plate.get("w"), f"{what} w")
         number(plate.get("l"), f"{what} l")
-        box = plate.get("box")
-        if not isinstance(box, list) or len(box) != 4:
-            raise PlacementMapError(f"{what} box is not four numbers")
-        left, bottom, right, top = (number(value, f"{what} box") for value in box)
-        if left >= right or bottom >= top:
-            raise PlacementMapError(f"{what} box is empty")
+        read_box(plate.get("box"), what)
 
     # Devices of the block outside the array, by their diffusion
     devices = data.get("devices", [])
@@ -121,12 +121,7 @@ def read_map(path):
         number(device.get("l"), f"{what} l")
         if whole(device.get("nf"), f"{what} nf") < 1:
             raise PlacementMapError(f"{what} nf is 0, and a device has one finger or more")
-        box = device.get("box")
-        if not isinstance(box, list) or len(box) != 4:
-            raise PlacementMapError(f"{what} box is not four numbers")
-        left, bottom, right, top = (number(value, f"{what} box") for value in box)
-        if left >= right or bottom >= top:
-            raise PlacementMapError(f"{what} box is empty")
+        read_box(device.get("box"), what)
     return data
 
 
