@@ -16,18 +16,31 @@ FREF = 1e3
 FSTART = 10
 
 # A quasi-floating mirror's sweep starts low enough to hold its corner, 19 Hz at the cold corners, and the
-# figures are read at FREF or ten times the corner, where that is higher. The corner is where the coupling,
-# 1 at DC through the tie, has come halfway in power to its value at 100 kHz: for a tie g and a plate C over
-# C + Cgg on the gate, |v(qfg) / v(in)|^2 is (1 + k^2) / 2 exactly at g / (2 pi (C + Cgg)).
+# figures are read at FREF or ten times the corner, where that is higher. With the tie to in, the coupling is
+# 1 at DC and the corner is where it has come halfway in power to its value at 100 kHz: for a tie g and a plate
+# C over C + Cgg on the gate, |v(qfg) / v(in)|^2 is (1 + k^2) / 2 exactly at g / (2 pi (C + Cgg)). With the
+# tie to vb, which in does not move, the coupling is nil at DC and k / sqrt(2) at the same frequency, rising.
 QUASI_FLOATING_FSTART = 1e-3
-QUASI_FLOATING_REFERENCE = f"""* quasi-floating corner, and the reference frequency a decade above it
+QUASI_FLOATING_REFERENCE = """* quasi-floating corner, and the reference frequency a decade above it
 meas ac k_high find coupling at=100k
-let corner_level = sqrt((1 + k_high*k_high)/2)
-meas ac qfg_corner_hz when coupling=$&corner_level fall=1
+let corner_level = {level}
+meas ac qfg_corner_hz when coupling=$&corner_level {edge}=1
 print qfg_corner_hz
-let fref = {FREF:g} + (10*qfg_corner_hz gt {FREF:g})*(10*qfg_corner_hz - {FREF:g})
+let fref = {fref:g} + (10*qfg_corner_hz gt {fref:g})*(10*qfg_corner_hz - {fref:g})
 print fref
 """
+CORNER_LEVEL = {
+    "in": ("sqrt((1 + k_high*k_high)/2)", "fall"),
+    "vb": ("k_high/sqrt(2)", "rise"),
+}
+
+
+def reference_lines(cell):
+    if not cell.quasi_floating:
+        return f"let fref = {FREF:g}\n"
+    level, edge = CORNER_LEVEL[cell.target]
+    return QUASI_FLOATING_REFERENCE.format(level=level, edge=edge, fref=FREF)
+
 
 # Plate and gate capacitances of mirror_fg at tt, in F: eight 16.25 x 20 um cap_mim_m3_1 plates, which the
 # kit's model grows by 0.15 um a side, at 2 fF/um2, and cgg of the eight units from a schematic operating point
@@ -40,10 +53,11 @@ GATE = 3.21e-12
 # V(in) came out up to 11 mV off; at 100 pS the same residue moves V(in) by under 1 mV.
 NETWORK = 100e-12
 
-# Where the symbol's fg or rst pin lands with the instance at (400, -200)
+# Where the symbol's first and second extra pins (fg, rst or vb, then rst) land with the instance at (400, -200)
 FG_PIN = (320, -180)
+RST_PIN = (320, -160)
 
-# Resistor from qfg to in for the charge that the reset leaves. At the cold corners the cut-off pfet conducts
+# Resistor from qfg to its DC target (in, or vb in mirror_bdqfg) for the charge that the reset leaves. At the cold corners the cut-off pfet conducts
 # 1e-16 S, too little for ngspice to resolve the DC of qfg. 100 GOhm resolved the schematic, but on the
 # extracted netlist, whose qfg wiring holds milliohm resistors, it left V(qfg) 2.2 mV off at tt and failed
 # Newton at ss_cold. 10 GOhm, with MIDDLE below, held the nominal corners within 0.03 mV, yet 3 of the 280
@@ -52,7 +66,7 @@ FG_PIN = (320, -180)
 # 1 kHz.
 TIE = 1e9
 
-# Resistor from the node between the two cut-off pfets to in. That node is held only by the pfets' 1e-16 S at
+# Resistor from the node between the two cut-off pfets to the target. That node is held only by the pfets' 1e-16 S at
 # the cold corners, and on the extracted netlist ngspice left it unresolved, which dragged qfg 86 mV below in at
 # tt_cold with 10 GOhm on qfg. 100 GOhm stands for its junction leakage and moves the corner at ff_hot, where the pfet beside it
 # conducts 4.3 nS, by 0.2 %.
@@ -62,12 +76,22 @@ MIDDLE = 100e9
 # FORWARD_BIAS, which is also its source to well forward bias. At 0.25 V M1 sat at the edge of saturation.
 REPLICA_CURRENT = 2.5e-6
 FORWARD_BIAS = 0.30
-# The servo's output is held between 0 V and the supply by a tanh, because an unbounded one found a false
-# state at ss_cold with vb at -67 V, where mobility degradation lets the replica carry only 2.5 uA again. A
-# 1 ms filter behind it keeps the loop slow and damped; without it the 400 ns step run at ss_cold stopped
-# with a timestep too small.
-SERVO_GAIN = 1e3
-SERVO_FILTER = (1e6, 1e-9)
+# The servo integrates the replica's error on 1 nF, and vb is a tanh of the integrator, held between 0 V and the
+# supply: an unbounded servo found a false state at ss_cold with vb at -67 V, where mobility degradation lets the
+# replica carry only 2.5 uA again. Its loop crosses unity near 600 kHz (SERVO_GAIN over 2 pi 1 nF, times the
+# tanh's 0.5 V / V and the replica's gm / (gm + gmb) of about 0.75), far below the replica's own pole. The
+# integrator is clamped at +-1, where vb spans 0.12 to 0.88 of the supply (the corners need 0.27 to 0.68 V), so
+# that it does not wind up while the supply ramps: clamped at +-2.5, vb rose to 0.97 V in a start-up and was still
+# 0.87 V at 3 us at the hot corners, and mirror_bdqfg's reset, whose source is vb, could not follow it. 10 MOhm
+# across the integrator gives it a DC gain of 1e5, which leaves the replica within 10 uV of FORWARD_BIAS and puts
+# its pole at 16 Hz. Without it the servo node had no DC path of its own, and the step runs at ss_cold and
+# ff_cold stopped at the first time point with a timestep too small; with 1 GOhm the operating points of
+# mirror_bd at ss_cold and ff_cold converged only by ngspice's transient fallback, and its ratio at ff_cold read
+# 102.29 % against 101.52 % with 10 MOhm or 1 MOhm (signoff run signoff/mirror_bd.toml, and its decks rerun).
+SERVO_GAIN = 1e-2
+SERVO_CAPACITANCE = 1e-9
+SERVO_CLAMP = (1.0, 1e-2)
+SERVO_LEAK = 1e7
 UNIT = "L=5 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=1"
 
 HEADER = "Generated by python -m satprim.benches from xschem/templates; edit those, not this file."
@@ -81,6 +105,7 @@ class Cell:
     charge: bool = False       # fg is held by the bench's charge network
     quasi_floating: bool = False
     bulk_driven: bool = False  # vb comes from the bench's replica leg
+    target: str = "in"         # DC target of a quasi-floating gate, which the bench's tie resistors reach
 
     @property
     def benches(self):
@@ -92,6 +117,8 @@ CELLS = {
     "mirror_fg": Cell("mirror_fg", "fg", (("fg",) + FG_PIN,), charge=True),
     "mirror_qfg": Cell("mirror_qfg", "xdut.qfg", (("rst",) + FG_PIN,), quasi_floating=True),
     "mirror_bd": Cell("mirror_bd", "vb", (("vb",) + FG_PIN,), bulk_driven=True),
+    "mirror_bdqfg": Cell("mirror_bdqfg", "xdut.qfg", (("vb",) + FG_PIN, ("rst",) + RST_PIN),
+                         quasi_floating=True, bulk_driven=True, target="vb"),
 }
 
 
@@ -147,31 +174,39 @@ def network(cell, tables, bench):
                 f"Btrap fg 0 I = {corner_expression(tables['current'])}\n"
                 f"* mirror_gd's V(in) at the same corner, from its Vsg, so that it follows the supply\n"
                 f"Bvin_gd vin_gd 0 V = v(vdd) - ({corner_expression(tables['vsg_gd_mv'], 1e-3)})\n")
+    lines = ""
     if cell.quasi_floating:
         reset = ("Vrst rst 0 dc 0 pwl(0 0 1u {vdd} 10u {vdd} 10.1u 0)\n" if bench == "startup" else "Vrst rst 0 0\n")
-        return (f"* charge that the reset leaves on qfg, and the leakage that holds the node between the tie pfets\n"
-                f"Rqfg_tie xdut.qfg in {TIE:g}\n"
-                f"Rtie_mid xdut.tie in {MIDDLE:g}\n"
-                f"* reset, asserted only in the first 10 us of the start-up\n"
-                f"{reset}")
+        lines += (f"* charge that the reset leaves on qfg, and the leakage that holds the node between the tie pfets\n"
+                  f"Rqfg_tie xdut.qfg {cell.target} {TIE:g}\n"
+                  f"Rtie_mid xdut.tie {cell.target} {MIDDLE:g}\n"
+                  f"* reset, asserted only in the first 10 us of the start-up\n"
+                  f"{reset}")
     if cell.bulk_driven:
-        return (f"* replica bias: one bulk-driven unit, gate on vb, body and drain together, at M1's unit current;\n"
-                f"* the servo holds its Vsd and never touches the mirror, so vb stays fixed in every analysis\n"
-                f"Vbias_meter vdd replica_source 0\n"
-                f"XMreplica replica vb replica_source replica sky130_fd_pr__pfet_01v8_lvt {UNIT}\n"
-                f"Ireplica replica 0 {REPLICA_CURRENT:g}\n"
-                f"Vtarget vdd target {FORWARD_BIAS:g}\n"
-                f"Bservo servo 0 V = 0.5*v(vdd)*(1 + tanh({SERVO_GAIN:g}*(v(replica) - v(target))))\n"
-                f"Rservo servo vb {SERVO_FILTER[0]:g}\n"
-                f"Cservo vb 0 {SERVO_FILTER[1]:g}\n")
-    return ""
+        # In the start-up the replica's current ramps with the reference current
+        current = (f"dc {REPLICA_CURRENT:g} pwl(0 0 1u {REPLICA_CURRENT:g})" if bench == "startup"
+                   else f"{REPLICA_CURRENT:g}")
+        high, pull = SERVO_CLAMP
+        lines += (f"* replica bias: one bulk-driven unit, gate on vb, body and drain together, at M1's unit current;\n"
+                  f"* the servo holds its Vsd and never touches the mirror, so vb stays fixed in every analysis\n"
+                  f"Vbias_meter vdd replica_source 0\n"
+                  f"XMreplica replica vb replica_source replica sky130_fd_pr__pfet_01v8_lvt {UNIT}\n"
+                  f"Ireplica replica 0 {current}\n"
+                  f"Vtarget vdd target {FORWARD_BIAS:g}\n"
+                  f"* integrator of the replica's error, clamped at +-{high:g} V, and vb between 0 V and the supply\n"
+                  f"Bintegrator 0 servo I = {SERVO_GAIN:g}*(v(replica) - v(target))"
+                  f" - {pull:g}*(v(servo) - max(-{high:g}, min({high:g}, v(servo))))\n"
+                  f"Cservo servo 0 {SERVO_CAPACITANCE:g}\n"
+                  f"Rservo servo 0 {SERVO_LEAK:g}\n"
+                  f"Bservo vb 0 V = 0.5*v(vdd)*(1 + tanh(v(servo)))\n")
+    return lines
 
 
 CHECKS = {
     "charge": """let vin_gap_mv = 1e3*abs(v(in) - v(vin_gd))
 print vin_gap_mv
 """,
-    "quasi_floating": """let qfg_offset_mv = 1e3*(v(xdut.qfg) - v(in))
+    "quasi_floating": """let qfg_offset_mv = 1e3*(v(xdut.qfg) - v({target}))
 print qfg_offset_mv
 """,
     "bulk_driven": """let forward_bias_mv = 1e3*(v(vdd) - v(in))
@@ -185,7 +220,8 @@ print vb_mv
 
 # The replica must not follow the mirror: with vb fixed its AC voltage is nil against in
 AC_CHECKS = {
-    "bulk_driven": """meas ac vb_coupling find coupling at=10
+    "bulk_driven": """let vb_ratio = abs(v(vb)/v(in))
+meas ac vb_coupling find vb_ratio at=10
 let vb_coupling_ppm = 1e6*vb_coupling
 print vb_coupling_ppm
 """,
@@ -195,11 +231,12 @@ print vb_coupling_ppm
 def checks(cell):
     if cell.charge:
         return CHECKS["charge"]
+    text = ""
     if cell.quasi_floating:
-        return CHECKS["quasi_floating"]
+        text += CHECKS["quasi_floating"].format(target=cell.target)
     if cell.bulk_driven:
-        return CHECKS["bulk_driven"]
-    return ""
+        text += CHECKS["bulk_driven"]
+    return text
 
 
 def schematic(cell, bench, tables=None):
@@ -209,7 +246,7 @@ def schematic(cell, bench, tables=None):
     lines = network(cell, tables, bench)
     # xschem reads braces in a property as its own, so the B-sources' are escaped
     lines = lines.replace("{", "\\{").replace("}", "\\}")
-    reference = QUASI_FLOATING_REFERENCE if cell.quasi_floating else f"let fref = {FREF:g}\n"
+    reference = reference_lines(cell)
     start = QUASI_FLOATING_FSTART if cell.quasi_floating else FSTART
     text = (text.replace("@CELL@", cell.name).replace("@PINS@\n", pins + "\n" if pins else "")
             .replace("@NETWORK@", lines).replace("@CHECKS@\n", checks(cell))

@@ -279,10 +279,10 @@ C {devices/lab_pin.sym} 540 430 3 0 {name=l41 sig_type=std_logic lab=qfg}
 C {devices/lab_pin.sym} 580 500 0 1 {name=l42 sig_type=std_logic lab=vb}
 C {devices/lab_pin.sym} 540 570 1 0 {name=l43 sig_type=std_logic lab=vb}
 C {devices/lab_pin.sym} 470 500 0 0 {name=l44 sig_type=std_logic lab=rst}
-C {sky130_fd_pr/nfet_01v8.sym} 520 500 0 0 {name=MR
-L=0.15
-W=4
-nf=4
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 500 0 0 {name=MR
+L=0.35
+W=8
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -290,7 +290,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 T {M1 and M2 are four W=20 L=5 units each, gates on the quasi-floating node qfg and bodies on in.
@@ -298,5 +298,6 @@ Every unit sits in its own n-well island in layout, tied to in, and is its own i
 because the kit scales mismatch with mult, not m.
 C1 to C8 are the coupling plates drawn over the array, top plate (c0) on qfg and met3 (c1) on in.
 MT1 and MT2 are the cut-off pfets that tie qfg to vb at DC, in series through tie, each with its gate,
-source and body on vb, in an n-well of their own. MR, four fingers of 1 um, resets qfg to vb while rst is high,
-in a p-well on vb over a deep n-well on vdd. vss carries no device here. It is the net of the substrate ring in layout.} 200 -320 0 0 0.3 0.3 {}
+source and body on vb, in an n-well of their own. MR, an nfet_01v8_lvt of eight 1 um fingers at L=0.35, resets
+qfg to vb while rst is high, in a p-well on vb over a deep n-well on vdd. Its Vgs is 1 V - V(vb), as low as 0.32 V
+at ff_hot, hence the low threshold. vss carries no device here. It is the net of the substrate ring in layout.} 200 -320 0 0 0.3 0.3 {}

@@ -25,6 +25,7 @@ TIE_L = 20.0
 RESET_W = 4.0
 RESET_L = 0.15
 RESET_NF = 4
+RESET = (nfet.nfet_01v8, RESET_W, RESET_L, RESET_NF)
 
 # The two cut-off rows share one poly, contacted once between them, licon.9 from both p+ diffusions
 ROW_GAP = round(2 * rule("licon.9") + rule("licon.1"), 3)
@@ -152,8 +153,11 @@ class Strip:
     bar: db.DBox = None    # met1 comb under the reset's sources and tap
 
 
-def place_strip(layout, plated, name):
-    """The cut-off pfets and the reset switch in the strip above the array, with their wells; no wiring."""
+def place_strip(layout, plated, name, reset=RESET):
+    """The cut-off pfets and the reset switch in the strip above the array, with their wells; no wiring.
+
+    reset is the switch's generator, total width, length and finger count.
+    """
     top, array, inner = plated.top, plated.array, plated.inner
     base = max(unit.diff.top for unit in array.units)
     if abs(inner.top - (base + RING_INNER)) > 1e-6:
@@ -169,7 +173,8 @@ def place_strip(layout, plated, name):
     opening = tie_well.enlarged(rule("nwell.2a"), rule("nwell.2a"))
 
     # Reset switch in a p-well over a deep n-well, nwell.7 from the tie's well, level with the lower cut-off row
-    reset = nfet.nfet_01v8(layout, RESET_W, RESET_L, RESET_NF, 1, name=f"{name}_reset", straps=False)
+    generator, reset_w, reset_l, reset_nf = reset
+    reset = generator(layout, reset_w, reset_l, reset_nf, 1, name=f"{name}_reset", straps=False)
     reset_diff = geo.bounding(reset.diff)
     head = round(reset.finger_w + centroid.HEAD, 3)
     space = rule("difftap.9")
@@ -235,7 +240,7 @@ def strip_devices(strip, target):
     lower, upper = (strip.tie_trans * diff for diff in strip.tie.diffs)
     return [entry(pfet.MODEL, TIE_W, TIE_L, 1, lower, {"d": TIE, "g": target, "s": target, "b": target}),
             entry(pfet.MODEL, TIE_W, TIE_L, 1, upper, {"d": GATE, "g": target, "s": TIE, "b": target}),
-            entry(nfet.MODEL, RESET_W, RESET_L, RESET_NF, strip.reset_trans * strip.reset_diff,
+            entry(strip.reset.kind.model, strip.reset.w, strip.reset.l, strip.reset.nf, strip.reset_trans * strip.reset_diff,
                   {"d": GATE, "g": "rst", "s": target, "b": target})]
 
 
