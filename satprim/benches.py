@@ -76,21 +76,20 @@ MIDDLE = 100e9
 # FORWARD_BIAS, which is also its source to well forward bias. At 0.25 V M1 sat at the edge of saturation.
 REPLICA_CURRENT = 2.5e-6
 FORWARD_BIAS = 0.30
-# The servo integrates the replica's error on 1 nF, and vb is a tanh of the integrator, held between 0 V and the
-# supply: an unbounded servo found a false state at ss_cold with vb at -67 V, where mobility degradation lets the
-# replica carry only 2.5 uA again. Its loop crosses unity near 600 kHz (SERVO_GAIN over 2 pi 1 nF, times the
-# tanh's 0.5 V / V and the replica's gm / (gm + gmb) of about 0.75), far below the replica's own pole. The
-# integrator is clamped at +-1, where vb spans 0.12 to 0.88 of the supply (the corners need 0.27 to 0.68 V), so
-# that it does not wind up while the supply ramps: clamped at +-2.5, vb rose to 0.97 V in a start-up and was still
-# 0.87 V at 3 us at the hot corners, and mirror_bdqfg's reset, whose source is vb, could not follow it. 10 MOhm
-# across the integrator gives it a DC gain of 1e5, which leaves the replica within 10 uV of FORWARD_BIAS and puts
-# its pole at 16 Hz. Without it the servo node had no DC path of its own, and the step runs at ss_cold and
-# ff_cold stopped at the first time point with a timestep too small; with 1 GOhm the operating points of
-# mirror_bd at ss_cold and ff_cold converged only by ngspice's transient fallback, and its ratio at ff_cold read
-# 102.29 % against 101.52 % with 10 MOhm or 1 MOhm (signoff run signoff/mirror_bd.toml, and its decks rerun).
-SERVO_GAIN = 1e-2
+# The servo integrates the replica's error straight onto vb's 1 nF. Its loop crosses unity near 600 kHz
+# (SERVO_GAIN over 2 pi 1 nF, times the replica's gm / (gm + gmb) of about 0.75), far below the replica's own
+# pole, and vb settles within 3 us of a supply ramp at every corner. A conductance of 0.1 S holds vb between 0 V
+# and the supply: an unbounded servo found a false state at ss_cold with vb at -67 V, where mobility degradation
+# lets the replica carry only 2.5 uA again. 10 MOhm from vb to ground gives the integrator a DC path, and leaves
+# the replica within 14 uV of FORWARD_BIAS.
+# Two earlier servos failed. A tanh of the error behind a 1 ms RC filter moved vb by at most about 1 V per ms,
+# too slow for mirror_bdqfg's 10 us reset, whose source is vb. A tanh of an integrator converged on the
+# schematic, but on the extracted netlists of mirror_bd and mirror_bdqfg the operating point at ss_cold, the
+# hot corners and in many mismatch samples converged only by ngspice's transient fallback, which left qfg up to
+# 35 mV off vb (signoff run signoff/mirror_bdqfg.toml on 2026-12-26).
+SERVO_GAIN = 5e-3
 SERVO_CAPACITANCE = 1e-9
-SERVO_CLAMP = (1.0, 1e-2)
+SERVO_CLAMP = 0.1
 SERVO_LEAK = 1e7
 UNIT = "L=5 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=1"
 
@@ -186,19 +185,17 @@ def network(cell, tables, bench):
         # In the start-up the replica's current ramps with the reference current
         current = (f"dc {REPLICA_CURRENT:g} pwl(0 0 1u {REPLICA_CURRENT:g})" if bench == "startup"
                    else f"{REPLICA_CURRENT:g}")
-        high, pull = SERVO_CLAMP
         lines += (f"* replica bias: one bulk-driven unit, gate on vb, body and drain together, at M1's unit current;\n"
                   f"* the servo holds its Vsd and never touches the mirror, so vb stays fixed in every analysis\n"
                   f"Vbias_meter vdd replica_source 0\n"
                   f"XMreplica replica vb replica_source replica sky130_fd_pr__pfet_01v8_lvt {UNIT}\n"
                   f"Ireplica replica 0 {current}\n"
                   f"Vtarget vdd target {FORWARD_BIAS:g}\n"
-                  f"* integrator of the replica's error, clamped at +-{high:g} V, and vb between 0 V and the supply\n"
-                  f"Bintegrator 0 servo I = {SERVO_GAIN:g}*(v(replica) - v(target))"
-                  f" - {pull:g}*(v(servo) - max(-{high:g}, min({high:g}, v(servo))))\n"
-                  f"Cservo servo 0 {SERVO_CAPACITANCE:g}\n"
-                  f"Rservo servo 0 {SERVO_LEAK:g}\n"
-                  f"Bservo vb 0 V = 0.5*v(vdd)*(1 + tanh(v(servo)))\n")
+                  f"* integrator of the replica's error on vb, held between 0 V and the supply\n"
+                  f"Bservo 0 vb I = {SERVO_GAIN:g}*(v(replica) - v(target))"
+                  f" - {SERVO_CLAMP:g}*(v(vb) - max(0, min(v(vdd), v(vb))))\n"
+                  f"Cservo vb 0 {SERVO_CAPACITANCE:g}\n"
+                  f"Rservo vb 0 {SERVO_LEAK:g}\n")
     return lines
 
 

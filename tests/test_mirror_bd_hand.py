@@ -28,7 +28,7 @@ op
 .endc
 """
 
-SERVO = re.compile(r"^Bservo servo 0 V = (.*)v\(replica\)(.*)$", re.M)
+SERVO = re.compile(r"^(Bservo 0 vb I = .*)v\(replica\)(.*)$", re.M)
 
 
 def run(body, names):
@@ -38,7 +38,7 @@ def run(body, names):
 def servo_on_input(body):
     """The bench with its servo sensing the mirror's in instead of the replica, the mistake of design review
     SR-5; a deliberate test bug, made on a copy of the deck's text."""
-    changed, count = SERVO.subn(r"Bservo servo 0 V = \1v(in)\2", body)
+    changed, count = SERVO.subn(r"\1v(in)\2", body)
     assert count == 1, "the bench holds no servo on the replica"
     return changed
 
