@@ -368,7 +368,7 @@ device and gmin = 1e-15. ``mirror_gd`` itself held every row there. None of the 
      - ``mirror_qfg``: two 0.42/20 um pfets in series, ``qfg_corner_hz`` from the ``ac`` bench at every corner
        and our own row ``qfg_corner`` at 100 Hz or less (68.2 Hz at ff_hot in ``signoff run
        signoff/mirror_qfg.toml`` on 2026-12-25), and the hand figure at ff_hot in
-       ``tests/test_mirror_qfg_hand.py`` (65.3 Hz against 70.6 Hz on the schematic).
+       ``tests/test_mirror_qfg_hand.py`` (70.4 Hz against 70.6 Hz on the schematic).
        ``mirror_bdqfg`` is not built yet.
 
 Review of the study work items

@@ -2,17 +2,14 @@
 quasi-floating corner at ff_hot by hand."""
 
 import math
-import os
 import re
-import shutil
-import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
 
 from satprim import benches
-from satprim.analysis import ngspice, trapped_charge as charge
+from satprim.analysis import ngspice, quasi_floating, trapped_charge as charge
 
 ROOT = Path(__file__).resolve().parents[1]
 NETLIST = ROOT / "build/netlist/mirror_qfg.spice"
@@ -84,24 +81,6 @@ def test_figures_hold_between_gmin_values():
             assert abs(high[figure] - low[figure]) < GMIN_MOVE_MV, (name, figure)
 
 
-def patched_netlist(patch, folder):
-    """The schematic with a deliberate test bug applied to a copy, netlisted by xschem into folder."""
-    copy = folder / "xschem"
-    shutil.copytree(ROOT / "xschem", copy)
-    applied = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=folder, capture_output=True, text=True)
-    assert applied.returncode == 0, applied.stdout + applied.stderr
-    home = folder / "home"
-    (home / ".xschem").mkdir(parents=True)
-    done = subprocess.run(["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(copy / "xschemrc"), "--tcl",
-                           "set top_is_subckt 1; set undo_type memory", "-o", str(folder), "-N", "mirror_qfg.spice",
-                           str(copy / "mirror_qfg.sch")], capture_output=True, text=True,
-                          env=dict(os.environ, HOME=str(home)))
-    netlist = folder / "mirror_qfg.spice"
-    assert done.returncode == 0 and netlist.is_file(), done.stdout + done.stderr
-    assert "IS MISSING" not in netlist.read_text()
-    return netlist
-
-
 def expected_miss(name):
     # Only the final verdict may be the expected failure; a patch or netlist that breaks still fails the test
     return pytest.param(name, marks=pytest.mark.xfail(strict=True, raises=pytest.fail.Exception, reason="listed miss"))
@@ -109,7 +88,7 @@ def expected_miss(name):
 
 @pytest.mark.parametrize("fault", [expected_miss(name) if name in MISSED else name for name in sorted(FAULTS)])
 def test_planted_faults_pull_qfg_off_in(fault, tmp_path):
-    netlist = patched_netlist(FAULTS[fault], tmp_path)
+    netlist = quasi_floating.patched_netlist("mirror_qfg", FAULTS[fault], tmp_path)
     assert netlist.read_text() != NETLIST.read_text()
     found = offsets(netlist)
     if held(found):
@@ -158,19 +137,6 @@ op
 """
 
 
-def capacitor_density(corner):
-    """The kit's MIM area density and growth at a corner's capacitor setting."""
-    setting = {"low": "low", "high": "high"}.get(CORNERS[corner].get("cap"), "nom")
-    path = ngspice.library().parent / f"continuous/parameters_cap_{setting}.spice"
-    values = {}
-    for name in ("sw_cap_mim_ca", "sw_cap_mim_dw"):
-        found = re.search(rf"^\.param\s+{name}\s*=\s*\{{\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)", path.read_text(), re.M)
-        if not found:
-            raise ValueError(f"{path} sets no {name}")
-        values[name] = float(found[1])
-    return values["sw_cap_mim_ca"], values["sw_cap_mim_dw"] * 1e6
-
-
 def corner_by_hand(corner):
     """g / (2 pi C) of qfg from the schematic's operating point. g is the two tie pfets' channels in series,
     the drain junctions on qfg of the tie and of the reset switch at zero bias (the switch's is the larger at
@@ -185,7 +151,7 @@ def corner_by_hand(corner):
     bench = ngspice.bench_body(BENCHES["dc"], NETLIST).split(".control")[0]
     point = ngspice.figures(ngspice.run(deck(corner, "dc", body=bench + PROBE.format(lines=lines))), list(probes))
 
-    density, growth = capacitor_density(corner)
+    density, growth = quasi_floating.capacitor_density(CORNERS[corner])
     plates = [(float(w), float(l)) for w, l in
               re.findall(r"^X\S+ qfg in sky130_fd_pr__cap_mim_m3_1 W=(\S+) L=(\S+)", NETLIST.read_text(), re.M)]
     assert len(plates) == 8

@@ -1,0 +1,171 @@
+"""mirror_bdqfg on its schematic netlist: qfg held at vb at every corner, the start-up without its reset, and the
+quasi-floating corner at ff_hot by hand."""
+
+import math
+import re
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import pytest
+
+from satprim import benches
+from satprim.analysis import ngspice, quasi_floating, trapped_charge as charge
+
+ROOT = Path(__file__).resolve().parents[1]
+CELL = "mirror_bdqfg"
+NETLIST = ROOT / f"build/netlist/{CELL}.spice"
+BENCHES = {name: ROOT / f"build/bench/tb_{CELL}_{name}.spice" for name in ("dc", "ac", "startup")}
+OPTIONS = "reltol=1e-6 abstol=1e-16"
+PFET, NFET = "sky130_fd_pr__pfet_01v8_lvt", "sky130_fd_pr__nfet_01v8_lvt"
+UNITS = ["m1a", "m1b", "m1c", "m1d", "m2a", "m2b", "m2c", "m2d"]
+CORNERS = {corner["name"]: corner for corner in charge.corners(ROOT / f"signoff/{CELL}.limits.toml")}
+
+# Largest |V(qfg) - V(vb)|, and the largest move of a figure between two gmin values, in mV
+OFFSET_MV = 1.0
+GMIN_MOVE_MV = 1.0
+
+# With the tie's well on vdd only ff_hot leaks enough to pull qfg past the limit, by about 0.16 mV
+FAULTS = {
+    "tie_vdd_well": ROOT / "tests/faults/bdqfg_tie_vdd_well.patch",
+    "reset_body_on_substrate": ROOT / "tests/faults/bdqfg_reset_body_substrate.patch",
+}
+
+
+def deck(corner, bench, netlist=NETLIST, gmin=None, body=None):
+    body = body if body is not None else ngspice.bench_body(BENCHES[bench], netlist)
+    options = OPTIONS + (f" gmin={gmin}" if gmin else "")
+    return charge.compose(CORNERS[corner], body, netlist, options)
+
+
+def dc_figures(corner, netlist=NETLIST, gmin=None):
+    return ngspice.figures(ngspice.run(deck(corner, "dc", netlist, gmin)), ["qfg_offset_mv", "vin_mv", "ratio_pct"])
+
+
+def offsets(netlist=NETLIST, gmin="1e-15"):
+    with ThreadPoolExecutor(max_workers=min(len(CORNERS), ngspice.cores())) as pool:
+        found = pool.map(lambda name: dc_figures(name, netlist, gmin)["qfg_offset_mv"], CORNERS)
+    return dict(zip(CORNERS, found))
+
+
+def worst_offset(found):
+    """The corner of the largest |V(qfg) - V(vb)|, from {corner: mV}."""
+    if not found:
+        raise ValueError("no corner to judge")
+    name = max(found, key=lambda corner: abs(found[corner]))
+    return name, found[name]
+
+
+def held(found, limit=OFFSET_MV):
+    """True when every corner's offset is within the limit; a figure that is not a number is never held."""
+    name, value = worst_offset(found)
+    return all(math.isfinite(value) for value in found.values()) and abs(value) <= limit
+
+
+def test_qfg_at_vb_at_every_corner():
+    found = offsets()
+    name, value = worst_offset(found)
+    assert held(found), f"V(qfg) - V(vb) is {value:.4f} mV at {name}"
+
+
+def test_figures_hold_between_gmin_values():
+    # The bench's tie, and not the solver's gmin, must set the DC of qfg (design review SI-6)
+    jobs = [(name, gmin) for name in CORNERS for gmin in ("1e-12", "1e-15")]
+    with ThreadPoolExecutor(max_workers=min(len(jobs), ngspice.cores())) as pool:
+        found = dict(zip(jobs, pool.map(lambda job: dc_figures(job[0], gmin=job[1]), jobs)))
+    for name in CORNERS:
+        high, low = found[(name, "1e-12")], found[(name, "1e-15")]
+        for figure in ("qfg_offset_mv", "vin_mv"):
+            assert abs(high[figure] - low[figure]) < GMIN_MOVE_MV, (name, figure)
+
+
+@pytest.mark.parametrize("fault", sorted(FAULTS))
+def test_planted_faults_pull_qfg_off_vb(fault, tmp_path):
+    netlist = quasi_floating.patched_netlist(CELL, FAULTS[fault], tmp_path)
+    assert netlist.read_text() != NETLIST.read_text()
+    found = offsets(netlist)
+    if held(found):
+        pytest.fail(f"{fault}: the check holds the planted copy, worst offset {worst_offset(found)}")
+
+
+@pytest.mark.parametrize("found, worst", [({"tt": 0.2, "ss_hot": -0.7}, ("ss_hot", -0.7)),
+                                          ({"ss_hot": -0.7, "tt": 0.2}, ("ss_hot", -0.7))])
+def test_worst_offset_in_either_order(found, worst):
+    assert worst_offset(found) == worst
+
+
+def test_offset_just_past_the_limit_is_not_held():
+    assert held({"tt": 1.0, "ff_hot": -0.999})
+    assert not held({"tt": 1.001, "ff_hot": 0.0})
+    assert not held({"tt": -1.001})
+    assert not held({"tt": 0.1, "ss_cold": float("nan")})
+    with pytest.raises(ValueError):
+        worst_offset({})
+
+
+def startup_output(corner, reset=True):
+    body = ngspice.bench_body(BENCHES["startup"], NETLIST)
+    if not reset:
+        body, count = re.subn(r"^Vrst rst 0 dc 0 pwl\(.*\)$", "Vrst rst 0 0", body, flags=re.M)
+        assert count == 1
+    return ngspice.run(deck(corner, "startup", body=body))
+
+
+def test_startup_without_reset_never_settles_at_ss_cold():
+    # Left to the tie and the bench's TIE, qfg comes down to vb over tens of milliseconds at ss_cold (design
+    # review ST-1), and the copy is still 2 % low at the end of the window
+    output = startup_output("ss_cold", reset=False)
+    assert "window ends unsettled" in output
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.figures(output, ["startup_us"])
+
+
+def test_startup_with_reset_settles_at_ss_cold():
+    assert ngspice.figures(startup_output("ss_cold"), ["startup_us"])["startup_us"] <= 100
+
+
+PROBE = """.control
+op
+{lines}
+.endc
+"""
+
+
+def corner_by_hand(corner):
+    """g / (2 pi C) of qfg from the schematic's operating point, every term to vb, which is still in the ac bench.
+
+    g is the two tie pfets' channels in series, with MIDDLE and the tie pfets' junctions on the node between
+    them, the drain junctions on qfg of the upper tie pfet and of the reset at zero bias, the reset's channel and
+    the bench's TIE. At ff_hot the tie's channels give 2.2 nS, TIE 1 nS and the reset's drain junction 0.82 nS
+    (its eight fingers make it the largest junction on qfg). The tie pfet's junction on qfg adds 0.7 % of g,
+    MIDDLE and the junctions beside it under 0.5 %, and the reset's channel, at Vgs = -0.68 V, 12 fS. C is the
+    plates, the units' cgg and the drain capacitance and junction capacitance on qfg of the tie and the reset.
+    """
+    probes = {"g_tie1": f"@m.xdut.xmt1.m{PFET}[gds]", "g_tie2": f"@m.xdut.xmt2.m{PFET}[gds]",
+              "g_middle_junctions": f"@m.xdut.xmt1.m{PFET}[gbd] + @m.xdut.xmt2.m{PFET}[gbs]",
+              "g_tie_junction": f"@m.xdut.xmt2.m{PFET}[gbd]", "g_reset": f"@m.xdut.xmr.m{NFET}[gds]",
+              "g_reset_junction": f"@m.xdut.xmr.m{NFET}[gbd]",
+              "c_tie": f"@m.xdut.xmt2.m{PFET}[cdd] + @m.xdut.xmt2.m{PFET}[capbd]",
+              "c_reset": f"@m.xdut.xmr.m{NFET}[cdd] + @m.xdut.xmr.m{NFET}[capbd]"}
+    probes["c_units"] = " + ".join(f"@m.xdut.x{unit}.m{PFET}[cgg]" for unit in UNITS)
+    lines = "\n".join(f"let {name} = {expression}\nprint {name}" for name, expression in probes.items())
+    bench = ngspice.bench_body(BENCHES["dc"], NETLIST).split(".control")[0]
+    point = ngspice.figures(ngspice.run(deck(corner, "dc", body=bench + PROBE.format(lines=lines))), list(probes))
+
+    density, growth = quasi_floating.capacitor_density(CORNERS[corner])
+    plates = [(float(w), float(l)) for w, l in
+              re.findall(r"^X\S+ qfg in sky130_fd_pr__cap_mim_m3_1 W=(\S+) L=(\S+)", NETLIST.read_text(), re.M)]
+    assert len(plates) == 8
+    capacitance = (sum(density * (w + growth) * (l + growth) for w, l in plates) + point["c_units"]
+                   + point["c_tie"] + point["c_reset"])
+
+    lower = point["g_tie1"] + point["g_middle_junctions"] + 1 / benches.MIDDLE
+    conductance = (1 / (1 / lower + 1 / point["g_tie2"]) + point["g_tie_junction"]
+                   + point["g_reset"] + point["g_reset_junction"] + 1 / benches.TIE)
+    return conductance / (2 * math.pi * capacitance)
+
+
+def test_corner_at_ff_hot_against_the_hand_figure():
+    # With the tie to vb the coupling rises through the corner, but the corner is still g / (2 pi C)
+    simulated = ngspice.figures(ngspice.run(deck("ff_hot", "ac")), ["qfg_corner_hz"])["qfg_corner_hz"]
+    assert simulated < 100
+    assert simulated == pytest.approx(corner_by_hand("ff_hot"), rel=0.10)

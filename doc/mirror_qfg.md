@@ -56,8 +56,8 @@ At the cold corners and at tt the corner is set by the bench's tie (below), beca
 nothing there. At ff_hot the pfets, the drain junctions on `qfg` at zero bias (mostly the reset switch's,
 about 1 nS) and the bench's tie together give 68.2 Hz, under our own 100 Hz row. `tests/test_mirror_qfg_hand.py`
 checks the corner at ff_hot on the schematic netlist (70.6 Hz) against g / (2 pi C) from the operating point
-(65.3 Hz), with g from the pfets' gds in series, the drain junctions' gbd, the switch's gds and the bench's
-resistors, and C from the plates at the corner's MIM density, the units' cgg and the drain capacitances.
+(70.4 Hz), with g from the pfets' gds in series, the drain junctions' gbd, the switch's gds and the bench's
+resistors, and C from the plates at the corner's MIM density and growth, the units' cgg and the drain capacitances.
 
 At the cold corners the tie conducts too little for ngspice to resolve the DC of `qfg`: for gmin from 1e-15 to
 1e-19 the same netlist gave offsets from -26 to +877 mV (design review SI-6). Every `mirror_qfg` testbench
