@@ -30,8 +30,13 @@ First review
        at every corner on the schematic netlist (0.9 nV at worst) and fails the planted copies with the tie in
        the vdd well (1.31 mV at ff_hot) and the reset body on the substrate (-16.3 mV at ss_hot). A copy with
        only the tie's gates on vdd is not caught, and is listed under ``misses``. After extraction our own row
-       ``qfg_offset`` holds the offset within 1 mV (3.2 uV at worst in ``signoff run signoff/mirror_qfg.toml`` on 2026-12-25). ``mirror_bdqfg`` is not built
-       yet.
+       ``qfg_offset`` holds the offset within 1 mV (3.2 uV at worst in ``signoff run signoff/mirror_qfg.toml`` on 2026-12-25).
+       ``mirror_bdqfg``: the tie on ``vb``, ``tests/test_mirror_bdqfg_hand.py`` holds \|V(qfg) - V(vb)\| under
+       1 mV at gmin = 1e-15 at every corner (3.7 nV at worst) and fails the copy with the reset body on the
+       substrate (-34.6 mV at ss_hot). The copy with the tie's gates and n-well on vdd reads 0.76 mV at ff_hot
+       and is not caught, because the benches' 10 GOhm on ``tie`` shunts the leak; it is listed under
+       ``misses``, and the drawn fault fails the layout check. Our own row ``qfg_offset`` holds -39 uV at worst
+       after extraction in ``signoff run signoff/mirror_bdqfg.toml`` on 2026-12-26.
    * - DR-2
      - No fixed ``vb`` makes the bulk-driven mirror copy, because M1's source to well junction is forward
        biased by its own Vsd (0.85 V at ss_cold, ratio 0.21 to 2.4).
@@ -44,7 +49,10 @@ First review
      - ``mirror_bd``: the replica and its servo in the typed-out benches, ``forward_bias_mv`` (299.9 to
        303.7 mV after extraction) and ``idd_bias_ua`` (2.500 uA, inside ``idd_ua``, which is 22.54 to 22.66
        uA) in ``signoff run signoff/mirror_bd.toml`` on 2026-12-25, and ``ibs_na`` at every corner from the schematic netlist
-       (``python -m satprim.analysis.bulk``, ``doc/mirror_bd.md``). ``mirror_bdqfg`` is not built yet.
+       (``python -m satprim.analysis.bulk``, ``doc/mirror_bd.md``). ``mirror_bdqfg``: the same replica and servo,
+       ``forward_bias_mv`` of 300.2 to 303.1 mV and ``idd_bias_ua`` of 2.500 uA in ``signoff run signoff/mirror_bdqfg.toml`` on 2026-12-26, and
+       ``python -m satprim.analysis.bulk mirror_bdqfg``. Both bulk-driven mirrors were signed off again on
+       2026-12-26 with the servo integrating onto ``vb`` (``doc/mirror_bd.md``).
    * - DR-3
      - A layout check that compares whole-array centroids cannot tell AABB over BBAA from ABBA over BAAB.
      - serious
@@ -94,7 +102,9 @@ First review
        ``area`` row holds the cell at 3710.2 um2. ``mirror_qfg`` carries the same plates, with k printed by its
        ``ac`` bench as \|v(qfg) / v(in)\| (0.631 at tt, 0.590 to 0.678 over the corners) and its stretch
        ``area`` row met at 3905.0 um2 in ``signoff run signoff/mirror_qfg.toml`` on 2026-12-25.
-       ``mirror_bdqfg`` and k in the study table are not built yet.
+       ``mirror_bdqfg`` carries the same plates over ``mirror_bd``'s array, with k of 0.628 (ff_hot) to 0.732
+       (ss_cold) after extraction and its stretch ``area`` row unmet at 4909.0 um2 in ``signoff run signoff/mirror_bdqfg.toml`` on 2026-12-26 (listed
+       under ``misses``). k in the study table is not built yet.
    * - DR-7
      - Run one after another, the sign-off simulations, fault runs, extraction and pytest take 49 to 57
        minutes against the 60-minute budget.
@@ -143,7 +153,8 @@ First review
      - ``ibs_na`` is printed beside both.
      - ``mirror_bd``: the source to well current at every corner from the schematic netlist (0.085 nA at tt,
        128 nA at ff_hot, ``doc/mirror_bd.md``), checked against the wells' terminal current in
-       ``tests/test_bulk.py``. ``mirror_bdqfg`` is not built yet.
+       ``tests/test_bulk.py``. ``mirror_bdqfg``: the same figures to four digits from ``python -m
+       satprim.analysis.bulk mirror_bdqfg`` (``doc/mirror_bdqfg.md``), and the same test at ff_hot.
    * - DR-15
      - The mirror's area from real rule values is about 1400 um2, not 1000.
      - minor
@@ -199,9 +210,10 @@ Second review
        Rin, the bandwidth and the step agreement are the servo's.
      - Fixed for ``mirror_bd`` in the form of the replica leg (DR-2): the servo senses the replica and never
        ``in``, so ``vb`` is fixed in the .ac, step and sweep runs, and the replica carries its own mismatch.
-       ``mirror_bdqfg`` is not built yet.
-     - ``mirror_bd``: the ``vb_coupling`` row in ``signoff run signoff/mirror_bd.toml`` on 2026-12-25 and the test of a servo on ``in`` (SI-4). The
-       ``brief:cell:mirror_bdqfg`` row of ``signoff/pending``.
+       ``mirror_bdqfg`` uses the same replica.
+     - ``mirror_bd``: the ``vb_coupling`` row in ``signoff run signoff/mirror_bd.toml`` on 2026-12-26 and the
+       test of a servo on ``in`` (SI-4). ``mirror_bdqfg``: its own ``vb_coupling`` row (0.026 ppm at worst in
+       ``signoff run signoff/mirror_bdqfg.toml`` on 2026-12-26).
 
 Design check of mirror_gd over its output range
 -----------------------------------------------
@@ -327,7 +339,10 @@ device and gmin = 1e-15. ``mirror_gd`` itself held every row there. None of the 
      - ``mirror_qfg``: the ``startup`` bench and our own row ``startup`` (1.09 to 5.79 us after extraction in
        ``signoff run signoff/mirror_qfg.toml`` on 2026-12-25), and a test of the same bench at ss_cold with ``rst`` never asserted, which ends unsettled
        (Iout 4.80 uA at 100 us, ``tests/test_mirror_qfg_hand.py``). The reset switch had to be widened to
-       4 um to settle at the hot corners (``doc/mirror_qfg.md``). ``mirror_bdqfg`` is not built yet.
+       4 um to settle at the hot corners (``doc/mirror_qfg.md``). ``mirror_bdqfg``: its ``startup`` bench and
+       row (1.15 to 2.43 us after extraction in ``signoff run signoff/mirror_bdqfg.toml`` on 2026-12-26), and the same test without ``rst`` at ss_cold.
+       Its reset's source is ``vb``, so the switch is an nfet_01v8_lvt of 8 um at 0.35 um, and the replica's
+       servo integrates onto ``vb`` to settle within the reset (``doc/mirror_bdqfg.md``).
    * - ST-2
      - With the bulk-driven servo target at 0.25 V, M1 sits at the edge of saturation (vdsat 0.18 to 0.20 V
        at 125 C), and the worst copy error over Vout 0.2 to 0.6 V was 2.92 to 3.83 %, over 3 % at five
@@ -335,7 +350,8 @@ device and gmin = 1e-15. ``mirror_gd`` itself held every row there. None of the 
      - serious
      - The target is 0.30 V (0.93 to 2.19 % at all seven corners; 0.35 V gave 3.57 % at ff_hot).
      - ``mirror_bd``: the replica servo at 0.30 V, ``forward_bias_mv`` in the ``dc`` bench and the
-       ``copy_error`` row (0.94 to 2.14 % in ``signoff run signoff/mirror_bd.toml`` on 2026-12-25). ``mirror_bdqfg`` is not built yet.
+       ``copy_error`` row (0.94 to 2.15 % in ``signoff run signoff/mirror_bd.toml`` on 2026-12-26).
+       ``mirror_bdqfg``: the same target and row (0.94 to 2.15 % in ``signoff run signoff/mirror_bdqfg.toml`` on 2026-12-26).
    * - ST-3
      - With an ideal input sink, the FG charge network without trapped charge put V(in) at -0.301 V at
        ss_cold with Iout at 9.76 uA, a pass.
@@ -354,9 +370,10 @@ device and gmin = 1e-15. ``mirror_gd`` itself held every row there. None of the 
      - Bandwidth is taken relative to the gain at the reference frequency, which the ``ac`` bench prints as
        ``lf_gain`` (see SI-2 for the reference frequency).
      - The shared ``ac`` bench (``bw_mhz`` against ``lf_gain``), and the ``bw_agreement`` row of ``mirror_bd``
-       (0.17 to 0.74 % in ``signoff run signoff/mirror_bd.toml`` on 2026-12-25, with ``lf_gain`` from 0.830 to 0.984).
-       ``tests/test_mirror_bd_hand.py`` compares the step and .ac bandwidths at tt on the schematic netlist.
-       ``mirror_bdqfg`` is not built yet.
+       (0.14 to 0.77 % in ``signoff run signoff/mirror_bd.toml`` on 2026-12-26, with ``lf_gain`` from 0.830 to
+       0.984). ``tests/test_mirror_bd_hand.py`` compares the step and .ac bandwidths at tt on the schematic
+       netlist. ``mirror_bdqfg``: ``bw_agreement`` of 5.11 to 5.81 % with ``lf_gain`` from 0.962 to 1.006 at
+       1 kHz in ``signoff run signoff/mirror_bdqfg.toml`` on 2026-12-26.
    * - ST-5
      - The cut-off pfet conducts 2.04 uS (0.42/0.35 um) or 18 nS (0.42/5 um) at ff_hot against 3.8e-16 S at
        ss_cold, so the quasi-floating corner is 38 kHz or 340 Hz, and Rin at 1 kHz is the gate-driven
@@ -368,8 +385,9 @@ device and gmin = 1e-15. ``mirror_gd`` itself held every row there. None of the 
      - ``mirror_qfg``: two 0.42/20 um pfets in series, ``qfg_corner_hz`` from the ``ac`` bench at every corner
        and our own row ``qfg_corner`` at 100 Hz or less (68.2 Hz at ff_hot in ``signoff run
        signoff/mirror_qfg.toml`` on 2026-12-25), and the hand figure at ff_hot in
-       ``tests/test_mirror_qfg_hand.py`` (70.4 Hz against 70.6 Hz on the schematic).
-       ``mirror_bdqfg`` is not built yet.
+       ``tests/test_mirror_qfg_hand.py`` (70.4 Hz against 70.6 Hz on the schematic). ``mirror_bdqfg``: the
+       same tie on ``vb``, its own ``qfg_corner`` row (74.1 Hz at ff_hot in ``signoff run signoff/mirror_bdqfg.toml`` on 2026-12-26), and the hand
+       figure at ff_hot in ``tests/test_mirror_bdqfg_hand.py`` (76.68 Hz against 76.59 Hz on the schematic).
 
 Review of the study work items
 ------------------------------
@@ -396,7 +414,8 @@ been built since.
        5 mV), and a window that ends unsettled prints no figure, so the row fails.
      - ``mirror_qfg``: ``startup_us`` is read against the deck's own operating point and prints nothing for an
        unsettled window (``tests/test_bench_measures.py`` runs both cases on a stand-in, and
-       ``tests/test_mirror_qfg_hand.py`` runs the cell without its reset). ``mirror_bdqfg`` is not built yet.
+       ``tests/test_mirror_qfg_hand.py`` runs the cell without its reset). ``mirror_bdqfg``: the same bench
+       and reading, and ``tests/test_mirror_bdqfg_hand.py`` runs it without its reset at ss_cold.
    * - SI-2
      - The two-point DC Rin of a quasi-floating mirror is that of its DC tie: 9.82 kOhm for QFG against
        15.70 kOhm from .ac at 1 kHz at tt, and 36.4 kOhm for BD-QFG against 11.14 kOhm. At ff_hot the BD-QFG
@@ -410,8 +429,10 @@ been built since.
        0.49) checks ``k``, ``lf_gain``, ``rin_kohm`` and ``bw_mhz`` against its own gain by hand. For
        ``mirror_qfg`` the ``ac`` bench finds its corner and reads the figures at 1 kHz or ten times the corner
        (stand-ins at 10 and 500 Hz in the same test), and after extraction gives Rin of 15.57 kOhm at 1 kHz
-       against a DC value of 9.84 kOhm at tt. The study table, which will read Rin from ``rin_kohm``, is not
-       built yet.
+       against a DC value of 9.84 kOhm at tt. ``mirror_bdqfg``'s ``ac`` bench finds its rising corner and
+       gives Rin of 11.15 kOhm at 1 kHz against a DC value of 36.53 kOhm at tt, and ``lf_gain`` of 0.962 at
+       ff_hot, after extraction in ``signoff run signoff/mirror_bdqfg.toml`` on 2026-12-26. The study table, which will read Rin from ``rin_kohm``, is
+       not built yet.
    * - SI-3
      - An ``@m`` probe of M1's cgg in the signed-off ``dc`` deck stops ngspice with "no such device or model
        name", because extraction renumbers every device, and a run with an ngspice error is void.
@@ -421,8 +442,9 @@ been built since.
      - ``mirror_fg``'s decks read nets only (``k`` is \|v(fg) / v(in)\| on its ``fg`` port), and its
        hand check of k reads cgg from its own schematic deck (``tests/test_mirror_fg_hand.py``). ``mirror_qfg``
        labels ``qfg`` and ``tie`` in its top cell, and its decks read ``v(xdut.qfg)`` and tie their
-       resistors to those nets after extraction. Not built yet: ``mirror_bdqfg``, ``mirror_bd`` and
-       ``mirror_bdqfg`` (``ibs_na`` from ``--schematic`` runs), and the hand analysis.
+       resistors to those nets after extraction, and so do ``mirror_bdqfg``'s. The source to well current of
+       ``mirror_bd`` and ``mirror_bdqfg`` comes from their schematic netlists (``python -m
+       satprim.analysis.bulk``). The hand analysis is not built yet.
    * - SI-4
      - Comparing the replica's ``vb`` with a servo on ``in`` cannot catch a servo on ``in``: both give
        vb = 0.45308 V at tt, 3 uV apart.
@@ -431,8 +453,8 @@ been built since.
        within 5 % of gmb2 / (gmb1 + gds1) from a schematic operating point.
      - ``mirror_bd``: our own row ``vb_coupling`` (at most 1000 ppm, 0.039 ppm at worst in ``signoff run signoff/mirror_bd.toml`` on 2026-12-25), and
        ``tests/test_mirror_bd_hand.py``, which holds ``lf_gain`` at tt within 5 % of gmb2 / (gmb1 + gds1)
-       (0.9693 both) and runs a copy of the deck with its servo on ``in``, which breaks both (4.9e8 ppm, gain
-       1.0197). ``mirror_bdqfg`` is not built yet.
+       (0.9693 both) and runs a copy of the deck with its servo on ``in``, which breaks both (4.2e10 ppm, gain
+       1.0197). ``mirror_bdqfg``: its own ``vb_coupling`` row (0.026 ppm at worst in ``signoff run signoff/mirror_bdqfg.toml`` on 2026-12-26).
    * - SI-5
      - A reset nfet in the substrate leaks 13 pA from ``qfg`` at 125 C against a cut-off conductance of
        0.11 nS at ss_hot. V(qfg) fell to 28 mV with V(in) at 0.976 V and Iout at 108 uA at ss_hot, and
@@ -442,8 +464,9 @@ been built since.
        n-well) with its body on the target.
      - ``mirror_qfg``: the reset nfet in an isolated p-well over a deep n-well, matched by LVS in ``signoff run signoff/mirror_qfg.toml`` on 2026-12-25,
        ``qfg_offset_mv`` in the ``dc`` bench at every corner (3.2 uV at worst), and the planted copy with the
-       switch's body on the substrate, which the DR-1 test fails (-16.3 mV at ss_hot). ``mirror_bdqfg`` is not
-       built yet.
+       switch's body on the substrate, which the DR-1 test fails (-16.3 mV at ss_hot). ``mirror_bdqfg``: its
+       reset in a p-well on ``vb`` over a deep n-well, matched by LVS in ``signoff run signoff/mirror_bdqfg.toml`` on 2026-12-26, and the planted copy
+       with its body on the substrate (-34.6 mV at ss_hot in ``tests/test_mirror_bdqfg_hand.py``).
    * - SI-6
      - The tie conducts 1e-15 S or less at the cold corners, below what ngspice resolves, so the same QFG
        netlist at ss_cold gave V(qfg) - V(in) of -26, +64 and +877 mV for gmin of 1e-15, 1e-17 and 1e-19,
@@ -462,4 +485,7 @@ been built since.
        state (``doc/mirror_qfg.md``). ``tests/test_mirror_qfg_hand.py`` holds V(qfg) - V(in) and V(in)
        within 1 mV between gmin of 1e-12 and 1e-15 at every corner, and our own row ``qfg_offset`` holds the
        extracted offset within 1 mV (3.2 uV at worst in ``signoff run signoff/mirror_qfg.toml`` on
-       2026-12-25). ``mirror_bdqfg`` is not built yet.
+       2026-12-25). ``mirror_bdqfg``'s benches tie ``qfg`` to ``vb`` through 1 GOhm and ``tie`` through
+       10 GOhm, because with 100 GOhm two of forty mismatch samples at tt solved 18 mV off after extraction;
+       ``tests/test_mirror_bdqfg_hand.py`` holds the gmin comparison, and ``qfg_offset`` holds -39 uV at worst
+       in ``signoff run signoff/mirror_bdqfg.toml`` on 2026-12-26.

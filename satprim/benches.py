@@ -71,6 +71,10 @@ TIE = 1e9
 # tt_cold with 10 GOhm on qfg. 100 GOhm stands for its junction leakage and moves the corner at ff_hot, where the pfet beside it
 # conducts 4.3 nS, by 0.2 %.
 MIDDLE = 100e9
+# mirror_bdqfg needs 10 GOhm there. With 100 GOhm, two of the forty mismatch samples at tt on its extracted
+# netlist solved with the node 127 mV below vb and qfg 18 mV below it, a state that Newton accepted but that no
+# current balances. At ff_hot the 0.1 nS moves the quasi-floating corner by about 1 %.
+MIDDLE_BDQFG = 10e9
 
 # Replica bias of the bulk-driven mirrors: one unit of M1 at its unit current, whose Vsd the servo holds at
 # FORWARD_BIAS, which is also its source to well forward bias. At 0.25 V M1 sat at the edge of saturation.
@@ -105,6 +109,7 @@ class Cell:
     quasi_floating: bool = False
     bulk_driven: bool = False  # vb comes from the bench's replica leg
     target: str = "in"         # DC target of a quasi-floating gate, which the bench's tie resistors reach
+    middle: float = MIDDLE     # from the node between the tie pfets to the target
 
     @property
     def benches(self):
@@ -117,7 +122,7 @@ CELLS = {
     "mirror_qfg": Cell("mirror_qfg", "xdut.qfg", (("rst",) + FG_PIN,), quasi_floating=True),
     "mirror_bd": Cell("mirror_bd", "vb", (("vb",) + FG_PIN,), bulk_driven=True),
     "mirror_bdqfg": Cell("mirror_bdqfg", "xdut.qfg", (("vb",) + FG_PIN, ("rst",) + RST_PIN),
-                         quasi_floating=True, bulk_driven=True, target="vb"),
+                         quasi_floating=True, bulk_driven=True, target="vb", middle=MIDDLE_BDQFG),
 }
 
 
@@ -178,7 +183,7 @@ def network(cell, tables, bench):
         reset = ("Vrst rst 0 dc 0 pwl(0 0 1u {vdd} 10u {vdd} 10.1u 0)\n" if bench == "startup" else "Vrst rst 0 0\n")
         lines += (f"* charge that the reset leaves on qfg, and the leakage that holds the node between the tie pfets\n"
                   f"Rqfg_tie xdut.qfg {cell.target} {TIE:g}\n"
-                  f"Rtie_mid xdut.tie {cell.target} {MIDDLE:g}\n"
+                  f"Rtie_mid xdut.tie {cell.target} {cell.middle:g}\n"
                   f"* reset, asserted only in the first 10 us of the start-up\n"
                   f"{reset}")
     if cell.bulk_driven:

@@ -8,27 +8,28 @@ import pytest
 from satprim.analysis import bulk, ngspice, trapped_charge as charge
 
 CORNERS = {corner["name"]: corner for corner in charge.corners()}
-BODY = re.compile(r"^(XM[12][a-d] \S+ vb vdd) in ", re.M)
+BODY = re.compile(r"^(XM[12][a-d] \S+ (?:vb|qfg) vdd) in ", re.M)
 
 
-def metered_netlist(tmp_path):
+def metered_netlist(cell, tmp_path):
     """The schematic with the units' bodies on their own node, fed from in through a 0 V meter."""
-    text, count = BODY.subn(r"\1 wells ", bulk.NETLIST.read_text())
+    text, count = BODY.subn(r"\1 wells ", cell.netlist.read_text())
     assert count == 8
     text = text.replace(".ends", "Vwells in wells 0\n.ends", 1)
-    path = tmp_path / "mirror_bd.spice"
+    path = tmp_path / cell.netlist.name
     path.write_text(text)
     return path
 
 
-@pytest.mark.parametrize("name", ["tt", "ff_hot"])
-def test_source_well_current_against_the_body_terminals(name, tmp_path):
-    netlist = metered_netlist(tmp_path)
-    point = bulk.operating_point(CORNERS[name], netlist)
+@pytest.mark.parametrize("cell_name, name", [("mirror_bd", "tt"), ("mirror_bd", "ff_hot"), ("mirror_bdqfg", "ff_hot")])
+def test_source_well_current_against_the_body_terminals(cell_name, name, tmp_path):
+    cell = bulk.CELLS[cell_name]
+    netlist = metered_netlist(cell, tmp_path)
+    point = bulk.operating_point(CORNERS[name], netlist, cell.bench, cell.options)
     # The sources push current through their wells into in, against the meter's sense
     lines = ".control\nop\nlet wells_na = -1e9*i(v.xdut.vwells)\nprint wells_na\n.endc\n"
-    bench = ngspice.bench_body(bulk.DC_BENCH, netlist).split(".control")[0]
-    metered = ngspice.figures(ngspice.run(charge.compose(CORNERS[name], bench + lines, netlist, bulk.OPTIONS)),
+    bench = ngspice.bench_body(cell.bench, netlist).split(".control")[0]
+    metered = ngspice.figures(ngspice.run(charge.compose(CORNERS[name], bench + lines, netlist, cell.options)),
                               ["wells_na"])["wells_na"]
     junctions = 1e9 * sum(point[f"{unit}_ibs"] + point[f"{unit}_ibd"] for unit in bulk.UNITS)
     assert metered == pytest.approx(junctions, rel=0.02)
@@ -52,3 +53,11 @@ def test_estimate_scales_with_the_emitter_area():
 def test_a_missing_junction_figure_fails():
     with pytest.raises(KeyError):
         bulk.source_well_na({"m1a_ibs": 1e-12})
+
+
+def test_an_unknown_cell_or_extra_argument_fails(capsys):
+    with pytest.raises(ValueError, match="no bulk-driven cell nocell"):
+        bulk.table(cell="nocell")
+    assert bulk.main(["nocell"]) == 1
+    assert "no bulk-driven cell nocell" in capsys.readouterr().err
+    assert bulk.main(["mirror_bd", "mirror_bdqfg"]) == 2

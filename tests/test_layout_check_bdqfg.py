@@ -15,14 +15,14 @@ FAILING = {
     "mirror_bdqfg_vb_label_deleted": ["kind: a net is labelled qfg in the top cell, and the map does not name the "
                                       "quasi-floating gate, so the cell is checked as a pmos quasi-floating-gate mirror"],
     "mirror_bdqfg_cutoff_well_on_vdd": ["tie: 0 pfets lie outside the array", "pattern: the units stand in 6 rows of 6",
-                                        "reset: the nfet at (14.78, 89.23) um has its deep n-well tied to vb, vdd"],
-    "mirror_bdqfg_deep_well_deleted": ["reset: the nfet at (14.78, 89.23) um lies in no deep n-well, so its body is "
+                                        "reset: the nfet at (11.42, 89.23) um has its deep n-well tied to vb, vdd"],
+    "mirror_bdqfg_deep_well_deleted": ["reset: the nfet at (11.42, 89.23) um lies in no deep n-well, so its body is "
                                        "the substrate (vb, vss)"],
-    "mirror_bdqfg_reset_drain_on_vb": ["reset: the nfet at (14.78, 89.23) um has finger 1 of 4 between vb and vb, "
-                                       "not qfg and vb", "finger 2 of 4 between vb and vb"],
+    "mirror_bdqfg_reset_drain_on_vb": ["reset: the nfet at (11.42, 89.23) um has finger 1 of 8 between vb and vb, "
+                                       "not qfg and vb", "finger 2 of 8 between vb and vb"],
     "mirror_bdqfg_plate_deleted": ["map: lists a plate at (5.92, 0.775) um that the GDS does not hold"],
     "mirror_bdqfg_map_cutoff_gate_on_in": ["map: lists the device at (23.59, 89.23) um with g on in, and the GDS has vb"],
-    "mirror_bdqfg_map_reset_body_on_in": ["map: lists the device at (14.78, 89.23) um with b on in, and the GDS has vb"],
+    "mirror_bdqfg_map_reset_body_on_in": ["map: lists the device at (11.42, 89.23) um with b on in, and the GDS has vb"],
 }
 
 DAMAGED_MAPS = {

@@ -136,7 +136,7 @@ def test_map_puts_the_tie_and_the_reset_on_vb(data, flat):
     devices = data["devices"]
     assert [(device["device"], device["w"], device["l"], device["nf"]) for device in devices] == [
         ("sky130_fd_pr__pfet_01v8_lvt", 0.42, 20.0, 1), ("sky130_fd_pr__pfet_01v8_lvt", 0.42, 20.0, 1),
-        ("sky130_fd_pr__nfet_01v8", 4.0, 0.15, 4)]
+        ("sky130_fd_pr__nfet_01v8_lvt", 8.0, 0.35, 8)]
     assert [device["nets"] for device in devices] == [
         {"d": "tie", "g": "vb", "s": "vb", "b": "vb"}, {"d": "qfg", "g": "vb", "s": "tie", "b": "vb"},
         {"d": "qfg", "g": "rst", "s": "vb", "b": "vb"}]
@@ -163,8 +163,8 @@ def test_schematic_ports_units_tie_and_reset():
     assert sorted(words[1] for words in units) == ["in"] * 4 + ["out"] * 4
     assert devices["XMT1"][1:6] == ["tie", "vb", "vb", "vb", "sky130_fd_pr__pfet_01v8_lvt"]
     assert devices["XMT2"][1:6] == ["qfg", "vb", "tie", "vb", "sky130_fd_pr__pfet_01v8_lvt"]
-    assert devices["XMR"][1:6] == ["qfg", "rst", "vb", "vb", "sky130_fd_pr__nfet_01v8"]
-    assert {"W=4", "L=0.15", "nf=4"} <= set(devices["XMR"])
+    assert devices["XMR"][1:6] == ["qfg", "rst", "vb", "vb", "sky130_fd_pr__nfet_01v8_lvt"]
+    assert {"W=8", "L=0.35", "nf=8"} <= set(devices["XMR"])
     for name in ("XMT1", "XMT2", "XMR", "XM1a", "XM2d"):
         assert all(any(word.startswith(f"{key}=") for word in devices[name]) for key in ("ad", "as", "pd", "ps"))
     assert [words[1:3] for name, words in devices.items() if name.startswith("XC")] == [["qfg", "in"]] * 8

@@ -140,6 +140,24 @@ def test_nfet_layers():
     assert gates.count() == 8
 
 
+def test_nfet_lvt_layers():
+    # Drawn only as mirror_bdqfg's reset, eight fingers of 1 um at 0.35 um
+    device = nfet.nfet_01v8_lvt(geo.new_layout(), 8.0, 0.35, 8, 1, straps=False)
+    gates = region(device, "poly") & region(device, "diff")
+    assert device.kind.model == "sky130_fd_pr__nfet_01v8_lvt"
+    assert (region(device, "diff") - region(device, "nsdm")).is_empty()
+    assert (gates - region(device, "lvtn")).is_empty()
+    assert region(device, "nwell").is_empty()
+    assert gates.count() == 8
+
+
+def test_nfet_lvt_refuses_a_short_gate_and_another_kit():
+    refused(lambda **args: nfet.nfet_01v8_lvt(geo.new_layout(), **args), {"w": 1.0, "l": 0.145}, ["l"],
+            "below 0.15 um")
+    refused(lambda **args: nfet.nfet_01v8_lvt(geo.new_layout(), **args), {"w": 1.0, "l": 0.35, "kit": "nokit"},
+            ["kit"], "'sky130'")
+
+
 def test_pfet_layers():
     device = pfet.pfet_01v8_lvt(geo.new_layout(), 60.0, 0.35, 8, 4)
     gates = region(device, "poly") & region(device, "diff")

@@ -31,11 +31,10 @@ Vbias_meter vdd replica_source 0
 XMreplica replica vb replica_source replica sky130_fd_pr__pfet_01v8_lvt L=5 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=1
 Ireplica replica 0 2.5e-06
 Vtarget vdd target 0.3
-* integrator of the replica's error, clamped at +-1 V, and vb between 0 V and the supply
-Bintegrator 0 servo I = 0.01*(v(replica) - v(target)) - 0.01*(v(servo) - max(-1, min(1, v(servo))))
-Cservo servo 0 1e-09
-Rservo servo 0 1e+07
-Bservo vb 0 V = 0.5*v(vdd)*(1 + tanh(v(servo)))
+* integrator of the replica's error on vb, held between 0 V and the supply
+Bservo 0 vb I = 0.005*(v(replica) - v(target)) - 0.1*(v(vb) - max(0, min(v(vdd), v(vb))))
+Cservo vb 0 1e-09
+Rservo vb 0 1e+07
 .control
 set num_threads=1
 

@@ -316,7 +316,7 @@ C {devices/lab_pin.sym} 1060 200 0 1 {name=l83 sig_type=std_logic lab=0}
 C {devices/code_shown.sym} 600 -40 0 0 {name=control only_toplevel=false value=".param vdd=1.0
 * charge that the reset leaves on qfg, and the leakage that holds the node between the tie pfets
 Rqfg_tie xdut.qfg vb 1e+09
-Rtie_mid xdut.tie vb 1e+11
+Rtie_mid xdut.tie vb 1e+10
 * reset, asserted only in the first 10 us of the start-up
 Vrst rst 0 0
 * replica bias: one bulk-driven unit, gate on vb, body and drain together, at M1's unit current;
@@ -325,11 +325,10 @@ Vbias_meter vdd replica_source 0
 XMreplica replica vb replica_source replica sky130_fd_pr__pfet_01v8_lvt L=5 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=1
 Ireplica replica 0 2.5e-06
 Vtarget vdd target 0.3
-* integrator of the replica's error, clamped at +-1 V, and vb between 0 V and the supply
-Bintegrator 0 servo I = 0.01*(v(replica) - v(target)) - 0.01*(v(servo) - max(-1, min(1, v(servo))))
-Cservo servo 0 1e-09
-Rservo servo 0 1e+07
-Bservo vb 0 V = 0.5*v(vdd)*(1 + tanh(v(servo)))
+* integrator of the replica's error on vb, held between 0 V and the supply
+Bservo 0 vb I = 0.005*(v(replica) - v(target)) - 0.1*(v(vb) - max(0, min(v(vdd), v(vb))))
+Cservo vb 0 1e-09
+Rservo vb 0 1e+07
 .control
 set num_threads=1
 

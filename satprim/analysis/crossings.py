@@ -51,6 +51,11 @@ CELLS = [
          {"dc": ("copy_error", "supply_current"), "sink": ("sink_copy_error",)},
          "the bulk-driven pMOS 1:1 mirror, whose gates sit at `vb` from the bench's replica leg and whose input "
          "drives the wells of its units"),
+    Cell("mirror_bdqfg", Path("signoff/mirror_bdqfg.toml"), Path("build/extracted/mirror_bdqfg.spice"),
+         {"dc": ("copy_error", "supply_current", "qfg_offset"), "sink": ("sink_copy_error",),
+          "startup": ("startup",)},
+         "the bulk-driven quasi-floating-gate pMOS 1:1 mirror, whose input drives the units' wells and couples "
+         "into `qfg` through the plates, with `qfg` tied to the replica's `vb` at DC and reset to it at start-up"),
 ]
 
 

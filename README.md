@@ -29,7 +29,7 @@ n-well island of its own. Its layout is described under "Bulk-driven mirror" bel
 The fifth is `mirror_bdqfg`, the bulk-driven quasi-floating-gate mirror (section III E). It joins the two
 before it: `mirror_bd`'s island array under `mirror_qfg`'s plates, with `qfg` tied and reset to the bias `vb`
 in the same strip above the array. Its layout is described under "Bulk-driven quasi-floating-gate mirror"
-below. Its testbenches are not in this tree yet.
+below, and its design note is `doc/mirror_bdqfg.md`.
 
 ## Set-up and use
 
@@ -45,8 +45,8 @@ CI runs `bash .ci/run`, which checks that the tools are there, prints the open i
 and calls `make check`.
 
 `make crossings` is run by hand and never by CI. It extracts every cell in the table of
-`satprim/analysis/crossings.py` (`mirror_gd` and `mirror_fg`) with `signoff extract`, runs each cell's `dc`
-and `sink` benches once at each corner crossing (slow and cold against low wiring R and C, fast and hot
+`satprim/analysis/crossings.py` (the five mirrors) with `signoff extract`, runs each cell's `dc`
+and `sink` benches (and `startup` for the quasi-floating mirrors) once at each corner crossing (slow and cold against low wiring R and C, fast and hot
 against high, with the supply 10 % low, and slow and cold again at 1.0 V) and writes `doc/crossings.md`.
 The wiring factors of a cell come from the layers that its GDS draws on. `make crossings CELLS=mirror_gd`
 runs one cell. A cell whose layout, extraction or bench deck is missing stops the run. It exits non-zero while any figure misses its row, as
@@ -717,17 +717,24 @@ and `quasi_floating` flag. Its devices have `vb` where `mirror_qfg`'s have `in`.
 |---|---|---|---|---|---|---|---|
 | lower cut-off | pfet_01v8_lvt | 0.42 x 20 | 1 | `tie` | `vb` | `vb` | `vb` |
 | upper cut-off | pfet_01v8_lvt | 0.42 x 20 | 1 | `qfg` | `vb` | `tie` | `vb` |
-| reset | nfet_01v8 | 4 x 0.15 | 4 | `qfg` | `rst` | `vb` | `vb` |
+| reset | nfet_01v8_lvt | 8 x 0.35 | 8 | `qfg` | `rst` | `vb` | `vb` |
 
 `xschem/mirror_bdqfg.sch` draws the eight units as `xschem/mirror_bd.sch` does but with the gates on `qfg`, the
 eight plates from `qfg` (c0) to `in` (c1), and `MT1`, `MT2` and `MR` as in `xschem/mirror_qfg.sch` on `vb`, each
 device with the junction areas and perimeters of the kit's expressions in nf. The symbol is `mirror_gd`'s with
 `vb` at (-80, 20) and `rst` at (-80, 40).
 
-`signoff run signoff/mirror_bdqfg.toml --only drc,lvs,pex` on 2026-12-25 passed DRC in both decks (4.5 s), LVS
-with 19 devices and 6 ports in the configuration's order (1.4 s) and Magic's RC extraction with 1258 resistors
-(5.2 s), in 6 s of wall time. The benches and the specification's rows were not run. The capacitances between
-nets come from the extracted netlist of that run, with the nodes joined through its resistors.
+The reset is not `mirror_qfg`'s 4 um nfet_01v8 of 0.15 um. Its source is `vb`, so its gate drive is the
+replica's Vsg, down to 0.32 V at ff_hot, and `place_strip` draws it from `mirror_bdqfg.RESET` as an
+nfet_01v8_lvt (`satprim.devices.nfet.nfet_01v8_lvt`, lvtn over the gates) of eight 1 um fingers at 0.35 um
+(`doc/mirror_bdqfg.md` gives the start-up runs behind that choice). The eight fingers fit the strip, so the
+outline is unchanged.
+
+`signoff run signoff/mirror_bdqfg.toml` on 2026-12-26 ended SIGNOFF PASS in 57 s: DRC, LVS with the reset
+extracted as one nfet_01v8_lvt, Magic's RC extraction and every row of the specification over the seven
+corners and 40 mismatch samples (`doc/mirror_bdqfg.md` gives the figures). The capacitances in the table below
+come from the extracted netlist of the run of 2026-12-25, with the four-finger reset, with the nodes joined
+through its resistors; they were not measured again after the reset changed.
 
 | figure | value |
 |---|---|
@@ -1073,7 +1080,7 @@ box on another layer or in another cell, and a label or an instance moved by one
 
 ## Testbenches
 
-Every mirror runs the same three testbenches, and `mirror_qfg` a fourth, typed out per cell by `python -m satprim.benches` (or
+Every mirror runs the same three testbenches, and `mirror_qfg` and `mirror_bdqfg` a fourth, typed out per cell by `python -m satprim.benches` (or
 `make benches`) from the templates in `xschem/templates/`. The copies `xschem/tb_CELL_BENCH.sch` are
 committed, and `tests/test_benches.py` fails when one differs from what the generator writes, so edit the
 templates and run the generator. Each deck feeds the cell from `{vdd}`, runs one thread and prints
@@ -1084,20 +1091,23 @@ templates and run the generator. Each deck feeds the cell from `{vdd}`, runs one
 | `dc` | Vout swept from 0.2 to 0.6 V at Iin = 10 uA, an operating point at Vout = 0.4 V, Iin at 9.9 and 10.1 uA | `copy_error_pct`, `ratio_pct`, `idd_ua`, `vin_mv`, `rin_dc_kohm` |
 | `ac` | .ac from 10 Hz to 1 GHz with an AC current on `in`, .ac at 10 Hz with an AC voltage on `out` at 0.2, 0.4 and 0.6 V, DC slopes at the same levels, a 1 % input step | `rin_kohm`, `lf_gain` and `k` at the reference frequency (1 kHz), `bw_mhz` against `lf_gain`, `rout_mohm`, `rout_dc_mohm`, `rout_agreement_pct`, `bw_step_mhz`, `bw_agreement_pct` |
 | `sink` | the `dc` sweep with Iin drawn by a low-voltage cascode nfet_01v8 mirror fed with 10 uA | `copy_error_pct`, `vin_min_mv`, `vin_mv` |
-| `startup` (`mirror_qfg`) | an operating point, then the supply, the sink's 10 uA and Vout ramped from zero in 1 us with `rst` asserted for the first 10 us, over 200 us | `startup_us`, the time after which Iout stays within 1 % and V(in) within 5 mV of the operating point; no figure when the window ends unsettled |
+| `startup` (`mirror_qfg`, `mirror_bdqfg`) | an operating point, then the supply, the sink's 10 uA and Vout ramped from zero in 1 us with `rst` asserted for the first 10 us, over 200 us | `startup_us`, the time after which Iout stays within 1 % and V(in) within 5 mV of the operating point; no figure when the window ends unsettled |
 
 `k` is \|v(gate) / v(in)\|, where the gate net is `in` for `mirror_gd` (so k = 1), `fg` for `mirror_fg` and
-`xdut.qfg` for `mirror_qfg`. The decks read nets only, because extraction renumbers every device, and
-`mirror_qfg` labels `qfg` in its top cell so that the name survives extraction.
+`xdut.qfg` for `mirror_qfg` and `mirror_bdqfg`. The decks read nets only, because extraction renumbers every
+device, and both quasi-floating mirrors label `qfg` in their top cells so that the name survives extraction.
 
-`mirror_bd`'s copies build its gate bias `vb` from a replica leg of kit devices on the same `vdd`: one unit
-of M1 (pfet_01v8_lvt, W = 20 um, L = 5 um) with its gate on `vb` and its body on its drain, fed with M1's unit
-current of 2.5 uA. A servo (a B-source bounded to 0 V and the supply by a tanh, behind a 1 ms RC filter)
-holds the replica's Vsd, which is also its source to well forward bias, at 0.30 V. The servo never senses the
+The copies of `mirror_bd` and `mirror_bdqfg` build the gate bias `vb` from a replica leg of kit devices on the
+same `vdd`: one unit of M1 (pfet_01v8_lvt, W = 20 um, L = 5 um) with its gate on `vb` and its body on its
+drain, fed with M1's unit current of 2.5 uA. A servo holds the replica's Vsd, which is also its source to well
+forward bias, at 0.30 V. It is a B-source that integrates the replica's error onto 1 nF on `vb` (loop unity
+gain near 600 kHz), with 10 MOhm to ground and a 0.1 S clamp to 0 V and the supply. In `startup` the replica's
+current ramps with the supply. The servo never senses the
 mirror, so `vb` is fixed in every analysis, and the `ac` bench prints `vb_coupling_ppm`, \|v(vb) / v(in)\|
 at 10 Hz in parts per million. The `dc` bench prints `forward_bias_mv` (Vdd - V(in)), `idd_bias_ua` (the
 replica's current, which `idd_ua` includes) and `vb_mv`. The source to well current and the vertical pnp are
-device internals, so `python -m satprim.analysis.bulk` gives them from the schematic netlist.
+device internals, so `python -m satprim.analysis.bulk [mirror_bd | mirror_bdqfg]` gives them from the
+schematic netlist.
 
 For `mirror_qfg` the .ac sweep starts at 1 mHz, and the `ac` bench first finds the quasi-floating corner
 `qfg_corner_hz`: the coupling is 1 at DC, where the tie holds `qfg` at `in`, and falls to k above the corner,
@@ -1110,6 +1120,12 @@ resolve those nodes without them. It also holds `rst` at 0 V outside `startup`. 
 `qfg`, which resolved the schematic netlist, but the extracted netlist needed 1 GOhm before every corner and
 every mismatch sample solved without ngspice's transient fallback (`doc/mirror_qfg.md` gives the steps). The
 corner at the cold corners is then 19 Hz.
+
+`mirror_bdqfg`'s copies do the same with `vb` as the target: 1 GOhm from `xdut.qfg` to `vb` and 10 GOhm from
+`xdut.tie` to `vb` (100 GOhm let two of forty mismatch samples solve to a false state after extraction), and
+`qfg_offset_mv` is V(qfg) - V(vb). The coupling is then nil at DC and rises to k above the corner, so the `ac`
+bench reads `qfg_corner_hz` where it reaches k / sqrt(2) of its value at 100 kHz. The reset in `startup` pulls
+`qfg` to `vb` while the servo brings `vb` up.
 
 `mirror_fg`'s copies add the charge network of `fg`, which the cell does not hold: 16.1 GOhm from `fg` to
 `in` and 26.5 GOhm from `fg` to `vdd` (100 pS in all, divided as the 5.29 pF of plates and the 3.21 pF of
@@ -1130,7 +1146,7 @@ currents are tens of pA.
 | `xschem/` | schematics, symbols and testbenches |
 | `signoff/` | one configuration per design, the locked limits and `pending` |
 | `tests/` | pytest; `tests/cases/` holds inputs that we generate, `tests/fixtures/` excerpts of kit files |
-| `doc/` | design notes (`mirror_gd.md`, `mirror_fg.md`, `mirror_qfg.md`, `mirror_bd.md`, `matching.md`, `headroom.md`, `crossings.md`, `mismatch_gap.md`), the review table and CI times |
+| `doc/` | design notes (`mirror_gd.md`, `mirror_fg.md`, `mirror_qfg.md`, `mirror_bd.md`, `mirror_bdqfg.md`, `matching.md`, `headroom.md`, `crossings.md`, `mismatch_gap.md`), the review table and CI times |
 | `study/` | scripts of studies run by hand (`study/mismatch/`, see `doc/mismatch_gap.md`, and `study/pair_offset/`, see `doc/matching.md`) |
 
 `make` writes one GDS per cell into `build/gds/cells/` (cleared first), each holding that cell's own shapes

@@ -18,6 +18,7 @@ These are the cells that `make crossings` runs. A cell can be run on its own (`m
 | mirror_fg | `signoff/mirror_fg.toml` | `dc`, `sink` | yes |
 | mirror_qfg | `signoff/mirror_qfg.toml` | `dc`, `sink`, `startup` | yes |
 | mirror_bd | `signoff/mirror_bd.toml` | `dc`, `sink` | yes |
+| mirror_bdqfg | `signoff/mirror_bdqfg.toml` | `dc`, `sink`, `startup` | yes |
 
 Each deck is composed like a sign-off deck: the kit's section for the fet corner with its resistor and capacitor files swapped for those of the crossing, the scaled netlist and the bench's own lines. The bench sets `.param vdd` itself, so the crossing's `.param vdd` is placed after the bench, because ngspice takes the last value given to a parameter (`tests/test_crossings.py` runs such a deck and reads the supply back). The decks, their logs and the scaled netlists are in `build/crossings/CELL/`.
 
@@ -244,52 +245,129 @@ These figures of `mirror_qfg` miss their rows:
 
 | bench | figure | value | row | limit | verdict |
 |---|---|---:|---|---|---|
-| dc | copy_error_pct | 1.8595 | copy_error | at most 3 %, stretch | met |
-| dc | ratio_pct | 101.16 | | | |
-| dc | idd_ua | 22.616 | supply_current | at most 22 uA, stretch | **missed** |
-| dc | vin_mv | 598.92 | | | |
-| dc | forward_bias_mv | 301.08 | | | |
+| dc | copy_error_pct | 1.8674 | copy_error | at most 3 %, stretch | met |
+| dc | ratio_pct | 101.17 | | | |
+| dc | idd_ua | 22.617 | supply_current | at most 22 uA, stretch | **missed** |
+| dc | vin_mv | 599.64 | | | |
+| dc | forward_bias_mv | 300.36 | | | |
 | dc | idd_bias_ua | 2.5 | | | |
-| dc | vb_mv | 171.29 | | | |
-| dc | rin_dc_kohm | 29.42 | | | |
-| sink | copy_error_pct | 1.7423 | sink_copy_error | at most 3 % | met |
-| sink | vin_min_mv | 599.26 | | | |
-| sink | vin_mv | 599.27 | | | |
+| dc | vb_mv | 171.07 | | | |
+| dc | rin_dc_kohm | 29.423 | | | |
+| sink | copy_error_pct | 1.7509 | sink_copy_error | at most 3 % | met |
+| sink | vin_min_mv | 599.99 | | | |
+| sink | vin_mv | 599.99 | | | |
 
 ### mirror_bd at ff_hot_highrc_0v9
 
 | bench | figure | value | row | limit | verdict |
 |---|---|---:|---|---|---|
-| dc | copy_error_pct | 1.6468 | copy_error | at most 3 %, stretch | met |
-| dc | ratio_pct | 100.1 | | | |
-| dc | idd_ua | 22.51 | supply_current | at most 22 uA, stretch | **missed** |
-| dc | vin_mv | 593.08 | | | |
-| dc | forward_bias_mv | 306.92 | | | |
+| dc | copy_error_pct | 1.6608 | copy_error | at most 3 %, stretch | met |
+| dc | ratio_pct | 100.09 | | | |
+| dc | idd_ua | 22.509 | supply_current | at most 22 uA, stretch | **missed** |
+| dc | vin_mv | 592.81 | | | |
+| dc | forward_bias_mv | 307.19 | | | |
 | dc | idd_bias_ua | 2.5 | | | |
-| dc | vb_mv | 581.92 | | | |
-| dc | rin_dc_kohm | 39.248 | | | |
-| sink | copy_error_pct | 1.6615 | sink_copy_error | at most 3 % | met |
-| sink | vin_min_mv | 593.15 | | | |
-| sink | vin_mv | 593.15 | | | |
+| dc | vb_mv | 582.01 | | | |
+| dc | rin_dc_kohm | 39.23 | | | |
+| sink | copy_error_pct | 1.6758 | sink_copy_error | at most 3 % | met |
+| sink | vin_min_mv | 592.88 | | | |
+| sink | vin_mv | 592.88 | | | |
 
 ### mirror_bd at ss_cold_lowrc_1v0
 
 | bench | figure | value | row | limit | verdict |
 |---|---|---:|---|---|---|
-| dc | copy_error_pct | 2.1794 | copy_error | at most 3 %, stretch | met |
+| dc | copy_error_pct | 2.1849 | copy_error | at most 3 %, stretch | met |
 | dc | ratio_pct | 101.53 | | | |
 | dc | idd_ua | 22.653 | supply_current | at most 22 uA, stretch | **missed** |
-| dc | vin_mv | 699.14 | | | |
-| dc | forward_bias_mv | 300.86 | | | |
+| dc | vin_mv | 699.64 | | | |
+| dc | forward_bias_mv | 300.36 | | | |
 | dc | idd_bias_ua | 2.5 | | | |
-| dc | vb_mv | 271.22 | | | |
-| dc | rin_dc_kohm | 29.421 | | | |
-| sink | copy_error_pct | 2.1608 | sink_copy_error | at most 3 % | met |
-| sink | vin_min_mv | 699.2 | | | |
-| sink | vin_mv | 699.2 | | | |
+| dc | vb_mv | 271.07 | | | |
+| dc | rin_dc_kohm | 29.423 | | | |
+| sink | copy_error_pct | 2.1668 | sink_copy_error | at most 3 % | met |
+| sink | vin_min_mv | 699.7 | | | |
+| sink | vin_mv | 699.7 | | | |
 
 These figures of `mirror_bd` miss their rows:
 
-- idd_ua of bench dc at ss_cold_lowrc_0v9 is 22.616 uA, against at most 22 uA, stretch (supply_current)
-- idd_ua of bench dc at ff_hot_highrc_0v9 is 22.51 uA, against at most 22 uA, stretch (supply_current)
+- idd_ua of bench dc at ss_cold_lowrc_0v9 is 22.617 uA, against at most 22 uA, stretch (supply_current)
+- idd_ua of bench dc at ff_hot_highrc_0v9 is 22.509 uA, against at most 22 uA, stretch (supply_current)
 - idd_ua of bench dc at ss_cold_lowrc_1v0 is 22.653 uA, against at most 22 uA, stretch (supply_current)
+
+## mirror_bdqfg
+
+`mirror_bdqfg` is the bulk-driven quasi-floating-gate pMOS 1:1 mirror, whose input drives the units' wells and couples into `qfg` through the plates, with `qfg` tied to the replica's `vb` at DC and reset to it at start-up. Its GDS draws its wiring on `li1`, `met1`, `met2`, `met3` and `met4`, with the contacts `licon`, `mcon`, `via1`, `via2` and `via3`. The extraction (`build/extracted/mirror_bdqfg.spice`) holds 1111 wiring resistors and 90 wiring capacitors. The low side scales them by 0.147 (R) and 0.571 (C), and the high side by 3.333 and 3.064, set by these numbers:
+
+| factor | value | layer | read from | entry | corner value | nominal value |
+|---|---:|---|---|---|---:|---:|
+| R low | 0.147 | via2 | `sky130A.tech (lrlc), (), (hrhc)` | contact m3c | 500 | 3410 |
+| C low | 0.571 | met4 | `sky130A.tech (lrlc), (), (hrhc)` | defaultsidewall allm4 metal4 | 53.7 | 94 |
+| R high | 3.333 | via1 | `sky130A.tech (lrlc), (), (hrhc)` | contact m2c | 15000 | 4500 |
+| C high | 3.064 | met3 | `rules.openrcx.sky130A.{min,nom,max}.magic` | Metal 4 OVER 0, width 0.3, distance 0.3, coupling | 0.00060575 | 0.000197669 |
+
+### mirror_bdqfg at ss_cold_lowrc_0v9
+
+| bench | figure | value | row | limit | verdict |
+|---|---|---:|---|---|---|
+| dc | copy_error_pct | 1.8733 | copy_error | at most 3 %, stretch | met |
+| dc | ratio_pct | 101.17 | | | |
+| dc | idd_ua | 22.617 | supply_current | at most 22 uA, stretch | **missed** |
+| dc | vin_mv | 600.19 | | | |
+| dc | qfg_offset_mv | -0.16216 | qfg_offset | -1 to 1 mV | met |
+| dc | forward_bias_mv | 299.81 | | | |
+| dc | idd_bias_ua | 2.5 | | | |
+| dc | vb_mv | 171.07 | | | |
+| dc | rin_dc_kohm | 29.426 | | | |
+| sink | copy_error_pct | 1.7575 | sink_copy_error | at most 3 % | met |
+| sink | vin_min_mv | 600.54 | | | |
+| sink | vin_mv | 600.54 | | | |
+| startup | iout_op_ua | 10.106 | | | |
+| startup | vin_op_mv | 600.54 | | | |
+| startup | startup_us | 1.5501 | startup | at most 100 us | met |
+
+### mirror_bdqfg at ff_hot_highrc_0v9
+
+| bench | figure | value | row | limit | verdict |
+|---|---|---:|---|---|---|
+| dc | copy_error_pct | 1.6604 | copy_error | at most 3 %, stretch | met |
+| dc | ratio_pct | 100.09 | | | |
+| dc | idd_ua | 22.509 | supply_current | at most 22 uA, stretch | **missed** |
+| dc | vin_mv | 592.82 | | | |
+| dc | qfg_offset_mv | -0.0028038 | qfg_offset | -1 to 1 mV | met |
+| dc | forward_bias_mv | 307.18 | | | |
+| dc | idd_bias_ua | 2.5 | | | |
+| dc | vb_mv | 582.01 | | | |
+| dc | rin_dc_kohm | 39.23 | | | |
+| sink | copy_error_pct | 1.6753 | sink_copy_error | at most 3 % | met |
+| sink | vin_min_mv | 592.88 | | | |
+| sink | vin_mv | 592.89 | | | |
+| startup | iout_op_ua | 10.007 | | | |
+| startup | vin_op_mv | 592.89 | | | |
+| startup | startup_us | 4.6642 | startup | at most 100 us | met |
+
+### mirror_bdqfg at ss_cold_lowrc_1v0
+
+| bench | figure | value | row | limit | verdict |
+|---|---|---:|---|---|---|
+| dc | copy_error_pct | 2.1944 | copy_error | at most 3 %, stretch | met |
+| dc | ratio_pct | 101.54 | | | |
+| dc | idd_ua | 22.654 | supply_current | at most 22 uA, stretch | **missed** |
+| dc | vin_mv | 700.51 | | | |
+| dc | qfg_offset_mv | -0.25702 | qfg_offset | -1 to 1 mV | met |
+| dc | forward_bias_mv | 299.49 | | | |
+| dc | idd_bias_ua | 2.5 | | | |
+| dc | vb_mv | 271.07 | | | |
+| dc | rin_dc_kohm | 29.428 | | | |
+| sink | copy_error_pct | 2.1772 | sink_copy_error | at most 3 % | met |
+| sink | vin_min_mv | 700.57 | | | |
+| sink | vin_mv | 700.57 | | | |
+| startup | iout_op_ua | 10.153 | | | |
+| startup | vin_op_mv | 700.57 | | | |
+| startup | startup_us | 1.894 | startup | at most 100 us | met |
+
+These figures of `mirror_bdqfg` miss their rows:
+
+- idd_ua of bench dc at ss_cold_lowrc_0v9 is 22.617 uA, against at most 22 uA, stretch (supply_current)
+- idd_ua of bench dc at ff_hot_highrc_0v9 is 22.509 uA, against at most 22 uA, stretch (supply_current)
+- idd_ua of bench dc at ss_cold_lowrc_1v0 is 22.654 uA, against at most 22 uA, stretch (supply_current)

@@ -38,17 +38,21 @@ No fixed `vb` makes this mirror copy over the corners, because M1's source to we
 by its own Vsd (design review DR-2). The testbenches therefore build `vb` from a replica leg of kit devices on
 the same `vdd`: one unit of 20/5 um with its gate on `vb` and its body on its drain, fed with M1's unit current
 of 2.5 uA. A servo holds the replica's Vsd at 0.30 V. At 0.25 V M1 sat at the edge of saturation and the copy
-error reached 2.9 to 3.8 % (design review ST-2). The servo is a B-source bounded to 0 V and the supply by a
-tanh, behind a 1 ms RC filter. An unbounded servo found a false state at ss_cold with `vb` at -67 V, where
-mobility degradation lets the replica carry only 2.5 uA again, and without the filter the 400 ns step run at
-ss_cold stopped with a timestep too small.
+error reached 2.9 to 3.8 % (design review ST-2). The servo is a behavioural current source that integrates the
+replica's error onto 1 nF on `vb`, with 10 MOhm from `vb` to ground for a DC path, which leaves the replica
+within 14 uV of its target. Its loop crosses unity near 600 kHz. A conductance of 0.1 S holds `vb` between 0 V
+and the supply, because an unbounded servo found a false state at ss_cold with `vb` at -67 V, where mobility
+degradation lets the replica carry only 2.5 uA again. Two earlier servos were dropped. A tanh of the error
+behind a 1 ms RC filter moved `vb` too slowly for the 10 us reset of `mirror_bdqfg`, whose switch has its
+source on `vb`. A tanh of an integrator converged on the schematic, but on the extracted netlist the operating
+points at ss_cold and ff_cold came only from ngspice's transient fallback.
 
 The servo senses the replica and never the mirror (second review, case 5), so `vb` is fixed in the .ac, step
 and sweep runs. A servo on `in` gives the same `vb` at tt, so comparing `vb` cannot catch one (design review
 SI-4). Instead the `ac` bench prints \|v(vb) / v(in)\| at 10 Hz, which our own row `vb_coupling` holds under
 1000 ppm, and `tests/test_mirror_bd_hand.py` holds `lf_gain` at tt within 5 % of gmb2 / (gmb1 + gds1) from a
 schematic operating point (0.9693 by hand, 0.9693 simulated). A copy of the deck with its servo on `in` breaks
-both: the coupling reads 4.9e8 ppm and the gain 1.0197.
+both: the coupling reads 4.2e10 ppm and the gain 1.0197.
 
 The replica's 2.5 uA is inside `idd_ua` and printed apart as `idd_bias_ua`, so the supply current is 22.54 to
 22.66 uA, over the stretch row of 22 uA. That miss is listed in `signoff/pending` as well.
@@ -66,47 +70,47 @@ layout.
 
 | corner | forward bias, schematic (mV) | forward bias, extracted (mV) | source to well, M1 and M2 (nA) | vertical pnp, estimate (nA) |
 |---|---|---|---|---|
-| tt | 300.1 | 303.3 | 0.08478 | 0.00181 |
-| tt_cold | 300.3 | 303.5 | 2.331e-05 | 5.7e-08 |
-| tt_hot | 297.3 | 300.2 | 128.7 | 18.1 |
-| ss_cold | 300.5 | 303.7 | 2.346e-05 | 5.01e-08 |
-| ss_hot | 297.5 | 300.4 | 129.3 | 15.8 |
-| ff_cold | 300.2 | 303.4 | 2.317e-05 | 6.65e-08 |
-| ff_hot | 297.0 | 299.9 | 128 | 21.1 |
+| tt | 300.0 | 303.2 | 0.08453 | 0.0018 |
+| tt_cold | 300.0 | 303.2 | 2.303e-05 | 5.61e-08 |
+| tt_hot | 297.4 | 300.3 | 129.2 | 18.2 |
+| ss_cold | 300.0 | 303.2 | 2.303e-05 | 4.9e-08 |
+| ss_hot | 297.5 | 300.4 | 129.5 | 15.8 |
+| ff_cold | 300.0 | 303.3 | 2.303e-05 | 6.6e-08 |
+| ff_hot | 297.4 | 300.2 | 128.9 | 21.3 |
 
 The source to well current reaches `in` and so counts in the copy ratio and in `idd_ua` (design review
-DR-14). At 125 C it is 128 nA, 1.3 % of the input current, and the pnp estimate would take a further 16 to
+DR-14). At 125 C it is 129 nA, 1.3 % of the input current, and the pnp estimate would take a further 16 to
 21 nA from `in` into the substrate. `tests/test_bulk.py` compares the source to well current with the current
-through the wells' own terminal at tt and ff_hot, and checks that the pnp estimate doubles for 18 mV more
+through the wells' own terminal at tt and ff_hot (and `mirror_bdqfg`'s at ff_hot), and checks that the pnp estimate doubles for 18 mV more
 forward bias at 27 C, as an ideal junction's current does.
 
 ## Figures after extraction
 
-From `signoff run signoff/mirror_bd.toml` on 2026-12-25, on the Magic RC extraction of the layout, which ended
+From `signoff run signoff/mirror_bd.toml` on 2026-12-26, on the Magic RC extraction of the layout, which ended
 SIGNOFF PASS. Every row of the specification is a stretch row for this mirror. `sink_copy_error` and
 `vb_coupling` are our own binding rows. No mismatch row is asked of this mirror.
 
 | corner | copy error (%) | sink copy error (%) | forward bias (mV) | vb (mV) | Rin at 1 kHz (kOhm) | Rin DC (kOhm) | gain at 1 kHz | bandwidth (MHz) | step agreement (%) | Rout (MOhm) | Rout agreement (%) | Idd (uA) | replica (uA) | vb coupling (ppm) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 2.120 | 2.141 | 303.3 | 453.1 | 36.53 | 36.53 | 0.9698 | 2.40 | 0.17 | 1.789 | 0.136 | 22.66 | 2.500 | 0.026 |
-| tt_cold | 2.116 | 2.110 | 303.5 | 346.7 | 31.79 | 31.79 | 0.9806 | 2.76 | 0.70 | 1.882 | 0.100 | 22.65 | 2.500 | 0.031 |
-| tt_hot | 1.039 | 1.081 | 300.2 | 606.9 | 37.58 | 37.58 | 0.8427 | 2.36 | 0.44 | 1.535 | 0.189 | 22.56 | 2.500 | 0.026 |
-| ss_cold | 2.143 | 2.121 | 303.7 | 271.2 | 29.69 | 29.69 | 0.9838 | 2.92 | 0.61 | 1.890 | 0.089 | 22.65 | 2.500 | 0.039 |
-| ss_hot | 0.939 | 0.971 | 300.4 | 531.2 | 36.18 | 36.18 | 0.8536 | 2.43 | 0.47 | 1.615 | 0.174 | 22.54 | 2.500 | 0.026 |
-| ff_cold | 2.107 | 2.115 | 303.4 | 421.2 | 34.03 | 34.03 | 0.9766 | 2.61 | 0.74 | 1.858 | 0.112 | 22.65 | 2.500 | 0.026 |
-| ff_hot | 1.168 | 1.219 | 299.9 | 681.9 | 38.95 | 38.95 | 0.8302 | 2.31 | 0.39 | 1.447 | 0.205 | 22.57 | 2.500 | 0.027 |
+| tt | 2.122 | 2.143 | 303.2 | 453.0 | 36.53 | 36.53 | 0.9698 | 2.39 | 0.14 | 1.789 | 0.136 | 22.66 | 2.500 | 0.0026 |
+| tt_cold | 2.120 | 2.114 | 303.2 | 346.6 | 31.79 | 31.79 | 0.9805 | 2.75 | 0.51 | 1.882 | 0.100 | 22.65 | 2.500 | 0.0028 |
+| tt_hot | 1.029 | 1.071 | 300.3 | 607.0 | 37.57 | 37.56 | 0.8424 | 2.35 | 0.38 | 1.536 | 0.189 | 22.55 | 2.500 | 0.0025 |
+| ss_cold | 2.148 | 2.127 | 303.2 | 271.1 | 29.69 | 29.69 | 0.9837 | 2.91 | 0.60 | 1.889 | 0.089 | 22.65 | 2.500 | 0.0031 |
+| ss_hot | 0.937 | 0.968 | 300.4 | 531.3 | 36.18 | 36.18 | 0.8535 | 2.42 | 0.19 | 1.615 | 0.174 | 22.54 | 2.500 | 0.0026 |
+| ff_cold | 2.109 | 2.117 | 303.3 | 421.2 | 34.03 | 34.03 | 0.9766 | 2.60 | 0.77 | 1.858 | 0.113 | 22.65 | 2.500 | 0.0026 |
+| ff_hot | 1.149 | 1.201 | 300.2 | 682.0 | 38.94 | 38.93 | 0.8298 | 2.30 | 0.16 | 1.447 | 0.205 | 22.57 | 2.500 | 0.0023 |
 
 | row | limit | worst |
 |---|---|---|
-| copy_error (stretch) | at most 3 % | 2.14 % at ss_cold |
+| copy_error (stretch) | at most 3 % | 2.15 % at ss_cold |
 | rout (stretch) | at least 1 MOhm | 1.45 MOhm at ff_hot |
 | rout_agreement (stretch) | at most 5 % | 0.21 % at ff_hot |
-| bandwidth (stretch) | at least 2 MHz | 2.31 MHz at ff_hot |
-| bw_agreement (stretch) | at most 10 % | 0.74 % at ff_cold |
+| bandwidth (stretch) | at least 2 MHz | 2.30 MHz at ff_hot |
+| bw_agreement (stretch) | at most 10 % | 0.77 % at ff_cold |
 | supply_current (stretch) | at most 22 uA | 22.66 uA at tt, unmet |
 | area (stretch) | at most 4000 um2 | 4668.8 um2, unmet |
 | sink_copy_error (our own) | at most 3 % | 2.14 % at tt |
-| vb_coupling (our own) | at most 1000 ppm | 0.039 ppm at ss_cold |
+| vb_coupling (our own) | at most 1000 ppm | 0.0031 ppm at ss_cold |
 
 The low-frequency gain gmb2 / (gmb1 + gds1) is 0.83 to 0.98 over the corners, not 1, so the bandwidth is read
 against `lf_gain` (design review ST-4). Rin is the bulk-driven value, 36.5 kOhm at tt at 1 kHz and at DC alike,
@@ -116,7 +120,7 @@ against 9.8 kOhm for `mirror_gd`, because `in` moves M1's current through gmb an
 
 `make crossings` runs the `dc` and `sink` benches at the corner crossings (see `doc/crossings.md`). Unlike the
 gate-driven mirrors, `mirror_bd` keeps its sink working at 0.9 V, because its V(in) sits only the 0.30 V
-forward bias under the supply: at ss, -40 C, low R and C and 0.9 V, V(in) is 599 mV and the sink's copy error
-1.74 %, where `mirror_gd` leaves its sink 101 mV and misses with 9.94 %. The copy error stays within 1.65 to
+forward bias under the supply: at ss, -40 C, low R and C and 0.9 V, V(in) is 600 mV and the sink's copy error
+1.75 %, where `mirror_gd` leaves its sink 101 mV and misses with 9.94 %. The copy error stays within 1.66 to
 2.18 % at the three crossings, and the supply current, with the replica, is 22.51 to 22.65 uA, over the
 stretch row as at the corners.
