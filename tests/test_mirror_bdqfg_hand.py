@@ -3,25 +3,21 @@ quasi-floating corner at ff_hot by hand."""
 
 import math
 import re
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
 
 from satprim import benches
-from satprim.analysis import ngspice, quasi_floating, trapped_charge as charge
+from satprim.analysis import ngspice, quasi_floating
 
 ROOT = Path(__file__).resolve().parents[1]
-CELL = "mirror_bdqfg"
-NETLIST = ROOT / f"build/netlist/{CELL}.spice"
-BENCHES = {name: ROOT / f"build/bench/tb_{CELL}_{name}.spice" for name in ("dc", "ac", "startup")}
-OPTIONS = "reltol=1e-6 abstol=1e-16"
+BENCH = quasi_floating.Benches("mirror_bdqfg")
+NETLIST = BENCH.netlist
+CORNERS = BENCH.corners
 PFET, NFET = "sky130_fd_pr__pfet_01v8_lvt", "sky130_fd_pr__nfet_01v8_lvt"
 UNITS = ["m1a", "m1b", "m1c", "m1d", "m2a", "m2b", "m2c", "m2d"]
-CORNERS = {corner["name"]: corner for corner in charge.corners(ROOT / f"signoff/{CELL}.limits.toml")}
 
-# Largest |V(qfg) - V(vb)|, and the largest move of a figure between two gmin values, in mV
-OFFSET_MV = 1.0
+# Largest move of a figure between two gmin values, in mV
 GMIN_MOVE_MV = 1.0
 
 FAULTS = {
@@ -33,35 +29,8 @@ FAULTS = {
 # off vb, inside the limit, because the bench's 10 GOhm on the node between the tie pfets shunts the leak
 MISSED = {"tie_vdd_well"}
 
-
-def deck(corner, bench, netlist=NETLIST, gmin=None, body=None):
-    body = body if body is not None else ngspice.bench_body(BENCHES[bench], netlist)
-    options = OPTIONS + (f" gmin={gmin}" if gmin else "")
-    return charge.compose(CORNERS[corner], body, netlist, options)
-
-
-def dc_figures(corner, netlist=NETLIST, gmin=None):
-    return ngspice.figures(ngspice.run(deck(corner, "dc", netlist, gmin)), ["qfg_offset_mv", "vin_mv", "ratio_pct"])
-
-
-def offsets(netlist=NETLIST, gmin="1e-15"):
-    with ThreadPoolExecutor(max_workers=min(len(CORNERS), ngspice.cores())) as pool:
-        found = pool.map(lambda name: dc_figures(name, netlist, gmin)["qfg_offset_mv"], CORNERS)
-    return dict(zip(CORNERS, found))
-
-
-def worst_offset(found):
-    """The corner of the largest |V(qfg) - V(vb)|, from {corner: mV}."""
-    if not found:
-        raise ValueError("no corner to judge")
-    name = max(found, key=lambda corner: abs(found[corner]))
-    return name, found[name]
-
-
-def held(found, limit=OFFSET_MV):
-    """True when every corner's offset is within the limit; a figure that is not a number is never held."""
-    name, value = worst_offset(found)
-    return all(math.isfinite(value) for value in found.values()) and abs(value) <= limit
+deck, dc_figures, offsets = BENCH.deck, BENCH.dc_figures, BENCH.offsets
+worst_offset, held = quasi_floating.worst_offset, quasi_floating.held
 
 
 def test_qfg_at_vb_at_every_corner():
@@ -72,13 +41,8 @@ def test_qfg_at_vb_at_every_corner():
 
 def test_figures_hold_between_gmin_values():
     # The bench's tie, and not the solver's gmin, must set the DC of qfg (design review SI-6)
-    jobs = [(name, gmin) for name in CORNERS for gmin in ("1e-12", "1e-15")]
-    with ThreadPoolExecutor(max_workers=min(len(jobs), ngspice.cores())) as pool:
-        found = dict(zip(jobs, pool.map(lambda job: dc_figures(job[0], gmin=job[1]), jobs)))
-    for name in CORNERS:
-        high, low = found[(name, "1e-12")], found[(name, "1e-15")]
-        for figure in ("qfg_offset_mv", "vin_mv"):
-            assert abs(high[figure] - low[figure]) < GMIN_MOVE_MV, (name, figure)
+    moves = BENCH.gmin_moves()
+    assert all(move < GMIN_MOVE_MV for move in moves.values()), max(moves.items(), key=lambda item: item[1])
 
 
 def expected_miss(name):
@@ -88,34 +52,14 @@ def expected_miss(name):
 
 @pytest.mark.parametrize("fault", [expected_miss(name) if name in MISSED else name for name in sorted(FAULTS)])
 def test_planted_faults_pull_qfg_off_vb(fault, tmp_path):
-    netlist = quasi_floating.patched_netlist(CELL, FAULTS[fault], tmp_path)
+    netlist = quasi_floating.patched_netlist(BENCH.cell, FAULTS[fault], tmp_path)
     assert netlist.read_text() != NETLIST.read_text()
     found = offsets(netlist)
     if held(found):
         pytest.fail(f"{fault}: the check holds the planted copy, worst offset {worst_offset(found)}")
 
 
-@pytest.mark.parametrize("found, worst", [({"tt": 0.2, "ss_hot": -0.7}, ("ss_hot", -0.7)),
-                                          ({"ss_hot": -0.7, "tt": 0.2}, ("ss_hot", -0.7))])
-def test_worst_offset_in_either_order(found, worst):
-    assert worst_offset(found) == worst
-
-
-def test_offset_just_past_the_limit_is_not_held():
-    assert held({"tt": 1.0, "ff_hot": -0.999})
-    assert not held({"tt": 1.001, "ff_hot": 0.0})
-    assert not held({"tt": -1.001})
-    assert not held({"tt": 0.1, "ss_cold": float("nan")})
-    with pytest.raises(ValueError):
-        worst_offset({})
-
-
-def startup_output(corner, reset=True):
-    body = ngspice.bench_body(BENCHES["startup"], NETLIST)
-    if not reset:
-        body, count = re.subn(r"^Vrst rst 0 dc 0 pwl\(.*\)$", "Vrst rst 0 0", body, flags=re.M)
-        assert count == 1
-    return ngspice.run(deck(corner, "startup", body=body))
+startup_output = BENCH.startup_output
 
 
 def test_startup_without_reset_never_settles_at_ss_cold():
@@ -156,7 +100,7 @@ def corner_by_hand(corner):
               "c_reset": f"@m.xdut.xmr.m{NFET}[cdd] + @m.xdut.xmr.m{NFET}[capbd]"}
     probes["c_units"] = " + ".join(f"@m.xdut.x{unit}.m{PFET}[cgg]" for unit in UNITS)
     lines = "\n".join(f"let {name} = {expression}\nprint {name}" for name, expression in probes.items())
-    bench = ngspice.bench_body(BENCHES["dc"], NETLIST).split(".control")[0]
+    bench = ngspice.bench_body(BENCH.bench("dc"), NETLIST).split(".control")[0]
     point = ngspice.figures(ngspice.run(deck(corner, "dc", body=bench + PROBE.format(lines=lines))), list(probes))
 
     density, growth = quasi_floating.capacitor_density(CORNERS[corner])
