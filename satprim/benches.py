@@ -57,8 +57,8 @@ NETWORK = 100e-12
 FG_PIN = (320, -180)
 RST_PIN = (320, -160)
 
-# Resistor from qfg to its DC target (in, or vb in mirror_bdqfg) for the charge that the reset leaves. At the cold corners the cut-off pfet conducts
-# 1e-16 S, too little for ngspice to resolve the DC of qfg. 100 GOhm resolved the schematic, but on the
+# Resistor from qfg to its DC target (in, or vb in mirror_bdqfg) for the charge that the reset leaves. At the
+# cold corners the cut-off pfet conducts 1e-16 S, too little for ngspice to resolve the DC of qfg. 100 GOhm resolved the schematic, but on the
 # extracted netlist, whose qfg wiring holds milliohm resistors, it left V(qfg) 2.2 mV off at tt and failed
 # Newton at ss_cold. 10 GOhm, with MIDDLE below, held the nominal corners within 0.03 mV, yet 3 of the 280
 # mismatch samples still fell back to ngspice's transient operating point and stopped 110 to 118 mV off, their
@@ -66,10 +66,10 @@ RST_PIN = (320, -160)
 # 1 kHz.
 TIE = 1e9
 
-# Resistor from the node between the two cut-off pfets to the target. That node is held only by the pfets' 1e-16 S at
-# the cold corners, and on the extracted netlist ngspice left it unresolved, which dragged qfg 86 mV below in at
-# tt_cold with 10 GOhm on qfg. 100 GOhm stands for its junction leakage and moves the corner at ff_hot, where the pfet beside it
-# conducts 4.3 nS, by 0.2 %.
+# Resistor from the node between the two cut-off pfets to the target. That node is held only by the pfets'
+# 1e-16 S at the cold corners, and on the extracted netlist ngspice left it unresolved, which dragged qfg 86 mV
+# below in at tt_cold with 10 GOhm on qfg. 100 GOhm stands for its junction leakage and moves the corner at
+# ff_hot, where the pfet beside it conducts 4.3 nS, by 0.2 %.
 MIDDLE = 100e9
 # mirror_bdqfg needs 10 GOhm there. With 100 GOhm, two of the forty mismatch samples at tt on its extracted
 # netlist solved with the node 127 mV below vb and qfg 18 mV below it, a state that Newton accepted but that no

@@ -238,9 +238,10 @@ def label_strip(top, strip):
 def strip_devices(strip, target):
     """The map's entries of the cut-off pfets and the reset switch, with every terminal but qfg's on target."""
     lower, upper = (strip.tie_trans * diff for diff in strip.tie.diffs)
+    reset = strip.reset
     return [entry(pfet.MODEL, TIE_W, TIE_L, 1, lower, {"d": TIE, "g": target, "s": target, "b": target}),
             entry(pfet.MODEL, TIE_W, TIE_L, 1, upper, {"d": GATE, "g": target, "s": TIE, "b": target}),
-            entry(strip.reset.kind.model, strip.reset.w, strip.reset.l, strip.reset.nf, strip.reset_trans * strip.reset_diff,
+            entry(reset.kind.model, reset.w, reset.l, reset.nf, strip.reset_trans * strip.reset_diff,
                   {"d": GATE, "g": "rst", "s": target, "b": target})]
 
 
