@@ -732,14 +732,15 @@ outline is unchanged.
 
 `signoff run signoff/mirror_bdqfg.toml` on 2026-12-26 ended SIGNOFF PASS in 57 s: DRC, LVS with the reset
 extracted as one nfet_01v8_lvt, Magic's RC extraction and every row of the specification over the seven
-corners and 40 mismatch samples (`doc/mirror_bdqfg.md` gives the figures). The capacitances in the table below
-come from the extracted netlist of the run of 2026-12-25, with the four-finger reset, with the nodes joined
-through its resistors; they were not measured again after the reset changed.
+corners and 40 mismatch samples (`doc/mirror_bdqfg.md` gives the figures). Its `wiring_fF` is 1016.6 fF. The
+other capacitances in the table below come from the extracted netlist of the run of 2026-12-25, with the
+four-finger reset, with the nodes joined through its resistors; they were not measured again after the reset
+changed.
 
 | figure | value |
 |---|---|
 | `mirror_bdqfg.area_um2` | 4909.0 um2 (50.87 by 96.50 um), `mirror_bd`'s outline grown by the 4.72 um strip |
-| `mirror_bdqfg.wiring_fF` | 1012.9 fF |
+| `mirror_bdqfg.wiring_fF` | 1012.9 fF (1016.6 fF with the eight-finger reset) |
 | wiring capacitance between `in` and `qfg` | 271.5 fF |
 | wiring capacitance from `qfg` to `vdd`, `vss`, `out`, `vb` and `rst` | 18.7, 10.7, 8.6, 1.2 and 0.16 fF (39.3 fF in all) |
 
