@@ -139,7 +139,8 @@ ended SIGNOFF PASS. Every row of the specification is a stretch row for this mir
 `startup`, `qfg_offset`, `qfg_corner` and `vb_coupling` are our own binding rows. The mismatch column is the
 sigma of 40 fixed seeds at each corner. The last column of the second table is from `mirror_gd`'s sign-off run
 of 2026-12-25 (`doc/mirror_gd.md`). A second whole run the same day, in `make check`, gave every figure within
-0.5 % of these but the Rout agreement, a difference of two close slopes, which read 0.29 to 1.10 % there.
+1 % of these (the offsets of `qfg` within 0.4 uV) but the Rout agreement, a difference of two close slopes,
+which read 0.29 to 1.10 % there.
 
 | corner | copy error (%) | sink copy error (%) | mismatch (%) | V(in) (mV) | vb (mV) | qfg offset (mV) | corner (Hz) | k | Rin at 1 kHz (kOhm) | Rin DC (kOhm) | gain at 1 kHz | bandwidth (MHz) | step agreement (%) | Rout (MOhm) | Rout agreement (%) | Idd (uA) | start-up (us) | vb coupling (ppm) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
