@@ -113,6 +113,11 @@ by its own names, before it draws a device, so a unit of 0.415 um given to the p
 needs the parameter's name and the value as the caller wrote it. Without straps and taps (as `satprim/matching/centroid.py` draws its units) the pfet keeps a narrow column of one
 licon across, and the caller routes the columns and places the taps.
 
+`satprim.devices.nfet.nfet_01v8_lvt` is the same drawing with lvtn over every bay of gates, and takes the
+nfet's limits. It is drawn at one size only, as the reset switch of `mirror_bdqfg` (w = 8 um, l = 0.35 um,
+nf = 8, without straps), which that cell's sign-off checks for DRC and LVS. No test cell draws it at other
+sizes, so other sizes are not checked.
+
 The device test cells in `tests/cases/devices/` are written by `generate.py` beside them (the nfet cells
 through `nfet_cases.py`), at the smallest size, the largest on every parameter, the largest at the shortest
 gate, the tallest finger and a few sizes between. `signoff/devices.toml` checks each for DRC and LVS, and its
