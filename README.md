@@ -1139,6 +1139,48 @@ from `mirror_gd`'s schematic V(in) at the same corner (the supply less `mirror_g
 the supply in the crossings at 0.9 V), which our own row `vin_match` holds to 5 mV after extraction. `[spice] options` of `signoff/mirror_fg.toml` sets abstol = 1e-16, because the network's
 currents are tens of pA.
 
+## Hand analysis
+
+`satprim/analysis/hand.py` evaluates the small-signal expressions of "Low Power Circuit Design Techniques: A
+Survey" (section III, A to E, and the body-effect relation of section II, eq. 3) for each mirror at each
+sign-off corner, and checks each one against a second simulation of the same schematic netlist.
+
+The operating point comes from the `dc` bench's circuit with a `.control` block of our own, which prints gm,
+gds, gmbs and the capacitances of M1 and M2 (each the sum of its four units) and of the cut-off pfet XMT2, and
+then lists XM1a's model with `showmod`. Cgs is -cgs as ngspice prints it, and Csb is -cbs plus the source
+junction's capbs. The plates are the kit's MIM density at the corner times the eight drawn plates with the
+model's growth, so k = C / (C + Cgg) and k1 adds XMT2's gate-to-drain capacitance. eta takes K1, K2, KT2, NDEP
+and PHIN of the bin that `showmod` lists, with its L, W and LW terms, and Phis as BSIM4 computes it at TNOM.
+The simulated figures come from the `ac` bench's circuit: Rin, the low-frequency gain and the coupling at the
+reference frequency (1 kHz, or ten times the quasi-floating corner), Rout with the AC source moved to `out` at
+the same frequency, the pole where the current gain is 3 dB under its low-frequency value, and eta as gmbs / gm
+of M1 from `.op`.
+
+```
+python -m satprim.analysis.hand [CELL ...]
+```
+
+prints a markdown table per cell of hand and simulated figures at every corner. `analyse(cell, corner)` and
+`simulate(cell, corner)` return the same figures as dicts for the study table, with None for k and k1 where a
+mirror has no plates or no cut-off pfet. `tests/test_hand_analysis.py` holds every expression within 15 % of
+its simulation at tt. These are the figures at tt (hand / simulated):
+
+| mirror | Rin (kOhm) | Rout (MOhm) | gain | pole (MHz) | k or k1 | eta |
+|---|---|---|---|---|---|---|
+| `mirror_gd` | 9.754 / 9.761 | 3.104 / 3.106 | 0.9995 / 0.9964 | 6.519 / 5.963 | | 0.3102 / 0.2361 |
+| `mirror_fg` | 15.67 / 15.69 | 3.104 / 3.105 | 0.9995 / 0.9945 | 5.961 / 5.928 | 0.6212 / 0.6210 | 0.3102 / 0.2361 |
+| `mirror_qfg` | 15.67 / 15.68 | 3.104 / 3.105 | 0.9995 / 0.9945 | 5.960 / 5.915 | 0.6211 / 0.6212 | 0.3102 / 0.2361 |
+| `mirror_bd` | 36.19 / 36.21 | 3.337 / 3.339 | 1.019 / 0.9692 | 5.472 / 2.687 | | 0.4019 / 0.2836 |
+| `mirror_bdqfg` | 12.07 / 11.14 | 3.337 / 3.336 | 1.019 / 1.004 | 5.975 / 6.503 | 0.5955 / 0.6707 | 0.4019 / 0.2836 |
+
+Six expressions miss and are listed in `signoff/pending` with their causes. Every eta misses by 31 to 42 %,
+although the hand figure matches ngspice's own threshold slope dVth/dVbs within 0.5 %, because the BSIM4 current
+does not move with body bias through the threshold alone. The survey's bulk-driven pole leaves out the
+gate-to-body capacitance and comes out twice the simulated one. `study/hand_analysis/side_calculations.py`
+reproduces both findings. Away from tt, note that the bulk-driven mirrors' Rin and gain drift at the hot corners
+(Rin 11 to 12 % high, gain 20 to 24 % high for `mirror_bd`), where the forward-biased source junctions conduct
+(with their conductance on `in`, both come within 0.1 % at ff_hot), and the gate-driven pole is 21 % high at ss_cold.
+
 ## Layout
 
 | folder | contents |
