@@ -9,7 +9,7 @@ export PDK_ROOT ?= /opt/pdk
 export PDK ?= sky130A
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all gds netlist bench benches trapped-charge check pytest signoff check-layout crossings clean $(addprefix signoff-,$(DESIGNS))
+.PHONY: all gds netlist bench benches trapped-charge check pytest signoff check-layout crossings study clean $(addprefix signoff-,$(DESIGNS))
 
 all: gds netlist bench
 
@@ -72,3 +72,7 @@ crossings: all
 	  signoff extract $$config $$cell < /dev/null || exit 1; \
 	done <<< "$$cells"; \
 	$(PYTHON) -m satprim.analysis.crossings $$(cut -d' ' -f1 <<< "$$cells")
+
+# The mirror study from the sign-off runs of make check: doc/study.md and its two plots, which rerun the tt decks
+study: $(PYTHON)
+	$(PYTHON) -m satprim.analysis.study --jobs $(JOBS)

@@ -52,6 +52,26 @@ The wiring factors of a cell come from the layers that its GDS draws on. `make c
 runs one cell. A cell whose layout, extraction or bench deck is missing stops the run. It exits non-zero while any figure misses its row, as
 the sink's copy error of `mirror_gd` does at 0.9 V (listed in `signoff/pending`).
 
+`make study` is run by hand after `make check`, and never by CI, because it reads the sign-off runs that
+`make check` leaves in `build/signoff/`. It writes `doc/study.md`, which names each run by its signoff
+version and the time of its `report.json` and holds the five mirrors' Rin, Rout, bandwidth, power, copy
+error, mismatch, area and k at tt with their range over the seven corners, beside the survey's Table III.
+It also writes two plots from the tt decks of `ac` and `dc`, run again in `build/study/` with their vectors
+written out: `doc/study_gain.svg` (|i(out) / i(in)| against frequency) and `doc/study_copy_error.svg` (the
+copy error against Vout from 0.2 to 0.6 V). The three files are committed. For example, on a fresh clone:
+
+```
+make check
+make study JOBS=3    # ten ngspice runs, three at a time, about 35 s here
+```
+
+A missing report, run log or figure stops `make study`, and so does a garbled `name = number` line, a report
+whose worst figures differ from its own run logs or a rerun that prints other figures than its signed-off
+run. The same sign-off runs give the same bytes in all three files, because the plots are written with a
+fixed `svg.hashsalt` and no date. The hand figures (eta and the survey's k) are to be added as extra
+columns: `main_table` and `document` in `satprim/analysis/study.py` take a list of `Column` entries, each a
+heading and a function of one mirror's figures, and put them after their own.
+
 ## Tools
 
 | tool | version | use |
@@ -63,6 +83,7 @@ the sink's copy error of `mirror_gd` does at 0.9 V (listed in `signoff/pending`)
 | Magic | 8.3.629 | extraction and DRC, run by signoff |
 | Netgen | 1.5.321 | LVS, run by signoff |
 | Python | 3.11 | with numpy 2.4.6, scipy 1.17.1, pytest 9.2.0 and jinja2 3.1.6 (PyPI) |
+| matplotlib | 3.11.2 (PyPI) | the plots of `make study` |
 | PDK | sky130A under `$PDK_ROOT` | models, xschem symbols, DRC decks |
 
 The EDA tools and signoff come with the machine image, so `.ci/run` installs only GNU make and coreutils
@@ -1151,8 +1172,8 @@ currents are tens of pA.
 | `satprim/` | `tech.py` (layers and rule values), `devices/`, `matching/` (guard rings, the common-centroid generator, the placement map reader), `cells/`, `check/` (the layout check and the plate check), `analysis/` |
 | `xschem/` | schematics, symbols and testbenches |
 | `signoff/` | one configuration per design, the locked limits and `pending` |
-| `tests/` | pytest; `tests/cases/` holds inputs that we generate, `tests/fixtures/` excerpts of kit files |
-| `doc/` | design notes (`mirror_gd.md`, `mirror_fg.md`, `mirror_qfg.md`, `mirror_bd.md`, `mirror_bdqfg.md`, `matching.md`, `headroom.md`, `crossings.md`, `mismatch_gap.md`), the review table and CI times |
+| `tests/` | pytest; `tests/cases/` holds inputs that we generate, `tests/fixtures/` excerpts of kit files and of sign-off runs |
+| `doc/` | design notes (`mirror_gd.md`, `mirror_fg.md`, `mirror_qfg.md`, `mirror_bd.md`, `mirror_bdqfg.md`, `matching.md`, `headroom.md`, `crossings.md`, `mismatch_gap.md`), the mirror study (`study.md` and its two plots, generated), the review table and CI times |
 | `study/` | scripts of studies run by hand (`study/mismatch/`, see `doc/mismatch_gap.md`, and `study/pair_offset/`, see `doc/matching.md`) |
 
 `make` writes one GDS per cell into `build/gds/cells/` (cleared first), each holding that cell's own shapes
