@@ -14,6 +14,7 @@ from .. import benches
 from . import ngspice, quasi_floating, trapped_charge as charge
 
 ROOT = Path(__file__).resolve().parents[2]
+MODULE = "python -m satprim.analysis.hand"
 CELLS = ("mirror_gd", "mirror_fg", "mirror_qfg", "mirror_bd", "mirror_bdqfg")
 COUPLED = {"mirror_fg", "mirror_qfg", "mirror_bdqfg"}
 CUTOFF = {"mirror_qfg", "mirror_bdqfg"}

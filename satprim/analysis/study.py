@@ -15,7 +15,7 @@ from datetime import datetime, timezone
 from pathlib import Path
 from typing import Callable
 
-from . import ngspice
+from . import hand, ngspice
 
 ROOT = Path(__file__).resolve().parents[2]
 SIGNOFF = ROOT / "build/signoff"
@@ -389,7 +389,7 @@ def start_text(starts):
     return "The gain sweeps start " + ", and ".join(parts) + "."
 
 
-def document(studies, plotted, extra=()):
+def document(studies, plotted, extra=(), found=None):
     supplies = set().union(*(study.vdd for study in studies))
     vdd = " and ".join(f"{value:g} V" for value in sorted(supplies))
     replica = [study for study in studies if study.mirror.replica]
@@ -438,6 +438,32 @@ def document(studies, plotted, extra=()):
         f"each corner. {mismatch_text(without)} The area is the bounding box of the whole cell with its guard "
         "rings.",
         "",
+        "The two eta columns come from the schematic netlists, because extraction renumbers every device and "
+        "an extracted deck cannot read gmbs or gm. gmbs / gm is M1's own from .op, and the hand figure is "
+        "eq. 3 of the survey with K1 and K2 of the kit's model bin at each corner.",
+        "",
+        "## Hand analysis",
+        "",
+        f"`{hand.MODULE}` evaluates the survey's expressions (section III, A to E) from the .op values of each "
+        "mirror's schematic netlist and checks each against a second simulation of the same netlist: Rin and "
+        "Rout from .ac at the reference frequency, the pole from the .ac current gain's -3 dB point against "
+        "its gain there, and eta against gmbs / gm from .op. `tests/test_hand_analysis.py` holds each "
+        "expression within 15 % of its simulation at tt. Those that miss are listed in `signoff/pending` under "
+        "`misses` with their causes: eta at every mirror, where eq. 3 gives the threshold's body slope and "
+        "the BSIM4 current falls with body bias through more than the threshold, and the bulk-driven pole, "
+        "whose 2Csb leaves out the gate-to-body capacitance. Both sides run at the `dc` bench's bias "
+        "(Iin = 10 uA, Vout = 0.4 V), so Rout here is not the sign-off's least over Vout.",
+        "",
+        hand_table(found) if found else "The hand analysis was not run.",
+        "",
+        "## The survey's orderings",
+        "",
+        "Each step of an ordering is judged on our figures at tt after extraction. Two figures within "
+        f"{100 * CLOSE:g} % count as equal, `~` holds within {100 * NEAR:g} %, and `<<` or `>>` asks for a "
+        f"factor of {FAR:g}.",
+        "",
+        orderings(studies, found) if found else "The hand analysis was not run.",
+        "",
         "## The survey's figures",
         "",
         f"Table III of {SURVEY} (section IV) gives the same four figures for its five mirrors at 0.18 um and "
@@ -463,6 +489,127 @@ def document(studies, plotted, extra=()):
         f"magnitude. {overlap_text(plotted.overlaps)}",
         "",
     ]
+    return "\n".join(parts)
+
+
+# Hand analysis
+
+def hand_columns(found):
+    """eta of M1 from the schematic netlists, gmbs / gm from .op and eq. 3 of the survey by hand."""
+    def eta_column(heading, side):
+        def text(study):
+            by_corner = {name: found[(study.mirror.name, name)][side]["eta"] for name in CORNERS}
+            return spread_text(spread(by_corner))
+        return Column(heading, text)
+    return (eta_column("eta, gmbs / gm (schematic)", 1), eta_column("eta, eq. 3 by hand", 0))
+
+
+HAND_FIGURES = (("rin_kohm", "Rin (kOhm)"), ("rout_mohm", "Rout (MOhm)"), ("gain", "gain"),
+                ("pole_mhz", "pole (MHz)"), ("coupling", "k or k1"), ("eta", "eta"))
+
+
+def hand_table(found):
+    """Hand against simulated at tt for every expression of every mirror, with the difference in %."""
+    rows = []
+    for mirror in MIRRORS:
+        analysed, simulated = found[(mirror.name, "tt")]
+        pairs = hand.compared(mirror.name, analysed, simulated)
+        cells = []
+        for key, _ in HAND_FIGURES:
+            if key == "coupling":
+                key = next((name for name in ("k1", "k") if name in pairs), None)
+            if key is None:
+                cells.append("none")
+                continue
+            value, other, difference = pairs[key]
+            cells.append(f"{number(value)} / {number(other)} ({difference:+.1f} %)")
+        rows.append([f"`{mirror.name}`", *cells])
+    return table(["mirror", *(f"{heading}, hand / simulated" for _, heading in HAND_FIGURES)], rows)
+
+
+# The survey's orderings (4) to (6), each a chain of techniques with the relation to the next one
+ORDERINGS = (
+    ("(4)", "Rin", "rin", "kOhm", (("BD-QFG", "<"), ("QFG", "<"), ("GD", "<="), ("FG", "<<"), ("BD", None))),
+    ("(5)", "Rout", "rout", "MOhm", (("GD", ">="), ("QFG", ">"), ("FG", ">="), ("BD-QFG", "~"), ("BD", None))),
+    ("(6)", "bandwidth", "bandwidth", "MHz",
+     (("BD-QFG", ">"), ("QFG", ">="), ("GD", ">="), ("FG", ">>"), ("BD", None))),
+)
+
+# Two figures within CLOSE count as equal, "~" holds within NEAR, and "<<" and ">>" ask for a factor of FAR
+CLOSE = 0.01
+NEAR = 0.05
+FAR = 2.0
+SYMBOLS = {"<": "<", "<=": "<=", "<<": "<<", ">": ">", ">=": ">=", ">>": ">>", "~": "~"}
+
+
+def holds(first, relation, second):
+    """Whether first relation second holds, with the tolerances above."""
+    if not (math.isfinite(first) and math.isfinite(second)) or first <= 0 or second <= 0:
+        raise StudyError(f"cannot order {first} and {second}")
+    ratio = first / second
+    tests = {"<": ratio < 1 - CLOSE, "<=": ratio <= 1 + CLOSE, "<<": ratio <= 1 / FAR,
+             ">": ratio > 1 + CLOSE, ">=": ratio >= 1 - CLOSE, ">>": ratio >= FAR, "~": abs(ratio - 1) <= NEAR}
+    if relation not in tests:
+        raise StudyError(f"no relation {relation!r}")
+    return tests[relation]
+
+
+def ordering_rows(studies, figure, unit, chain):
+    """One row a step of a chain: the two mirrors, their figures at tt and whether the step holds."""
+    by_technique = {study.mirror.technique: study for study in studies}
+    rows, verdicts = [], []
+    for (first, relation), (second, _) in zip(chain, chain[1:]):
+        left = by_technique[first].figures[figure].typical
+        right = by_technique[second].figures[figure].typical
+        verdict = holds(left, relation, right)
+        verdicts.append(verdict)
+        rows.append([f"{first} {SYMBOLS[relation]} {second}", f"{number(left)} {unit}", f"{number(right)} {unit}",
+                     "holds" if verdict else "does not hold"])
+    return rows, all(verdicts)
+
+
+def orderings(studies, found):
+    """Each ordering of the survey against our figures at tt after extraction, with the reason from the hand
+    analysis on the schematic netlists."""
+    at_tt = {mirror.technique: found[(mirror.name, "tt")] for mirror in MIRRORS}
+    k1 = at_tt["QFG"][1]["k"]
+    k1_bdqfg, eta_bdqfg = at_tt["BD-QFG"][1]["k"], at_tt["BD-QFG"][1]["eta"]
+    eta_bd = at_tt["BD"][1]["eta"]
+    rout = {technique: at_tt[technique][0]["rout_mohm"] for technique in at_tt}
+    pole = {technique: at_tt[technique][1]["pole_mhz"] for technique in at_tt}
+    by_technique = {study.mirror.technique: study for study in studies}
+    bandwidth = {technique: by_technique[technique].figures["bandwidth"].typical for technique in by_technique}
+    outputs = [by_technique[technique].figures["rout"].typical for technique in by_technique]
+
+    reasons = {
+        "(4)": f"In the survey's own expressions the input conductance of QFG is k1 gm1 + gds1 against gm1 + gds1 "
+               f"for GD, and k1, |v(qfg) / v(in)| from .ac, is {number(k1)} at tt, so QFG's Rin is about 1 / k1 "
+               f"times GD's. A capacitive "
+               f"divider keeps k1 below 1, so this step cannot hold for any QFG mirror. BD-QFG adds gmb1 to "
+               f"k1 gm1, but k1 + gmbs / gm is {number(k1_bdqfg)} + {number(eta_bdqfg)} = "
+               f"{number(k1_bdqfg + eta_bdqfg)}, below 1, so its Rin too stays above GD's. BD, driven by gmb1 alone "
+               f"with gmbs / gm of {number(eta_bd)}, stands far above the rest, as the survey has it.",
+        "(5)": f"Every expression gives Rout as 1 / gds2 of the same output device, four 20 / 5 um units at 10 uA, "
+               f"so the five figures lie within {number(100 * (max(outputs) / min(outputs) - 1), 2)} % of each "
+               f"other at tt and the survey's steps between GD, QFG and FG do not appear. The two bulk-driven "
+               f"mirrors read highest, and their hand figures 1 / gds2 show the same ({number(rout['BD'])} against "
+               f"{number(rout['GD'])} MOhm for GD at Vout = 0.4 V).",
+        "(6)": f"On the schematic netlists the .ac poles at tt order BD-QFG ({number(pole['BD-QFG'])} MHz) above GD "
+               f"({number(pole['GD'])} MHz), QFG ({number(pole['QFG'])} MHz) and FG ({number(pole['FG'])} MHz), "
+               f"with BD far below ({number(pole['BD'])} MHz). In the survey's expressions the plates divide the "
+               f"drive by k1 but also put the gate capacitance in series with the plate, and the two nearly "
+               f"cancel, so QFG and FG sit a little under GD. After "
+               f"extraction the wiring and junction capacitance take BD-QFG to {number(bandwidth['BD-QFG'])} MHz "
+               f"and GD to {number(bandwidth['GD'])} MHz.",
+    }
+    parts = []
+    for label, name, figure, unit, chain in ORDERINGS:
+        rows, whole = ordering_rows(studies, figure, unit, chain)
+        steps = " ".join(f"{technique} {SYMBOLS[relation]}" if relation else technique for technique, relation in chain)
+        parts += [f"### Ordering {label}: {name}", "",
+                  f"The survey orders {steps}. On SKY130 at tt after extraction the ordering "
+                  f"{'holds' if whole else 'does not hold'}.", "",
+                  table(["step", "first", "second", "verdict"], rows), "", reasons[label], ""]
     return "\n".join(parts)
 
 
@@ -675,10 +822,11 @@ def main(argv=None):
     try:
         studies = [gather(mirror) for mirror in MIRRORS]
         plotted = plots(jobs=options.jobs)
-    except StudyError as error:
+        found = hand.study([mirror.name for mirror in MIRRORS], CORNERS, workers=options.jobs or ngspice.cores())
+    except (StudyError, hand.HandError, ngspice.SimulationError) as error:
         print(f"study: {error}", file=sys.stderr)
         return 1
-    DOCUMENT.write_text(document(studies, plotted))
+    DOCUMENT.write_text(document(studies, plotted, hand_columns(found), found))
     print(f"wrote {DOCUMENT.relative_to(ROOT)}, {GAIN_PLOT.relative_to(ROOT)} and {ERROR_PLOT.relative_to(ROOT)}")
     return 0
 

@@ -62,15 +62,16 @@ copy error against Vout from 0.2 to 0.6 V). The three files are committed. For e
 
 ```
 make check
-make study JOBS=3    # ten ngspice runs, three at a time, about 35 s here
+make study JOBS=3    # ten reruns and the hand analysis, 140 ngspice runs, about 45 s on eight cores
 ```
 
 A missing report, run log or figure stops `make study`, and so does a garbled `name = number` line, a report
 whose worst figures differ from its own run logs or a rerun that prints other figures than its signed-off
 run. The same sign-off runs give the same bytes in all three files, because the plots are written with a
-fixed `svg.hashsalt` and no date. The hand figures (eta and the survey's k) are to be added as extra
-columns: `main_table` and `document` in `satprim/analysis/study.py` take a list of `Column` entries, each a
-heading and a function of one mirror's figures, and put them after their own.
+fixed `svg.hashsalt` and no date. `make study` also runs the hand analysis below on the schematic netlists at
+every corner, adds eta (gmbs / gm from .op and eq. 3 by hand) as two more columns, sets the hand figures beside
+their simulations at tt, and judges each of the survey's orderings (4) to (6) step by step on the figures at tt
+after extraction, with the reason from the hand analysis.
 
 ## Tools
 

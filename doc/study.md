@@ -18,13 +18,13 @@ The report holds no date of its own, so a run is named by its signoff version an
 
 ## Figures
 
-| mirror | Rin (kOhm) | Rout (MOhm) | bandwidth (MHz) | power (uW) | copy error (%) | mismatch sigma (%) | area (um2) | k |
-|---|---|---|---|---|---|---|---|---|
-| `mirror_gd` | 9.834 (7.906 to 11.97) | 1.764 (1.420 to 1.824) | 5.859 (4.555 to 7.899) | 19.99 (19.93 to 20.09) | 0.8783 (0.6996 to 1.601) | 0.5679 (0.4630 to 0.7188) | 3710 | 1.000 (1.000 to 1.000) |
-| `mirror_fg` | 15.57 (11.65 to 20.29) | 1.762 (1.416 to 1.822) | 5.433 (4.233 to 7.324) | 19.99 (19.93 to 20.09) | 0.8792 (0.6994 to 1.604) | no row | 3710 | 0.6303 (0.5866 to 0.6775) |
-| `mirror_qfg` | 15.57 (11.65 to 20.20) | 1.763 (1.419 to 1.824) | 5.379 (4.189 to 7.251) | 19.99 (19.93 to 20.09) | 0.8802 (0.6979 to 1.604) | 0.6679 (0.5443 to 0.8450) | 3905 | 0.6306 (0.5895 to 0.6777) |
-| `mirror_bd` | 36.53 (29.69 to 38.94) | 1.789 (1.447 to 1.889) | 2.394 (2.302 to 2.907) | 22.66 (22.54 to 22.66) | 2.122 (0.9365 to 2.148) | no row | 4669 | 2.605e-07 (2.334e-07 to 3.089e-07) |
-| `mirror_bdqfg` | 11.15 (8.590 to 13.72) | 1.785 (1.445 to 1.886) | 5.607 (4.433 to 7.748) | 22.66 (22.54 to 22.66) | 2.124 (0.9398 to 2.149) | 0.5842 (0.4415 to 0.7372) | 4909 | 0.6792 (0.6279 to 0.7319) |
+| mirror | Rin (kOhm) | Rout (MOhm) | bandwidth (MHz) | power (uW) | copy error (%) | mismatch sigma (%) | area (um2) | k | eta, gmbs / gm (schematic) | eta, eq. 3 by hand |
+|---|---|---|---|---|---|---|---|---|---|---|
+| `mirror_gd` | 9.834 (7.906 to 11.97) | 1.764 (1.420 to 1.824) | 5.859 (4.555 to 7.899) | 19.99 (19.93 to 20.09) | 0.8783 (0.6996 to 1.601) | 0.5679 (0.4630 to 0.7188) | 3710 | 1.000 (1.000 to 1.000) | 0.2361 (0.2260 to 0.2450) | 0.3102 (0.2980 to 0.3280) |
+| `mirror_fg` | 15.57 (11.65 to 20.29) | 1.762 (1.416 to 1.822) | 5.433 (4.233 to 7.324) | 19.99 (19.93 to 20.09) | 0.8792 (0.6994 to 1.604) | no row | 3710 | 0.6303 (0.5866 to 0.6775) | 0.2361 (0.2260 to 0.2450) | 0.3102 (0.2980 to 0.3280) |
+| `mirror_qfg` | 15.57 (11.65 to 20.20) | 1.763 (1.419 to 1.824) | 5.379 (4.189 to 7.251) | 19.99 (19.93 to 20.09) | 0.8802 (0.6979 to 1.604) | 0.6679 (0.5443 to 0.8450) | 3905 | 0.6306 (0.5895 to 0.6777) | 0.2361 (0.2260 to 0.2450) | 0.3102 (0.2980 to 0.3280) |
+| `mirror_bd` | 36.53 (29.69 to 38.94) | 1.789 (1.447 to 1.889) | 2.394 (2.302 to 2.907) | 22.66 (22.54 to 22.66) | 2.122 (0.9365 to 2.148) | no row | 4669 | 2.605e-07 (2.334e-07 to 3.089e-07) | 0.2836 (0.2743 to 0.2886) | 0.4019 (0.3897 to 0.4186) |
+| `mirror_bdqfg` | 11.15 (8.590 to 13.72) | 1.785 (1.445 to 1.886) | 5.607 (4.433 to 7.748) | 22.66 (22.54 to 22.66) | 2.124 (0.9398 to 2.149) | 0.5842 (0.4415 to 0.7372) | 4909 | 0.6792 (0.6279 to 0.7319) | 0.2836 (0.2743 to 0.2886) | 0.4019 (0.3897 to 0.4186) |
 
 Rin is `rin_kohm`, read from the .ac sweep at the reference frequency. We never take the two-point DC `rin_dc_kohm`, because for the quasi-floating mirrors that is the resistance of the DC tie. The reference frequency is 1 kHz, or ten times the quasi-floating corner where that is higher. The quasi-floating mirrors print it as `fref`, 1000 Hz at every corner for `mirror_qfg` and `mirror_bdqfg`.
 
@@ -33,6 +33,64 @@ Rout (`rout_mohm`) is the least of the .ac figures at Vout = 0.2, 0.4 and 0.6 V,
 Power is Vdd times `idd_ua`, the whole current drawn from `vdd` at Vout = 0.4 V. The figure of the bulk-driven mirrors includes the 2.5 uA of the replica leg that biases `vb`. The replica's own current `idd_bias_ua` is 2.5 uA at every corner for `mirror_bd` and `mirror_bdqfg`.
 
 The copy error is `copy_error_pct`, the worst |Iout / Iin - 1| over Vout from 0.2 to 0.6 V. The mismatch is the sample standard deviation of `ratio_pct` over the 40 fixed-seed samples at each corner. `mirror_fg` and `mirror_bd` have no mismatch row. The area is the bounding box of the whole cell with its guard rings.
+
+The two eta columns come from the schematic netlists, because extraction renumbers every device and an extracted deck cannot read gmbs or gm. gmbs / gm is M1's own from .op, and the hand figure is eq. 3 of the survey with K1 and K2 of the kit's model bin at each corner.
+
+## Hand analysis
+
+`python -m satprim.analysis.hand` evaluates the survey's expressions (section III, A to E) from the .op values of each mirror's schematic netlist and checks each against a second simulation of the same netlist: Rin and Rout from .ac at the reference frequency, the pole from the .ac current gain's -3 dB point against its gain there, and eta against gmbs / gm from .op. `tests/test_hand_analysis.py` holds each expression within 15 % of its simulation at tt. Those that miss are listed in `signoff/pending` under `misses` with their causes: eta at every mirror, where eq. 3 gives the threshold's body slope and the BSIM4 current falls with body bias through more than the threshold, and the bulk-driven pole, whose 2Csb leaves out the gate-to-body capacitance. Both sides run at the `dc` bench's bias (Iin = 10 uA, Vout = 0.4 V), so Rout here is not the sign-off's least over Vout.
+
+| mirror | Rin (kOhm), hand / simulated | Rout (MOhm), hand / simulated | gain, hand / simulated | pole (MHz), hand / simulated | k or k1, hand / simulated | eta, hand / simulated |
+|---|---|---|---|---|---|---|
+| `mirror_gd` | 9.754 / 9.761 (-0.1 %) | 3.104 / 3.106 (-0.1 %) | 0.9995 / 0.9964 (+0.3 %) | 6.519 / 5.963 (+9.3 %) | none | 0.3102 / 0.2361 (+31.4 %) |
+| `mirror_fg` | 15.67 / 15.69 (-0.1 %) | 3.104 / 3.105 (-0.0 %) | 0.9995 / 0.9945 (+0.5 %) | 5.961 / 5.928 (+0.6 %) | 0.6212 / 0.6210 (+0.0 %) | 0.3102 / 0.2361 (+31.4 %) |
+| `mirror_qfg` | 15.67 / 15.68 (-0.1 %) | 3.104 / 3.105 (-0.0 %) | 0.9995 / 0.9945 (+0.5 %) | 5.960 / 5.915 (+0.8 %) | 0.6211 / 0.6212 (-0.0 %) | 0.3102 / 0.2361 (+31.4 %) |
+| `mirror_bd` | 36.19 / 36.21 (-0.1 %) | 3.337 / 3.339 (-0.1 %) | 1.019 / 0.9692 (+5.1 %) | 5.472 / 2.687 (+103.6 %) | none | 0.4019 / 0.2836 (+41.7 %) |
+| `mirror_bdqfg` | 12.07 / 11.14 (+8.3 %) | 3.337 / 3.336 (+0.0 %) | 1.019 / 1.004 (+1.5 %) | 5.975 / 6.503 (-8.1 %) | 0.5955 / 0.6707 (-11.2 %) | 0.4019 / 0.2836 (+41.7 %) |
+
+## The survey's orderings
+
+Each step of an ordering is judged on our figures at tt after extraction. Two figures within 1 % count as equal, `~` holds within 5 %, and `<<` or `>>` asks for a factor of 2.
+
+### Ordering (4): Rin
+
+The survey orders BD-QFG < QFG < GD <= FG << BD. On SKY130 at tt after extraction the ordering does not hold.
+
+| step | first | second | verdict |
+|---|---|---|---|
+| BD-QFG < QFG | 11.15 kOhm | 15.57 kOhm | holds |
+| QFG < GD | 15.57 kOhm | 9.834 kOhm | does not hold |
+| GD <= FG | 9.834 kOhm | 15.57 kOhm | holds |
+| FG << BD | 15.57 kOhm | 36.53 kOhm | holds |
+
+In the survey's own expressions the input conductance of QFG is k1 gm1 + gds1 against gm1 + gds1 for GD, and k1, |v(qfg) / v(in)| from .ac, is 0.6212 at tt, so QFG's Rin is about 1 / k1 times GD's. A capacitive divider keeps k1 below 1, so this step cannot hold for any QFG mirror. BD-QFG adds gmb1 to k1 gm1, but k1 + gmbs / gm is 0.6707 + 0.2836 = 0.9543, below 1, so its Rin too stays above GD's. BD, driven by gmb1 alone with gmbs / gm of 0.2836, stands far above the rest, as the survey has it.
+
+### Ordering (5): Rout
+
+The survey orders GD >= QFG > FG >= BD-QFG ~ BD. On SKY130 at tt after extraction the ordering does not hold.
+
+| step | first | second | verdict |
+|---|---|---|---|
+| GD >= QFG | 1.764 MOhm | 1.763 MOhm | holds |
+| QFG > FG | 1.763 MOhm | 1.762 MOhm | does not hold |
+| FG >= BD-QFG | 1.762 MOhm | 1.785 MOhm | does not hold |
+| BD-QFG ~ BD | 1.785 MOhm | 1.789 MOhm | holds |
+
+Every expression gives Rout as 1 / gds2 of the same output device, four 20 / 5 um units at 10 uA, so the five figures lie within 1.6 % of each other at tt and the survey's steps between GD, QFG and FG do not appear. The two bulk-driven mirrors read highest, and their hand figures 1 / gds2 show the same (3.337 against 3.104 MOhm for GD at Vout = 0.4 V).
+
+### Ordering (6): bandwidth
+
+The survey orders BD-QFG > QFG >= GD >= FG >> BD. On SKY130 at tt after extraction the ordering does not hold.
+
+| step | first | second | verdict |
+|---|---|---|---|
+| BD-QFG > QFG | 5.607 MHz | 5.379 MHz | holds |
+| QFG >= GD | 5.379 MHz | 5.859 MHz | does not hold |
+| GD >= FG | 5.859 MHz | 5.433 MHz | holds |
+| FG >> BD | 5.433 MHz | 2.394 MHz | holds |
+
+On the schematic netlists the .ac poles at tt order BD-QFG (6.503 MHz) above GD (5.963 MHz), QFG (5.915 MHz) and FG (5.928 MHz), with BD far below (2.687 MHz). In the survey's expressions the plates divide the drive by k1 but also put the gate capacitance in series with the plate, and the two nearly cancel, so QFG and FG sit a little under GD. After extraction the wiring and junction capacitance take BD-QFG to 5.607 MHz and GD to 5.859 MHz.
+
 
 ## The survey's figures
 
