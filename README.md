@@ -62,7 +62,7 @@ copy error against Vout from 0.2 to 0.6 V). The three files are committed. For e
 
 ```
 make check
-make study JOBS=3    # ten reruns and the hand analysis, 140 ngspice runs, about 45 s on eight cores
+make study           # ten reruns and the hand analysis, 115 ngspice runs, 42 s with eight at a time
 ```
 
 A missing report, run log or figure stops `make study`, and so does a garbled `name = number` line, a report
