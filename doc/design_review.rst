@@ -104,7 +104,9 @@ First review
        ``area`` row met at 3905.0 um2 in ``signoff run signoff/mirror_qfg.toml`` on 2026-12-25.
        ``mirror_bdqfg`` carries the same plates over ``mirror_bd``'s array, with k of 0.628 (ff_hot) to 0.732
        (ss_cold) after extraction and its stretch ``area`` row unmet at 4909.0 um2 in ``signoff run signoff/mirror_bdqfg.toml`` on 2026-12-26 (listed
-       under ``misses``). k in the study table is not built yet.
+       under ``misses``). ``doc/study.md`` (``make study``) sets k of the three plated mirrors beside each other, and
+       the hand analysis holds k = C / (C + Cgg) within 0.1 % of \|v(fg) / v(in)\| and \|v(qfg) / v(in)\| at tt
+       for ``mirror_fg`` and ``mirror_qfg`` (``tests/test_hand_analysis.py``).
    * - DR-7
      - Run one after another, the sign-off simulations, fault runs, extraction and pytest take 49 to 57
        minutes against the 60-minute budget.
@@ -431,8 +433,8 @@ been built since.
        (stand-ins at 10 and 500 Hz in the same test), and after extraction gives Rin of 15.57 kOhm at 1 kHz
        against a DC value of 9.84 kOhm at tt. ``mirror_bdqfg``'s ``ac`` bench finds its rising corner and
        gives Rin of 11.15 kOhm at 1 kHz against a DC value of 36.53 kOhm at tt, and ``lf_gain`` of 0.962 at
-       ff_hot, after extraction in ``signoff run signoff/mirror_bdqfg.toml`` on 2026-12-26. The study table, which will read Rin from ``rin_kohm``, is
-       not built yet.
+       ff_hot, after extraction in ``signoff run signoff/mirror_bdqfg.toml`` on 2026-12-26. The study table (``doc/study.md``, ``make study``)
+       reads Rin from ``rin_kohm`` only.
    * - SI-3
      - An ``@m`` probe of M1's cgg in the signed-off ``dc`` deck stops ngspice with "no such device or model
        name", because extraction renumbers every device, and a run with an ngspice error is void.
@@ -444,7 +446,8 @@ been built since.
        labels ``qfg`` and ``tie`` in its top cell, and its decks read ``v(xdut.qfg)`` and tie their
        resistors to those nets after extraction, and so do ``mirror_bdqfg``'s. The source to well current of
        ``mirror_bd`` and ``mirror_bdqfg`` comes from their schematic netlists (``python -m
-       satprim.analysis.bulk``). The hand analysis is not built yet.
+       satprim.analysis.bulk``). The hand analysis (``python -m satprim.analysis.hand``) reads gm, gmbs and the
+       capacitances from its own .op decks on the schematic netlists.
    * - SI-4
      - Comparing the replica's ``vb`` with a servo on ``in`` cannot catch a servo on ``in``: both give
        vb = 0.45308 V at tt, 3 uV apart.

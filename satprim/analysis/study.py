@@ -11,7 +11,6 @@ import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
-from datetime import datetime, timezone
 from pathlib import Path
 from typing import Callable
 
@@ -180,7 +179,7 @@ def mismatch_sigma(run, corner):
 class Run:
     version: str
     verdict: str
-    time: str
+    command: str
     open_items: list
 
 
@@ -231,7 +230,7 @@ def gather(mirror, signoff=SIGNOFF):
     run = Path(signoff) / mirror.name
     path = run / "report.json"
     report = read_report(path, mirror.name)
-    time = datetime.fromtimestamp(path.stat().st_mtime, timezone.utc).strftime("%Y-%m-%d %H:%M:%S UTC")
+    command = f"signoff run signoff/{mirror.name}.toml"
 
     by_name = {name: {} for name in ("rin", "rout", "bandwidth", "k", "copy_error", "current", "power",
                                      "mismatch", "replica", "fref")}
@@ -261,7 +260,7 @@ def gather(mirror, signoff=SIGNOFF):
 
     names = ["rin", "rout", "bandwidth", "k", "copy_error", "current", "power"]
     names += ["mismatch"] if mirror.mismatch else []
-    study = Study(mirror, Run(report["version"], report["verdict"], time, open_items(report)),
+    study = Study(mirror, Run(report["version"], report["verdict"], command, open_items(report)),
                   {name: spread(by_name[name]) for name in names},
                   figure(report["figures"], f"{mirror.name}.area_um2", path), vdd=vdd)
     if mirror.replica:
@@ -325,9 +324,9 @@ def main_table(studies, extra=()):
 
 
 def runs_table(studies):
-    rows = [[f"`{study.mirror.name}`", study.run.version, study.run.verdict, study.run.time,
+    rows = [[f"`{study.mirror.name}`", f"`{study.run.command}`", study.run.version, study.run.verdict,
              ", ".join(f"`{item}`" for item in study.run.open_items) or "none"] for study in studies]
-    return table(["mirror", "signoff", "verdict", "report.json written", "failed items"], rows)
+    return table(["mirror", "run", "signoff", "verdict", "failed items"], rows)
 
 
 def survey_table(studies):
@@ -408,8 +407,9 @@ def document(studies, plotted, extra=(), found=None):
         "",
         "## Runs",
         "",
-        "The report holds no date of its own, so a run is named by its signoff version and the time at which "
-        "`report.json` was written. `make check` writes the reports, and this study must be made again after "
+        "A run is named by its command and signoff version. The reports hold no date, and their inputs' hashes "
+        "change with every build, so the study names neither. `make check` writes the reports, and this study "
+        "must be made again after "
         "every new run. A run is OPEN when every item that failed stands on the pending list "
         "(`signoff/pending`).",
         "",

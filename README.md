@@ -53,8 +53,8 @@ runs one cell. A cell whose layout, extraction or bench deck is missing stops th
 the sink's copy error of `mirror_gd` does at 0.9 V (listed in `signoff/pending`).
 
 `make study` is run by hand after `make check`, and never by CI, because it reads the sign-off runs that
-`make check` leaves in `build/signoff/`. It writes `doc/study.md`, which names each run by its signoff
-version and the time of its `report.json` and holds the five mirrors' Rin, Rout, bandwidth, power, copy
+`make check` leaves in `build/signoff/`. It writes `doc/study.md`, which names each run by its command and
+signoff version and holds the five mirrors' Rin, Rout, bandwidth, power, copy
 error, mismatch, area and k at tt with their range over the seven corners, beside the survey's Table III.
 It also writes two plots from the tt decks of `ac` and `dc`, run again in `build/study/` with their vectors
 written out: `doc/study_gain.svg` (|i(out) / i(in)| against frequency) and `doc/study_copy_error.svg` (the

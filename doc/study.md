@@ -6,15 +6,15 @@ The five pMOS 1:1 mirrors are compared here on their own sign-off runs, after Ma
 
 ## Runs
 
-The report holds no date of its own, so a run is named by its signoff version and the time at which `report.json` was written. `make check` writes the reports, and this study must be made again after every new run. A run is OPEN when every item that failed stands on the pending list (`signoff/pending`).
+A run is named by its command and signoff version. The reports hold no date, and their inputs' hashes change with every build, so the study names neither. `make check` writes the reports, and this study must be made again after every new run. A run is OPEN when every item that failed stands on the pending list (`signoff/pending`).
 
-| mirror | signoff | verdict | report.json written | failed items |
+| mirror | run | signoff | verdict | failed items |
 |---|---|---|---|---|
-| `mirror_gd` | 1.6c | OPEN | 2026-12-26 01:15:30 UTC | `va_ratio_track`, `va_bw_track` |
-| `mirror_fg` | 1.6c | PASS | 2026-12-26 01:14:55 UTC | none |
-| `mirror_qfg` | 1.6c | PASS | 2026-12-26 01:16:16 UTC | none |
-| `mirror_bd` | 1.6c | PASS | 2026-12-26 01:11:20 UTC | none |
-| `mirror_bdqfg` | 1.6c | PASS | 2026-12-26 01:15:21 UTC | none |
+| `mirror_gd` | `signoff run signoff/mirror_gd.toml` | 1.6c | OPEN | `va_ratio_track`, `va_bw_track` |
+| `mirror_fg` | `signoff run signoff/mirror_fg.toml` | 1.6c | PASS | none |
+| `mirror_qfg` | `signoff run signoff/mirror_qfg.toml` | 1.6c | PASS | none |
+| `mirror_bd` | `signoff run signoff/mirror_bd.toml` | 1.6c | PASS | none |
+| `mirror_bdqfg` | `signoff run signoff/mirror_bdqfg.toml` | 1.6c | PASS | none |
 
 ## Figures
 
