@@ -32,10 +32,10 @@ First review
        only the tie's gates on vdd is not caught, and is listed under ``misses``. After extraction our own row
        ``qfg_offset`` holds the offset within 1 mV (3.2 uV at worst in ``signoff run signoff/mirror_qfg.toml`` on 2026-12-25).
        ``mirror_bdqfg``: the tie on ``vb``, ``tests/test_mirror_bdqfg_hand.py`` holds \|V(qfg) - V(vb)\| under
-       1 mV at gmin = 1e-15 at every corner (3.7 nV at worst) and fails the copy with the reset body on the
-       substrate (-34.6 mV at ss_hot). The copy with the tie's gates and n-well on vdd reads 0.76 mV at ff_hot
-       and is not caught, because the benches' 10 GOhm on ``tie`` shunts the leak; it is listed under
-       ``misses``, and the drawn fault fails the layout check. Our own row ``qfg_offset`` holds -39 uV at worst
+       1 mV at gmin = 1e-15 at every corner (1.8 nV at worst) and fails the copy with the reset body on the
+       substrate (-34.3 mV at ss_hot). The copy with the tie's gates and n-well on vdd reads 0.73 mV at ff_hot
+       and is not caught, because the benches' 1 GOhm on ``tie`` shunts the leak; it is listed under
+       ``misses``, and the drawn fault fails the layout check. Our own row ``qfg_offset`` holds -37 uV at worst
        after extraction in ``signoff run signoff/mirror_bdqfg.toml`` on 2026-12-26.
    * - DR-2
      - No fixed ``vb`` makes the bulk-driven mirror copy, because M1's source to well junction is forward
@@ -374,7 +374,7 @@ device and gmin = 1e-15. ``mirror_gd`` itself held every row there. None of the 
      - The shared ``ac`` bench (``bw_mhz`` against ``lf_gain``), and the ``bw_agreement`` row of ``mirror_bd``
        (0.14 to 0.77 % in ``signoff run signoff/mirror_bd.toml`` on 2026-12-26, with ``lf_gain`` from 0.830 to
        0.984). ``tests/test_mirror_bd_hand.py`` compares the step and .ac bandwidths at tt on the schematic
-       netlist. ``mirror_bdqfg``: ``bw_agreement`` of 5.11 to 5.81 % with ``lf_gain`` from 0.962 to 1.006 at
+       netlist. ``mirror_bdqfg``: ``bw_agreement`` of 5.17 to 5.83 % with ``lf_gain`` from 0.962 to 1.006 at
        1 kHz in ``signoff run signoff/mirror_bdqfg.toml`` on 2026-12-26.
    * - ST-5
      - The cut-off pfet conducts 2.04 uS (0.42/0.35 um) or 18 nS (0.42/5 um) at ff_hot against 3.8e-16 S at
@@ -388,8 +388,8 @@ device and gmin = 1e-15. ``mirror_gd`` itself held every row there. None of the 
        and our own row ``qfg_corner`` at 100 Hz or less (68.2 Hz at ff_hot in ``signoff run
        signoff/mirror_qfg.toml`` on 2026-12-25), and the hand figure at ff_hot in
        ``tests/test_mirror_qfg_hand.py`` (70.4 Hz against 70.6 Hz on the schematic). ``mirror_bdqfg``: the
-       same tie on ``vb``, its own ``qfg_corner`` row (74.1 Hz at ff_hot in ``signoff run signoff/mirror_bdqfg.toml`` on 2026-12-26), and the hand
-       figure at ff_hot in ``tests/test_mirror_bdqfg_hand.py`` (76.68 Hz against 76.59 Hz on the schematic).
+       same tie on ``vb``, its own ``qfg_corner`` row (77.7 Hz at ff_hot in ``signoff run signoff/mirror_bdqfg.toml`` on 2026-12-26), and the hand
+       figure at ff_hot in ``tests/test_mirror_bdqfg_hand.py`` (80.40 Hz against 80.42 Hz on the schematic).
 
 Review of the study work items
 ------------------------------
@@ -469,7 +469,7 @@ been built since.
        ``qfg_offset_mv`` in the ``dc`` bench at every corner (3.2 uV at worst), and the planted copy with the
        switch's body on the substrate, which the DR-1 test fails (-16.3 mV at ss_hot). ``mirror_bdqfg``: its
        reset in a p-well on ``vb`` over a deep n-well, matched by LVS in ``signoff run signoff/mirror_bdqfg.toml`` on 2026-12-26, and the planted copy
-       with its body on the substrate (-34.6 mV at ss_hot in ``tests/test_mirror_bdqfg_hand.py``).
+       with its body on the substrate (-34.3 mV at ss_hot in ``tests/test_mirror_bdqfg_hand.py``).
    * - SI-6
      - The tie conducts 1e-15 S or less at the cold corners, below what ngspice resolves, so the same QFG
        netlist at ss_cold gave V(qfg) - V(in) of -26, +64 and +877 mV for gmin of 1e-15, 1e-17 and 1e-19,
@@ -489,6 +489,6 @@ been built since.
        within 1 mV between gmin of 1e-12 and 1e-15 at every corner, and our own row ``qfg_offset`` holds the
        extracted offset within 1 mV (3.2 uV at worst in ``signoff run signoff/mirror_qfg.toml`` on
        2026-12-25). ``mirror_bdqfg``'s benches tie ``qfg`` to ``vb`` through 1 GOhm and ``tie`` through
-       10 GOhm, because with 100 GOhm two of forty mismatch samples at tt solved 18 mV off after extraction;
-       ``tests/test_mirror_bdqfg_hand.py`` holds the gmin comparison, and ``qfg_offset`` holds -39 uV at worst
+       1 GOhm, because with 100 GOhm and with 10 GOhm mismatch samples fell back to a false state 18 mV off;
+       ``tests/test_mirror_bdqfg_hand.py`` holds the gmin comparison, and ``qfg_offset`` holds -37 uV at worst
        in ``signoff run signoff/mirror_bdqfg.toml`` on 2026-12-26.

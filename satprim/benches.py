@@ -71,10 +71,12 @@ TIE = 1e9
 # below in at tt_cold with 10 GOhm on qfg. 100 GOhm stands for its junction leakage and moves the corner at
 # ff_hot, where the pfet beside it conducts 4.3 nS, by 0.2 %.
 MIDDLE = 100e9
-# mirror_bdqfg needs 10 GOhm there. With 100 GOhm, two of the forty mismatch samples at tt on its extracted
-# netlist solved with the node 127 mV below vb and qfg 18 mV below it, a state that Newton accepted but that no
-# current balances. At ff_hot the 0.1 nS moves the quasi-floating corner by about 1 %.
-MIDDLE_BDQFG = 10e9
+# mirror_bdqfg needs 1 GOhm there, as on qfg. With 100 GOhm, two of the forty mismatch samples at tt on its
+# extracted netlist fell back to ngspice's transient operating point and stopped with the node 127 mV below vb
+# and qfg 18 mV below it. 10 GOhm cured those two, yet one sample in each of two later builds of the same cell
+# failed the same way. With 1 GOhm all 287 dc runs of three builds converged without the fallback. At ff_hot
+# it raises the quasi-floating corner by about 5 %.
+MIDDLE_BDQFG = 1e9
 
 # Replica bias of the bulk-driven mirrors: one unit of M1 at its unit current, whose Vsd the servo holds at
 # FORWARD_BIAS, which is also its source to well forward bias. At 0.25 V M1 sat at the edge of saturation.

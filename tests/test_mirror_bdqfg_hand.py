@@ -25,8 +25,8 @@ FAULTS = {
     "reset_body_on_substrate": ROOT / "tests/faults/bdqfg_reset_body_substrate.patch",
 }
 
-# Listed under misses in signoff/pending: with the tie's well on vdd, ff_hot leaks the most and pulls qfg 0.76 mV
-# off vb, inside the limit, because the bench's 10 GOhm on the node between the tie pfets shunts the leak
+# Listed under misses in signoff/pending: with the tie's well on vdd, ff_hot leaks the most and pulls qfg 0.73 mV
+# off vb, inside the limit, because the bench's 1 GOhm on the node between the tie pfets shunts the leak
 MISSED = {"tie_vdd_well"}
 
 deck, dc_figures, offsets = BENCH.deck, BENCH.dc_figures, BENCH.offsets
@@ -85,7 +85,7 @@ op
 def corner_by_hand(corner):
     """g / (2 pi C) of qfg from the schematic's operating point, every term to vb, which is still in the ac bench.
 
-    g is the two tie pfets' channels in series, with the bench's 10 GOhm and the tie pfets' junctions on the node
+    g is the two tie pfets' channels in series, with the bench's 1 GOhm and the tie pfets' junctions on the node
     between them, the drain junctions on qfg of the upper tie pfet and of the reset at zero bias, the reset's channel and
     the bench's TIE. At ff_hot the tie's channels give 2.2 nS, TIE 1 nS and the reset's drain junction 0.82 nS
     (its eight fingers make it the largest junction on qfg). The tie pfet's junction on qfg adds 0.7 % of g, and

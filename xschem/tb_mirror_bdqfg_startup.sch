@@ -316,7 +316,7 @@ C {devices/lab_pin.sym} 1060 200 0 1 {name=l83 sig_type=std_logic lab=0}
 C {devices/code_shown.sym} 600 -40 0 0 {name=control only_toplevel=false value=".param vdd=1.0
 * charge that the reset leaves on qfg, and the leakage that holds the node between the tie pfets
 Rqfg_tie xdut.qfg vb 1e+09
-Rtie_mid xdut.tie vb 1e+10
+Rtie_mid xdut.tie vb 1e+09
 * reset, asserted only in the first 10 us of the start-up
 Vrst rst 0 dc 0 pwl(0 0 1u \{vdd\} 10u \{vdd\} 10.1u 0)
 * replica bias: one bulk-driven unit, gate on vb, body and drain together, at M1's unit current;

@@ -1149,8 +1149,9 @@ resolve those nodes without them. It also holds `rst` at 0 V outside `startup`. 
 every mismatch sample solved without ngspice's transient fallback (`doc/mirror_qfg.md` gives the steps). The
 corner at the cold corners is then 19 Hz.
 
-`mirror_bdqfg`'s copies do the same with `vb` as the target: 1 GOhm from `xdut.qfg` to `vb` and 10 GOhm from
-`xdut.tie` to `vb` (100 GOhm let two of forty mismatch samples solve to a false state after extraction), and
+`mirror_bdqfg`'s copies do the same with `vb` as the target: 1 GOhm from `xdut.qfg` to `vb` and 1 GOhm from
+`xdut.tie` to `vb` (100 GOhm and 10 GOhm each let mismatch samples fall back to ngspice's transient operating
+point and stop 18 mV off after extraction), and
 `qfg_offset_mv` is V(qfg) - V(vb). The coupling is then nil at DC and rises to k above the corner, so the `ac`
 bench reads `qfg_corner_hz` where it reaches k / sqrt(2) of its value at 100 kHz. The reset in `startup` pulls
 `qfg` to `vb` while the servo brings `vb` up.

@@ -93,32 +93,34 @@ of the supply row is listed in `signoff/pending`.
 
 The tie is `mirror_qfg`'s, two 0.42/20 um pfets in series, with their gates, sources and n-well on `vb`. Every
 junction on `qfg` sits at `vb`. As in `mirror_qfg`, the benches add 1 GOhm from `qfg` to `vb` and set
-abstol = 1e-16 (design review SI-6). The node `tie` between the two pfets needs 10 GOhm to `vb` here instead of
-`mirror_qfg`'s 100 GOhm. With 100 GOhm, two of the forty mismatch samples at tt on the extracted netlist solved
-with `tie` 127 mV below `vb` and `qfg` 18 mV below it, a state that no current balances. The 10 GOhm moves the
-corner at ff_hot by about 1 %.
+abstol = 1e-16 (design review SI-6). The node `tie` between the two pfets needs 1 GOhm to `vb` here, as `qfg`
+does, instead of `mirror_qfg`'s 100 GOhm. With 100 GOhm, two of the forty mismatch samples at tt on the
+extracted netlist fell back to ngspice's transient operating point and stopped with `tie` 127 mV below `vb` and
+`qfg` 18 mV below it. 10 GOhm cured those two samples, but one sample in each of two later builds of the same
+cell failed the same way. With 1 GOhm all 287 dc runs of three builds converged without the fallback. It raises
+the corner at ff_hot by about 5 %.
 
-Over the sign-off corners the quasi-floating corner after extraction is 16.7 Hz (ss_cold) to 74.1 Hz (ff_hot),
+Over the sign-off corners the quasi-floating corner after extraction is 16.7 Hz (ss_cold) to 77.7 Hz (ff_hot),
 under our own 100 Hz row. With the tie to `vb`, which `in` does not move, the coupling |v(qfg) / v(in)| is nil
 at DC and rises to k at high frequency, so the bench reads the corner where it reaches k / sqrt(2).
-`tests/test_mirror_bdqfg_hand.py` checks the corner at ff_hot on the schematic netlist (76.59 Hz) against
-g / (2 pi C) from the operating point (76.68 Hz). g is the tie's channels in series (2.2 nS), the bench's 1 GOhm,
+`tests/test_mirror_bdqfg_hand.py` checks the corner at ff_hot on the schematic netlist (80.42 Hz) against
+g / (2 pi C) from the operating point (80.40 Hz). g is the tie's channels in series with the bench's 1 GOhm on `tie`, the bench's 1 GOhm on `qfg`,
 the reset's drain junction (0.82 nS) and the smaller junctions, and C is the plates at the corner's MIM density
 and growth, the units' cgg and the drain capacitances.
 
 ## Checks of the tie and the reset
 
 `tests/test_mirror_bdqfg_hand.py` runs an operating point at gmin = 1e-15 at every corner on the schematic
-netlist and holds |V(qfg) - V(vb)| under 1 mV (the worst is 3.7 nV, at tt_hot), and holds V(qfg) - V(vb) and
+netlist and holds |V(qfg) - V(vb)| under 1 mV (the worst is -1.8 nV, at ff_cold), and holds V(qfg) - V(vb) and
 V(in) within 1 mV between gmin of 1e-12 and 1e-15. Planted copies of the schematic, each a patch in
 `tests/faults/`, must fail it:
 
 | planted copy | worst V(qfg) - V(vb) | caught |
 |---|---|---|
-| the reset nfet's body on the substrate | -34.6 mV at ss_hot | yes |
-| the cut-off pfets' gates and n-well on vdd | 0.76 mV at ff_hot | no, listed in `signoff/pending` |
+| the reset nfet's body on the substrate | -34.3 mV at ss_hot | yes |
+| the cut-off pfets' gates and n-well on vdd | 0.73 mV at ff_hot | no, listed in `signoff/pending` |
 
-The second copy read 1.16 mV, and was caught, with 100 GOhm on `tie`. The 10 GOhm that the extracted netlist
+The second copy read 1.16 mV, and was caught, with 100 GOhm on `tie`. The 1 GOhm that the extracted netlist
 needs shunts the leak of the vdd well, so the check no longer sees it. The drawn version of the same fault, the
 cut-off well on vdd, fails the layout check (`tests/test_layout_check_bdqfg.py`).
 
@@ -138,34 +140,32 @@ From `signoff run signoff/mirror_bdqfg.toml` on 2026-12-26, on the Magic RC extr
 ended SIGNOFF PASS. Every row of the specification is a stretch row for this mirror. `sink_copy_error`,
 `startup`, `qfg_offset`, `qfg_corner` and `vb_coupling` are our own binding rows. The mismatch column is the
 sigma of 40 fixed seeds at each corner. The last column of the second table is from `mirror_gd`'s sign-off run
-of 2026-12-25 (`doc/mirror_gd.md`). A second whole run the same day, in `make check`, gave every figure within
-1 % of these (the offsets of `qfg` within 0.4 uV) but the Rout agreement, a difference of two close slopes,
-which read 0.29 to 1.10 % there.
+of 2026-12-25 (`doc/mirror_gd.md`).
 
 | corner | copy error (%) | sink copy error (%) | mismatch (%) | V(in) (mV) | vb (mV) | qfg offset (mV) | corner (Hz) | k | Rin at 1 kHz (kOhm) | Rin DC (kOhm) | gain at 1 kHz | bandwidth (MHz) | step agreement (%) | Rout (MOhm) | Rout agreement (%) | Idd (uA) | start-up (us) | vb coupling (ppm) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 2.124 | 2.145 | 0.584 | 697.0 | 453.0 | -0.038 | 17.54 | 0.679 | 11.15 | 36.53 | 1.004 | 5.61 | 5.27 | 1.785 | 0.49 | 22.66 | 2.43 | 0.020 |
-| tt_cold | 2.121 | 2.115 | 0.689 | 696.9 | 346.6 | -0.032 | 17.66 | 0.694 | 9.44 | 31.79 | 1.005 | 6.88 | 5.13 | 1.878 | 0.35 | 22.65 | 2.08 | 0.020 |
-| tt_hot | 1.033 | 1.074 | 0.466 | 699.7 | 607.0 | -0.023 | 38.15 | 0.664 | 12.70 | 37.57 | 0.966 | 4.77 | 5.75 | 1.529 | 0.97 | 22.56 | 1.15 | 0.024 |
-| ss_cold | 2.149 | 2.128 | 0.737 | 696.9 | 271.1 | -0.025 | 16.70 | 0.732 | 8.59 | 29.69 | 1.006 | 7.75 | 5.17 | 1.886 | 0.29 | 22.65 | 1.94 | 0.023 |
-| ss_hot | 0.940 | 0.972 | 0.492 | 699.6 | 531.3 | -0.023 | 30.92 | 0.696 | 11.83 | 36.18 | 0.970 | 5.12 | 5.65 | 1.607 | 1.24 | 22.54 | 2.29 | 0.026 |
-| ff_cold | 2.110 | 2.119 | 0.643 | 696.9 | 421.2 | -0.039 | 18.65 | 0.652 | 10.45 | 34.03 | 1.004 | 6.09 | 5.11 | 1.853 | 0.42 | 22.65 | 2.18 | 0.018 |
-| ff_hot | 1.152 | 1.203 | 0.442 | 699.8 | 682.0 | -0.014 | 74.11 | 0.628 | 13.72 | 38.94 | 0.962 | 4.43 | 5.81 | 1.445 | 0.35 | 22.57 | 1.15 | 0.022 |
+| tt | 2.124 | 2.145 | 0.584 | 696.9 | 453.0 | -0.037 | 17.54 | 0.679 | 11.15 | 36.53 | 1.004 | 5.61 | 5.28 | 1.785 | 0.49 | 22.66 | 2.43 | 0.020 |
+| tt_cold | 2.121 | 2.115 | 0.689 | 696.9 | 346.6 | -0.029 | 17.66 | 0.694 | 9.44 | 31.79 | 1.005 | 6.87 | 5.17 | 1.878 | 0.35 | 22.65 | 2.10 | 0.020 |
+| tt_hot | 1.032 | 1.074 | 0.466 | 699.7 | 607.0 | -0.021 | 40.05 | 0.664 | 12.70 | 37.57 | 0.966 | 4.77 | 5.83 | 1.530 | 0.91 | 22.56 | 1.15 | 0.024 |
+| ss_cold | 2.149 | 2.128 | 0.737 | 696.9 | 271.1 | -0.023 | 16.70 | 0.732 | 8.59 | 29.69 | 1.006 | 7.75 | 5.25 | 1.886 | 0.29 | 22.65 | 1.94 | 0.023 |
+| ss_hot | 0.940 | 0.972 | 0.492 | 699.6 | 531.3 | -0.022 | 31.12 | 0.696 | 11.83 | 36.18 | 0.970 | 5.12 | 5.72 | 1.607 | 1.08 | 22.54 | 2.29 | 0.026 |
+| ff_cold | 2.110 | 2.119 | 0.643 | 696.9 | 421.2 | -0.035 | 18.65 | 0.652 | 10.45 | 34.03 | 1.004 | 6.09 | 5.17 | 1.853 | 0.42 | 22.65 | 2.19 | 0.018 |
+| ff_hot | 1.151 | 1.203 | 0.442 | 699.8 | 682.0 | -0.013 | 77.70 | 0.628 | 13.72 | 38.94 | 0.962 | 4.43 | 5.40 | 1.445 | 0.36 | 22.57 | 1.16 | 0.022 |
 
 | row | limit | worst | `mirror_gd`'s worst |
 |---|---|---|---|
 | copy_error (stretch) | at most 3 % | 2.15 % at ss_cold | 1.60 % at ss_cold |
 | mismatch (stretch) | sigma at most 1.5 % | 0.74 % at ss_cold | 0.72 % at ss_cold |
-| rout (stretch) | at least 1 MOhm | 1.44 MOhm at ff_hot | 1.42 MOhm at ff_hot |
-| rout_agreement (stretch) | at most 5 % | 1.24 % at ss_hot | 0.197 % at ff_hot |
+| rout (stretch) | at least 1 MOhm | 1.45 MOhm at ff_hot | 1.42 MOhm at ff_hot |
+| rout_agreement (stretch) | at most 5 % | 1.08 % at ss_hot | 0.197 % at ff_hot |
 | bandwidth (stretch) | at least 2 MHz | 4.43 MHz at ff_hot | 4.55 MHz at ff_hot |
-| bw_agreement (stretch) | at most 10 % | 5.81 % at ff_hot | 2.57 % at ff_hot |
+| bw_agreement (stretch) | at most 10 % | 5.83 % at tt_hot | 2.57 % at ff_hot |
 | supply_current (stretch) | at most 22 uA | 22.66 uA at tt, unmet | 20.09 uA at ff_hot |
 | area (stretch) | at most 4000 um2 | 4909.0 um2, unmet | 3710.2 um2 |
 | sink_copy_error (our own) | at most 3 % | 2.15 % at tt | 2.39 % at ss_cold |
 | startup (our own) | at most 100 us | 2.43 us at tt | not its row |
-| qfg_offset (our own) | within 1 mV | -0.039 mV at ff_cold | not its row |
-| qfg_corner (our own) | at most 100 Hz | 74.1 Hz at ff_hot | not its row |
+| qfg_offset (our own) | within 1 mV | -0.037 mV at tt | not its row |
+| qfg_corner (our own) | at most 100 Hz | 77.7 Hz at ff_hot | not its row |
 | vb_coupling (our own) | at most 1000 ppm | 0.026 ppm at ss_hot | not its row |
 
 At DC the copy error and Rin are `mirror_bd`'s to the third digit: the two-point DC Rin is the bulk-driven
@@ -174,11 +174,11 @@ the bodies' gmb, so Rin falls to 11.15 kOhm at tt, the gain at 1 kHz comes back 
 `mirror_bd`'s 0.83 to 0.98, and the bandwidth doubles (4.43 MHz at ff_hot against 2.30 MHz). The DC figure is
 printed only as `rin_dc_kohm`, and the study reads `rin_kohm` (design review SI-2).
 
-The step agreement is 5.1 to 5.8 %, within the 10 % row and larger than `mirror_qfg`'s 2.5 %. The step is read
+The step agreement is 5.2 to 5.8 %, within the 10 % row and larger than `mirror_qfg`'s 2.5 %. The step is read
 against its own final value and the .ac bandwidth against `lf_gain` at 1 kHz (design review ST-4). Its cause
 was not analysed.
 
-The offset of `qfg` after extraction, -14 to -39 uV, is the wiring's own: on the schematic it is under 4 nV.
+The offset of `qfg` after extraction, -13 to -37 uV, is the wiring's own: on the schematic it is under 2 nV.
 
 ## Crossings
 
