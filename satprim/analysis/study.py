@@ -769,7 +769,8 @@ def plot(curves, path, title, xlabel, ylabel, log_x=False):
         drawing = Figure(figsize=(6.4, 4.0))
         axes = drawing.add_subplot()
         for (name, (scale, values)), style in zip(curves.items(), STYLES * len(curves)):
-            axes.plot(scale, values, style, label=name, linewidth=1.2)
+            # Four digits, so that the last digits that differ between two builds of a netlist change no byte
+            axes.plot(scale, [float(f"{value:.4g}") for value in values], style, label=name, linewidth=1.2)
         if log_x:
             axes.set_xscale("log")
         axes.set_title(title)

@@ -324,7 +324,7 @@ These figures of `mirror_bd` miss their rows:
 | sink | vin_mv | 600.54 | | | |
 | startup | iout_op_ua | 10.106 | | | |
 | startup | vin_op_mv | 600.54 | | | |
-| startup | startup_us | 1.5501 | startup | at most 100 us | met |
+| startup | startup_us | 1.5461 | startup | at most 100 us | met |
 
 ### mirror_bdqfg at ff_hot_highrc_0v9
 
@@ -334,17 +334,17 @@ These figures of `mirror_bd` miss their rows:
 | dc | ratio_pct | 100.09 | | | |
 | dc | idd_ua | 22.509 | supply_current | at most 22 uA, stretch | **missed** |
 | dc | vin_mv | 592.82 | | | |
-| dc | qfg_offset_mv | -0.0028038 | qfg_offset | -1 to 1 mV | met |
+| dc | qfg_offset_mv | -0.0026327 | qfg_offset | -1 to 1 mV | met |
 | dc | forward_bias_mv | 307.18 | | | |
 | dc | idd_bias_ua | 2.5 | | | |
 | dc | vb_mv | 582.01 | | | |
-| dc | rin_dc_kohm | 39.23 | | | |
+| dc | rin_dc_kohm | 39.231 | | | |
 | sink | copy_error_pct | 1.6753 | sink_copy_error | at most 3 % | met |
 | sink | vin_min_mv | 592.88 | | | |
 | sink | vin_mv | 592.89 | | | |
 | startup | iout_op_ua | 10.007 | | | |
 | startup | vin_op_mv | 592.89 | | | |
-| startup | startup_us | 4.6642 | startup | at most 100 us | met |
+| startup | startup_us | 4.6638 | startup | at most 100 us | met |
 
 ### mirror_bdqfg at ss_cold_lowrc_1v0
 
@@ -358,13 +358,13 @@ These figures of `mirror_bd` miss their rows:
 | dc | forward_bias_mv | 299.49 | | | |
 | dc | idd_bias_ua | 2.5 | | | |
 | dc | vb_mv | 271.07 | | | |
-| dc | rin_dc_kohm | 29.428 | | | |
+| dc | rin_dc_kohm | 29.427 | | | |
 | sink | copy_error_pct | 2.1772 | sink_copy_error | at most 3 % | met |
 | sink | vin_min_mv | 700.57 | | | |
 | sink | vin_mv | 700.57 | | | |
 | startup | iout_op_ua | 10.153 | | | |
 | startup | vin_op_mv | 700.57 | | | |
-| startup | startup_us | 1.894 | startup | at most 100 us | met |
+| startup | startup_us | 1.8962 | startup | at most 100 us | met |
 
 These figures of `mirror_bdqfg` miss their rows:
 

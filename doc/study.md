@@ -24,7 +24,7 @@ A run is named by its command and signoff version. The reports hold no date, and
 | `mirror_fg` | 15.57 (11.65 to 20.29) | 1.762 (1.416 to 1.822) | 5.433 (4.233 to 7.324) | 19.99 (19.93 to 20.09) | 0.8792 (0.6994 to 1.604) | no row | 3710 | 0.6303 (0.5866 to 0.6775) | 0.2361 (0.2260 to 0.2450) | 0.3102 (0.2980 to 0.3280) |
 | `mirror_qfg` | 15.57 (11.65 to 20.20) | 1.763 (1.419 to 1.824) | 5.379 (4.189 to 7.251) | 19.99 (19.93 to 20.09) | 0.8802 (0.6979 to 1.604) | 0.6679 (0.5443 to 0.8450) | 3905 | 0.6306 (0.5895 to 0.6777) | 0.2361 (0.2260 to 0.2450) | 0.3102 (0.2980 to 0.3280) |
 | `mirror_bd` | 36.53 (29.69 to 38.94) | 1.789 (1.447 to 1.889) | 2.394 (2.302 to 2.907) | 22.66 (22.54 to 22.66) | 2.122 (0.9365 to 2.148) | no row | 4669 | 2.605e-07 (2.334e-07 to 3.089e-07) | 0.2836 (0.2743 to 0.2886) | 0.4019 (0.3897 to 0.4186) |
-| `mirror_bdqfg` | 11.15 (8.590 to 13.72) | 1.785 (1.445 to 1.886) | 5.607 (4.433 to 7.748) | 22.66 (22.54 to 22.66) | 2.124 (0.9398 to 2.149) | 0.5842 (0.4415 to 0.7372) | 4909 | 0.6792 (0.6279 to 0.7319) | 0.2836 (0.2743 to 0.2886) | 0.4019 (0.3897 to 0.4186) |
+| `mirror_bdqfg` | 11.15 (8.590 to 13.72) | 1.785 (1.445 to 1.886) | 5.606 (4.432 to 7.748) | 22.66 (22.54 to 22.66) | 2.124 (0.9396 to 2.149) | 0.5842 (0.4415 to 0.7372) | 4909 | 0.6792 (0.6277 to 0.7319) | 0.2836 (0.2743 to 0.2886) | 0.4019 (0.3897 to 0.4186) |
 
 Rin is `rin_kohm`, read from the .ac sweep at the reference frequency. We never take the two-point DC `rin_dc_kohm`, because for the quasi-floating mirrors that is the resistance of the DC tie. The reference frequency is 1 kHz, or ten times the quasi-floating corner where that is higher. The quasi-floating mirrors print it as `fref`, 1000 Hz at every corner for `mirror_qfg` and `mirror_bdqfg`.
 
@@ -84,12 +84,12 @@ The survey orders BD-QFG > QFG >= GD >= FG >> BD. On SKY130 at tt after extracti
 
 | step | first | second | verdict |
 |---|---|---|---|
-| BD-QFG > QFG | 5.607 MHz | 5.379 MHz | holds |
+| BD-QFG > QFG | 5.606 MHz | 5.379 MHz | holds |
 | QFG >= GD | 5.379 MHz | 5.859 MHz | does not hold |
 | GD >= FG | 5.859 MHz | 5.433 MHz | holds |
 | FG >> BD | 5.433 MHz | 2.394 MHz | holds |
 
-On the schematic netlists the .ac poles at tt order BD-QFG (6.503 MHz) above GD (5.963 MHz), QFG (5.915 MHz) and FG (5.928 MHz), with BD far below (2.687 MHz). In the survey's expressions the plates divide the drive by k1 but also put the gate capacitance in series with the plate, and the two nearly cancel, so QFG and FG sit a little under GD. After extraction the wiring and junction capacitance take BD-QFG to 5.607 MHz and GD to 5.859 MHz.
+On the schematic netlists the .ac poles at tt order BD-QFG (6.503 MHz) above GD (5.963 MHz), QFG (5.915 MHz) and FG (5.928 MHz), with BD far below (2.687 MHz). In the survey's expressions the plates divide the drive by k1 but also put the gate capacitance in series with the plate, and the two nearly cancel, so QFG and FG sit a little under GD. After extraction the wiring and junction capacitance take BD-QFG to 5.606 MHz and GD to 5.859 MHz.
 
 
 ## The survey's figures
