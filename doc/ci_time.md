@@ -3,15 +3,16 @@
 Each landing renews this table from a timed run on the session's machine. The budget is 60 minutes for
 `.ci/run` (120 minutes hard).
 
-## 2026-12-26, 8 cores, after mirror_bdqfg was signed off
+## 2026-12-26, 8 cores, after mirror_bdqfg was signed off and the study landed
 
-`bash .ci/run` on a fresh clone with an empty HOME took 7 min 4 s of wall time (726 % of one core), venv and
-package installation included, with seven sign-off runs as parallel make targets beside pytest (1318 tests and
-two listed misses) and the layout check. Timed alone on the built tree of that clone, two runs each,
-`signoff run signoff/mirror_bdqfg.toml` took 52 s of wall time at the median (308 simulations, dc, ac, sink
-and startup at seven corners and dc at 40 mismatch samples at each, 343 s of processor time; DRC, LVS and
-extraction of 1 cell). The other runs were not timed again. `make crossings` took 2 min 30 s for the five
-mirrors after `make`.
+`bash .ci/run` on a fresh clone with an empty HOME took 7 min 9 s of wall time (699 % of one core), venv and
+package installation included, with seven sign-off runs as parallel make targets beside pytest (1412 tests and
+eight listed misses, among them the hand-analysis tests) and the layout check. Timed alone on the built tree
+of an earlier clone the same day, two runs each, `signoff run signoff/mirror_bdqfg.toml` took 52 s of wall time
+at the median (308 simulations, dc, ac, sink and startup at seven corners and dc at 40 mismatch samples at
+each, 343 s of processor time; DRC, LVS and extraction of 1 cell). The other runs were not timed again.
+`make crossings` took 2 min 30 s for the five mirrors after `make`, and `make study` 42 s with eight ngspice
+runs at a time; neither runs in CI.
 
 ## Earlier landing, 2026-12-25, 8 cores, after mirror_bd and the layout of mirror_bdqfg landed
 
