@@ -54,11 +54,17 @@ def merge(top, folder, output):
     merged.write(str(output))
 
 
-def build(root):
+def build(root, names=None):
+    """Write the blocks named (every block by default) into root."""
     root = Path(root)
+    unknown = sorted(set(names or ()) - set(BLOCKS))
+    if unknown:
+        raise ValueError(f"no block named {', '.join(unknown)}; the blocks are {', '.join(BLOCKS)}")
     folder = root / "cells"
     folder.mkdir(parents=True, exist_ok=True)
     for name, draw in BLOCKS.items():
+        if names and name not in names:
+            continue
         layout = geo.new_layout()
         top, placement = draw(layout)
         write_cells(layout, folder)
@@ -67,4 +73,4 @@ def build(root):
 
 
 if __name__ == "__main__":
-    build(sys.argv[1] if len(sys.argv) > 1 else "build/gds")
+    build(sys.argv[1] if len(sys.argv) > 1 else "build/gds", sys.argv[2:])
