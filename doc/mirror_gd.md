@@ -153,3 +153,29 @@ the GDS.
 
 The gate line of this mirror cannot give the planned comparator's tail enough headroom at ss_cold, at
 this size or at any size that fits the area (see `doc/headroom.md`).
+
+## Planted faults
+
+Four faults in `signoff/mirror_gd.toml` must each be caught by DRC, LVS or a row of the specification.
+Every patch in `tests/faults/` is applied to a copy of the project by `signoff run`, and its entry then
+remakes only this block's GDS and schematic netlist (`python -m satprim.build build/gds mirror_gd` and
+`make -B build/netlist/mirror_gd.spice`). Two more faults, which DRC and LVS pass and our layout check
+catches, are described in `doc/matching.md`.
+
+| fault | what the patch changes | check that fails | reason as printed |
+|---|---|---|---|
+| `output_w_doubled` | M2 gets eight units of 20 / 5 um in the layout (a 1:2 array, BABBAB over BABBAB) and in the schematic | `spec:copy_error` | `102.7942 % (at most 3) at ff_hot; 7 values from 99.971 to 102.79, 7 outside` |
+| `gate_net_open` | the met1 strap between the two rows' gate bars is left out, and `in` is labelled on the lower bar | `lvs` | `pfet_01v8_lvt: 4 in the layout, 2 in the schematic (parallel ones as one); 5 nets in the layout, 4 in the schematic`, with the upper half as the unmatched net `net@(6.29,42.66) (2 pfet_01v8_lvt gate, 1 pfet_01v8_lvt source/drain)` |
+| `drain_source_short` | li1 across the first M2 unit from its source column to its drain column | `lvs` | `the ports vdd and out are shorted` |
+| `guard_ring_spacing` | the n-well ring is drawn 0.29 um further out and the substrate ring stays, so the n-tap is 0.21 um from the p-tap | `drc` | `difftap.3 : min. difftap spacing : 0.27um` (KLayout, 4), `Diffusion spacing < 0.27um (diff/tap.3)` (Magic, 1072) and `N-well overlap of N-tap < 0.18um (diff/tap.10)` (Magic, 2120) |
+
+The figures are from hand runs of each patched copy (`signoff run signoff/mirror_gd.toml --only` with the
+named check), and DRC and LVS pass the `output_w_doubled` copy. Its Iout/Iin of 2 also fails
+`sink_copy_error`, `rout` (0.709 MOhm at ff_hot), `supply_current` (30.18 uA), `area` (4789 um2) and
+`mismatch` (1.55 % at ss_cold), and the entry names only the copy error.
+
+The ring needs 0.31 um from n-tap to p-tap, because the n-well must enclose the n-tap by 0.18 um
+(difftap.10) and stay 0.13 um from the p-tap (difftap.11). Note that neither deck caught difftap.11 alone.
+A trial copy that left the n-tap in place and grew only the ring's well to 0.03 um from the p-tap passed
+DRC, because the kit's KLayout deck has no difftap.11 rule and Magic reported nothing there either. The
+patch therefore moves the whole ring, which also puts the two taps 0.06 um inside difftap.3.
