@@ -62,7 +62,11 @@ check-layout: $(PYTHON)
 	$(PYTHON) -m satprim.check.plates build/netlist/mirror_fg.spice build/gds/mirror_fg.gds mirror_fg || status=1; \
 	$(PYTHON) -m satprim.check.plates build/netlist/mirror_qfg.spice build/gds/mirror_qfg.gds mirror_qfg || status=1; \
 	$(PYTHON) -m satprim.check.plates build/netlist/mirror_bdqfg.spice build/gds/mirror_bdqfg.gds mirror_bdqfg || status=1; \
+	for cell in $(TAP_CELLS); do $(PYTHON) -m satprim.check.taps build/gds/$$cell.gds $$cell || status=1; done; \
 	exit $$status
+
+# Neither DRC deck flags a p+ tap closer than difftap.11 to n-well, so our own check holds every block to it
+TAP_CELLS := mirror_gd mirror_1to4 mirror_fg mirror_qfg mirror_bd mirror_bdqfg
 
 # Corner crossings of the cells that the module lists, run by hand and never by CI. CELLS picks some of them.
 crossings: all

@@ -178,4 +178,7 @@ The ring needs 0.31 um from n-tap to p-tap, because the n-well must enclose the 
 (difftap.10) and stay 0.13 um from the p-tap (difftap.11). Note that neither deck caught difftap.11 alone.
 A trial copy that left the n-tap in place and grew only the ring's well to 0.03 um from the p-tap passed
 DRC, because the kit's KLayout deck has no difftap.11 rule and Magic reported nothing there either. The
-patch therefore moves the whole ring, which also puts the two taps 0.06 um inside difftap.3.
+patch therefore moves the whole ring, which also puts the two taps 0.06 um inside difftap.3. That gap of
+the sign-off stands in `signoff/pending` as a `tool:` row, and our own check `python -m satprim.check.taps`
+holds every p+ tap of every block 0.13 um from n-well in `make check-layout`. It fails the planted copy
+(`tests/test_taps_check.py`).
