@@ -494,15 +494,6 @@ not a plain number or a whole count, a schematic without a capacitor and a layou
 L both ways, one grid step and just over half a database unit off in each direction, the same area in fewer
 plates, one plate too few or too many, and the garbled inputs.
 
-### Tap check
-
-Neither DRC deck of signoff flags a p+ tap closer than difftap.11 (0.13 um) to n-well: a copy of `mirror_gd`
-whose substrate ring's p-tap stood 0.03 um from the n-well ring passed both. `python -m satprim.check.taps GDS
-CELL` stands in for the rule. It takes every tap under psdm, prints one PASS line, or one FAIL line with the
-number of places and the first four, and exits 1 on a FAIL, a missing or unreadable GDS, a missing cell or a
-cell without a p+ tap. `make check-layout` runs it on every block, and `tests/test_taps_check.py` holds it to a
-tap at the rule and one grid step inside it, the broken inputs and the planted `guard_ring_spacing` copy.
-
 `tests/test_mirror_fg.py` draws the option at the five corners and through the layout check, holds each
 refusal, and checks the floor plan of the built cell: eight plates of 16.25 by 20 um, none above 30 um a
 side, 2600 um2 in all, every via2 at least 0.14 um from capm, the island 1.34 um from capm, the bottom plate
@@ -1114,6 +1105,15 @@ which files they write, then checks every one of those files, and any other GDS 
 pfet in the test: a via drawn twice and three times, a met1 box drawn again as a polygon, a label and an
 instance drawn twice (all found), and the same via moved by one database unit in each direction, the same
 box on another layer or in another cell, and a label or an instance moved by one unit (none found).
+
+### Tap check
+
+Neither DRC deck of signoff flags a p+ tap closer than difftap.11 (0.13 um) to n-well: a copy of `mirror_gd`
+whose substrate ring's p-tap stood 0.03 um from the n-well ring passed both. `python -m satprim.check.taps GDS
+CELL` stands in for the rule. It takes every tap under psdm, prints one PASS line, or one FAIL line with the
+number of places and the first four, and exits 1 on a FAIL, a missing or unreadable GDS, a missing cell or a
+cell without a p+ tap. `make check-layout` runs it on every block, and `tests/test_taps_check.py` holds it to a
+tap at the rule and one grid step inside it, the broken inputs and the planted `guard_ring_spacing` copy.
 
 ## Testbenches
 
