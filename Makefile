@@ -9,7 +9,7 @@ export PDK_ROOT ?= /opt/pdk
 export PDK ?= sky130A
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all gds netlist bench benches trapped-charge check pytest signoff check-layout crossings study clean $(addprefix signoff-,$(DESIGNS))
+.PHONY: all gds netlist bench benches trapped-charge check pytest signoff check-layout crossings study mc prepost clean $(addprefix signoff-,$(DESIGNS))
 
 all: gds netlist bench
 
@@ -76,3 +76,11 @@ crossings: all
 # The mirror study from the sign-off runs of make check: doc/study.md and its two plots, which rerun the tt decks
 study: $(PYTHON)
 	$(PYTHON) -m satprim.analysis.study --jobs $(JOBS)
+
+# Outside CI: mirror_gd's dc bench at 500 fixed seeds and every corner after extraction, into doc/mc.md
+mc: all
+	$(PYTHON) -m satprim.analysis.mc
+
+# Outside CI: every bench of mirror_gd at every corner on the schematic and the extracted netlist, into doc/prepost.md
+prepost: all
+	$(PYTHON) -m satprim.analysis.prepost

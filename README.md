@@ -73,6 +73,25 @@ every corner, adds eta (gmbs / gm from .op and eq. 3 by hand) as two more column
 their simulations at tt, and judges each of the survey's orderings (4) to (6) step by step on the figures at tt
 after extraction, with the reason from the hand analysis.
 
+`make mc` and `make prepost` are run by hand on a fresh clone after `make`, never by CI, and each runs its own
+simulations with `signoff sim` at four ngspice runs at a time, one thread each. Both documents are committed.
+
+```
+make mc          # mirror_gd's dc bench at 500 seeds and 7 corners after extraction, 3507 runs, about 12 min
+make prepost     # mirror_gd's dc, ac and sink benches at 7 corners, schematic and extracted, about 1 min
+```
+
+`make mc` runs `signoff sim signoff/mirror_gd.toml dc --samples 500 -j 4 --out build/mc` and writes
+`doc/mc.md`: the sigma of `ratio_pct` at each corner with its 95 % chi-square interval, beside the sigma of
+seeds 1 to 40 with its own interval. Sample N of `signoff sim` and of `signoff run` both use seed N, so the
+first 40 samples are those of the sign-off, and the generator stops on a deck whose seed is not its sample
+number. `make prepost` runs the configuration's benches with `--schematic` into `build/prepost/schematic`
+and on a fresh extraction into `build/prepost/extracted`, and writes `doc/prepost.md` with both columns and
+the difference of every row of `signoff/mirror_gd.toml` and its limits at every corner. A row that moves more
+than 10 % through extraction must have a cause in `CAUSES` of `satprim/analysis/prepost.py`, which the document
+prints beside it, or the generator stops. A missing run folder, log or figure, or a garbled `name = number`
+line, stops both generators.
+
 ## Tools
 
 | tool | version | use |
@@ -1217,7 +1236,7 @@ reproduces both findings. Away from tt, note that the bulk-driven mirrors' Rin a
 | `xschem/` | schematics, symbols and testbenches |
 | `signoff/` | one configuration per design, the locked limits and `pending` |
 | `tests/` | pytest; `tests/cases/` holds inputs that we generate, `tests/fixtures/` excerpts of kit files and of sign-off runs |
-| `doc/` | design notes (`mirror_gd.md`, `mirror_fg.md`, `mirror_qfg.md`, `mirror_bd.md`, `mirror_bdqfg.md`, `matching.md`, `headroom.md`, `crossings.md`, `mismatch_gap.md`), the mirror study (`study.md` and its two plots, generated), the review table and CI times |
+| `doc/` | design notes (`mirror_gd.md`, `mirror_fg.md`, `mirror_qfg.md`, `mirror_bd.md`, `mirror_bdqfg.md`, `matching.md`, `headroom.md`, `crossings.md`, `mismatch_gap.md`), the mirror study (`study.md` and its two plots), the Monte Carlo (`mc.md`) and the before and after extraction figures (`prepost.md`), all generated, the review table and CI times |
 | `study/` | scripts of studies run by hand (`study/mismatch/`, see `doc/mismatch_gap.md`, and `study/pair_offset/`, see `doc/matching.md`) |
 
 `make` writes one GDS per cell into `build/gds/cells/` (cleared first), each holding that cell's own shapes
