@@ -188,3 +188,4 @@ def test_shared_draws_are_named_by_their_direction():
     assert mc.shared([low], 500).endswith("read low together.")
     assert mc.shared([high], 500).endswith("read high together.")
     assert mc.shared([low, high], 500).startswith("The 500-sample sigma is 0.80 to 1.20 times")
+    assert mc.shared([low, low], 500).startswith("The 500-sample sigma is 1.20 times")

@@ -166,8 +166,10 @@ def comparison(corners, samples):
 
 def shared(corners, samples):
     ratios = [corner.full.sigma / corner.signoff.sigma for corner in corners]
-    text = (f"The {samples}-sample sigma is {min(ratios):.2f} to {max(ratios):.2f} times the sign-off's figure. "
-            "The corners share their draws, because sample N takes seed N at every corner")
+    least, greatest = f"{min(ratios):.2f}", f"{max(ratios):.2f}"
+    span = least if least == greatest else f"{least} to {greatest}"
+    text = (f"The {samples}-sample sigma is {span} times the sign-off's figure at every corner. The corners share "
+            "their draws, because sample N takes seed N at every corner")
     if min(ratios) > 1:
         return f"{text}, and the sign-off's seeds read low together."
     if max(ratios) < 1:

@@ -17,3 +17,5 @@ The sign-off judges `mirror_gd`'s mismatch on 40 fixed seeds, which is few for a
 The run is `signoff sim signoff/mirror_gd.toml dc --samples 500 -j 4 --out build/mc` with signoff 1.6c, one ngspice thread a run, and it is never part of CI. Its sample decks set `.option seed=N` for sample N, the same at every corner, and `signoff run signoff/mirror_gd.toml` draws its 40 samples the same way. Samples 1 to 40 of this run are therefore the sign-off's own, and their sigma is the sign-off's figure up to the last digits of the solver. The generator reads each sample's seed from its deck and stops where one differs.
 
 The intervals are the 95 % chi-square intervals for the sigma of a normal population, s sqrt((n - 1) / q), with q the upper and lower quantiles of chi-square at n - 1 degrees of freedom. They run from 0.942 to 1.07 times the sample sigma at 500 samples and from 0.819 to 1.28 at 40. At every corner the 500-sample sigma lies inside the 95 % interval of the sign-off's figure. The largest sigma is at ss_cold, where the upper end of the 500-sample interval is 0.921 %, under the row's 1.5 %.
+
+The 500-sample sigma is 1.20 times the sign-off's figure at every corner. The corners share their draws, because sample N takes seed N at every corner, and the sign-off's seeds read low together.
