@@ -33,7 +33,8 @@ CAUSES = {
                     "2.0 % and the step bandwidth by 1.4 to 2.0 %, and the gap narrows at five corners and widens "
                     "at tt_hot and ff_cold. With the 24 wiring capacitors taken out of the extracted netlist, the "
                     "step bandwidth at ss_cold is the schematic's 7.889 MHz again, and the gap stays at 1.76 % "
-                    "there and at 2.48 % at tt_hot, so it is the wiring resistance that moves the gap. The figure "
+                    "there and at 2.48 % at tt_hot, so the rest of the extraction (the wiring resistors and the "
+                    "devices as Magic writes them) moves the gap; those two were not taken apart. The figure "
                     "stays far under its limit of 10 %.",
 }
 

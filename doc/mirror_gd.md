@@ -182,3 +182,13 @@ patch therefore moves the whole ring, which also puts the two taps 0.06 um insid
 the sign-off stands in `signoff/pending` as a `tool:` row, and our own check `python -m satprim.check.taps`
 holds every p+ tap of every block 0.13 um from n-well in `make check-layout`. It fails the planted copy
 (`tests/test_taps_check.py`).
+
+## 500 seeds, and the schematic against the extraction
+
+Over 500 fixed seeds after extraction (`make mc`, `doc/mc.md`), the sigma of Iout/Iin is 0.683 % at tt and at
+most 0.864 % at ss_cold (95 % interval 0.814 to 0.921 %). That is about 1.2 times the 40-seed figures of the
+sign-off at every corner, because seeds 1 to 40 are the sign-off's own at every corner and happen to read low,
+and each 500-seed sigma still lies inside the 40-seed figure's 95 % interval. On the schematic netlist
+(`make prepost`, `doc/prepost.md`) every row is within 2 % of its extracted figure except `bw_agreement`, a
+gap of about 2 % between two bandwidth estimates that extraction moves by up to 0.3 points (-14.1 % of itself
+at ss_cold).

@@ -121,7 +121,7 @@ These rows are not compared:
 | ff_cold | 2.240 | 2.447 | +9.2 |
 | ff_hot | 2.698 | 2.575 | -4.6 |
 
-The difference reaches -14.1 % at ss_cold. This row is the gap of about 2 % between the step bandwidth and the .ac bandwidth, so a move of 0.1 to 0.3 points in the gap reads as 5 to 14 %. Extraction lowers the .ac bandwidth by 1.6 to 2.0 % and the step bandwidth by 1.4 to 2.0 %, and the gap narrows at five corners and widens at tt_hot and ff_cold. With the 24 wiring capacitors taken out of the extracted netlist, the step bandwidth at ss_cold is the schematic's 7.889 MHz again, and the gap stays at 1.76 % there and at 2.48 % at tt_hot, so it is the wiring resistance that moves the gap. The figure stays far under its limit of 10 %.
+The difference reaches -14.1 % at ss_cold. This row is the gap of about 2 % between the step bandwidth and the .ac bandwidth, so a move of 0.1 to 0.3 points in the gap reads as 5 to 14 %. Extraction lowers the .ac bandwidth by 1.6 to 2.0 % and the step bandwidth by 1.4 to 2.0 %, and the gap narrows at five corners and widens at tt_hot and ff_cold. With the 24 wiring capacitors taken out of the extracted netlist, the step bandwidth at ss_cold is the schematic's 7.889 MHz again, and the gap stays at 1.76 % there and at 2.48 % at tt_hot, so the rest of the extraction (the wiring resistors and the devices as Magic writes them) moves the gap; those two were not taken apart. The figure stays far under its limit of 10 %.
 
 ### supply_current
 
