@@ -3,7 +3,18 @@
 Each landing renews this table from a timed run on the session's machine. The budget is 60 minutes for
 `.ci/run` (120 minutes hard).
 
-## 2026-12-26, 8 cores, after mirror_bdqfg was signed off and the study landed
+## 2026-12-26, 8 cores, after mirror_gd's four planted faults, make mc and make prepost landed
+
+`bash .ci/run` on a fresh clone of main at 5b64a86 with an empty HOME took 8 min 16 s of wall time (663 % of one
+core), venv and package installation included. It shared the machine with `make all` in another checkout and
+with a sizing study that ran eight ngspice processes at a time, so this time is high against an idle machine;
+it was not repeated idle. pytest ran 1455 tests and eight listed misses in 7 min 41 s of it. The run of
+`signoff/mirror_gd.toml` now holds six planted faults, four of them new, each with a build that remakes only
+mirror_gd's GDS and netlist; its fault group took 83 s, and its spec group 304 s, both beside the other runs.
+The other runs were not timed apart. `make mc` (500 seeds at seven corners after extraction) took about
+12 minutes and `make prepost` runs every bench of mirror_gd twice at seven corners; neither runs in CI.
+
+## Earlier landing, 2026-12-26, 8 cores, after mirror_bdqfg was signed off and the study landed
 
 `bash .ci/run` on a fresh clone with an empty HOME took 7 min 9 s of wall time (699 % of one core), venv and
 package installation included, with seven sign-off runs as parallel make targets beside pytest (1412 tests and
