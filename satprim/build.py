@@ -8,7 +8,7 @@ from pathlib import Path
 import klayout.db as db
 
 from . import geometry as geo
-from .cells import mirror_bd, mirror_bdqfg, mirror_fg, mirror_gd, mirror_qfg
+from .cells import comparator, mirror_bd, mirror_bdqfg, mirror_fg, mirror_gd, mirror_qfg
 
 BLOCKS = {
     "mirror_gd": mirror_gd.draw,
@@ -17,6 +17,7 @@ BLOCKS = {
     "mirror_qfg": mirror_qfg.draw,
     "mirror_bd": mirror_bd.draw,
     "mirror_bdqfg": mirror_bdqfg.draw,
+    "comparator": comparator.draw,
 }
 
 
