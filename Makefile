@@ -66,7 +66,7 @@ check-layout: $(PYTHON)
 	exit $$status
 
 # Neither DRC deck flags a p+ tap closer than difftap.11 to n-well, so our own check holds every block to it
-TAP_CELLS := mirror_gd mirror_1to4 mirror_fg mirror_qfg mirror_bd mirror_bdqfg
+TAP_CELLS := mirror_gd mirror_1to4 mirror_fg mirror_qfg mirror_bd mirror_bdqfg comparator
 
 # Corner crossings of the cells that the module lists, run by hand and never by CI. CELLS picks some of them.
 crossings: all

@@ -4,7 +4,7 @@ import json
 import sys
 from pathlib import Path
 
-from . import layout, mim_array, pair, ring_cell
+from . import comparator, layout, mim_array, pair, ring_cell
 
 # The map's generator picks the check; a map without a known generator fails
 CHECKS = {
@@ -12,6 +12,7 @@ CHECKS = {
     "satprim.matching.mim_array": mim_array.check,
     "satprim.matching.pair": pair.check,
     ring_cell.GENERATOR: ring_cell.check,
+    comparator.GENERATOR: comparator.check,
 }
 
 

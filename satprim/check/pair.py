@@ -27,10 +27,15 @@ def required_row(fingers):
     return "D" + REPEAT * (fingers // 2) + "D"
 
 
-def device_of(unit):
+def device_table(nets):
+    """DEVICES with each port replaced by the net that a block of larger cells ties it to."""
+    return {letter: (nets[gate], [nets[side] for side in sides]) for letter, (gate, sides) in DEVICES.items()}
+
+
+def device_of(unit, devices=DEVICES):
     if not unit.gates:
         return None
-    for letter, (gate, terminals) in DEVICES.items():
+    for letter, (gate, terminals) in devices.items():
         if set(unit.gates) == {gate} and sorted(unit.terminals) == sorted(terminals):
             return letter
     return "?"
@@ -132,8 +137,9 @@ def check_map(data, grid, devices, required, pitch, dbu, rings, result):
             result.fail("map", f"lists the {kind} ring on {found[kind]}, and it must be tied to {net}")
 
 
-def check(map_path, gds_path):
-    """Check one pair; returns a Result whose lines() are the report."""
+def check(map_path, gds_path, nets=None):
+    """Check one pair; returns a Result whose lines() are the report. nets gives the net that each port is
+    labelled with where the pair sits inside a larger cell, as in the comparator."""
     result = Result(Path(map_path).name.removesuffix(".map.json"))
     try:
         data, layout, cell = common.read_inputs(map_path, gds_path)
@@ -148,15 +154,21 @@ def check(map_path, gds_path):
         if diff.is_empty():
             raise Undecided("pattern", "the GDS holds no diffusion, so no unit")
         kind = kind_of(layout, cell, diff)
+        names = nets or {port: port for port in PORTS}
+        if sorted(names) != sorted(PORTS) or not all(isinstance(net, str) and net for net in names.values()):
+            raise Undecided("map", f"the net table {names!r} does not give a net for each of {', '.join(PORTS)}")
+        table = device_table(names)
+        if len({(gate, tuple(sorted(sides))) for gate, sides in table.values()}) != len(table):
+            raise Undecided("map", f"the net table {names!r} leaves two devices of the pair alike")
         nets = common.Nets(layout, cell)
-        unlabelled = [port for port in PORTS if port not in nets.names]
-        for port in unlabelled:
-            result.fail("ports", f"no net is labelled {port} in the top cell")
+        unlabelled = sorted({names[port] for port in PORTS} - nets.names)
+        for net in unlabelled:
+            result.fail("ports", f"no net is labelled {net} in the top cell")
         if unlabelled:
             raise Undecided("pattern", f"the devices cannot be told apart without the labels {', '.join(unlabelled)}")
 
         units = common.recover_units(diff, common.region(layout, cell, "poly"), nets)
-        devices = {id(unit): device_of(unit) for unit in units}
+        devices = {id(unit): device_of(unit, table) for unit in units}
         grid, rows, _ = common.place_units(units, result)
         pitch = common.unit_pitch(grid)
 
@@ -168,12 +180,12 @@ def check(map_path, gds_path):
 
         units_region = db.Region([unit.box for unit in units])
         for ring_kind, net in RINGS[kind]:
-            common.check_ring(ring_kind, net, layout, cell, nets, units_region, result)
+            common.check_ring(ring_kind, names[net], layout, cell, nets, units_region, result)
         check_map(data, grid, devices, required, pitch, dbu, RINGS[kind], result)
 
         result.summary = (f"{kind} pair {required}, {fingers} fingers a side, centroids within "
                           f"{CENTROID_SHARE * 100:g} % of the {pitch * dbu:.3f} um finger pitch, "
-                          f"{RINGS[kind][0][0]} ring on b closed and contacted")
+                          f"{RINGS[kind][0][0]} ring on {names['b']} closed and contacted")
     except Undecided as error:
         result.fail(error.topic, error.message)
     return result

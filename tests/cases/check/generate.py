@@ -17,6 +17,7 @@ import mim_array_cases  # noqa: E402
 import qfg_check_cases  # noqa: E402
 import bd_check_cases  # noqa: E402
 import bdqfg_check_cases  # noqa: E402
+import comparator_check_cases  # noqa: E402
 
 GENERATOR = "tests/cases/check/generate.py"
 
@@ -267,6 +268,7 @@ def write(folder):
     qfg_check_cases.write(folder, write_case)
     bd_check_cases.write(folder, write_case)
     bdqfg_check_cases.write(folder, write_case)
+    comparator_check_cases.write(folder, write_case)
 
 
 if __name__ == "__main__":
