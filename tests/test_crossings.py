@@ -271,14 +271,15 @@ def test_unknown_cell_fails(capsys):
 
 def test_cells_picked_and_listed(capsys):
     assert [cell.name for cell in crossings.pick()] == ["mirror_gd", "mirror_fg", "mirror_qfg", "mirror_bd",
-                                                                  "mirror_bdqfg"]
+                                                        "mirror_bdqfg", "comparator"]
     assert [cell.name for cell in crossings.pick(["mirror_fg"])] == ["mirror_fg"]
     assert crossings.main(["--list"]) == 0
     assert capsys.readouterr().out.splitlines() == ["mirror_gd signoff/mirror_gd.toml",
                                                     "mirror_fg signoff/mirror_fg.toml",
                                                     "mirror_qfg signoff/mirror_qfg.toml",
                                                     "mirror_bd signoff/mirror_bd.toml",
-                                                    "mirror_bdqfg signoff/mirror_bdqfg.toml"]
+                                                    "mirror_bdqfg signoff/mirror_bdqfg.toml",
+                                                    "comparator signoff/comparator.toml"]
 
 
 @pytest.mark.parametrize("cell", crossings.CELLS, ids=lambda cell: cell.name)

@@ -56,6 +56,10 @@ CELLS = [
           "startup": ("startup",)},
          "the bulk-driven quasi-floating-gate pMOS 1:1 mirror, whose input drives the units' wells and couples "
          "into `qfg` through the plates, with `qfg` tied to the replica's `vb` at DC and reset to it at start-up"),
+    Cell("comparator", Path("signoff/comparator.toml"), Path("build/extracted/comparator.spice"),
+         {"tran": ("decides", "delay")},
+         "the continuous-time comparator, a pfet_01v8_lvt input pair on an nfet mirror load with an inverter "
+         "output, biased from a copy of `mirror_gd` (see `doc/comparator.md`)"),
 ]
 
 
