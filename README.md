@@ -1195,6 +1195,44 @@ from `mirror_gd`'s schematic V(in) at the same corner (the supply less `mirror_g
 the supply in the crossings at 0.9 V), which our own row `vin_match` holds to 5 mV after extraction. `[spice] options` of `signoff/mirror_fg.toml` sets abstol = 1e-16, because the network's
 currents are tens of pA.
 
+### Comparator testbenches
+
+The comparator's two testbenches, `xschem/tb_comparator_dc.sch` and `xschem/tb_comparator_tran.sch`, are
+written by hand and not by the generator. Both sink 10 uA out of `ibias`, load `out` with 20 fF and set the
+inputs to 0.2 V + vid / 2 and 0.2 V - vid / 2 through two vcvs from one `Vid` source. The decks read nets only.
+The layout labels `nb`, `pb`, `tail`, `d1` and `d2` in the top cell, so `v(xdut.d1)` and the others survive
+extraction.
+
+| bench | runs | figures |
+|---|---|---|
+| `dc` | an operating point at vid = 0, vid swept from -30 to 30 mV in 20 uV steps, an operating point at the offset | `offset_mv`, `stage_gain`, `trip_minus_idle_mv`, `pair_headroom_mv`, `tail_headroom_mv`, `tail_ua`, `tail_target_ua`, `mirror_out_mv`, `idd_ua` |
+| `tran` | vid at -50 mV, then +10 mV from 3.001 us, +50 mV from 6.001 us and -10 mV from 9.001 us, to 12 us | `delay_rise_ns`, `delay_fall_ns`, `delay_ns`, `decides` |
+
+| figure | definition |
+|---|---|
+| `offset_mv` | vid where `out` rises through 0.5 V |
+| `stage_gain` | the fall of V(d2) from vid = offset - 0.2 mV to offset + 0.2 mV, over 0.4 mV |
+| `trip_minus_idle_mv` | V(d2) where `out` crosses 0.5 V (the inverter's trip point) less V(d2) at vid = 0 |
+| `pair_headroom_mv` | Vsd - vdsat of one pair unit on the `inn` side, at the offset |
+| `tail_headroom_mv` | Vsd - vdsat of one tail unit, at the offset |
+| `tail_ua` | eight times the tail unit's drain current, beside `tail_target_ua` = 10 |
+| `mirror_out_mv` | V(nb), `mirror_gd`'s output, at vid = 0 |
+| `idd_ua` | the cell's supply current at vid = 0 |
+| `delay_rise_ns`, `delay_fall_ns` | from the end of the step to +10 mV (or -10 mV) to the 0.5 V crossing of `out` |
+| `delay_ns` | the larger of the two |
+| `decides` | 1 when `out` is above 0.9 V at 5.99 us and below 0.1 V at 11.99 us, else 0 |
+
+Vdsat is a device internal, so the `dc` deck holds two kit replicas of its own, a pair unit (W = 20 um,
+L = 1.5 um) and a tail unit (W = 20 um, L = 4 um), with the same junction terms as the cell's units. Their
+terminals are vcvs copies of the cell's nets, which load nothing, and their own supply `Vrep` keeps them out of
+`idd_ua`. ngspice accepts a top-level element on a node inside `xdut`, such as `xdut.d1`. xschem, however,
+exits non-zero on a drawn net that reaches only input pins, as a label `xdut.d1` on a vcvs input does, so the
+copies and the replicas are lines of the code block. Each deck computes every figure first and prints them
+all with one `print` at the end (the `dc` deck gathers them from its three plots). A measure that fails (an
+`out` that never crosses 0.5 V, or a missing net) therefore leaves ngspice errors and no figure at all. `tests/test_comparator_benches.py` holds
+each measurement to stand-in cells whose figures are known by hand, and `tests/test_comparator_hand.py`
+compares the gain, the trip shift and the pair headroom at tt with the device internals.
+
 ## Hand analysis
 
 `satprim/analysis/hand.py` evaluates the small-signal expressions of "Low Power Circuit Design Techniques: A
