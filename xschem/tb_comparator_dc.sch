@@ -60,17 +60,27 @@ set num_threads=1
 op
 let mirror_out_mv = 1e3*v(xdut.nb)
 let idd_ua = -i(Vdd)*1e6
+let d2_idle = v(xdut.d2)
 set idle = $curplot
 
-* offset, first-stage gain and trip point from one sweep
-dc Vid -30m 30m 20u
+* Offset, first-stage gain and trip point, found in three sweeps of 2 mV, 0.2 mV and 20 uV steps. A single
+* 20 uV sweep over the whole range took five minutes a run on the extracted netlist.
+dc Vid -30m 30m 2m
+meas dc coarse_v when v(out)=0.5 rise=1
+let low = coarse_v - 2.2m
+let high = coarse_v + 2.2m
+dc Vid $&low $&high 0.2m
+meas dc medium_v when v(out)=0.5 rise=1
+let low = medium_v - 0.5m
+let high = medium_v + 0.5m
+dc Vid $&low $&high 20u
 meas dc offset_v when v(out)=0.5 rise=1
 let below = offset_v - 0.2m
 let above = offset_v + 0.2m
 meas dc d2_below find v(xdut.d2) at=$&below
 meas dc d2_above find v(xdut.d2) at=$&above
 meas dc d2_trip find v(xdut.d2) when v(out)=0.5 rise=1
-meas dc d2_idle find v(xdut.d2) at=0
+let d2_idle = \{$idle\}.d2_idle
 let offset_mv = 1e3*offset_v
 let stage_gain = (d2_below - d2_above)/0.4m
 let trip_minus_idle_mv = 1e3*(d2_trip - d2_idle)

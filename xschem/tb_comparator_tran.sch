@@ -40,7 +40,7 @@ C {devices/gnd.sym} 240 260 0 0 {name=l24 lab=0}
 C {devices/code_shown.sym} 80 480 0 0 {name=control only_toplevel=false value=".param vdd=1.0
 .control
 set num_threads=1
-tran 1n 12u
+tran 20n 12u
 
 * delay of each edge to the 0.5 V crossing
 meas tran rise_at when v(out)=0.5 rise=1

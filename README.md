@@ -1205,8 +1205,8 @@ extraction.
 
 | bench | runs | figures |
 |---|---|---|
-| `dc` | an operating point at vid = 0, vid swept from -30 to 30 mV in 20 uV steps, an operating point at the offset | `offset_mv`, `stage_gain`, `trip_minus_idle_mv`, `pair_headroom_mv`, `tail_headroom_mv`, `tail_ua`, `tail_target_ua`, `mirror_out_mv`, `idd_ua` |
-| `tran` | vid at -50 mV, then +10 mV from 3.001 us, +50 mV from 6.001 us and -10 mV from 9.001 us, to 12 us | `delay_rise_ns`, `delay_fall_ns`, `delay_ns`, `decides` |
+| `dc` | an operating point at vid = 0, vid swept from -30 to 30 mV in 2 mV steps, then over 4.4 mV about that crossing in 0.2 mV steps and over 1 mV about the next in 20 uV steps, an operating point at the offset | `offset_mv`, `stage_gain`, `trip_minus_idle_mv`, `pair_headroom_mv`, `tail_headroom_mv`, `tail_ua`, `tail_target_ua`, `mirror_out_mv`, `idd_ua` |
+| `tran` | vid at -50 mV, then +10 mV from 3.001 us, +50 mV from 6.001 us and -10 mV from 9.001 us, to 12 us, at most 20 ns a step between the input's corners | `delay_rise_ns`, `delay_fall_ns`, `delay_ns`, `decides` |
 
 | figure | definition |
 |---|---|
