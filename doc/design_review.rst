@@ -85,7 +85,10 @@ First review
        change (CR-1 to CR-5) replaced these: the tail has its own low-density bias leg, the load runs at
        about 30 nA per square, the inverter pfet takes the bias gate line, and the level-shifted load is
        dropped.
-     - Not built yet. The comparator's binding ``decides`` row and its ``dc`` figures at every corner.
+     - The binding ``decides`` row (1 at all seven corners after extraction in ``signoff run signoff/comparator.toml`` on 2026-12-26), our own
+       ``decides_mismatch`` row over 40 seeds at ff_hot and ss_cold, and the ``dc`` figures at every corner:
+       ``pair_headroom_mv`` 21.0 mV at ff_hot at least, ``tail_headroom_mv`` 42.5 mV at ss_cold at least,
+       ``stage_gain`` 5.6 to 36.4 and ``trip_minus_idle_mv`` -0.73 to +3.08 mV (``doc/comparator.md``).
    * - DR-6
      - The QFG coupling capacitor does not fit: k of 0.9 needs 11 pF, and the MIM array fits only 0.82 pF
        in what remains of 4000 um2.
@@ -118,7 +121,10 @@ First review
      - Sourcing 10 uA into the comparator's ``ibias`` puts it at 1.68 V and shuts the tail off.
      - minor
      - The bench sinks 10 uA from ``ibias``.
-     - Not built yet. The comparator's ``tail_ua`` figure.
+     - The comparator's ``dc`` bench sinks ``Iin`` out of ``ibias``, and its ``tail_ua`` reads 8.38 to 10.73 uA
+       against the target of 10 uA in ``signoff run signoff/comparator.toml`` on 2026-12-26.
+       ``test_dc_figures_by_hand`` in ``tests/test_comparator_benches.py`` holds ``idd_ua`` to the 10 uA drawn
+       out of ``ibias`` on a stand-in cell, and a copy of the bench with ``Iin`` reversed failed it.
    * - DR-9
      - The kit's mismatch scales with the device's mult, so m=4 without mult=4 gives a sigma of 1.57 %
        against 0.79 %.
@@ -191,10 +197,10 @@ Second review
    * - 2
      - The inverter's pfet has its gate on the first stage's output, so its Vsg swings 0.26 V across the
        corners and no single width balances the scaled nfet at both ends.
-     - Holds for the plan. The comparator is not built yet. The rule for it: the second-stage pfet takes
-       its gate from the bias mirror's gate line and is sized to carry the scaled nfet's current at
-       balance.
-     - The ``brief:cell:comparator`` row of ``signoff/pending``.
+     - Fixed in the comparator. The inverter pfet MPi has its gate on the bias gate line ``pb`` and is sized
+       (10/4 um) to carry the current of the scaled nfet MNi at balance.
+     - ``trip_minus_idle_mv`` of -0.73 to +3.08 mV over the corners in ``signoff run signoff/comparator.toml`` on 2026-12-26, and the hand check of its value
+       at tt (0.302 mV against 0.303 mV) in ``tests/test_comparator_hand.py``.
    * - 3
      - The tail's gate is on the gate line of ``mirror_gd``, so its current density and Vdsat are those of
        M1 whatever its width, and it cannot reach weak inversion.
@@ -202,15 +208,15 @@ Second review
        within the 4000 um2 area does not bring them into weak inversion, so the plan now feeds the tail from
        a separate bias leg of drawn devices at a lower current density, mirrored from ``mirror_gd``, and
        makes the pair wide.
-     - Not built yet. The comparator's ``tail_ua`` and ``pair_headroom_mv`` at every corner; the
-       ``brief:cell:comparator`` row of ``signoff/pending``.
+     - The comparator's bias leg (``doc/comparator.md``) and our own rows ``tail_headroom`` (42.5 mV at
+       ss_cold, at least 25 mV) and ``pair_headroom`` (21.0 mV at ff_hot, at least 0) in ``signoff run signoff/comparator.toml`` on 2026-12-26.
    * - 4
      - A comparator with a systematic offset of +9 mV and a sigma of 3 mV passes ``decides`` (run without
        mismatch) and the ``offset`` sigma row, yet fails at +10 mV in a third of parts.
-     - Holds for the plan. The comparator is not built yet. The rule for it: an own gating check that runs
-       the ``decides`` deck over the 40 fixed seeds at the corner with the largest systematic offset and
-       requires every sample to decide at +10 mV and -10 mV.
-     - The ``brief:cell:comparator`` row of ``signoff/pending``.
+     - Fixed in the comparator. Our own binding row ``decides_mismatch`` runs the ``tran`` deck over the
+       40 fixed seeds at ff_hot, where the systematic offset is largest after extraction (+0.13 mV), and at
+       ss_cold, the next largest.
+     - ``decides_mismatch`` in ``signoff run signoff/comparator.toml`` on 2026-12-26: every sample decides, the lowest high level at ff_hot is 0.978 V.
    * - 5
      - A live ``vb`` servo in the bulk-driven benches holds ``in`` still during ``ac`` and the step, so
        Rin, the bandwidth and the step agreement are the servo's.
@@ -270,8 +276,8 @@ Review of the comparator change
 -------------------------------
 
 After the tail moved to its own bias leg, the comparator was worked through schematic runs at Vcm = 0.2 V
-with a 20 fF load and the first mirror size (4 units of 8/4 um). None of it is built yet, so each row names
-the part that will carry the cover.
+with a 20 fF load and the first mirror size (4 units of 8/4 um). The comparator is now built, and each row
+names the run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -290,34 +296,39 @@ the part that will carry the cover.
      - The load runs at about 30 nA per square or less (4 x 40/0.5 um a side gave +41 mV of margin and a
        gain of 17.8), and the budget holds V(load) against Vcm + Vsg(pair) - Vdsat(pair) at ff_hot with the
        real load in place.
-     - The comparator's ``dc`` bench: ``pair_headroom_mv`` and ``stage_gain`` at every corner.
+     - Our own ``pair_headroom`` row (21.0 mV at ff_hot) and ``stage_gain`` (5.6 at ff_hot) in ``signoff run signoff/comparator.toml`` on 2026-12-26, with the
+       load at 8 units of 20/1 um a side (31 nA per square), and the hand checks of both at tt in
+       ``tests/test_comparator_hand.py``.
    * - CR-2
      - The level-shifted load fallback puts the pair's drains at 0.02 to 0.15 V, so the inverter nfet whose
        gate sits on that node stays off and ``out`` stays at 0.998 V for -10 mV at all seven corners.
      - serious
      - The fallback is dropped.
-     - The comparator's binding ``decides`` row.
+     - The comparator's binding ``decides`` row, 1 at every corner in ``signoff run signoff/comparator.toml`` on 2026-12-26.
    * - CR-3
      - The inverter nfet's gate grows with the low-density load, and K = 2 gave 229 to 330 ns of delay.
      - serious
      - K of 1 or less (96 to 186 ns at every corner with ``decides`` held), and a delay budget from the
        charge on that gate over the pair's current difference at 10 mV.
-     - The comparator's stretch ``delay`` row and ``tran`` bench.
+     - The comparator's stretch ``delay`` row with K = 1/8: 171.6 to 231.5 ns after extraction in ``signoff run signoff/comparator.toml`` on 2026-12-26,
+       missed at four corners and listed in ``signoff/pending``. The budget in ``doc/comparator.md`` gives
+       207 ns at tt against 208.7 ns simulated, most of it the drains and wiring on ``d2``.
    * - CR-4
      - The 40-seed decides check had no threshold, and at ff_hot, the lowest-gain corner, the worst seed
        (+6.44 mV) reached only 0.86 V at +10 mV.
      - serious
      - ``decides`` means ``out`` above 0.9 V for +10 mV and below 0.1 V for -10 mV, and the seeds run at
        ff_hot as well as at the corner of largest systematic offset.
-     - The comparator's ``tran`` bench over the 40 fixed seeds and its own gating check (second review,
-       case 4).
+     - Our own row ``decides_mismatch`` (second review, case 4) in ``signoff run signoff/comparator.toml`` on 2026-12-26: at ff_hot the seeds' offsets spread
+       from -2.38 to +2.59 mV and the lowest high level is 0.978 V.
    * - CR-5
      - The tail leg's nfet diode put ``mirror_gd``'s output at 0.61 to 0.70 V at five corners, outside its
        0.2 to 0.6 V range, and the tail carried 8.0 uA against 10 uA at ss_cold.
      - minor
      - A lower-density nfet diode in the leg (W/L = 320/1 at 10 uA held the output at 0.567 V at ss_cold and
        0.386 V at ff_hot on the schematic), and ``tail_ua`` printed beside its target.
-     - The comparator's ``dc`` bench: ``tail_ua`` and the mirror's output voltage at every corner.
+     - Our own ``mirror_out`` row (424.8 to 592.2 mV, inside 200 to 600 mV) with MNd at 8 units of 20/1 um,
+       and ``tail_ua`` beside its target, in ``signoff run signoff/comparator.toml`` on 2026-12-26.
 
 Review of the study plan
 ------------------------

@@ -157,3 +157,13 @@ def test_cell_without_d1_fails(tmp_path):
     with pytest.raises(ngspice.SimulationError):
         run(DC_BENCH, netlist, DC_FIGURES)
     assert not set(DC_FIGURES) & printed(output_of(DC_BENCH, netlist))
+
+
+@pytest.mark.parametrize("high, low, decides", [(0.80, 0.089, 0), (0.82, 0.089, 1), (0.82, 0.091, 0)])
+def test_decides_in_parts_of_a_lower_supply(high, low, decides, tmp_path):
+    # At 0.9 V the limits are 0.81 V and 0.09 V
+    netlist = stand_in(tmp_path, LEVELS.format(high=high, low=low))
+    body = ngspice.bench_body(TRAN_BENCH, netlist).replace(".param vdd=1.0", ".param vdd=0.9")
+    assert ".param vdd=0.9" in body
+    figures = ngspice.simulate(body, TRAN_FIGURES, include=[netlist])
+    assert figures["decides"] == decides

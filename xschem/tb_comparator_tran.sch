@@ -42,9 +42,15 @@ C {devices/code_shown.sym} 80 480 0 0 {name=control only_toplevel=false value=".
 set num_threads=1
 tran 20n 12u
 
-* delay of each edge to the 0.5 V crossing
-meas tran rise_at when v(out)=0.5 rise=1
-meas tran fall_at when v(out)=0.5 fall=1 td=9u
+* Thresholds in parts of the supply, which is 1.0 V in the specification and 0.9 V at two crossings
+meas tran supply find v(vdd) at=5.99u
+let half = 0.5*supply
+let top = 0.9*supply
+let bottom = 0.1*supply
+
+* delay of each edge to the crossing of half the supply
+meas tran rise_at when v(out)=$&half rise=1
+meas tran fall_at when v(out)=$&half fall=1 td=9u
 let delay_rise_ns = 1e9*(rise_at - 3.001u)
 let delay_fall_ns = 1e9*(fall_at - 9.001u)
 let delay_ns = max(delay_rise_ns, delay_fall_ns)
@@ -52,7 +58,7 @@ let delay_ns = max(delay_rise_ns, delay_fall_ns)
 * settled levels at +10 mV and -10 mV
 meas tran high_level find v(out) at=5.99u
 meas tran low_level find v(out) at=11.99u
-let decides = (high_level gt 0.9) and (low_level lt 0.1)
+let decides = (high_level gt top) and (low_level lt bottom)
 
 print delay_rise_ns delay_fall_ns delay_ns decides
 .endc

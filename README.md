@@ -1218,9 +1218,9 @@ extraction.
 | `tail_ua` | eight times the tail unit's drain current, beside `tail_target_ua` = 10 |
 | `mirror_out_mv` | V(nb), `mirror_gd`'s output, at vid = 0 |
 | `idd_ua` | the cell's supply current at vid = 0 |
-| `delay_rise_ns`, `delay_fall_ns` | from the end of the step to +10 mV (or -10 mV) to the 0.5 V crossing of `out` |
+| `delay_rise_ns`, `delay_fall_ns` | from the end of the step to +10 mV (or -10 mV) to the crossing of `out` through half the supply (0.5 V at 1.0 V) |
 | `delay_ns` | the larger of the two |
-| `decides` | 1 when `out` is above 0.9 V at 5.99 us and below 0.1 V at 11.99 us, else 0 |
+| `decides` | 1 when `out` is above 0.9 of the supply at 5.99 us and below 0.1 of it at 11.99 us, else 0; at the specification's 1.0 V these are 0.9 V and 0.1 V, and at the 0.9 V crossings 0.81 V and 0.09 V |
 
 Vdsat is a device internal, so the `dc` deck holds two kit replicas of its own, a pair unit (W = 20 um,
 L = 1.5 um) and a tail unit (W = 20 um, L = 4 um), with the same junction terms as the cell's units. Their
