@@ -1,12 +1,13 @@
 """The layout check's cases of the comparator, written through generate.py beside it. Every case but the first is
 a deliberate test bug: a copy of the cell or of its map with one planted fault, which the check must fail."""
 
-import json
 from unittest import mock
 
 from satprim import geometry as geo
 from satprim.cells import comparator
 from satprim.matching import pair
+
+import case_tools
 
 GENERATOR = "tests/cases/check/generate.py (comparator_check_cases.py)"
 
@@ -18,11 +19,7 @@ def full():
 
 
 def planted(edit, *arguments):
-    def make():
-        layout, data = full()
-        edit(layout, data, *arguments)
-        return layout, data
-    return make
+    return case_tools.planted(full, edit, *arguments)
 
 
 def with_row_pattern(row, pattern):
@@ -84,10 +81,5 @@ MAPS = {
 def write(folder, write_case):
     for name, make in CASES.items():
         write_case(folder, name, *make())
-    good = json.loads((folder / "comparator.map.json").read_text())
-    for name, change in MAPS.items():
-        data = json.loads(json.dumps(good))
-        change(data)
-        data["written_by"] = GENERATOR
-        (folder / f"map_comparator_{name}.map.json").write_text(json.dumps(data, indent=1) + "\n")
+    case_tools.write_maps(folder, "comparator.map.json", MAPS, "map_comparator", GENERATOR)
     (folder / "map_comparator_garbled.map.json").write_text('{"version": 1, "generator": "satprim.cells.comp\n')

@@ -31,6 +31,11 @@ before it: `mirror_bd`'s island array under `mirror_qfg`'s plates, with `qfg` ti
 in the same strip above the array. Its layout is described under "Bulk-driven quasi-floating-gate mirror"
 below, and its design note is `doc/mirror_bdqfg.md`.
 
+The sixth is `comparator`, a continuous-time comparator biased by a copy of `mirror_gd`: a wide pfet_01v8_lvt
+input pair on an nfet_01v8 mirror load, an inverter output stage, and a bias leg of its own for the tail. Its
+layout is described under "Comparator" below, its benches under "Comparator testbenches", and its design note is
+`doc/comparator.md`.
+
 ## Set-up and use
 
 On a fresh machine with the tools below, these two commands do all the set-up themselves (a venv in `.venv`
@@ -797,6 +802,52 @@ The cell misses the stretch row `mirror_bdqfg.area_um2` (at most 4000 um2) by 90
 `mirror_bd`'s map, the plates, nwell.2a and nwell.1 between all wells, LU.3 for every p+ diffusion, every via2
 against capm, the `in` plate, the labels and pins, the map's devices, the schematic's nets and the plate check.
 
+## Comparator
+
+`satprim.cells.comparator.draw(layout)` draws `comparator` at one size; it takes no size parameters. Every
+matched group is a row of the interdigitated pair generator at a size inside its limits, and the mirror is
+`mirror_gd`'s drawing (`mirror_gd.draw_in_rings`) under cell names of its own, so nothing in the cell is drawn
+outside the generators but the inverter's two single units, their rings and the wiring.
+
+| port | layer | net |
+|---|---|---|
+| `vdd` | met3 trunk | supply, the n-well rings, the pfet sources |
+| `vss` | met3 trunk | the substrate rings, the nfet sources |
+| `inp`, `inn` | met4 pad over the pair's gate buses | gates of the pair's B and A units |
+| `out` | met3 trunk | drains of the inverter's units |
+| `ibias` | met4 pad over the mirror's gate strap | the mirror's `in` |
+
+`nb`, `pb`, `tail`, `d1` and `d2` are labelled on their met3 trunks without pins.
+
+| row | generator | units, W / L (um) | da | db | ga | gb | s | b |
+|---|---|---|---|---|---|---|---|---|
+| `leg` | pair, nfet_01v8 | 8 + 8 of 20 / 1 | `nb` | `pb` | `nb` | `nb` | `vss` | `vss` |
+| `bias` | pair, pfet_01v8_lvt | 8 + 8 of 20 / 4 | `pb` | `tail` | `pb` | `pb` | `vdd` | `vdd` |
+| `pair` | pair, pfet_01v8_lvt | 8 + 8 of 20 / 1.5 | `d1` | `d2` | `inn` | `inp` | `tail` | `vdd` |
+| `load` | pair, nfet_01v8 | 8 + 8 of 20 / 1 | `d1` | `d2` | `d1` | `d1` | `vss` | `vss` |
+
+The inverter's pfet (one unit of 10 / 4 um, gate on `pb`) and nfet (one unit of 20 / 1 um, gate on `d2`) each
+stand in a ring of their own, an n-well ring on `vdd` and a substrate ring on `vss`, with the source joined to
+the ring on met1 and the gate bar run 2 um out over the source side.
+
+The mirror stands at the left. The `leg`, `bias` and inverter pfet rows form the bottom row beside it and the
+`pair`, `load` and inverter nfet the top row, 4 um apart, with a channel of eight met3 trunks between the rows
+(`vss`, `vdd`, `nb`, `pb`, `tail`, `d1`, `d2` and `out`, 1.5 um apart). Each port of a block drops to its trunk
+on met4 from a stack of vias on its met1 or met2 shape, and no two drops stand within 1.2 um of each other. The
+mirror's rings meet their trunks through stacks on their right sides. The rows' port labels are renamed to the
+comparator's nets, so that the flattened cell holds no label of another net, and the map (`comparator.map.json`)
+lists each row's own map with that net table beside the mirror and the two single units. The layout check holds
+each row to its pattern, centroids and ring under those nets (see "Layout check").
+
+| figure | value |
+|---|---|
+| `comparator.area_um2` | 17264 um2 (192.04 by 89.90 um) |
+| wiring capacitance on `d2` | 111 fF, most of it the `pair` and `load` rows' met2 buses |
+
+`signoff run signoff/comparator.toml` on 2026-12-26 passed DRC, LVS, extraction and every binding row, met the
+stretch row `offset` (1.08 mV at worst) and missed the stretch row `delay` (231.5 ns at ss_cold, listed in
+`signoff/pending`). `doc/comparator.md` gives the figures.
+
 ## MIM unit array
 
 `satprim.matching.mim_array.mim_array(layout, name, w, l, ratio="1:1")` draws equal cap_mim_m3_1 units of
@@ -1100,6 +1151,17 @@ onto `vb`, and one plate deleted. So do maps that give a cut-off pfet its gate o
 `in`, drop the quasi-floating flag, the island flag, the device list or the plate list, hold a garbled flag,
 or name 1:4. `tests/test_layout_check_bdqfg.py` runs them with the missing and garbled inputs.
 
+The comparator's map (generator `satprim.cells.comparator`) lists its four matched rows, each with its own pair
+map and the net that each port of the row is tied to. `satprim.check.comparator` runs the pair check on each
+row's cell in the comparator's GDS with that net table in place of the port names, so the rows are held to
+the pair's own table (ABBA repeated with a dummy at each end, the centroids and the closed, contacted ring) on
+the comparator's labels. A net table that is missing, lacks a port or leaves two devices of a row alike is
+refused. The cases (`comparator_check_cases.py`, through `generate.py`) are drawn on the comparator. Each
+planted copy fails: the load drawn AABB repeated, the pair drawn ABAB repeated, the bottom side of the pair's
+ring deleted, and the load's `d2` label deleted. So do maps that drop the load row, its net table or the
+mirror, give the pair row another row's cell, leave two load devices alike, name another generator or are
+garbled. `tests/test_layout_check_comparator.py` runs them with a missing GDS.
+
 ### Repeated shapes
 
 No GDS file that `make gds` writes may draw anything twice at the same place in one cell. Such a repeat
@@ -1283,7 +1345,7 @@ reproduces both findings. Away from tt, note that the bulk-driven mirrors' Rin a
 | `xschem/` | schematics, symbols and testbenches |
 | `signoff/` | one configuration per design, the locked limits and `pending` |
 | `tests/` | pytest; `tests/cases/` holds inputs that we generate, `tests/fixtures/` excerpts of kit files and of sign-off runs |
-| `doc/` | design notes (`mirror_gd.md`, `mirror_fg.md`, `mirror_qfg.md`, `mirror_bd.md`, `mirror_bdqfg.md`, `matching.md`, `headroom.md`, `crossings.md`, `mismatch_gap.md`), the mirror study (`study.md` and its two plots), the Monte Carlo (`mc.md`) and the before and after extraction figures (`prepost.md`), all generated, the review table and CI times |
+| `doc/` | design notes (`mirror_gd.md`, `mirror_fg.md`, `mirror_qfg.md`, `mirror_bd.md`, `mirror_bdqfg.md`, `comparator.md`, `matching.md`, `headroom.md`, `crossings.md`, `mismatch_gap.md`), the mirror study (`study.md` and its two plots), the Monte Carlo (`mc.md`) and the before and after extraction figures (`prepost.md`), all generated, the review table and CI times |
 | `study/` | scripts of studies run by hand (`study/mismatch/`, see `doc/mismatch_gap.md`, and `study/pair_offset/`, see `doc/matching.md`) |
 
 `make` writes one GDS per cell into `build/gds/cells/` (cleared first), each holding that cell's own shapes

@@ -182,6 +182,15 @@ From `signoff run signoff/comparator.toml` on 2026-12-26, without mismatch.
 `decides` is 1 at every corner. The supply current is 37.9 to 41.9 uA: 20 uA in the mirror, MNm's copy
 through MPd, the tail's current and MPi's.
 
+## Crossings
+
+`make crossings` runs the `tran` bench on the extracted netlist at ss with low R and C at -40 C (at 0.9 V and at
+1.0 V) and at ff with high R and C at 125 C and 0.9 V (`doc/crossings.md`). `decides` holds at all three. The
+bench takes its thresholds in parts of the supply, 0.9 and 0.1 of it for `decides` and half of it for the
+delay, so that they stay 0.9 V, 0.1 V and 0.5 V at the specification's 1.0 V and become 0.81 V, 0.09 V and
+0.45 V at 0.9 V, where an output above 0.9 V cannot be. The delay reads 204.8 ns (ss_cold at 1.0 V) to 273.5 ns
+(ss_cold at 0.9 V), over the stretch row at all three.
+
 ## Not done
 
 The comparator has no LEF, Verilog-A model or datasheet yet, and `make prepost` does not run its schematic

@@ -19,6 +19,7 @@ These are the cells that `make crossings` runs. A cell can be run on its own (`m
 | mirror_qfg | `signoff/mirror_qfg.toml` | `dc`, `sink`, `startup` | yes |
 | mirror_bd | `signoff/mirror_bd.toml` | `dc`, `sink` | yes |
 | mirror_bdqfg | `signoff/mirror_bdqfg.toml` | `dc`, `sink`, `startup` | yes |
+| comparator | `signoff/comparator.toml` | `tran` | yes |
 
 Each deck is composed like a sign-off deck: the kit's section for the fet corner with its resistor and capacitor files swapped for those of the crossing, the scaled netlist and the bench's own lines. The bench sets `.param vdd` itself, so the crossing's `.param vdd` is placed after the bench, because ngspice takes the last value given to a parameter (`tests/test_crossings.py` runs such a deck and reads the supply back). The decks, their logs and the scaled netlists are in `build/crossings/CELL/`.
 
@@ -371,3 +372,47 @@ These figures of `mirror_bdqfg` miss their rows:
 - idd_ua of bench dc at ss_cold_lowrc_0v9 is 22.617 uA, against at most 22 uA, stretch (supply_current)
 - idd_ua of bench dc at ff_hot_highrc_0v9 is 22.509 uA, against at most 22 uA, stretch (supply_current)
 - idd_ua of bench dc at ss_cold_lowrc_1v0 is 22.654 uA, against at most 22 uA, stretch (supply_current)
+
+## comparator
+
+`comparator` is the continuous-time comparator, a pfet_01v8_lvt input pair on an nfet mirror load with an inverter output, biased from a copy of `mirror_gd` (see `doc/comparator.md`). Its GDS draws its wiring on `li1`, `met1`, `met2`, `met3` and `met4`, with the contacts `licon`, `mcon`, `via1`, `via2` and `via3`. The extraction (`build/extracted/comparator.spice`) holds 6373 wiring resistors and 150 wiring capacitors. The low side scales them by 0.147 (R) and 0.571 (C), and the high side by 3.333 and 3.064, set by these numbers:
+
+| factor | value | layer | read from | entry | corner value | nominal value |
+|---|---:|---|---|---|---:|---:|
+| R low | 0.147 | via2 | `sky130A.tech (lrlc), (), (hrhc)` | contact m3c | 500 | 3410 |
+| C low | 0.571 | met4 | `sky130A.tech (lrlc), (), (hrhc)` | defaultsidewall allm4 metal4 | 53.7 | 94 |
+| R high | 3.333 | via1 | `sky130A.tech (lrlc), (), (hrhc)` | contact m2c | 15000 | 4500 |
+| C high | 3.064 | met3 | `rules.openrcx.sky130A.{min,nom,max}.magic` | Metal 4 OVER 0, width 0.3, distance 0.3, coupling | 0.00060575 | 0.000197669 |
+
+### comparator at ss_cold_lowrc_0v9
+
+| bench | figure | value | row | limit | verdict |
+|---|---|---:|---|---|---|
+| tran | delay_rise_ns | 198.84 | | | |
+| tran | delay_fall_ns | 273.5 | | | |
+| tran | delay_ns | 273.5 | delay | at most 200 ns, stretch | **missed** |
+| tran | decides | 1 | decides | at least 1 | met |
+
+### comparator at ff_hot_highrc_0v9
+
+| bench | figure | value | row | limit | verdict |
+|---|---|---:|---|---|---|
+| tran | delay_rise_ns | 156.03 | | | |
+| tran | delay_fall_ns | 256.74 | | | |
+| tran | delay_ns | 256.74 | delay | at most 200 ns, stretch | **missed** |
+| tran | decides | 1 | decides | at least 1 | met |
+
+### comparator at ss_cold_lowrc_1v0
+
+| bench | figure | value | row | limit | verdict |
+|---|---|---:|---|---|---|
+| tran | delay_rise_ns | 169.05 | | | |
+| tran | delay_fall_ns | 204.78 | | | |
+| tran | delay_ns | 204.78 | delay | at most 200 ns, stretch | **missed** |
+| tran | decides | 1 | decides | at least 1 | met |
+
+These figures of `comparator` miss their rows:
+
+- delay_ns of bench tran at ss_cold_lowrc_0v9 is 273.5 ns, against at most 200 ns, stretch (delay)
+- delay_ns of bench tran at ff_hot_highrc_0v9 is 256.74 ns, against at most 200 ns, stretch (delay)
+- delay_ns of bench tran at ss_cold_lowrc_1v0 is 204.78 ns, against at most 200 ns, stretch (delay)
