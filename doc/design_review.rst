@@ -148,8 +148,9 @@ First review
        ``output_w_doubled`` fails LVS, not the copy error, unless the schematic changes too.
      - minor
      - Each fault entry gets a narrow ``build``, and that patch edits both views.
-     - The four ``[[fault]]`` entries of ``signoff/mirror_gd.toml`` remake only ``mirror_gd``'s GDS and
-       netlist (``python -m satprim.build build/gds mirror_gd`` and ``make -B build/netlist/mirror_gd.spice``),
+     - The six ``[[fault]]`` entries of ``signoff/mirror_gd.toml`` remake only ``mirror_gd``'s GDS, and the
+       four that fail DRC, LVS or a row its netlist too (``python -m satprim.build build/gds mirror_gd`` and
+       ``make -B build/netlist/mirror_gd.spice``),
        and ``output_w_doubled`` patches the layout and the schematic alike, so that LVS passes and
        ``spec:copy_error`` fails (102.79 % at ff_hot). ``signoff run signoff/mirror_gd.toml`` runs all six
        faults, and each fails as named (``doc/mirror_gd.md``, Planted faults).
