@@ -107,7 +107,10 @@ and has only 0.21 V to fall, so it is shorter (140.4 ns at tt) even with the 0.6
 
 The stretch row `delay` (at most 200 ns) is missed at four corners after extraction, worst at ss_cold with
 231.5 ns, where the tail carries 8.38 uA. Halving MNi and MPi shortened the schematic delay by only 6 %,
-because the drains and the wiring hold most of the charge. The miss is listed in `signoff/pending`.
+because the drains and the wiring hold most of the charge. A pair of eight units of 10/1 um a side halves its
+drain junctions on `d2` and shortens its buses, and on the schematic it gave 114.3 to 150.9 ns with 37.6 mV of
+tail headroom at ss_cold and 26.5 mV of pair headroom at ff_hot. It has a third of the pair's gate area, so it
+raises the offset, and it has not been drawn or extracted yet. The miss is listed in `signoff/pending`.
 
 ## Mismatch
 
