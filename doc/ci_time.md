@@ -3,7 +3,23 @@
 Each landing renews this table from a timed run on the session's machine. The budget is 60 minutes for
 `.ci/run` (120 minutes hard).
 
-## 2026-12-26, 8 cores, after mirror_gd's four planted faults, make mc and make prepost landed
+## 2026-12-26, 8 cores, after the comparator landed
+
+`bash .ci/run` on a fresh clone with an empty HOME took 23 min 6 s of wall time (748 % of one core), venv and
+package installation included, with eight sign-off runs as parallel make targets beside pytest (1495 tests and
+eight listed misses, 14 min 26 s of it) and the layout check. The machine ran nothing else of ours. The new
+`signoff run signoff/comparator.toml` sets the pace: its spec group took 1242 s beside the other runs, for 374
+simulations on the extracted netlist (the `dc` bench at seven corners and at 40 seeds at each, about 30 s a
+run, and the `tran` bench at seven corners and at 40 seeds at ff_hot and ss_cold, about 30 s a run). Timed alone
+on 8 cores the same day, the whole comparator run took 8 min 13 s. The next longest were the matching run
+(spec group 921 s) and mirror_bd (645 s). mirror_gd's six fault runs took 195 s, each remaking mirror_gd alone.
+
+Before the benches were changed, one comparator `dc` run took about five minutes on the extracted netlist (one
+sweep of 3001 points at reltol = 1e-6) and one `tran` run about 170 s (1 ns steps). Three nested sweeps and 20 ns
+steps brought both to about 30 s. A 2-core machine was not measured; at this load the comparator's runs alone
+would take about 35 minutes there. `make crossings` took 4 min 8 s for the six cells after `make`.
+
+## Earlier landing, 2026-12-26, 8 cores, after mirror_gd's four planted faults, make mc and make prepost landed
 
 `bash .ci/run` on a fresh clone of main at 5b64a86 with an empty HOME took 8 min 16 s of wall time (663 % of one
 core), venv and package installation included. It shared the machine with `make all` in another checkout and
