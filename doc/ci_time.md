@@ -14,10 +14,10 @@ run, and the `tran` bench at seven corners and at 40 seeds at ff_hot and ss_cold
 on 8 cores the same day, the whole comparator run took 8 min 13 s. The next longest were the matching run
 (spec group 921 s) and mirror_bd (645 s). mirror_gd's six fault runs took 195 s, each remaking mirror_gd alone.
 
-Before the benches were changed, one comparator `dc` run took about five minutes on the extracted netlist (one
-sweep of 3001 points at reltol = 1e-6) and one `tran` run about 170 s (1 ns steps). Three nested sweeps and 20 ns
-steps brought both to about 30 s. A 2-core machine was not measured; at this load the comparator's runs alone
-would take about 35 minutes there. `make crossings` took 4 min 8 s for the six cells after `make`.
+Before the benches were changed, one comparator `dc` run took over five minutes on the extracted netlist (one
+sweep of 3001 points at reltol = 1e-6) and one `tran` run about five minutes (1 ns steps). Three nested sweeps
+and 20 ns steps brought both to about 30 s. A 2-core machine was not measured. The comparator's run used 62 min
+of processor time when timed alone, so on two cores it would take about half an hour by itself. `make crossings` took 4 min 8 s for the six cells after `make`.
 
 ## Earlier landing, 2026-12-26, 8 cores, after mirror_gd's four planted faults, make mc and make prepost landed
 
