@@ -87,8 +87,8 @@ def schematic_plates(path, cell):
     return plates
 
 
-def layout_plates(path, cell):
-    """Counter of (width, height) in database units of every capm polygon of the cell, merged and flat."""
+def read_cell(path, cell):
+    """The layout of the GDS at path and its cell of that name."""
     path = Path(path)
     if not path.is_file():
         raise Unreadable(f"no GDS at {path}")
@@ -100,6 +100,12 @@ def layout_plates(path, cell):
     top = layout.cell(cell)
     if top is None:
         raise Unreadable(f"{path} holds no cell {cell}")
+    return layout, top
+
+
+def layout_plates(path, cell):
+    """Counter of (width, height) in database units of every capm polygon of the cell, merged and flat."""
+    layout, top = read_cell(path, cell)
     if abs(layout.dbu - tech.DBU) > 1e-12:
         raise Unreadable(f"{path} has a database unit of {layout.dbu} um, not {tech.DBU} um")
     capm = db.Region(top.begin_shapes_rec(layout.layer(*tech.LAYERS["capm"]))).merged()

@@ -6,31 +6,13 @@ Neither DRC deck of signoff flags a p+ tap closer to n-well than difftap.11: a p
 """
 
 import sys
-from pathlib import Path
 
 import klayout.db as db
 
 from .. import tech
 from ..tech import rule
+from .plates import Unreadable, read_cell
 
-
-class Unreadable(Exception):
-    pass
-
-
-def read_cell(gds_path, name):
-    path = Path(gds_path)
-    if not path.is_file():
-        raise Unreadable(f"no GDS at {path}")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise Unreadable(f"cannot read {path} ({error})") from error
-    cell = layout.cell(name)
-    if cell is None:
-        raise Unreadable(f"{path} holds no cell {name}")
-    return layout, cell
 
 
 def region(layout, cell, name):
