@@ -6,7 +6,6 @@ import klayout.db as db
 
 from .. import geometry as geo
 from .. import tech
-from ..devices import pfet
 from ..matching import pair, rings
 from ..tech import rule
 from . import mirror_gd
