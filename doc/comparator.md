@@ -147,11 +147,13 @@ mirror's height sets the outline and the rows leave most of it empty.
 
 ## Checks
 
-`signoff run signoff/comparator.toml` on 2026-12-26 passed DRC, LVS and extraction, and the binding rows
-`decides` and our own `decides_mismatch`, `mirror_out`, `pair_headroom` and `tail_headroom`. The stretch row
-`offset` is met and the stretch row `delay` is missed. It took 8 min 13 s on 8 cores for 374 simulations (the
-`dc` bench at seven corners and at 40 seeds at each, the `tran` bench at seven corners and at 40 seeds at ff_hot
-and ss_cold).
+`signoff run signoff/comparator.toml` in the clean-clone CI run of 2026-12-26 ended SIGNOFF PASS: DRC, LVS and
+extraction, the binding row `decides` and our own `decides_mismatch`, `mirror_out`, `pair_headroom` and
+`tail_headroom`. The stretch row `offset` is met and the stretch row `delay` is missed. The figures in this note
+come from the same run made alone the same day, which gave the same figures and took 8 min 13 s on 8 cores for
+374 simulations (the `dc` bench at seven corners and at 40 seeds at each, the `tran` bench at seven corners and
+at 40 seeds at ff_hot and ss_cold). Its verdict was FAIL only because the pending rows of the comparator's parts
+still stood, and those rows were then dropped.
 
 The layout check (`python -m satprim.check`, run by `make check-layout`) holds each of the four rows to its
 interdigitated pattern, its centroids and its closed, contacted ring, with the comparator's nets in place of the
