@@ -50,7 +50,8 @@ def merge(top, folder, output):
         if cell is None:
             raise ValueError(f"{path} does not hold the cell {name}")
         waiting += [part.cell(index).name for index in cell.each_child_cell()]
-    for name in seen:
+    # In name order, because a set's order changes from run to run, and with it the order of the merged file
+    for name in sorted(seen):
         merged.read(str(folder / f"{name}.gds"))
     merged.write(str(output))
 
