@@ -80,6 +80,9 @@ after extraction, with the reason from the hand analysis.
 
 `make mc` and `make prepost` are run by hand on a fresh clone after `make`, never by CI, and each runs its own
 simulations with `signoff sim` at four ngspice runs at a time, one thread each. Both documents are committed.
+Every build writes the same GDS, but Magic may number the extracted nodes differently from one checkout to
+another, and `rout_agreement` and `bw_agreement` are differences of nearly equal numbers, so a fresh clone's
+`doc/prepost.md` can differ from the committed one in their fourth digit (a listed miss in `signoff/pending`).
 
 ```
 make mc          # mirror_gd's dc bench at 500 seeds and 7 corners after extraction, 3507 runs, about 12 min
