@@ -26,6 +26,12 @@ def box(cell, name, left, bottom, right, top):
     return shape
 
 
+def square(cell, name, x, y, size):
+    """Draw a square of side size centred at (x, y) and return it as a DBox."""
+    half = size / 2
+    return box(cell, name, round(x - half, 3), round(y - half, 3), round(x + half, 3), round(y + half, 3))
+
+
 def cut(cell, name, boxes):
     """Open the boxes in a cell's own shapes on one layer."""
     dbu = cell.layout().dbu

@@ -63,20 +63,15 @@ class Block:
     box: db.DBox = None
 
 
-def square(cell, layer, x, y, size):
-    half = size / 2
-    return geo.box(cell, layer, round(x - half, 3), round(y - half, 3), round(x + half, 3), round(y + half, 3))
-
-
 def stack(cell, x, y, low):
     """Vias and pads from a met1 or met2 shape at (x, y) up to a met4 pad; returns the met4 pad."""
     if low == "met1":
-        square(cell, "via", x, y, rule("via.1a"))
-        square(cell, "met2", x, y, LOW_PAD)
-    square(cell, "via2", x, y, rule("via2.1a"))
-    square(cell, "met3", x, y, PAD)
-    square(cell, "via3", x, y, rule("via3.1"))
-    return square(cell, "met4", x, y, PAD)
+        geo.square(cell, "via", x, y, rule("via.1a"))
+        geo.square(cell, "met2", x, y, LOW_PAD)
+    geo.square(cell, "via2", x, y, rule("via2.1a"))
+    geo.square(cell, "met3", x, y, PAD)
+    geo.square(cell, "via3", x, y, rule("via3.1"))
+    return geo.square(cell, "met4", x, y, PAD)
 
 
 def shape_under(cell, layer, point):
@@ -266,8 +261,8 @@ def draw(layout, name=NAME):
             target = trunk_y[pin.net]
             low, high = sorted((y, target))
             geo.box(top, "met4", round(x - WIRE / 2, 3), low, round(x + WIRE / 2, 3), high)
-            square(top, "via3", x, target, rule("via3.1"))
-            square(top, "met4", x, target, PAD)
+            geo.square(top, "via3", x, target, rule("via3.1"))
+            geo.square(top, "met4", x, target, PAD)
             reach[pin.net].append(x)
         else:
             ports[pin.net] = pad

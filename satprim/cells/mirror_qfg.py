@@ -121,16 +121,11 @@ def tie_stack(layout, name):
     return Tie(cell, [lower, upper], well, taps, strips[("upper", "left")], link)
 
 
-def square(cell, name, x, y, size):
-    half = size / 2
-    geo.box(cell, name, round(x - half, 3), round(y - half, 3), round(x + half, 3), round(y + half, 3))
-
-
 def up_to_plate(cell, x, y):
     """A via, a met2 pad and a via2 at (x, y), from a met1 strip up to the in plate."""
-    square(cell, "via", x, y, rule("via.1a"))
-    square(cell, "met2", x, y, PAD)
-    square(cell, "via2", x, y, rule("via2.1a"))
+    geo.square(cell, "via", x, y, rule("via.1a"))
+    geo.square(cell, "met2", x, y, PAD)
+    geo.square(cell, "via2", x, y, rule("via2.1a"))
 
 
 def entry(model, w, l, nf, box, nets):
@@ -213,7 +208,7 @@ def wire_gate(top, plated, strip):
     reset_y = round(drains[0].center().y, 3)
     tie_point = (round(tie_drain.center().x, 3), round(tie_drain.center().y, 3))
     for x, y in [(round(column.center().x, 3), reset_y) for column in drains] + [tie_point]:
-        square(top, "via", x, y, rule("via.1a"))
+        geo.square(top, "via", x, y, rule("via.1a"))
     for first, last, y in ((drains[0].center().x, drains[-1].center().x, reset_y), (tie_point[0], tie_point[0], tie_point[1])):
         geo.box(top, "met2", round(min(first - reach, riser_x), 3), round(y - half, 3), round(max(last + reach, riser_x), 3),
                 round(y + half, 3))
