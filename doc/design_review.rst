@@ -508,3 +508,9 @@ been built since.
        1 GOhm, because with 100 GOhm and with 10 GOhm mismatch samples fell back to a false state 18 mV off;
        ``tests/test_mirror_bdqfg_hand.py`` holds the gmin comparison, and ``qfg_offset`` holds -37 uV at worst
        in ``signoff run signoff/mirror_bdqfg.toml`` on 2026-12-26.
+   * - SI-7
+     - The port tables gave ``rst`` no hold time, and the corner tables read as the cells' own though they
+       carry the benches' 1 GOhm.
+     - minor
+     - The notes and README state the hold and the benches' share.
+     - Not covered by a test.

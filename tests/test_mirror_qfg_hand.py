@@ -64,7 +64,8 @@ startup_output = BENCH.startup_output
 
 
 def test_startup_without_reset_never_settles_at_ss_cold():
-    # Through the tie alone qfg takes seconds to charge at ss_cold (design review ST-1)
+    # Left to the tie and the bench's TIE, qfg is still far from in when the window ends at ss_cold (design
+    # review ST-1)
     output = startup_output("ss_cold", reset=False)
     assert "window ends unsettled" in output
     with pytest.raises(ngspice.SimulationError):

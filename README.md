@@ -540,7 +540,7 @@ resistor. The array, the plates, the gate stack and the `in` plate are `mirror_f
 | `vss` | met1, substrate ring | substrate |
 | `in` | met3, the bottom plate | drains of M1, bottom plates, gate, source and well of both cut-off pfets, source and p-well of the reset nfet |
 | `out` | met2 output bus | drains of M2 |
-| `rst` | met1 gate bar of the reset nfet | reset, asserted high |
+| `rst` | met1 gate bar of the reset nfet | reset, asserted high while the supply ramps and held until `in` has settled, 10 us from the start of a 1 us ramp in the `startup` bench; held at 0 V in operation. Released earlier, `qfg` keeps the early level for as long as the tie takes |
 
 `qfg` is not a port. It is named by a label without a pin on the met1 gate strap, so that extraction keeps the
 name and a testbench can read `v(xdut.qfg)`. The node between the two cut-off pfets is named `tie` on li1 in the
@@ -549,10 +549,10 @@ same way.
 The large resistor is two pfet_01v8_lvt of W = 0.42 um, L = 20 um in series from `in` to `qfg`, each with its
 gate and body on `in`. Two in series halve the conductance of one, to bring the quasi-floating corner at
 ff_hot below 100 Hz (design review, ST-5). The `ac` bench prints the corner as `qfg_corner_hz` (68.2 Hz at
-ff_hot after extraction, `doc/mirror_qfg.md`). The reset switch is one nfet_01v8 of W = 4 um, L = 0.15 um from `qfg` to `in`, gated by `rst`, drawn as four
-fingers of 1 um. It sits in an isolated p-well on `in` over a deep n-well, because in the substrate its drain
-junction leaked 13 pA at 125 C and pulled `qfg` down (design review, SI-5). Every junction on `qfg` thus sits
-at `in`.
+ff_hot after extraction, with the benches' 1 GOhm from `qfg` to `in`, `doc/mirror_qfg.md`). The reset switch is
+one nfet_01v8 of W = 4 um, L = 0.15 um from `qfg` to `in`, gated by `rst`, drawn as four fingers of 1 um. It
+sits in an isolated p-well on `in` over a deep n-well, because in the substrate its drain junction leaked
+13 pA at 125 C and pulled `qfg` down (design review, SI-5). Every junction on `qfg` thus sits at `in`.
 
 The switch was 0.42 um wide at first. With `rst` at 1.0 V and `in` at 0.53 to 0.61 V at the hot corners it
 has only 0.39 to 0.47 V of gate drive. In schematic runs of the `startup` bench it had not brought `qfg` to `in`
@@ -747,7 +747,7 @@ cell is drawn at that one size and takes no size parameters.
 | `in` | met3, the bottom plate | drains of M1, the n-taps of all eight islands, bottom plates |
 | `out` | met2 output bus | drains of M2 |
 | `vb` | met1 bar under the strip | gate, source and well of both cut-off pfets, source and p-well of the reset nfet |
-| `rst` | met1 gate bar of the reset nfet | reset, asserted high |
+| `rst` | met1 gate bar of the reset nfet | reset, asserted high while the supply ramps and held until `vb` and `in` have settled, 10 us from the start of a 1 us ramp in the `startup` bench; held at 0 V in operation. Released earlier, `qfg` keeps the early level for as long as the tie takes |
 
 `qfg` (met1, on the gate strap) and `tie` (li1) are labels without pins, as in `mirror_qfg`.
 

@@ -14,7 +14,7 @@ the quasi-floating corner.
 | `in` | reference current drawn out of the cell (10 uA), M1 drains, the wells of M1 and M2, bottom plates |
 | `out` | copied current, sourced by the cell |
 | `vb` | gate bias, from the testbench's replica leg; the tie's gate, source and n-well, the reset's source and body |
-| `rst` | reset, asserted high while the supply ramps; held at 0 V in operation |
+| `rst` | reset, asserted high while the supply ramps and held until `vb` and `in` have settled, 10 us from the start of a 1 us ramp in the `startup` bench; held at 0 V in operation. Released earlier, `qfg` keeps the early level for as long as the tie takes |
 
 `qfg` and `tie` are labels in the top cell without pins, so that the extracted netlist keeps their names and
 the testbenches can read V(qfg) and tie their resistors to both nodes.
@@ -58,7 +58,8 @@ So the switch is an nfet_01v8_lvt of 0.35 um, eight fingers of 1 um, in the same
 16.7 mV at the hot corners, eight brought `qfg` within 0.4 mV of `vb` by the end of the reset everywhere, and sixteen settled too
 but inject more charge on release (-0.26 mV against -0.12 mV). Eight fingers fit in the strip of
 `mirror_qfg`, so the outline is unchanged. The larger drain junction on `qfg` conducts about 0.8 nS at ff_hot
-at zero bias, which sets part of the corner there (below).
+at zero bias, which sets part of the corner there (below). A reset released before `vb` has settled leaves
+`qfg` at the early `vb`.
 
 ## Replica bias and servo
 
@@ -101,12 +102,15 @@ cell failed the same way. With 1 GOhm all 287 dc runs of three builds converged 
 the corner at ff_hot by about 5 %.
 
 Over the sign-off corners the quasi-floating corner after extraction is 16.7 Hz (ss_cold) to 77.7 Hz (ff_hot),
-under our own 100 Hz row. With the tie to `vb`, which `in` does not move, the coupling |v(qfg) / v(in)| is nil
-at DC and rises to k at high frequency, so the bench reads the corner where it reaches k / sqrt(2).
-`tests/test_mirror_bdqfg_hand.py` checks the corner at ff_hot on the schematic netlist (80.42 Hz) against
-g / (2 pi C) from the operating point (80.40 Hz). g is the tie's channels in series with the bench's 1 GOhm on `tie`, the bench's 1 GOhm on `qfg`,
-the reset's drain junction (0.82 nS) and the smaller junctions, and C is the plates at the corner's MIM density
-and growth, the units' cgg and the drain capacitances.
+under our own 100 Hz row. These figures include the benches' 1 GOhm on `qfg` and on `tie`, which alone set the
+figures at tt and the cold corners. The cell's own corner is lower at every corner, and at tt and the cold corners
+it lies far below 1 Hz, so `qfg` keeps the charge that the reset left. With the tie to `vb`, which `in` does not
+move, the coupling |v(qfg) / v(in)| is nil at DC and rises to k at high frequency, so the bench reads the corner
+where it reaches k / sqrt(2). `tests/test_mirror_bdqfg_hand.py` checks the corner at ff_hot on the schematic
+netlist (80.42 Hz) against g / (2 pi C) from the operating point (80.40 Hz). g is the tie's channels in series
+with the bench's 1 GOhm on `tie`, the bench's 1 GOhm on `qfg`, the reset's drain junction (0.82 nS) and the
+smaller junctions, and C is the plates at the corner's MIM density and growth, the units' cgg and the drain
+capacitances.
 
 ## Checks of the tie and the reset
 

@@ -12,10 +12,10 @@ above the quasi-floating corner it is `mirror_fg`. A reset switch ties `qfg` to 
 | `vss` | substrate ring |
 | `in` | reference current drawn out of the cell (10 uA), M1 drains, bottom plate, the tie's gate, source and well, the reset switch's source and body |
 | `out` | copied current, sourced by the cell |
-| `rst` | reset, asserted high while the supply ramps; held at 0 V in operation |
+| `rst` | reset, asserted high while the supply ramps and held until `in` has settled, 10 us from the start of a 1 us ramp in the `startup` bench; held at 0 V in operation. Released earlier, `qfg` keeps the early level for as long as the tie takes |
 
 `qfg` is not a port. It is labelled in the top cell, so that the extracted netlist keeps its name and the
-testbenches can read V(qfg) and tie their 100 GOhm to it.
+testbenches can read V(qfg) and tie their 1 GOhm to it.
 
 ## Devices and layout
 
@@ -52,12 +52,16 @@ Over the sign-off corners the quasi-floating corner, as the `ac` bench reads it 
 |---|---|---|---|---|---|---|---|
 | qfg_corner_hz | 18.2 | 18.5 | 31.4 | 17.4 | 24.6 | 19.5 | 68.2 |
 
-At the cold corners and at tt the corner is set by the bench's tie (below), because the pfets conduct almost
-nothing there. At ff_hot the pfets, the drain junctions on `qfg` at zero bias (mostly the reset switch's,
-about 1 nS) and the bench's tie together give 68.2 Hz, under our own 100 Hz row. `tests/test_mirror_qfg_hand.py`
-checks the corner at ff_hot on the schematic netlist (70.6 Hz) against g / (2 pi C) from the operating point
-(70.4 Hz), with g from the pfets' gds in series, the drain junctions' gbd, the switch's gds and the bench's
-resistors, and C from the plates at the corner's MIM density and growth, the units' cgg and the drain capacitances.
+These figures include the benches' 1 GOhm (about 19 Hz by itself). The cell's own corner is lower at every
+corner, and at tt and the cold corners it lies far below 1 Hz, so `qfg` keeps the charge that the reset left.
+
+At the cold corners and at tt the benches' 1 GOhm (below) sets the corner, because the pfets conduct almost
+nothing there. At ff_hot the two pfets in series (half the 4.3 nS of one), the drain junctions on `qfg` at zero
+bias (mostly the reset switch's) and the benches' 1 GOhm together give 68.2 Hz, under our own 100 Hz row.
+`tests/test_mirror_qfg_hand.py` checks the corner at ff_hot on the schematic netlist (70.6 Hz) against
+g / (2 pi C) from the operating point (70.4 Hz), with g from the pfets' gds in series, the drain junctions' gbd,
+the switch's gds and the bench's resistors, and C from the plates at the corner's MIM density and growth, the units'
+cgg and the drain capacitances.
 
 At the cold corners the tie conducts too little for ngspice to resolve the DC of `qfg`: for gmin from 1e-15 to
 1e-19 the same netlist gave offsets from -26 to +877 mV (design review SI-6). Every `mirror_qfg` testbench
@@ -74,15 +78,15 @@ whole `signoff run signoff/mirror_qfg.toml`:
 | 10 GOhm on `qfg`, 100 GOhm on `tie` | every nominal corner within 0.03 mV, but 3 of the 280 mismatch samples fell back to the transient operating point and stopped 110 to 118 mV off, with copy ratios 0.4 points out |
 | 1 GOhm on `qfg`, 100 GOhm on `tie` | no fallback in any run, every offset within 3.3 uV over the corners and all 280 samples |
 
-The benches use 1 GOhm. It sets the corner at the cold corners at about 19 Hz, still more than a decade below
-the 1 kHz reference frequency, and it is the reason why those corners read 17 to 20 Hz above. The 100 GOhm
-on `tie` (labelled in the top cell) stands for that node's junction leakage, and it moves the ff_hot corner
-by about 0.2 %. `tests/test_mirror_qfg_hand.py` holds V(qfg) - V(in) and
+The benches use 1 GOhm. The corner that it sets at the cold corners (above) is still more than a decade below the
+1 kHz reference frequency. The 100 GOhm on `tie` (labelled in the top cell) stands for that node's junction
+leakage, and it moves the ff_hot corner by about 0.2 %. `tests/test_mirror_qfg_hand.py` holds V(qfg) - V(in) and
 V(in) within 1 mV between gmin of 1e-12 and 1e-15 at every corner on the schematic netlist.
 
 ## Reset
 
-Through the tie alone, `qfg` takes seconds to settle at ss_cold after power-up. The reset switch is an
+Through the tie alone, `qfg` would take about two days to settle at ss_cold, because one device conducts
+1e-16 S there and two in series on about 8.5 pF give a time constant of about 1.7e5 s. The reset switch is an
 nfet_01v8 from `qfg` to `in` whose gate is `rst`. It is drawn in an isolated p-well inside a deep n-well, with
 its body on `in`, because every junction on `qfg` must sit at the target: in the substrate its drain
 junction leaks 13 pA at 125 C and pulled `qfg` to 28 mV at ss_hot with Iout at 108 uA (design review SI-5).
@@ -92,12 +96,12 @@ corners, its gate drive is only 0.39 to 0.47 V, and its on-resistance (1.8 MOhm 
 ff_hot) against 8.5 pF on `qfg` had not brought `qfg` to `in` by the end of the 10 us reset in schematic runs
 (28 mV apart at tt_hot). `qfg` then kept that charge, and V(in) ended 27 mV from its operating point, so the
 start-up never settled at tt_hot, ss_hot and ff_hot. At W = 4 um (four fingers of 1 um with shared drains,
-0.58 um2 of drain junction) every corner settles. The wider switch's drain junction conducts about 1 nS at zero
-bias at ff_hot, which is why the corner there is 68 Hz and not the 44 Hz of the two pfets alone.
+0.58 um2 of drain junction) every corner settles.
 
 The switch's off-state leakage and its charge on release would show as an offset of `qfg` from `in`. In the
 `dc` bench, at DC, the offset is within 3.3 uV after extraction at every corner, and the charge on release
-shows only in the start-up, within its 1 % and 5 mV window.
+shows only in the start-up, within its 1 % and 5 mV window. A reset released before `in` has settled leaves
+`qfg` at the early `in`.
 
 ## Start-up
 
