@@ -3,7 +3,14 @@
 Each landing renews this table from a timed run on the session's machine. The budget is 60 minutes for
 `.ci/run` (120 minutes hard).
 
-## 2026-12-26, 8 cores, after the comparator landed
+## 2026-12-26, 8 cores, after the documents of the quasi-floating mirrors changed
+
+`bash .ci/run` on a fresh clone of 96d926c with an empty HOME took 17 min 31 s of wall time (768 % of one core),
+venv and package installation included, timed once with `/usr/bin/time` (not with `farm-bench`, whose medians
+would take at least two more whole runs). pytest ran 1495 tests and eight listed misses in 11 min 3 s of it.
+The change touched documents and one test comment only, so the runs are those of the landing below.
+
+## Earlier landing, 2026-12-26, 8 cores, after the comparator landed
 
 `bash .ci/run` on a fresh clone with an empty HOME took 23 min 6 s of wall time (748 % of one core), venv and
 package installation included, with eight sign-off runs as parallel make targets beside pytest (1495 tests and
