@@ -52,16 +52,15 @@ Over the sign-off corners the quasi-floating corner, as the `ac` bench reads it 
 |---|---|---|---|---|---|---|---|
 | qfg_corner_hz | 18.2 | 18.5 | 31.4 | 17.4 | 24.6 | 19.5 | 68.2 |
 
-These figures include the benches' 1 GOhm (about 19 Hz by itself). The cell's own corner is lower at every
+These figures include the benches' 1 GOhm (about 19 Hz by itself, see below), which sets the corner at the
+cold corners and at tt, because the pfets conduct almost nothing there. The cell's own corner is lower at every
 corner, and at tt and the cold corners it lies far below 1 Hz, so `qfg` keeps the charge that the reset left.
-
-At the cold corners and at tt the benches' 1 GOhm (below) sets the corner, because the pfets conduct almost
-nothing there. At ff_hot the two pfets in series (half the 4.3 nS of one), the drain junctions on `qfg` at zero
-bias (mostly the reset switch's) and the benches' 1 GOhm together give 68.2 Hz, under our own 100 Hz row.
+At ff_hot the two pfets in series (half the 4.3 nS of one), the drain junctions on `qfg` at zero bias (mostly
+the reset switch's) and the benches' 1 GOhm together give 68.2 Hz, under our own 100 Hz row.
 `tests/test_mirror_qfg_hand.py` checks the corner at ff_hot on the schematic netlist (70.6 Hz) against
 g / (2 pi C) from the operating point (70.4 Hz), with g from the pfets' gds in series, the drain junctions' gbd,
-the switch's gds and the bench's resistors, and C from the plates at the corner's MIM density and growth, the units'
-cgg and the drain capacitances.
+the switch's gds and the benches' resistors, and C from the plates at the corner's MIM density and growth, the
+units' cgg and the drain capacitances.
 
 At the cold corners the tie conducts too little for ngspice to resolve the DC of `qfg`: for gmin from 1e-15 to
 1e-19 the same netlist gave offsets from -26 to +877 mV (design review SI-6). Every `mirror_qfg` testbench
